@@ -1,0 +1,47 @@
+# Top-level targets of the 400 MHz active-inductor VCO
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+RUN := PATH=$(CURDIR)/$(BIN):$$PATH
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv tables test sim check signoff pending clean
+
+all: check
+
+# PYTHON ENVIRONMENT
+$(BIN)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(BIN)/.installed
+
+# SIZING TABLES
+tables: venv
+	$(RUN) python sizing/gmid.py build
+	$(RUN) python sizing/gmid.py summary
+
+# TESTS
+test: venv
+	$(RUN) python -m pytest -q tests
+
+# WHOLE VCO AT TYPICAL
+sim: venv
+	$(RUN) signoff sim signoff/vco.toml function --corner tt
+
+# SIGN-OFF
+signoff: venv
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(RUN) signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,116 @@
+* buffer drive, duty cycle and current
+.param fosc=450e6 amp=50m vcm=1.1 ctank=0.4p rtank=4k
+.param ltank={1/((2*3.14159265*fosc)**2*(ctank+20f))}
+.param ten=2n
+.csparam vsupply={vdd}
+
+Vdd vdd 0 {vdd}
+Vff vddff 0 {vdd}
+Ven enin 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+Ren enin en 1k
+Vcm cm 0 {vcm}
+
+* TANK DRIVE
+Vsp sp 0 sin({vcm} {amp} {fosc} 0 0 0)
+Vsn sn 0 sin({vcm} {amp} {fosc} 0 0 180)
+Rtp sp tp {rtank}
+Ctp tp 0 {ctank}
+Ltp tp cm {ltank}
+Rtn sn tn {rtank}
+Ctn tn 0 {ctank}
+Ltn tn cm {ltank}
+
+Xbuf vdd 0 en tp tn outp outn vco_buffer
+Xffp outp dp 0 0 vddff vddff qp dp sky130_fd_sc_hd__dfxbp_1
+Xffn outn dn 0 0 vddff vddff qn dn sky130_fd_sc_hd__dfxbp_1
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(tp) i(vdd) v(xbuf.xbiasp.in)
+
+* SETTLING AND OFF CURRENT
+alterparam amp=0
+reset
+tran 5p 40n
+meas tran vfinal avg v(xbuf.xbiasp.in) from=35n to=40n
+let err = abs(v(xbuf.xbiasp.in) - vfinal)
+let tsettle = -1
+meas tran tsettle when err=1m cross=last
+if tsettle < 0
+  echo "settling not found"
+  quit 1
+end
+let settle = (tsettle - 2.05n)*1e9
+meas tran ioff avg i(vdd) from=0.5n to=1.5n
+let ioff_ua = -ioff*1e6
+echo "settle_ns = $&settle"
+echo "idd_off_ua = $&ioff_ua"
+
+* DUTY CYCLE, SWING AND CURRENT
+* Per-run vectors vanish with each new plot, so the drive table is kept in the const plot.
+setplot const
+compose fset values 450e6 340e6 620e6 340e6 620e6
+compose aset values 50m 50m 50m 150m 150m
+let vh = vsupply/2
+foreach k 0 1 2 3 4
+  let fk = fset[$k]
+  let ak = aset[$k]
+  alterparam fosc = $&fk
+  alterparam amp = $&ak
+  reset
+  let period = 1/fk
+  let tstop = 40n + 13*period
+  let t0 = tstop - 12*period
+  tran 2p $&tstop 0 5p
+  let fmhz = fk/1e6
+  let amv = ak*1e3
+  echo "drive: $&fmhz MHz, $&amv mV"
+  let hi = 10
+  let lo = -10
+  foreach out outp outn
+    let duty = 0
+    let j = 1
+    while j <= 10
+      let tr = -1
+      let tf = -1
+      let tn = -1
+      meas tran tr when v($out)=vh rise=$&j from=$&t0
+      meas tran tf when v($out)=vh fall=1 from=$&tr
+      meas tran tn when v($out)=vh rise=1 from=$&tf
+      if tr < 0 or tf < 0 or tn < 0
+        echo "edge not found on $out"
+        quit 1
+      end
+      let duty = duty + (tf - tr)/(tn - tr)
+      meas tran vmax max v($out) from=$&tr to=$&tf
+      meas tran vmin min v($out) from=$&tf to=$&tn
+      if vmax < hi
+        let hi = vmax
+      end
+      if vmin > lo
+        let lo = vmin
+      end
+      let j = j + 1
+    end
+    let duty_pct = 10*duty
+    if $out eq outp
+      echo "duty_p_pct = $&duty_pct"
+      let tfirst = tr
+    else
+      echo "duty_n_pct = $&duty_pct"
+    end
+  end
+  let swing = 100*(hi - lo)/vsupply
+  echo "swing_pct = $&swing"
+  meas tran tankpp pp v(tp) from=$&t0 to=$&tstop
+  let tank_mv = tankpp*500
+  echo "tank_mv = $&tank_mv"
+  if $k = 0
+    let t1 = tfirst - 9*period
+    meas tran idd avg i(vdd) from=$&t1 to=$&tfirst
+    let idd_ma = -idd*1e3
+    echo "idd_buffer_ma = $&idd_ma"
+  end
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+* function: whole VCO from enable, band 4, vfine 0.9 V, divide-by-two load
+.include spice/vco.spice
+
+* SUPPLIES
+* The divider flip-flops sit on their own supply so that idd is the IP alone
+Vdd vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+
+* CONTROLS
+* en rises at 20 ns with a 200 ps edge through 1 kOhm; band pins and vfine through 1 kOhm
+Ven ens 0 pwl(0 0 20n 0 20.2n {vdd})
+Ren ens en 1k
+Vb0 b0s 0 0
+Rb0 b0s band0 1k
+Vb1 b1s 0 0
+Rb1 b1s band1 1k
+Vb2 b2s 0 {vdd}
+Rb2 b2s band2 1k
+Vf vfs 0 0.9
+Rf vfs vfine 1k
+
+* REFERENCE
+* 20 uA source with 10 MOhm and 1 pF of its own
+Iref vdd iref 20u
+Rrefs iref 0 10meg
+Crefs iref 0 1p
+
+* START-UP NOISE
+* Seeded gaussian current across the tank, 0.9 uA rms at 0.1 ns steps (5 GHz); the phase_noise
+* bench's .noise run gives 13 pA per root Hz across the tank at tt, 0.92 uA over 5 GHz
+Ikick xdut.tp xdut.tn dc 0 trrandom(2 0.1n 0 0.9u 0)
+
+Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
+Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
+Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
+
+.control
+save v(outp) v(outn) v(qp) v(qn) i(vdd)
+tran 20p 400n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata function.txt v(outp) v(outn) v(qp) v(qn) i(vdd)
+.endc
+.end

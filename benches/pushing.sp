@@ -1,0 +1,63 @@
+* pushing: bands 0, 4 and 7 at vfine 0.9 V, supply 50 mV either side of the corner's
+.include spice/vco.spice
+
+* SUPPLIES
+.csparam supply={vdd}
+Vdd vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+
+* CONTROLS
+* pins follow the supply, as the pads that drive them would
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vb0 b0s 0 0
+Rb0 b0s band0 1k
+Vb1 b1s 0 0
+Rb1 b1s band1 1k
+Vb2 b2s 0 0
+Rb2 b2s band2 1k
+Vf vfs 0 0.9
+Rf vfs vfine 1k
+
+* REFERENCE
+Iref vdd iref 20u
+Rrefs iref 0 10meg
+Crefs iref 0 1p
+
+* KICK
+Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
+
+Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
+Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
+Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+setplot const
+compose low values 0 0 1
+compose high values 0 1 1
+compose steps values -0.05 0.05
+
+foreach run 0 1 2
+  foreach side 0 1
+    setplot const
+    let rail = supply + steps[$side]
+    let b0 = rail*low[$run]
+    let b1 = rail*low[$run]
+    let b2 = rail*high[$run]
+    alter vdd dc = $&rail
+    alter vdiv dc = $&rail
+    alter ven dc = $&rail
+    alter vb0 dc = $&b0
+    alter vb1 dc = $&b1
+    alter vb2 dc = $&b2
+    save v(xdut.tp) v(xdut.tn)
+    tran 20p 100n
+    wrdata pushing_{$run}_{$side}.txt v(xdut.tp) v(xdut.tn)
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* startup: bands 0 and 7 at the vfine extremes, from enable, seeded noise kick
+.include spice/vco.spice
+
+* SUPPLIES
+.csparam supply={vdd}
+Vdd vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+
+* CONTROLS
+* en rises at 20 ns with a 200 ps edge; the operating point is solved with en low
+Ven ens 0 pwl(0 0 20n 0 20.2n {vdd})
+Ren ens en 1k
+Vb0 b0s 0 0
+Rb0 b0s band0 1k
+Vb1 b1s 0 0
+Rb1 b1s band1 1k
+Vb2 b2s 0 0
+Rb2 b2s band2 1k
+Vf vfs 0 0.3
+Rf vfs vfine 1k
+
+* REFERENCE
+Iref vdd iref 20u
+Rrefs iref 0 10meg
+Crefs iref 0 1p
+
+* START-UP NOISE
+* Seeded gaussian current across the tank, 0.9 uA rms at 0.1 ns steps (5 GHz); the phase_noise
+* bench's .noise run gives 13 pA per root Hz across the tank at tt, 0.92 uA over 5 GHz
+Ikick xdut.tp xdut.tn dc 0 trrandom(2 0.1n 0 0.9u 0)
+
+Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
+Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
+Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+setplot const
+compose bits values 0 1
+compose fines values 0.3 1.5
+
+foreach run 0 1
+  setplot const
+  let level = bits[$run]*supply
+  let fine = fines[$run]
+  alter vb0 dc = $&level
+  alter vb1 dc = $&level
+  alter vb2 dc = $&level
+  alter vf dc = $&fine
+  save v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+  tran 20p 600n
+  wrdata startup_{$run}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+* tuning: every band, vfine stepped 0.3 to 1.5 V, 25 ns a level
+.include spice/vco.spice
+
+* SUPPLIES
+.csparam supply={vdd}
+Vdd vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+
+* CONTROLS
+* en high from the start so the operating point holds the bias; band pins set per run
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vb0 b0s 0 0
+Rb0 b0s band0 1k
+Vb1 b1s 0 0
+Rb1 b1s band1 1k
+Vb2 b2s 0 0
+Rb2 b2s band2 1k
+* levels 0.3 0.6 0.8 1.0 1.2 1.5 V; the first holds 65 ns to cover settling, the rest 25 ns,
+* with 0.5 ns ramps through 1 kOhm
+Vf vfs 0 pwl(0 0.3 65n 0.3 65.5n 0.6 90n 0.6 90.5n 0.8 115n 0.8 115.5n 1.0 140n 1.0 140.5n 1.2 165n 1.2 165.5n 1.5 190n 1.5)
+Rf vfs vfine 1k
+
+* REFERENCE
+Iref vdd iref 20u
+Rrefs iref 0 10meg
+Crefs iref 0 1p
+
+* KICK
+* 1 ns, 20 uA differential pulse in place of a small initial condition
+Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
+
+* SMALL-SIGNAL PROBE
+Iprobe xdut.tp xdut.tn dc 0 ac 1
+
+Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
+Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
+Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+setplot const
+compose bit0 values 0 1 0 1 0 1 0 1
+compose bit1 values 0 0 1 1 0 0 1 1
+compose bit2 values 0 0 0 0 1 1 1 1
+
+foreach code 0 1 2 3 4 5 6 7
+  setplot const
+  let v0 = bit0[$code]*supply
+  let v1 = bit1[$code]*supply
+  let v2 = bit2[$code]*supply
+  alter vb0 dc = $&v0
+  alter vb1 dc = $&v1
+  alter vb2 dc = $&v2
+
+  * OPERATING POINT AND TANK RESPONSE
+  * The pair's gm at the balanced point gives the small-signal margin over the tank loss.
+  op
+  let floor = v(xdut.xladder.rb)
+  let gm7 = @m.xdut.xcore.xneg.xm7.msky130_fd_pr__nfet_01v8_lvt[gm]
+  wrdata op_{$code}.txt floor gm7
+  ac dec 100 100meg 2g
+  let zr = real(v(xdut.tn) - v(xdut.tp))
+  let zi = imag(v(xdut.tn) - v(xdut.tp))
+  wrdata ac_{$code}.txt zr zi
+
+  * FINE SWEEP
+  save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd) v(xdut.xladder.rb)
+  tran 20p 190n
+  wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+* Top level: bias, band ladder, core and output buffer
+
+.subckt vco vdd vss en band0 band1 band2 vfine iref outp outn
+
+Xbias vdd vss en iref vbn vbc vbvar vco_bias
+Xladder vdd vss en band0 band1 band2 vbn tp tn vctrl vctrl2 vco_band_ladder
+Xcore vdd vss vbn vbc vbvar vctrl vctrl2 vfine tp tn vco_core
+Xbuf vdd vss en tp tn outp outn vco_buffer
+
+* WIRE ESTIMATES
+* bias lines run about 150 um from the bias block to the core
+Cwvbn vbn vss 25f
+Cwvbc vbc vss 25f
+Cwvbvar vbvar vss 20f
+
+.ends vco

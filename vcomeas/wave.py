@@ -1,0 +1,295 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or figure that cannot be measured."""
+
+
+class NotSettled(MeasureError):
+    """An envelope that still moves at the end of its record."""
+
+
+# READING
+
+
+class Waveforms(dict):
+    """Columns of one wrdata file by vector name, with the file kept for messages."""
+
+    def __init__(self, columns, path):
+        super().__init__(columns)
+        self.path = str(path)
+
+
+def read_wrdata(path, scale="time", rows_needed=2):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the column that must rise row by row ("time", or "frequency" for .ac data);
+    None skips that check, for the one-row files of an operating point.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header_line, names = lines[0]
+    if scale is not None and scale not in names:
+        raise MeasureError(f"{path}: no '{scale}' column in the header on line {header_line} ({' '.join(names)})")
+    for name in names:
+        if names.count(name) > 1:
+            raise MeasureError(f"{path}: column '{name}' appears twice in the header")
+
+    rows = lines[1:]
+    if len(rows) < rows_needed:
+        raise MeasureError(f"{path}: {len(rows)} data row(s), at least {rows_needed} are needed")
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} values, the header names {len(names)} columns")
+
+    try:
+        values = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        values = None
+    if values is None or not np.all(np.isfinite(values)):
+        _raise_garbled(path, names, rows)
+
+    columns = {name: values[:, index].copy() for index, name in enumerate(names)}
+    if scale is not None:
+        steps = np.diff(columns[scale])
+        if np.any(steps <= 0):
+            row = int(np.flatnonzero(steps <= 0)[0]) + 1
+            raise MeasureError(f"{path}: {scale} does not increase at line {rows[row][0]}")
+    return Waveforms(columns, path)
+
+
+def _raise_garbled(path, names, rows):
+    for number, fields in rows:
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                value = None
+            if value is None or not math.isfinite(value):
+                raise MeasureError(f"{path}: line {number}, column '{name}' holds '{field}', not a finite number")
+    raise MeasureError(f"{path}: garbled data")
+
+
+def column(data, name):
+    """One column by vector name; ngspice lower-cases names, so case is ignored as a fallback."""
+    if name in data:
+        return data[name]
+    matches = [key for key in data if key.lower() == name.lower()]
+    if len(matches) == 1:
+        return data[matches[0]]
+    source = getattr(data, "path", "waveform data")
+    raise MeasureError(f"{source}: no column '{name}' (columns: {', '.join(data)})")
+
+
+# WINDOWS AND CROSSINGS
+
+
+def _describe(start, stop):
+    begin = "start" if start is None else f"{start * 1e9:g} ns"
+    end = "end" if stop is None else f"{stop * 1e9:g} ns"
+    return f"window {begin} to {end}"
+
+
+def _pair(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and signal differ in shape ({t.shape} and {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time or signal holds a value that is not finite")
+    return t, v
+
+
+def window(t, v, start=None, stop=None):
+    """The samples of t and v that lie inside [start, stop]."""
+    t, v = _pair(t, v)
+    if start is not None and stop is not None and stop <= start:
+        raise MeasureError(f"{_describe(start, stop)} is empty")
+    inside = np.ones(t.shape, dtype=bool)
+    if start is not None:
+        inside &= t >= start
+    if stop is not None:
+        inside &= t <= stop
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{_describe(start, stop)} holds {np.count_nonzero(inside)} sample(s)")
+    return t[inside], v[inside]
+
+
+def _transitions(t, v, level):
+    above = v >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    rising = above[index + 1]
+    return times, index, rising
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, interpolated linearly between samples."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not '{edge}'")
+    t, v = _pair(t, v)
+    times, _, rising = _transitions(t, v, level)
+    return times[rising] if edge == "rise" else times[~rising]
+
+
+@dataclass
+class _Cycles:
+    t: np.ndarray
+    v: np.ndarray
+    level: float
+    rises: np.ndarray  # first to last rising crossing
+    falls: np.ndarray  # the fall that follows each rise
+    first_sample: np.ndarray  # first sample after each rise
+
+
+def _cycles(t, v, level, start, stop, minimum=3):
+    t, v = window(t, v, start, stop)
+    if level is None:
+        level = 0.5 * (v.min() + v.max())
+    times, index, rising = _transitions(t, v, level)
+
+    # Drop a fall that comes before the first rise, so that falls[k] pairs with rises[k]
+    if len(rising) and not rising[0]:
+        times, index, rising = times[1:], index[1:], rising[1:]
+    rises = times[rising]
+    if len(rises) < minimum:
+        raise MeasureError(
+            f"{_describe(start, stop)} holds {len(rises)} rising crossing(s) of {level:.6g}, "
+            f"at least {minimum} ({minimum - 1} whole periods) are needed")
+    return _Cycles(t, v, level, rises, times[~rising], index[rising] + 1)
+
+
+def _extremes(cycles):
+    # Samples of period k are first_sample[k] up to first_sample[k + 1] - 1
+    bounds = cycles.first_sample
+    segment = cycles.v[bounds[0]:bounds[-1]]
+    offsets = bounds[:-1] - bounds[0]
+    return np.maximum.reduceat(segment, offsets), np.minimum.reduceat(segment, offsets)
+
+
+# FREQUENCY AND DUTY CYCLE
+
+
+def frequency(t, v, level=None, start=None, stop=None):
+    """Frequency in Hz over the whole periods in the window."""
+    cycles = _cycles(t, v, level, start, stop)
+    rises = cycles.rises
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def duty_cycle(t, v, level=None, start=None, stop=None):
+    """High time over period in percent, summed over the whole periods in the window."""
+    cycles = _cycles(t, v, level, start, stop)
+    periods = len(cycles.rises) - 1
+    high = np.sum(cycles.falls[:periods] - cycles.rises[:periods])
+    return 100.0 * high / (cycles.rises[-1] - cycles.rises[0])
+
+
+def cycle_duties(t, v, level=None, start=None, stop=None):
+    """Rising edge times and the duty in percent of the period that each one starts."""
+    cycles = _cycles(t, v, level, start, stop, minimum=2)
+    periods = len(cycles.rises) - 1
+    edges = cycles.rises[:periods]
+    duties = 100.0 * (cycles.falls[:periods] - edges) / np.diff(cycles.rises)
+    return edges, duties
+
+
+def frequency_ratio(t, v_fast, v_slow, start=None, stop=None, level=None):
+    """Frequency of v_fast over that of v_slow in the same window."""
+    return frequency(t, v_fast, level, start, stop) / frequency(t, v_slow, level, start, stop)
+
+
+def clock_settle(t, vp, vn, level, t_enable, low=47.0, high=53.0):
+    """Time from enable to the edge after which both outputs keep every duty within [low, high]."""
+    settled = []
+    for name, v in (("vp", vp), ("vn", vn)):
+        edges, duties = cycle_duties(t, v, level)
+        outside = np.flatnonzero((duties < low) | (duties > high))
+        first = 0 if len(outside) == 0 else int(outside[-1]) + 1
+        if len(duties) - first < 3:
+            raise MeasureError(
+                f"{name}: {len(duties) - first} whole period(s) with duty within {low:g} to {high:g}% "
+                f"at the end of the record, at least 3 are needed")
+        settled.append(edges[first])
+    return max(settled) - t_enable
+
+
+# ENVELOPE AND START-UP
+
+
+def average(t, v, start=None, stop=None):
+    """Time-weighted mean over the window (trapezoid rule)."""
+    t, v = window(t, v, start, stop)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def envelope(t, v, start=None, stop=None):
+    """Half the peak-to-peak of every whole period, at the period's mid time."""
+    level = average(t, v, start, stop)
+    cycles = _cycles(t, v, level, start, stop, minimum=2)
+    highs, lows = _extremes(cycles)
+    t_mid = 0.5 * (cycles.rises[1:] + cycles.rises[:-1])
+    return t_mid, 0.5 * (highs - lows)
+
+
+def settled_amplitude(t_mid, amplitude, t_end, span=100e-9, tolerance=0.02):
+    """Mean envelope over the last span of the record, which must have settled there."""
+    t_mid, amplitude = _pair(t_mid, amplitude)
+    last = amplitude[(t_mid >= t_end - span) & (t_mid <= t_end)]
+    if len(last) < 3:
+        raise NotSettled(f"the last {span * 1e9:g} ns before {t_end * 1e9:g} ns hold {len(last)} period(s), at least 3 are needed")
+    mean = float(np.mean(last))
+    if mean <= 0:
+        raise NotSettled(f"the envelope is zero over the last {span * 1e9:g} ns")
+    spread = (last.max() - last.min()) / mean
+    if spread > tolerance:
+        raise NotSettled(
+            f"the envelope moves by {100 * spread:.2f}% over the last {span * 1e9:g} ns, "
+            f"more than {100 * tolerance:g}%")
+    return mean
+
+
+def t90(t, v, t_enable, span=100e-9, tolerance=0.02):
+    """Time from enable until the envelope reaches 0.9 of its final amplitude for good."""
+    t, v = _pair(t, v)
+    t_mid, amplitude = envelope(t, v)
+    final = settled_amplitude(t_mid, amplitude, t[-1], span, tolerance)
+    threshold = 0.9 * final
+
+    # Interpolate between the last period below threshold and the next one
+    below = np.flatnonzero(amplitude < threshold)
+    if len(below) == 0:
+        crossing = t_mid[0]
+    else:
+        k = int(below[-1])
+        crossing = t_mid[k] + (threshold - amplitude[k]) * (t_mid[k + 1] - t_mid[k]) / (amplitude[k + 1] - amplitude[k])
+    if crossing < t_enable:
+        raise MeasureError(
+            f"the envelope reaches 90% at {crossing * 1e9:g} ns, before the enable at {t_enable * 1e9:g} ns")
+    return crossing - t_enable
+
+
+# SWING
+
+
+def swing_pct(t, v, vdd, start=None, stop=None):
+    """Lowest high level less highest low level over the whole periods, in percent of vdd."""
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd} V is not positive")
+    cycles = _cycles(t, v, None, start, stop)
+    highs, lows = _extremes(cycles)
+    return 100.0 * (highs.min() - lows.max()) / vdd
