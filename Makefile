@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 RUN := PATH=$(CURDIR)/$(BIN):$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables test sim check signoff pending clean
+.PHONY: all venv tables test sim check signoff pending crossings clean
 
 all: check
 
@@ -42,6 +42,12 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: test signoff pending
+
+# ONCE-ONLY CROSSING RUNS
+# Results go into the design notes by hand; this is not part of CI.
+crossings: venv
+	$(RUN) signoff sim sweeps/crossings.toml tuning startup \
+	  --corner ss_cold_1v98,ff_hot_1v62,ff_hot_rc_high,ss_cold_rc_low --out build/crossings
 
 clean:
 	rm -rf build

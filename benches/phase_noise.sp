@@ -18,7 +18,11 @@ Vf vfs 0 0.9
 Rf vfs vfine 1k
 
 * REFERENCE
-Iref vdd iref 20u
+* 20 uA out of a PMOS mirror, the source an on-chip reference would be, with 10 MOhm and
+* 1 pF of wiring and leakage; its compliance ends at vdd while en is low
+Iset pref 0 20u
+Xsrc_d pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsrc iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Rrefs iref 0 10meg
 Crefs iref 0 1p
 
@@ -34,7 +38,6 @@ Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
 
 * TANK RESPONSE
 op

@@ -10,9 +10,9 @@ import numpy as np
 
 from vcomeas import tank
 from vcomeas import tuning as tune
-from vcomeas.wave import (MeasureError, average, column, cycle_duties, clock_settle, duty_cycle,
-                          envelope, frequency, frequency_ratio, read_wrdata, settled_amplitude,
-                          swing_pct, t90)
+from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
+                          envelope, frequency, frequency_ratio, read_wrdata, swing_pct, t90,
+                          window)
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -33,15 +33,33 @@ def load(name):
 
 # FUNCTION
 def function():
+    """Divide ratio from the periods of both clocks; a clock with under three edges in the window
+    is counted instead, so a dead oscillator still gives a figure that fails the row."""
     data = load("function.txt")
     t = data["time"]
     start = t[-1] - 150e-9
-    outp, outn = column(data, "v(outp)"), column(data, "v(outn)")
-    figure("div_ratio", frequency_ratio(t, outp, column(data, "v(qp)"), start=start), 6)
-    figure("div_ratio", frequency_ratio(t, outn, column(data, "v(qn)"), start=start), 6)
-    figure("swing_pct", swing_pct(t, outp, VDD, start=start))
-    figure("swing_pct", swing_pct(t, outn, VDD, start=start))
-    figure("f_mhz", frequency(t, outp, VDD / 2, start=start) / 1e6)
+    level = VDD / 2
+    for side in ("p", "n"):
+        out, divided = column(data, f"v(out{side})"), column(data, f"v(q{side})")
+        try:
+            ratio = frequency_ratio(t, out, divided, start=start, level=level)
+        except MeasureError as error:
+            print(f"outputs out{side} and q{side} counted, not timed: {error}")
+            ratio = edge_ratio(t, out, divided, level, start=start)
+        figure("div_ratio", ratio, 6)
+    for side in ("p", "n"):
+        out = column(data, f"v(out{side})")
+        try:
+            figure("swing_pct", swing_pct(t, out, VDD, start=start))
+        except MeasureError as error:
+            # a stuck output swings by its whole excursion in the window, which is near zero
+            print(f"out{side} swing taken over the window, not per cycle: {error}")
+            _, held = window(t, out, start)
+            figure("swing_pct", (held.max() - held.min()) / VDD * 100)
+    try:
+        figure("f_mhz", frequency(t, column(data, "v(outp)"), level, start=start) / 1e6)
+    except MeasureError as error:
+        print(f"no output frequency: {error}")
     figure("idd_ma", -average(t, column(data, "i(vdd)"), start=start) * 1e3)
 
 
@@ -113,7 +131,7 @@ def tuning():
 
 
 # STARTUP
-ENABLE_S = 20.1e-9
+ENABLE_S = 20.15e-9
 
 
 def startup():

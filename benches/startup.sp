@@ -7,8 +7,9 @@ Vdd vdd 0 {vdd}
 Vdiv vdiv 0 {vdd}
 
 * CONTROLS
-* en rises at 20 ns with a 200 ps edge; the operating point is solved with en low
-Ven ens 0 pwl(0 0 20n 0 20.2n {vdd})
+* en rises at 20.05 ns with a 200 ps edge, off the noise source's 0.1 ns grid, since a noise step
+* and the edge at one instant collapsed the time step; the operating point is solved with en low
+Ven ens 0 pwl(0 0 20.05n 0 20.25n {vdd})
 Ren ens en 1k
 Vb0 b0s 0 0
 Rb0 b0s band0 1k
@@ -20,14 +21,21 @@ Vf vfs 0 0.3
 Rf vfs vfine 1k
 
 * REFERENCE
-Iref vdd iref 20u
+* 20 uA out of a PMOS mirror, the source an on-chip reference would be, with 10 MOhm and
+* 1 pF of wiring and leakage; its compliance ends at vdd while en is low
+Iset pref 0 20u
+Xsrc_d pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsrc iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Rrefs iref 0 10meg
 Crefs iref 0 1p
 
 * START-UP NOISE
-* Seeded gaussian current across the tank, 0.9 uA rms at 0.1 ns steps (5 GHz); the phase_noise
+* Seeded gaussian current across the tank, 0.9 uA rms at 0.1 ns steps (5 GHz), until 300 ns
+* so that the settled amplitude is read without it; the phase_noise
 * bench's .noise run gives 13 pA per root Hz across the tank at tt, 0.92 uA over 5 GHz
-Ikick xdut.tp xdut.tn dc 0 trrandom(2 0.1n 0 0.9u 0)
+Vnoise noise 0 dc 0 trrandom(2 0.1n 0 0.9u 0)
+Vwindow window 0 pwl(0 1 300.05n 1 300.15n 0)
+Bkick xdut.tp xdut.tn i=v(noise)*v(window)
 
 Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
 Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
@@ -36,7 +44,6 @@ Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
 setplot const
 compose bits values 0 1
 compose fines values 0.3 1.5

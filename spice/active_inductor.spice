@@ -1,15 +1,14 @@
-* Differential gyrator: PMOS transconductors, triode control devices, gate-node pair, cascoded sinks
-
 .subckt active_inductor vdd vss vbn vbc vctrl vctrl2 tp tn
 
 * TRANSCONDUCTORS
-* 0.5 mA each at gm/ID near 7; L = 0.35 keeps the tank common mode up for the control path
+* 0.5 mA each at gm/ID near 7. The shortest LVT length keeps VSG3 low and the tank common mode
+* up for the control path.
 XM3 tp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 XM4 tn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * CONTROL DEVICES
-* Main segment on vctrl, second segment (same size and 5.5 um fingers) on vctrl2. Each sits in a well tied to its own
-* tank node, so its threshold carries no body effect and tracks the replica in the ladder.
+* Main segment on vctrl, second segment of the same size on vctrl2. Each sits in a well tied to
+* its own tank node, so its threshold carries no body effect and tracks the replicas in the ladder.
 XM5a gp vctrl tp tp sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
 XM6a gn vctrl tn tn sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
 XM5b gp vctrl2 tp tp sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74

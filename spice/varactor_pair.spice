@@ -1,10 +1,8 @@
-* Fine-tune varactors, three AC-coupled sections a side with staggered gate bias
-
 .subckt varactor_pair vss vbvar vfine tp tn
 
 * GATE BIAS TAPS
-* 10 uA from the bias block sets vbvar near 1.25 V; the taps step 0.35 V, about the width
-* of one varactor's C-V step, so the summed C-V stays nearly straight over 0.3 to 1.5 V
+* 10 uA from the bias block sets vbvar near 1.2 V. The taps step about 0.4 V, near the width of
+* one varactor's C-V step, so the summed C-V stays nearly straight over most of 0.3 to 1.5 V.
 XRtop vbvar tapm vss sky130_fd_pr__res_high_po w=0.35 l=46.4
 XRmid tapm tapl vss sky130_fd_pr__res_high_po w=0.35 l=46.4
 XRbot tapl vss vss sky130_fd_pr__res_high_po w=0.35 l=52.9

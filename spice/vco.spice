@@ -1,5 +1,3 @@
-* Top level: bias, band ladder, core and output buffer
-
 .subckt vco vdd vss en band0 band1 band2 vfine iref outp outn
 
 Xbias vdd vss en iref vbn vbc vbvar vco_bias

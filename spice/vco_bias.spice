@@ -1,5 +1,3 @@
-* Bias: NMOS mirror gate and cascode gate from the 20 uA reference, varactor bias current
-
 .subckt vco_bias vdd vss en iref vbn vbc vbvar
 
 * ENABLE
@@ -7,7 +5,7 @@ XIp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XIn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE
-* Four unit fingers (2/1) at 5 uA each; every sink in the core repeats this finger
+* Four unit fingers (2/1) at 5 uA each. Every sink in the core repeats this finger.
 XMref iref vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * The diode closes through an enable switch, so a low en opens it and XMoff grounds the mirror line
 XMsw iref en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

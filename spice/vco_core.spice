@@ -1,5 +1,3 @@
-* Oscillator core: active inductor, negative-gm pair and varactors
-
 .subckt vco_core vdd vss vbn vbc vbvar vctrl vctrl2 vfine tp tn
 
 Xind vdd vss vbn vbc vctrl vctrl2 tp tn active_inductor

@@ -11,6 +11,7 @@ from vcomeas.wave import (
     clock_settle,
     column,
     crossings,
+    edge_ratio,
     cycle_duties,
     duty_cycle,
     envelope,
@@ -85,7 +86,7 @@ def test_read_ngspice_pulse():
         ("wrdata_nan.txt", "line 3, column 'v(outp)' holds 'nan'"),
         ("wrdata_ragged.txt", "line 3 has 2 values"),
         ("wrdata_no_time.txt", "no 'time' column"),
-        ("wrdata_time_repeats.txt", "time does not increase at line 4"),
+        ("wrdata_time_falls.txt", "time does not increase at line 4"),
     ],
 )
 def test_read_bad_file(name, message):
@@ -93,6 +94,23 @@ def test_read_bad_file(name, message):
         read_wrdata(CASES / name)
     assert name in str(caught.value)
     assert message in str(caught.value)
+
+
+def test_repeated_time_keeps_last_row():
+    data = read_wrdata(CASES / "wrdata_time_repeats.txt")
+    assert list(data["time"]) == [0.0, 2e-13, 4e-13]
+    assert column(data, "v(outp)")[1] == pytest.approx(0.90008796)
+
+
+def test_frequency_scale_and_operating_point_files():
+    response = read_wrdata(CASES / "wrdata_ac.txt", scale="frequency")
+    assert list(response["frequency"]) == [1e6, 3.16227766e6, 1e7]
+    with pytest.raises(MeasureError, match="no 'time' column"):
+        read_wrdata(CASES / "wrdata_ac.txt")
+    point = read_wrdata(CASES / "wrdata_op.txt", scale=None, rows_needed=1)
+    assert column(point, "gm7")[0] == pytest.approx(1.8258248e-3)
+    with pytest.raises(MeasureError, match="1 data row"):
+        read_wrdata(CASES / "wrdata_op.txt", scale=None)
 
 
 def test_missing_column():
@@ -326,3 +344,20 @@ def test_swing_full():
     t = uneven_time(30e-9)
     v, _, _ = square_train(t, [0.37] * 12, low=0.05, high=1.75)
     assert swing_pct(t, v, VDD) == pytest.approx(100 * 1.70 / VDD, rel=EXACT)
+
+
+def test_edge_ratio_counts_a_divide_by_two():
+    t = np.linspace(0, 100e-9, 20001)
+    fast = np.where(np.sin(2 * np.pi * 400e6 * t) > 0, 1.8, 0.0)
+    slow = np.where(np.sin(2 * np.pi * 200e6 * t + 0.3) > 0, 1.8, 0.0)
+    assert edge_ratio(t, fast, slow, 0.9) == pytest.approx(2.0, abs=0.06)
+    assert edge_ratio(t, slow, fast, 0.9) == pytest.approx(0.5, abs=0.02)
+
+
+def test_edge_ratio_of_dead_clocks():
+    t = np.linspace(0, 100e-9, 20001)
+    fast = np.where(np.sin(2 * np.pi * 400e6 * t) > 0, 1.8, 0.0)
+    stuck = np.zeros_like(t)
+    assert edge_ratio(t, stuck, stuck, 0.9) == 0.0
+    assert edge_ratio(t, stuck, fast, 0.9) == 0.0
+    assert edge_ratio(t, fast, stuck, 0.9) == pytest.approx(40, abs=1)

@@ -66,9 +66,15 @@ def read_wrdata(path, scale="time", rows_needed=2):
     columns = {name: values[:, index].copy() for index, name in enumerate(names)}
     if scale is not None:
         steps = np.diff(columns[scale])
-        if np.any(steps <= 0):
-            row = int(np.flatnonzero(steps <= 0)[0]) + 1
+        if np.any(steps < 0):
+            row = int(np.flatnonzero(steps < 0)[0]) + 1
             raise MeasureError(f"{path}: {scale} does not increase at line {rows[row][0]}")
+        # wrdata prints 8 significant digits, so sub-femtosecond steps after a breakpoint
+        # print as repeated times; the last row of each repeat is kept
+        keep = np.append(steps > 0, True)
+        columns = {name: values[keep] for name, values in columns.items()}
+        if len(columns[scale]) < rows_needed:
+            raise MeasureError(f"{path}: {len(columns[scale])} distinct {scale} value(s), at least {rows_needed} are needed")
     return Waveforms(columns, path)
 
 
@@ -211,6 +217,17 @@ def cycle_duties(t, v, level=None, start=None, stop=None):
 def frequency_ratio(t, v_fast, v_slow, start=None, stop=None, level=None):
     """Frequency of v_fast over that of v_slow in the same window."""
     return frequency(t, v_fast, level, start, stop) / frequency(t, v_slow, level, start, stop)
+
+
+def edge_ratio(t, v_fast, v_slow, level, start=None, stop=None):
+    """Rising edges of v_fast per rising edge of v_slow in the window, as a counter would give.
+
+    A slow clock with no edge counts as one, so a dead divider reads as the fast clock's own
+    edge count and a dead fast clock reads 0; either fails a ratio row near 2.
+    """
+    fast = crossings(*window(t, v_fast, start, stop), level, "rise")
+    slow = crossings(*window(t, v_slow, start, stop), level, "rise")
+    return len(fast) / max(len(slow), 1)
 
 
 def clock_settle(t, vp, vn, level, t_enable, low=47.0, high=53.0):

@@ -1,0 +1,57 @@
+# maple-gyrator: 400 MHz active-inductor VCO on SKY130
+
+maple-gyrator is a voltage-controlled oscillator for the 401 to 406 MHz MedRadio band of a
+wearable and implantable patient monitor, designed at transistor level on SKY130 for 1.62 to
+1.98 V and -10 to 70 C. Its inductor is a differential tunable active inductor (a gyrator whose
+triode PMOS control devices set the inductance), not a spiral. A 3-bit band code selects the
+inductance, a 0.3 to 1.5 V fine-tune voltage drives AC-coupled MOS varactors, and a self-biased
+buffer turns the tank swing into a differential rail-to-rail clock for a divide-by-two flip-flop.
+
+```
+ iref 20 uA --> vco_bias --- vbn, vbc, vbvar -------------------------+
+ en ---------->    |                                                   v
+ band[2:0] --> vco_band_ladder -- vctrl, vctrl2 --> vco_core -- tp, tn --> vco_buffer --> outp, outn
+                   ^ tank common mode <------------ (active_inductor,
+                                                     negative_gm,
+ vfine ---------------------------------------->    varactor_pair)
+```
+
+## Results
+
+Worst case over the five corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and
+70 C) from the whole `signoff run` of signoff/vco.toml. Every figure is from the schematic with
+junction areas and estimated wire loads; no layout is drawn yet and the model is not built yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+The verdict of that run is SIGNOFF OPEN: every failing item stands in signoff/pending, with its
+best figure and reason. The two stretch rows (supply pushing and the Leeson phase-noise estimate)
+gate nothing and are missed. The phase noise is an estimate from the tank Q of an .ac run and the
+current noise of a .noise run, since ngspice has no periodic noise analysis.
+
+## Using it
+
+The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with venv, and the
+`signoff` command, which is the project's sign-off tool: only its last line SIGNOFF PASS is
+signed off. Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the Python environment and runs the whole VCO at typical (the function bench through `signoff sim`) |
+| `make check` | runs the tests, then `signoff run` whole on every configuration in signoff/, then prints the pending list |
+
+`make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, and `make crossings` runs the
+once-only supply and passive crossings of sweeps/crossings.toml. `.ci/run` installs what is
+missing and calls `make check`.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair, vco_buffer |
+| benches/ | ngspice decks for signoff and post.py, which prints their figures |
+| vcomeas/ | the measurement module: frequency, duty cycle, envelope, start-up, tuning figures, tank Q and the Leeson estimate |
+| sizing/ | gm/ID table generator and lookup, junction-area check |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | design notes, design review, design failures, gm/ID tables, buffer notes |

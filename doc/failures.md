@@ -1,0 +1,51 @@
+# Design failures
+
+Each note gives what failed, why, and what was done. Figures are from the schematic.
+
+## Plain PMOS fingers of 2 um at L = 2 um did not simulate
+
+A pfet_01v8 of w = 4, l = 2, nf = 2 stopped ngspice with "Vsat at current temperature is not positive": the 2 um finger falls into a model bin with a bad vsat. The same device with one finger, or with l = 1, is clean. The PMOS mirrors now use w = 2, l = 1 fingers or single-finger w = 4, l = 2 devices.
+
+## Overdrive from I*R followed neither poly nor temperature
+
+The first ladder set the control overdrive as a replica of M5 in weak inversion plus a string current times res_high_po, with the replica's current drawn through the sense resistors. At band 0 and 0.3 V the frequency fell from 309 MHz at ff_cold to 248 MHz at ff_hot, 20% for temperature alone, and band 7 at ff_hot topped out at 423 MHz, under the 460 MHz of coverage_high. The overdrive is now taken between two diode stacks of M5's own device at two current densities, the string only interpolates between them, and a PMOS feed returns the replicas' current into the sensed common mode. The spread from ff_cold to ff_hot at band 0 fell to 15%.
+
+## Band 3 to 4 gap at ss_cold
+
+With the second segment's gates parked at vdd, the off segment accumulated and loaded each tank node with 86 fF at ss_cold against 56 fF at tt, so switching it on lowered the capacitance at ss_cold and raised it at tt. The band 3 to 4 step was 13% at ss_cold and 4% at tt, and the overlap at ss_cold was -2.5%. The off segment's gates are now parked on the sensed common mode (V_GS near zero, 36 to 39 fF at every corner), and the segment was made equal to the main one.
+
+## Varactor model overflow in the operating point
+
+Newton from zero, and in one mismatch sample gmin stepping too, drove a varactor's internal node to about 100 V, where the kit model's log(cosh()) overflows and ngspice prints an error that voids the run. The operating point now goes straight to source stepping (`noopiter gminsteps=0` in [spice] options), which converges to the same point on every corner and sample tried.
+
+## Time step collapse at the enable edge
+
+In function and startup, the enable edge at 20 ns fell on a step of the 0.1 ns noise source, and ngspice stopped with a time step of 2.5e-23 s at some corners. The edge now starts at 20.05 ns, off the noise grid.
+
+## Reference pin at 73 V while disabled
+
+An ideal 20 uA source with 10 MOhm drove iref to 73 V while en was low, since the disabled bias takes no current. The benches now feed iref from a PMOS mirror of 20 uA, whose compliance ends at vdd, as an on-chip reference would.
+
+## Sense feed mismatch set the frequency spread
+
+With 40 kOhm sense resistors and 4 um2 feed and sink devices, the feed's mirror error flowed through the sense resistors into the overdrive of M5 and M6 in every band, and the spread at band 4 was 1.555% over 30 samples, over the 1.5% row. The sense resistors are now 20 kOhm a side, and the feed and sinks are long devices of 16 to 32 um2 at low gm/ID. The spread is 0.89%.
+
+## Band 7 stopped once the buffer was in place
+
+With a 0.25 mA tail the small-signal gm/2 of the pair was 0.96 to 1.5 times the tank's loss. The
+final buffer loads each tank node with 22 to 28 kOhm and about 30 fF, and band 7 at 0.3 V then
+decayed after the kick at tt, so the tuning bench gave no figure at three corners. Doubling the
+tail to 0.5 mA gave 1.6 to 2.7 times, but the larger swing (170 to 300 mV across M5) and the
+pair's capacitance lowered every band by about 10%, so coverage_high fell to 405 MHz at ff_hot.
+A 0.375 mA tail (M7 and M8 at 36/0.3) starts every band at every corner with 1.2 to 2.0 times.
+
+## Negative-gm margin under three times (open)
+
+The specification asks for about three times the tank loss at the weakest corner and band. The
+active inductor's Q is near 0.5, so three times would need about 0.6 mA of tail and a swing far
+over the control overdrive. The margin is printed by the tuning bench and the item stands in the
+pending list.
+
+## Slow amplitude modulation at ss_cold (open)
+
+At ss_cold the envelope swings by 4 to 5% with a period near 200 ns after start-up, so the startup bench gives no figure there. The tank common mode moves with amplitude, the ladder follows it through the sense resistors, and the control path at ss_cold has under 1 mV above the ladder sink's compliance, so the loop through vctrl is slow and poorly damped. It stands in the pending list with the start-up rows.
