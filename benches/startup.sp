@@ -32,7 +32,7 @@ Crefs iref 0 1p
 * START-UP NOISE
 * Seeded gaussian current across the tank, 0.9 uA rms at 0.1 ns steps (5 GHz), until 300 ns
 * so that the settled amplitude is read without it; the phase_noise
-* bench's .noise run gives 13 pA per root Hz across the tank at tt, 0.92 uA over 5 GHz
+* bench's .noise run gives 14 pA per root Hz across the tank at tt, about 1 uA over 5 GHz
 Vnoise noise 0 dc 0 trrandom(2 0.1n 0 0.9u 0)
 Vwindow window 0 pwl(0 1 300.05n 1 300.15n 0)
 Bkick xdut.tp xdut.tn i=v(noise)*v(window)

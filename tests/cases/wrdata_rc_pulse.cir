@@ -1,4 +1,5 @@
 RC pulse for the wrdata reader tests
+* Writes wrdata_rc_pulse.txt beside it, which is committed as generated: ngspice -b wrdata_rc_pulse.cir
 .option noinit
 v1 a 0 pulse(0 1.8 1n 50p 50p 2n 4n)
 r1 a b 1k

@@ -24,7 +24,25 @@ junction areas and estimated wire loads; no layout is drawn yet and the model is
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| Coverage, lowest band edge | at most 398 MHz | 387.8 MHz | ss_cold | met |
+| Coverage, highest band edge | at least 460 MHz | 443.7 MHz | ff_hot | missed, pending |
+| Fine-tune reversals | 0 | 0 | all | met |
+| Band overlap | at least 15% | -2.8% | ss_cold | missed, pending |
+| Fine-tune gain at band centre | 25 to 70 MHz/V | 26.3 to 54.7 MHz/V | ss_hot, ff_cold | met |
+| Duty cycle at band edges | 47 to 53% | 49.7 to 50.8% | ss_cold, ss_hot | met |
+| Supply current at tt, buffer included | at most 3.5 mA | 1.755 mA | tt | met |
+| Start-up, enable to 90% amplitude | at most 250 ns | 142 to 186 ns at four corners | ss_cold gives no figure | pending |
+| Buffer start-up | at most 250 ns | 130 to 184 ns at four corners | ss_cold gives no figure | pending |
+| Frequency spread at band 4, 30 samples | sigma at most 1.5% | 0.87% | tt | met |
+| Duty cycle under mismatch | 47 to 53% | 49.9 to 51.3% | tt | met |
+| Divide-by-two clock at tt | 1.99 to 2.01 | 2.0002 | tt | met |
+| Divide-by-two clock | 1.99 to 2.01 | 1.9995 to 2.001 | all | met |
+| Output swing | at least 90% of vdd | 102.4% | ff_hot | met |
+| Buffer loop phase margin | at least 60 deg | 74.6 deg | ss_cold | met |
+| Model agreement | at most 2% | not built | | pending |
+| Calibration logic (five rows) | | not built | | pending |
+| Supply pushing (stretch) | at most 30 MHz/V | 369.5 MHz/V | ss_cold | missed |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -92.2 dBc/Hz | ss_hot | missed |
 
 The verdict of that run is SIGNOFF OPEN: every failing item stands in signoff/pending, with its
 best figure and reason. The two stretch rows (supply pushing and the Leeson phase-noise estimate)

@@ -49,3 +49,12 @@ pending list.
 ## Slow amplitude modulation at ss_cold (open)
 
 At ss_cold the envelope swings by 4 to 5% with a period near 200 ns after start-up, so the startup bench gives no figure there. The tank common mode moves with amplitude, the ladder follows it through the sense resistors, and the control path at ss_cold has under 1 mV above the ladder sink's compliance, so the loop through vctrl is slow and poorly damped. It stands in the pending list with the start-up rows.
+
+## Later operating points fall back to ngspice's transient op (open)
+
+With source stepping alone, the operating point that ngspice solves again for .ac, .noise or a
+second transient sometimes fails to step and is found by ngspice's transient op instead; signoff
+notes it for the tuning, mismatch, pushing and phase_noise benches. Turning plain Newton back on
+after the first operating point removed the fallback at tt but overflowed the varactor model's
+cosh at ff_hot, so it was taken out again. The first operating point of every run converges by
+source stepping.
