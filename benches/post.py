@@ -14,9 +14,17 @@ from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycl
                           envelope, frequency, frequency_ratio, read_wrdata, swing_pct, t90,
                           window)
 
-RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
-VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+def setting(name):
+    """A run setting that signoff passes in the environment; a post without it must not guess."""
+    if name not in os.environ:
+        sys.exit(f"post: {name} is not set; run the bench through signoff, or set it by hand")
+    return os.environ[name]
+
+
+RUN = Path(setting("SIGNOFF_DIR"))
+VDD = float(setting("SIGNOFF_VDD"))
+TEMP = float(setting("SIGNOFF_TEMP"))
 THERMAL_VOLTAGE_27C = 0.02587
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
 LEVEL_NS = 25.0
