@@ -1,9 +1,6 @@
 * phase_noise: Leeson estimate at band 4, vfine 0.9 V, from .ac tank Q and .noise of the core
 .include spice/vco.spice
-
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vdiv vdiv 0 {vdd}
+.include benches/fixture.spice
 
 * CONTROLS
 Ven ens 0 {vdd}
@@ -17,23 +14,11 @@ Rb2 b2s band2 1k
 Vf vfs 0 0.9
 Rf vfs vfine 1k
 
-* REFERENCE
-* 20 uA out of a PMOS mirror, the source an on-chip reference would be, with 10 MOhm and
-* 1 pF of wiring and leakage; its compliance ends at vdd while en is low
-Iset pref 0 20u
-Xsrc_d pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsrc iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Rrefs iref 0 10meg
-Crefs iref 0 1p
-
 * PROBE AND KICK
 * Iprobe is the .ac and .noise input across the tank; the kick starts the amplitude run
 Iprobe xdut.tp xdut.tn dc 0 ac 1
 Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 
-Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
-Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
-Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
 
 .control
 set wr_singlescale

@@ -1,11 +1,8 @@
 * tuning: every band, vfine stepped 0.3 to 1.5 V, 25 ns a level
 .include spice/vco.spice
+.include benches/fixture.spice
 
-* SUPPLIES
 .csparam supply={vdd}
-Vdd vdd 0 {vdd}
-Vdiv vdiv 0 {vdd}
-
 * CONTROLS
 * en high from the start so the operating point holds the bias; band pins set per run
 Ven ens 0 {vdd}
@@ -21,15 +18,6 @@ Rb2 b2s band2 1k
 Vf vfs 0 pwl(0 0.3 65n 0.3 65.5n 0.6 90n 0.6 90.5n 0.8 115n 0.8 115.5n 1.0 140n 1.0 140.5n 1.2 165n 1.2 165.5n 1.5 190n 1.5)
 Rf vfs vfine 1k
 
-* REFERENCE
-* 20 uA out of a PMOS mirror, the source an on-chip reference would be, with 10 MOhm and
-* 1 pF of wiring and leakage; its compliance ends at vdd while en is low
-Iset pref 0 20u
-Xsrc_d pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsrc iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Rrefs iref 0 10meg
-Crefs iref 0 1p
-
 * KICK
 * 1 ns, 20 uA differential pulse in place of a small initial condition
 Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
@@ -37,9 +25,6 @@ Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 * SMALL-SIGNAL PROBE
 Iprobe xdut.tp xdut.tn dc 0 ac 1
 
-Xdut vdd 0 en band0 band1 band2 vfine iref outp outn vco
-Xdivp outp dp 0 0 vdiv vdiv qp dp sky130_fd_sc_hd__dfxbp_1
-Xdivn outn dn 0 0 vdiv vdiv qn dn sky130_fd_sc_hd__dfxbp_1
 
 .control
 set wr_singlescale

@@ -67,7 +67,7 @@ missing and calls `make check`.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair, vco_buffer |
-| benches/ | ngspice decks for signoff and post.py, which prints their figures |
+| benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads) and post.py, which prints their figures |
 | vcomeas/ | the measurement module: frequency, duty cycle, envelope, start-up, tuning figures, tank Q and the Leeson estimate |
 | sizing/ | gm/ID table generator and lookup, junction-area check |
 | signoff/ | the configuration, the locked limits and the pending list |
