@@ -26,7 +26,7 @@ set wr_vecnames
 
 * TANK RESPONSE
 op
-let gm7 = @m.xdut.xcore.xneg.xm7a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7c.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm7 = @m.xdut.xcore.xneg.xm7.msky130_fd_pr__nfet_01v8_lvt[gm]
 wrdata pn_op.txt gm7
 ac dec 200 100meg 2g
 let zr = real(v(xdut.tn) - v(xdut.tp))

@@ -47,7 +47,7 @@ foreach code 0 1 2 3 4 5 6 7
   * The pair's gm at the balanced point gives the small-signal margin over the tank loss.
   op
   let floor = v(xdut.xladder.rb)
-  let gm7 = @m.xdut.xcore.xneg.xm7a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7c.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm7 = @m.xdut.xcore.xneg.xm7.msky130_fd_pr__nfet_01v8_lvt[gm]
   wrdata op_{$code}.txt floor gm7
   ac dec 100 100meg 2g
   let zr = real(v(xdut.tn) - v(xdut.tp))

@@ -1,19 +1,16 @@
-.subckt negative_gm vss vbn tailb tailc tp tn
+.subckt negative_gm vss taila tailb tailc tp tn
 
 * PAIR
-* Three segments near weak inversion, each on its own tail group, so V_GS7 stays put as the tail
-* scales with the band code. An off group leaves its segment with no current.
-XM7a tp tn s7a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XM8a tn tp s7a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XM7b tp tn s7b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM8b tn tp s7b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM7c tp tn s7c vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.3 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
-XM8c tn tp s7c vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.3 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* Near weak inversion, so a margin of three costs little swing. L = 0.3 keeps gds7 a small
+* part of the tank loss.
+XM7 tp tn s7 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XM8 tn tp s7 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * TAIL
-* Unit fingers of the bias mirror, no cascode: group a always on, b on tailb and c on tailc
-XMta s7a vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XMtb s7b tailb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-XMtc s7c tailc vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142
+* Uncascoded low-density units (6/0.5 at 5 uA) that saturate near 60 mV. Group a is always on,
+* b follows band1 and c band2, as the tank loss grows with the segments.
+XMta s7 taila vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=80 ad=69.6 as=71.34 pd=503.2 ps=515.8
+XMtb s7 tailb vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.3
+XMtc s7 tailc vss vss sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=70 ad=60.9 as=62.64 pd=440.3 ps=452.9
 
 .ends negative_gm

@@ -1,8 +1,8 @@
 .subckt vco vdd vss en band0 band1 band2 vfine iref outp outn
 
 Xbias vdd vss en iref vbn vbc vbvar vco_bias
-Xladder vdd vss en band0 band1 band2 vbn tp tn vctrl vctrlb vctrlc tailb tailc park vco_band_ladder
-Xcore vdd vss vbn vbc vbvar vfine tp tn vctrl vctrlb vctrlc tailb tailc park vco_core
+Xladder vdd vss en band0 band1 band2 vbn tp tn vctrl vctrlb vctrlc vctrld taila tailb tailc park vco_band_ladder
+Xcore vdd vss vbn vbc vbvar vfine tp tn vctrl vctrlb vctrlc vctrld taila tailb tailc park vco_core
 Xbuf vdd vss en tp tn outp outn vco_buffer
 
 * WIRE ESTIMATES
@@ -10,6 +10,7 @@ Xbuf vdd vss en tp tn outp outn vco_buffer
 Cwvbn vbn vss 25f
 Cwvbc vbc vss 25f
 Cwvbvar vbvar vss 20f
+Cwtaila taila vss 15f
 Cwtailb tailb vss 15f
 Cwtailc tailc vss 15f
 

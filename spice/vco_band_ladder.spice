@@ -1,4 +1,4 @@
-.subckt vco_band_ladder vdd vss en band0 band1 band2 vbn tp tn vctrl vctrlb vctrlc tailb tailc park
+.subckt vco_band_ladder vdd vss en band0 band1 band2 vbn tp tn vctrl vctrlb vctrlc vctrld taila tailb tailc park
 
 * CODE INVERTERS
 XI0p b0n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -7,6 +7,34 @@ XI1p b1n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XI1n b1n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI2p b2n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2n b2n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SEGMENT DECODE
+* Segments switch in as a thermometer: b from code 2, c from code 4, d from code 6
+XNo1 no12 band1 x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNo2 x1 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNo3 no12 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNo4 no12 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp segb no12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIbn segb no12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNa1 na12 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNa2 na12 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNa3 na12 band1 x2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNa4 x2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIdp segd na12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIdn segd na12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* LOW-DENSITY BIAS
+* The ladder sinks, the tail and the gate-node pair's tail run at a fifth of the mirror's
+* density (6/0.5 units at 5 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode
+* charges the tail's gates within the start-up budget.
+XMnl pl vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMpoffl pl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdl taila taila vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+XMoffl taila enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE SENSE
 * 20 kOhm a side loads the tank by 40 kOhm differential, about 3% of its loss, and keeps the
@@ -24,38 +52,45 @@ XMps vcm pf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XMpoff pf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICAS
-* Two diode stacks of M5's own device (L = 0.5, each unit in its own well on its source, as M5 is)
-* at two current densities. Their source-gate voltages carry M5's threshold, and the density
-* ratio, not the poly sheet resistance, sets the overdrive span of the taps.
-XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
-XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
-XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
-XMa4 ra ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
-XMsa ra vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMb4 b4 rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMb5 rb rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMsb rb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two diode stacks of M5's own device (2 um fingers at L = 0.5, each unit in its own well on its
+* source, as M5 is) at two current densities. Their source-gate voltages carry M5's threshold,
+* and their density ratio of three, not the poly sheet resistance, sets the overdrive span of the taps.
+XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMa4 ra ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMsa ra taila vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMb4 rb rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMsb rb taila vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * STRING
-* Eight taps from ra (lowest overdrive) to rb, 25 kOhm a step
-XR1 ra t1 vss sky130_fd_pr__res_high_po w=0.35 l=8.8
-XR2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=8.8
-XR3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=8.8
-XR4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=8.8
-XR5 t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=8.8
-XR6 t5 t6 vss sky130_fd_pr__res_high_po w=0.35 l=8.8
-XR7 t6 rb vss sky130_fd_pr__res_high_po w=0.35 l=8.8
+* Fifteen 10 kOhm steps from ra (lowest overdrive) to rb
+XR1 ra t1 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR5 t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR6 t5 t6 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR7 t6 t7 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR8 t7 t8 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR9 t8 t9 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR10 t9 t10 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR11 t10 t11 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR12 t11 t12 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR13 t12 t13 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR14 t13 t14 vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR15 t14 rb vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 
 * TAP SELECT
-* An 8:1 tree of transmission gates, band0 first. Each code's tap is chosen with its segments,
-* so the map steps evenly although the width steps do not.
-Xs0 ra t4 band0 b0n m0 vdd vss ladder_mux2
-Xs1 t1 t5 band0 b0n m1 vdd vss ladder_mux2
-Xs2 t2 t6 band0 b0n m2 vdd vss ladder_mux2
-Xs3 t3 rb band0 b0n m3 vdd vss ladder_mux2
+* An 8:1 tree of transmission gates, band0 first. Each code has its own tap, chosen with its
+* segments from the tuning runs, so the map steps evenly although the width steps do not.
+Xs0 ra t8 band0 b0n m0 vdd vss ladder_mux2
+Xs1 t1 t9 band0 b0n m1 vdd vss ladder_mux2
+Xs2 ra t10 band0 b0n m2 vdd vss ladder_mux2
+Xs3 t4 rb band0 b0n m3 vdd vss ladder_mux2
 Xs4 m0 m1 band1 b1n n0 vdd vss ladder_mux2
 Xs5 m2 m3 band1 b1n n1 vdd vss ladder_mux2
 Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2
@@ -63,10 +98,11 @@ Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2
 * SEGMENT AND TAIL SWITCHES
 * An off segment parks its gates on the sensed common mode, where V_GS is zero and its
 * capacitance does not move with the supply. An off tail group has its gates at vss.
-Xsb vcm vctrl band1 b1n vctrlb vdd vss ladder_mux2
+Xsb vcm vctrl segb no12 vctrlb vdd vss ladder_mux2
 Xsc vcm vctrl band2 b2n vctrlc vdd vss ladder_mux2
-Xtb vss vbn band1 b1n tailb vdd vss ladder_mux2
-Xtc vss vbn band2 b2n tailc vdd vss ladder_mux2
+Xsd vcm vctrl segd na12 vctrld vdd vss ladder_mux2
+Xtb vss taila band1 b1n tailb vdd vss ladder_mux2
+Xtc vss taila band2 b2n tailc vdd vss ladder_mux2
 
 * PARK LINE
 XIkp park b2n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

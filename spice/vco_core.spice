@@ -1,7 +1,7 @@
-.subckt vco_core vdd vss vbn vbc vbvar vfine tp tn vctrl vctrlb vctrlc tailb tailc park
+.subckt vco_core vdd vss vbn vbc vbvar vfine tp tn vctrl vctrlb vctrlc vctrld taila tailb tailc park
 
-Xind vdd vss vbn vbc vctrl vctrlb vctrlc tp tn active_inductor
-Xneg vss vbn tailb tailc tp tn negative_gm
+Xind vdd vss vbn vbc vctrl vctrlb vctrlc vctrld taila tailb tailc tp tn active_inductor
+Xneg vss taila tailb tailc tp tn negative_gm
 Xvar vdd vss vbvar vfine park tp tn varactor_pair
 
 * WIRE ESTIMATES
@@ -11,5 +11,6 @@ Cwtn tn vss 12f
 Cwctl vctrl vss 5f
 Cwctlb vctrlb vss 5f
 Cwctlc vctrlc vss 5f
+Cwctld vctrld vss 5f
 
 .ends vco_core
