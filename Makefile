@@ -47,7 +47,8 @@ check: test signoff pending
 # Results go into the design notes by hand; this is not part of CI.
 crossings: venv
 	$(RUN) signoff sim sweeps/crossings.toml tuning startup \
-	  --corner ss_cold_1v98,ff_hot_1v62,ff_hot_rc_high,ss_cold_rc_low --out build/crossings
+	  --corner ss_cold_1v62_rc_low,ss_cold_1v98_rc_low,ss_cold_1v98_rc_high,ff_hot_1v62_rc_low,ff_hot_1v98_rc_high \
+	  --out build/crossings
 
 clean:
 	rm -rf build
