@@ -6,9 +6,9 @@ XIn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 
 * REFERENCE
 * The diode closes through an enable switch, so a low en opens it and XMoff grounds the gate line.
-* At enable the reference line, held at vdd while en is low, drains through XMref for 10 to 40 ns
+* At enable the reference line, held at vdd while en is low, drains through XMref for up to 40 ns
 * with vr above its settled value. vbn and vbc overshoot by up to 0.26 and 0.47 V meanwhile, and
-* the core's sinks run at three to four times their current for about 20 ns.
+* the core's sinks run at up to six times their current for about 20 ns.
 XMref iref vr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; four unit fingers at 5 uA
 XMsw iref en vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff vr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

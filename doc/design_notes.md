@@ -92,6 +92,53 @@ Band 0 at 0.3 V moves from 388.0 MHz at ss_cold to 295.5 MHz at ff_hot, +11.6% a
 tt, which is over the 15% budget on the hot side and leaves no room for coverage at both ends.
 Most of it is temperature: the mobility of M5 and M3 falls by a quarter from -10 to 70 C.
 
+## Bias
+
+vco_bias takes iref into four unit fingers (nfet_01v8 2/1 at 5 uA) and copies it once into a PMOS
+mirror of the same finger. The mirror drives 100 uA into vbn, 20 uA into vbc and 10 uA into
+vbvar, so the sink gates on vbn (about 700 um at L = 1) charge in tens of ns rather than the
+160 ns they took on 20 uA. The vbn diode is 20 unit fingers under a replica of the core's
+cascode (2/0.5 fingers at 10 uA), with the gate taken from the replica's drain. It therefore runs
+at the sinks' own drain voltage, and every cascoded finger on vbn carries what a finger of the
+diode carries. vbc comes from a single diode at about ten times the cascodes' current per
+square. With en low every branch is off and vbn and vbc sit at vss.
+
+Operating point with en high, from our own decks of the bias block, the fixture's reference source
+and a copy of one sink group and the varactor pair:
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Block current, iref included (uA) | 165.6 | 159.3 | 170.8 |
+| Reference current (uA) | 19.87 | 19.78 | 19.94 |
+| vbn, vbc (V) | 0.720, 1.046 | 0.750, 1.053 | 0.687, 1.039 |
+| Sink current per 2/1 finger (uA) | 4.88 | 4.70 | 5.03 |
+| Sink drain above its VDSAT (mV) | 113 | 106 | 118 |
+| vbvar (V) and its current (uA) | 1.402, 9.23 | 1.364, 8.29 | 1.388, 10.12 |
+
+Settling of the lines after enable, from our own decks of the whole circuit with the core at its
+provisional sizes, at bands 0 and 7:
+
+| Line, to 1% | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vbn (ns) | 23 to 25 | 53 | 22 to 24 |
+| vbc (ns) | 31 to 35 | 59 | 32 to 34 |
+| vbvar (ns) | 873 (band 7) | still moving at 380 | still moving at 380 |
+
+- At 1.62 V and -10 C the PMOS mirror leaves XMn1 only 0.32 V of drain, so every copy runs 4 to
+  5% low and the sinks get 4.70 uA a finger.
+- The reference line is held at vdd by its source while en is low. At enable it drains through
+  the reference diode for up to 40 ns, while the switch holds vr above its settled value. vbn and
+  vbc overshoot by up to 0.26 and 0.47 V, the sinks run at up to six times their current for
+  about 20 ns (3.4 to 8.3 mA from vdd at the peak), and the tank nodes fall to 0.2 to 0.7 V. The
+  tank leaves that transient already oscillating, so the startup bench's t90 at tt and ff_hot is
+  under 10 ns.
+- vbvar settles with the varactor string's own time constant (the string's resistance times the
+  MIM and varactor capacitance through the 100 kOhm gate resistors, about 170 ns), whatever its
+  current, and the tank's fall at enable first pulls it to -0.08 to -0.24 V through the MIM caps.
+- The varactor string needs 1.40 V at 10 uA at tt. At ss_cold the PMOS copy keeps only 0.26 V
+  across it and gives 8.3 uA. Once the tank oscillates vbvar settles 6% above its DC value (1.48 V
+  at tt), so either the string or its current must come down by 20 to 25%.
+
 ## Start-up and amplitude
 
 The small-signal ratio of the pair's gm/2 to the tank's own loss (tuning.gm_margin, from the .ac
