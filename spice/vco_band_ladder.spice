@@ -54,16 +54,16 @@ XMpoff pf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * REPLICAS
 * Two diode stacks of M5's own device (2 um fingers at L = 0.5, each unit in its own well on its
 * source, as M5 is) at two current densities. Their source-gate voltages carry M5's threshold,
-* and their density ratio of three, not the poly sheet resistance, sets the overdrive span of the taps.
-XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-XMa4 ra ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* and their density ratio of five and a half, not the poly sheet resistance, sets the overdrive span of the taps.
+XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMa4 ra ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 XMsa ra taila vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMb4 rb rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMb4 rb rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMsb rb taila vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * STRING

@@ -58,3 +58,27 @@ notes it for the tuning, mismatch, pushing and phase_noise benches. Turning plai
 after the first operating point removed the fallback at tt but overflowed the varactor model's
 cosh at ff_hot, so it was taken out again. The first operating point of every run converges by
 source stepping.
+
+## Segmented negative-gm pair loaded the tank
+
+The pair was first split into three segments, each on its own tail group, so that V_GS7 would stay put as the tail scaled with the code. The off segments' gates and drains stayed on the tank, and at tt band 7 resonated at 425 MHz in the small-signal run against 566 MHz with one pair of the first segment's size on the same scaled tail. The pair is now one device pair on one tail node, and the tail node's margin is read at every band instead.
+
+## One-micron LVT fingers fell into broken model bins
+
+pfet_01v8_lvt at L = 0.5 with 1 um fingers gave "Vsat at current temperature is not positive" at w = 4, nf = 4 and w = 5, nf = 5, and an output conductance that fell from 6 to 8 fingers. With 2 um fingers g_ds is linear in the finger count from 1 to 12, so every control segment and replica unit uses 2 um fingers. An nfet_01v8 of w = 4, l = 1, nf = 2 likewise stopped with a negative Dsub.
+
+## Varactor gates on vfine reversed the tuning
+
+To reach the top of the fine range, the varactors were turned round (gates on vfine, wells on the taps). Their capacitance then rose with vfine, and the frequency fell by 12% from 0.3 to 1.5 V at every band. The gates are back on the MIM side with the wells on vfine, and section e takes its gate bias from vdd, whose step lands near 1.26 V at ss_cold, above what the vbvar string can reach.
+
+## Parking the centre varactor section flattened the upper bands
+
+band2 first parked section b, whose step sits near 0.8 V. The centre gain of bands 4 to 7 then fell to 10 to 14 MHz/V at tt and ff_cold, against 25 MHz/V at least. Section d, whose step is at the bottom of the fine range, is parked instead.
+
+## Source stepping found a varactor node singular
+
+With the five-section varactor pair, source stepping in ngspice's HSPICE mode (which signoff sets for sky130) stopped on a singular matrix at the inner node of a varactor model, fell back to the transient operating point and ran for minutes. `rshunt=1e12` in the [spice] options (1 TOhm from every node to ground) removes the singularity.
+
+## The tank common mode left the control path no room at ss_cold
+
+With M3 at L = 0.5 and the tail current flowing through M3, the tank sat at 0.81 V at ss_cold, and the ladder sinks and the tail ran 16 to 78 mV under their saturation voltages. M3 is now 160/0.4, whose lower threshold lifts the tank by about 0.1 V, and the ladder sinks and the tail take a low-density bias line (taila) that saturates near 60 mV.
