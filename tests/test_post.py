@@ -73,3 +73,29 @@ def test_missing_setting_fails(tmp_path):
                          env={**env, "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode != 0
     assert "SIGNOFF_VDD" in run.stderr
+
+
+def write_pushing_records(folder, rails, freqs):
+    (folder / "pushing_rails.txt").write_text(
+        " yes rail_low rail_high\n 1.0 %.6e %.6e\n" % rails)
+    t = np.linspace(0, 100e-9, 50001)
+    for run in range(3):
+        for side in (0, 1):
+            tp = 0.05 * np.sin(2 * np.pi * freqs[side] * t)
+            rows = np.column_stack([t, tp, -tp])
+            np.savetxt(folder / f"pushing_{run}_{side}.txt", rows, fmt="%.9e",
+                       header=" time v(xdut.tp) v(xdut.tn)", comments="")
+
+
+def test_pushing_over_the_inward_step(tmp_path):
+    write_pushing_records(tmp_path, (1.93, 1.98), (450e6, 451e6))
+    run = run_post(tmp_path, "pushing", SIGNOFF_VDD="1.98")
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["pushing_mhz_per_v"] == pytest.approx([20.0] * 3, rel=1e-3)
+
+
+def test_pushing_outside_the_supply_range_fails(tmp_path):
+    write_pushing_records(tmp_path, (1.98, 2.03), (450e6, 451e6))
+    run = run_post(tmp_path, "pushing", SIGNOFF_VDD="1.98")
+    assert run.returncode != 0
+    assert "2.03" in run.stderr

@@ -63,3 +63,16 @@ def test_leeson_known_value():
 def test_leeson_rejects_nonsense(args):
     with pytest.raises(MeasureError):
         tank.leeson_dbc(*args)
+
+
+def test_without_parts_takes_power_out():
+    assert tank.without_parts(5e-9, [3e-9]) == pytest.approx(4e-9, rel=1e-9)
+    assert tank.without_parts(5e-9, [3e-9, 4e-9]) == pytest.approx(0.0, abs=1e-15)
+    assert tank.without_parts(5e-9, [0.0]) == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("total, parts", [(5e-9, []), (5e-9, [6e-9]), (0.0, [1e-9]), (5e-9, [-1e-9]),
+                                          (float("nan"), [1e-9]), (5e-9, [float("nan")])])
+def test_without_parts_rejects_nonsense(total, parts):
+    with pytest.raises(MeasureError):
+        tank.without_parts(total, parts)

@@ -1,6 +1,6 @@
 import pytest
 
-from vcomeas.tuning import fine_gain, fine_range, overlap_pct, reversals, worst
+from vcomeas.tuning import fine_gain, fine_range, overlap_pct, pushing, reversals, worst
 from vcomeas.wave import MeasureError
 
 LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
@@ -103,3 +103,18 @@ def test_worst_bad_input():
         worst([])
     with pytest.raises(MeasureError, match="not finite"):
         worst([1.0, float("nan")])
+
+
+# SUPPLY PUSHING
+
+
+def test_pushing_is_the_slope_magnitude():
+    assert pushing(1.775, 450.0, 1.825, 451.0) == pytest.approx(20.0)
+    assert pushing(1.93, 451.0, 1.98, 450.0) == pytest.approx(20.0)
+    assert pushing(1.62, 400.0, 1.67, 403.0) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("supplies", [(1.57, 1.62), (1.98, 2.03), (1.80, 1.80), (1.825, 1.775)])
+def test_pushing_rejects_supplies_outside_or_backwards(supplies):
+    with pytest.raises(MeasureError):
+        pushing(supplies[0], 450.0, supplies[1], 451.0)

@@ -113,6 +113,14 @@ def test_frequency_scale_and_operating_point_files():
         read_wrdata(CASES / "wrdata_op.txt", scale=None)
 
 
+def test_whole_plot_repeats_its_scale():
+    noise = read_wrdata(CASES / "wrdata_noise_all.txt", scale="frequency")
+    assert list(noise) == ["frequency", "inoise_spectrum", "onoise_r.xdut.xr1.rbody", "onoise_spectrum"]
+    assert column(noise, "onoise_spectrum")[1] == pytest.approx(4e-9)
+    with pytest.raises(MeasureError, match="columns differ"):
+        read_wrdata(CASES / "wrdata_noise_scales_differ.txt", scale="frequency")
+
+
 def test_missing_column():
     data = read_wrdata(CASES / "wrdata_good.txt")
     with pytest.raises(MeasureError) as caught:

@@ -58,3 +58,19 @@ def leeson_dbc(noise_current, conductance, amplitude, f0, q, offset):
             raise MeasureError(f"{name} must be positive, got {value}")
     ratio = (noise_current / conductance / amplitude) ** 2 * (f0 / (2 * q * offset)) ** 2
     return 10 * np.log10(ratio)
+
+
+def without_parts(total, parts):
+    """Noise density left once uncorrelated parts are taken out: sqrt(total^2 - sum of parts^2)."""
+    total = float(total)
+    parts = np.asarray(parts, dtype=float)
+    if not np.isfinite(total) or total <= 0:
+        raise MeasureError(f"total noise density must be positive, got {total}")
+    if parts.ndim != 1 or len(parts) == 0:
+        raise MeasureError("no noise parts to take out")
+    if not np.all(np.isfinite(parts)) or np.any(parts < 0):
+        raise MeasureError(f"noise parts must be finite and not negative, got {parts.tolist()}")
+    left = total ** 2 - float(np.sum(parts ** 2))
+    if left < -1e-9 * total ** 2:
+        raise MeasureError(f"noise parts ({np.sqrt(np.sum(parts ** 2)):.4g}) exceed the total ({total:.4g})")
+    return float(np.sqrt(max(left, 0.0)))

@@ -63,3 +63,15 @@ def worst(values, kind="min"):
     values = _finite(values, "worst")
     index = int(np.argmin(values) if kind == "min" else np.argmax(values))
     return float(values[index]), index
+
+
+def pushing(v_low, f_low, v_high, f_high, supply_range=(1.62, 1.98)):
+    """Magnitude of the frequency change per volt of supply between two supplies in the operating range."""
+    _finite([v_low, f_low, v_high, f_high], "pushing")
+    low, high = supply_range
+    for volts in (v_low, v_high):
+        if not low - 1e-6 <= volts <= high + 1e-6:
+            raise MeasureError(f"pushing: supply {volts:.4g} V lies outside {low} to {high} V")
+    if not v_high > v_low:
+        raise MeasureError(f"pushing: the supplies {v_low:.4g} and {v_high:.4g} V do not rise")
+    return abs(fine_gain(v_low, f_low, v_high, f_high))

@@ -45,8 +45,10 @@ def read_wrdata(path, scale="time", rows_needed=2):
     header_line, names = lines[0]
     if scale is not None and scale not in names:
         raise MeasureError(f"{path}: no '{scale}' column in the header on line {header_line} ({' '.join(names)})")
-    for name in names:
-        if names.count(name) > 1:
+    # wrdata of a whole plot writes its scale twice, once as the scale and once as a vector
+    repeated = scale is not None and len(names) > 1 and names[0] == names[1] == scale
+    for name in names[repeated:]:
+        if names[repeated:].count(name) > 1:
             raise MeasureError(f"{path}: column '{name}' appears twice in the header")
 
     rows = lines[1:]
@@ -63,6 +65,10 @@ def read_wrdata(path, scale="time", rows_needed=2):
     if values is None or not np.all(np.isfinite(values)):
         _raise_garbled(path, names, rows)
 
+    if repeated:
+        if np.any(values[:, 0] != values[:, 1]):
+            raise MeasureError(f"{path}: the two '{scale}' columns differ")
+        names, values = names[1:], values[:, 1:]
     columns = {name: values[:, index].copy() for index, name in enumerate(names)}
     if scale is not None:
         steps = np.diff(columns[scale])
