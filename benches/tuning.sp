@@ -34,6 +34,15 @@ compose bit0 values 0 1 0 1 0 1 0 1
 compose bit1 values 0 0 1 1 0 0 1 1
 compose bit2 values 0 0 0 0 1 1 1 1
 
+* Small-signal runs keep ngspice's transient fallback off, so an operating point that does not
+* converge stops the run; keepopinfo saves the point the .ac analysis solved for the check in post.
+option keepopinfo
+* The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
+* divider's latch) can settle apart from every later solve, so that one is done and dropped.
+optran 0 0 1 0 0 0
+op
+destroy all
+
 foreach code 0 1 2 3 4 5 6 7
   setplot const
   let v0 = bit0[$code]*supply
@@ -42,20 +51,41 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
+  optran 0 0 1 0 0 0
 
-  * OPERATING POINT AND TANK RESPONSE
-  * The pair's gm at the balanced point gives the small-signal margin over the tank loss.
+  * OPERATING POINT
+  * Headroom of the ladder sinks and tail groups, and the gm of each pair segment
+  save all
   op
-  let floor = v(xdut.xladder.rb)
-  let gm7 = @m.xdut.xcore.xneg.xm7a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7c.msky130_fd_pr__nfet_01v8_lvt[gm]
-  wrdata op_{$code}.txt floor gm7
+  wrdata opall_{$code}.txt all
+  let ra = v(xdut.xladder.ra)
+  let rb = v(xdut.xladder.rb)
+  let sat_sa = @m.xdut.xladder.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_sb = @m.xdut.xladder.xmsb.msky130_fd_pr__nfet_01v8[vdsat]
+  let s7a = v(xdut.xcore.xneg.s7a)
+  let s7b = v(xdut.xcore.xneg.s7b)
+  let s7c = v(xdut.xcore.xneg.s7c)
+  let sat_ta = @m.xdut.xcore.xneg.xmta.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_tb = @m.xdut.xcore.xneg.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_tc = @m.xdut.xcore.xneg.xmtc.msky130_fd_pr__nfet_01v8[vdsat]
+  let gm_a = @m.xdut.xcore.xneg.xm7a.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm_b = @m.xdut.xcore.xneg.xm7b.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm_c = @m.xdut.xcore.xneg.xm7c.msky130_fd_pr__nfet_01v8_lvt[gm]
+  wrdata op_{$code}.txt ra rb sat_sa sat_sb s7a s7b s7c sat_ta sat_tb sat_tc gm_a gm_b gm_c
+
+  * TANK RESPONSE
   ac dec 100 100meg 2g
   let zr = real(v(xdut.tn) - v(xdut.tp))
   let zi = imag(v(xdut.tn) - v(xdut.tp))
   wrdata ac_{$code}.txt zr zi
+  setplot previous
+  wrdata acop_{$code}.txt all
 
   * FINE SWEEP
-  save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd) v(xdut.xladder.rb)
+  * the fallback is back on for the transient, whose start needs no exact operating point
+  optran 0 0 1 100n 10u 0
+  delete all
+  save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
   tran 20p 190n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
   destroy all
