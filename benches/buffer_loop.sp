@@ -51,12 +51,21 @@ Xffo o d 0 0 vddff vddff q d sky130_fd_sc_hd__dfxbp_1
 
 .control
 set num_threads=1
-save v(a) v(fb) v(xloop.in) v(xbuf.xbiasp.in) v(tp)
+set wr_singlescale
+set wr_vecnames
 
 * OPERATING POINT
 * A failed operating point would hand the AC analysis a wrong bias, so the broken loop must sit at
-* the closed loop's own trip point.
+* the closed loop's own trip point. The transient fallback stays off, and the point that .ac
+* solved is saved for the check in post. The first solve of a run also orders the matrix, and a
+* weakly held node (the flip-flops' latches) can settle apart from every later solve, so that one
+* is done and dropped.
+option keepopinfo
+optran 0 0 1 0 0 0
 op
+destroy all
+op
+wrdata loop_opall.txt all
 let vin_open = v(xloop.in)
 let vin_closed = v(xbuf.xbiasp.in)
 let bias_error_mv = 1e3*(vin_open - vin_closed)
@@ -102,5 +111,7 @@ let tank_load_ff = cload_450*1e15
 let tank_load_kohm = rload_450*1e-3
 echo "tank_load_ff = $&tank_load_ff"
 echo "tank_load_kohm = $&tank_load_kohm"
+setplot previous
+wrdata loop_acop.txt all
 .endc
 .end

@@ -1,4 +1,4 @@
-* phase_noise: Leeson estimate at band 4, vfine 0.9 V, from .ac tank Q and .noise of the core
+* phase_noise: Leeson estimate at band 4, vfine 0.9 V, from .ac tank Q and .noise of the IP
 .include spice/vco.spice
 .include benches/fixture.spice
 
@@ -24,24 +24,50 @@ Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 set wr_singlescale
 set wr_vecnames
 
-* TANK RESPONSE
+* Small-signal runs keep ngspice's transient fallback off, so an operating point that does not
+* converge stops the run; keepopinfo saves the points that .ac and .noise solved for the check in post.
+option keepopinfo
+* The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
+* divider's latch) can settle apart from every later solve, so that one is done and dropped.
+optran 0 0 1 0 0 0
 op
-let gm7 = @m.xdut.xcore.xneg.xm7a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xneg.xm7c.msky130_fd_pr__nfet_01v8_lvt[gm]
-wrdata pn_op.txt gm7
+destroy all
+
+* TANK RESPONSE
+save all
+op
+wrdata pn_opall.txt all
+let gm_a = @m.xdut.xcore.xneg.xm7a.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_b = @m.xdut.xcore.xneg.xm7b.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_c = @m.xdut.xcore.xneg.xm7c.msky130_fd_pr__nfet_01v8_lvt[gm]
+wrdata pn_op.txt gm_a gm_b gm_c
 ac dec 200 100meg 2g
 let zr = real(v(xdut.tn) - v(xdut.tp))
 let zi = imag(v(xdut.tn) - v(xdut.tp))
 wrdata pn_ac.txt zr zi
+setplot previous
+wrdata pn_acop.txt all
 
 * NOISE
-* input-referred current noise across the tank, every device of the IP included
-noise v(xdut.tn, xdut.tp) Iprobe dec 200 100meg 2g
-setplot noise1
-let inoise = inoise_spectrum
-wrdata pn_noise.txt inoise
+* Input-referred current noise across the tank, every device of the IP included, with each
+* device's share kept for the poly resistors' part. The kit's res_high_po card as installed sets
+* no isnoisy, so its resistors already make 4kT/R (a 21.4 kOhm probe gave sqrt(4kTR) to 0.05%)
+* and no compensating noise source is added; post fails if their parts come out silent.
+* BSIM4's tnoimod adds source and drain nodes to a noise run, and at ff_hot source stepping
+* stalled on them with gmin at 1e-12, so the noise point is solved with 1e-10 and checked against
+* the first one.
+option gmin=1e-10
+noise v(xdut.tn, xdut.tp) Iprobe dec 200 100meg 2g 1
+option gmin=1e-12
+setplot previous
+wrdata pn_noise.txt all
+setplot previous
+wrdata pn_noiseop.txt all
 destroy all
 
 * AMPLITUDE
+optran 0 0 1 100n 10u 0
+delete all
 save v(xdut.tp) v(xdut.tn)
 tran 20p 120n
 wrdata pn_tran.txt v(xdut.tp) v(xdut.tn)

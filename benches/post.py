@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the VCO benches from the waveforms that their decks write."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from vcomeas import tank
+from vcomeas import bias, tank
 from vcomeas import tuning as tune
 from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
                           envelope, frequency, frequency_ratio, read_wrdata, swing_pct, t90,
@@ -25,7 +26,8 @@ def setting(name):
 RUN = Path(setting("SIGNOFF_DIR"))
 VDD = float(setting("SIGNOFF_VDD"))
 TEMP = float(setting("SIGNOFF_TEMP"))
-THERMAL_VOLTAGE_27C = 0.02587
+OP_SHIFT_LIMIT_V = 1e-3
+GM_OFF_SHARE = 0.01
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
 LEVEL_NS = 25.0
 SETTLE_NS = 40.0
@@ -78,8 +80,51 @@ def level_window(index):
     return end - 15e-9, end
 
 
-def tank_margin(code, f_hz):
-    gm = float(column(read_wrdata(RUN / f"op_{code}.txt", scale=None, rows_needed=1), "gm7")[0])
+def in_ip(name):
+    return name.startswith("xdut.")
+
+
+def converged(first, later, what, code=None, counts=in_ip):
+    """Print how far a later operating point lies from the first converged one; stop above 1 mV.
+
+    Only the IP's nodes count, since the divider flip-flops of the fixture latch either way. With
+    a band code, the source nodes of tail groups that carry no current are left out too: they are
+    held by leakage and gmin alone, and their segments' gm is checked apart.
+    """
+    idle = () if code is None else [f"xdut.xcore.xneg.s7{group}" for group in bias.SEGMENTS
+                                     if group not in bias.active_segments(code)]
+    points = [{name: value for name, value in bias.read_operating_point(RUN / path).items()
+               if counts(name) and name not in idle} for path in (first, later)]
+    shift, node = bias.largest_shift(*points)
+    figure("op_shift_mv", shift * 1e3)
+    if shift > OP_SHIFT_LIMIT_V:
+        raise MeasureError(f"{what}: the operating point lies {shift * 1e3:.3g} mV from the first converged one at {node}")
+
+
+def pair_gm(point, code, what):
+    """gm of the pair's segments that carry current; an off segment must add under 1% more."""
+    active = bias.active_segments(code)
+    gm = sum(point[f"gm_{segment}"] for segment in active)
+    off = sum(point[f"gm_{segment}"] for segment in bias.SEGMENTS if segment not in active)
+    if not gm > 0 or abs(off) > GM_OFF_SHARE * gm:
+        raise MeasureError(f"{what}: pair gm {gm:.4g} S on, {off:.4g} S in the off segments")
+    return gm, off
+
+
+def band_point(code):
+    """Headroom and pair gm at one band's operating point; the ac run must have kept that point."""
+    point = bias.read_operating_point(RUN / f"op_{code}.txt", voltages_only=False)
+    converged(f"opall_{code}.txt", f"acop_{code}.txt", f"band {code}, .ac", code)
+    control = bias.headroom({"XMsa": point["ra"], "XMsb": point["rb"]},
+                            {"XMsa": point["sat_sa"], "XMsb": point["sat_sb"]})
+    groups = bias.active_segments(code)
+    tail = bias.headroom({f"XMt{group}": point[f"s7{group}"] for group in groups},
+                         {f"XMt{group}": point[f"sat_t{group}"] for group in groups})
+    gm, off = pair_gm(point, code, f"band {code}")
+    return control, tail, gm, off
+
+
+def tank_margin(code, gm, f_hz):
     response = read_wrdata(RUN / f"ac_{code}.txt", scale="frequency")
     impedance = column(response, "zr") + 1j * column(response, "zi")
     return tank.pair_margin(response["frequency"], impedance, gm, f_hz)
@@ -99,13 +144,17 @@ def tuning():
             if level in (FINE_LEVELS[0], FINE_LEVELS[-1]):
                 duties += [duty_cycle(t, out, VDD / 2, start, stop) for out in (outp, outn)]
         sweep_start = level_window(0)[0]
+        control, tail, gm, off = band_point(code)
         bands.append({
             "freqs": freqs,
             "duties": duties,
             "idd": -average(t, column(data, "i(vdd)"), sweep_start) * 1e3,
             "cm": average(t, (tp + tn) / 2, sweep_start),
             "m5": max(abs(tp - column(data, "v(xdut.xcore.xind.gp)"))[t >= sweep_start]) * 1e3,
-            "margin": tank_margin(code, freqs[0] * 1e6),
+            "margin": tank_margin(code, gm, freqs[0] * 1e6),
+            "control": control,
+            "tail": tail,
+            "gm_off": off / gm,
         })
 
     edges = [f for band in bands for f in (band["freqs"][0], band["freqs"][-1])]
@@ -134,8 +183,13 @@ def tuning():
         figure("swing_m5_mv", band["m5"])
     for band in bands:
         figure("gm_margin", band["margin"])
-    floor = float(column(read_wrdata(RUN / "op_0.txt", scale=None, rows_needed=1), "floor")[0])
-    figure("ctrl_margin_mv", (floor - 4 * THERMAL_VOLTAGE_27C * (273.15 + TEMP) / 300.15) * 1e3)
+    for band in bands:
+        figure("ctrl_margin_mv", band["control"][0] * 1e3)
+    for band in bands:
+        figure("tail_margin_mv", band["tail"][0] * 1e3)
+    for code, band in enumerate(bands):
+        print(f"band {code}: control headroom set by {band['control'][1]}, tail by {band['tail'][1]}, "
+              f"off pair segments {100 * band['gm_off']:.2g}% of the on gm")
 
 
 # STARTUP
@@ -166,18 +220,24 @@ def mismatch():
 
 # PUSHING
 def pushing():
+    rails = bias.read_operating_point(RUN / "pushing_rails.txt")
+    supplies = rails["rail_low"], rails["rail_high"]
+    print(f"supply stepped from {supplies[0]:.4g} to {supplies[1]:.4g} V")
     for run in range(3):
         freqs = []
         for side in (0, 1):
             data = load(f"pushing_{run}_{side}.txt")
             t = data["time"]
-            tank = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
-            freqs.append(frequency(t, tank, 0.0, start=t[-1] - 50e-9) / 1e6)
-        figure("pushing_mhz_per_v", abs(freqs[1] - freqs[0]) / 0.1)
+            swing = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
+            freqs.append(frequency(t, swing, 0.0, start=t[-1] - 50e-9) / 1e6)
+        figure("pushing_mhz_per_v", tune.pushing(supplies[0], freqs[0], supplies[1], freqs[1]))
 
 
 # PHASE NOISE
 BOLTZMANN = 1.380649e-23
+PHASE_NOISE_CODE = 4
+# the kit's res_high_po is a head and a body resistor inside its subcircuit
+POLY_PART = re.compile(r"^onoise_r\.xdut\..*\.(rhead|rbody)$", re.IGNORECASE)
 
 
 def phase_noise():
@@ -185,9 +245,13 @@ def phase_noise():
 
     The tank's R and Q come from the .ac admittance with the pair's -gm/2 added back, the
     current noise from .noise of the whole IP across the tank, and the amplitude and
-    frequency from a short transient.
+    frequency from a short transient. The poly resistors' share of the noise at f0 is taken
+    from the noise run's per-device parts, and the estimate is printed with and without it.
     """
-    gm = float(column(read_wrdata(RUN / "pn_op.txt", scale=None, rows_needed=1), "gm7")[0])
+    point = bias.read_operating_point(RUN / "pn_op.txt", voltages_only=False)
+    gm, _ = pair_gm(point, PHASE_NOISE_CODE, f"band {PHASE_NOISE_CODE}")
+    converged("pn_opall.txt", "pn_acop.txt", ".ac", PHASE_NOISE_CODE)
+    converged("pn_opall.txt", "pn_noiseop.txt", ".noise", PHASE_NOISE_CODE)
     response = read_wrdata(RUN / "pn_ac.txt", scale="frequency")
     admittance = tank.tank_admittance(column(response, "zr") + 1j * column(response, "zi"), gm)
 
@@ -199,9 +263,23 @@ def phase_noise():
 
     _, conductance, q = tank.tank_q(response["frequency"], admittance, f0)
     noise = read_wrdata(RUN / "pn_noise.txt", scale="frequency")
-    current = float(np.interp(f0, noise["frequency"], column(noise, "inoise")))
+
+    def at_f0(values):
+        return float(np.interp(f0, noise["frequency"], values))
+
+    current = at_f0(column(noise, "inoise_spectrum"))
+    total = at_f0(column(noise, "onoise_spectrum"))
+    poly = [at_f0(values) for name, values in noise.items() if POLY_PART.match(name)]
+    if not poly:
+        raise MeasureError("the noise run lists no poly resistor parts")
+    if not max(poly) > 0:
+        raise MeasureError("the poly resistors make no noise in .noise, so the estimate would leave them out")
+    current_no_poly = current * tank.without_parts(total, poly) / total
+    print(f"{len(poly) // 2} poly resistors counted in the noise run")
 
     figure("pn_1mhz_dbc_hz", tank.leeson_dbc(current, conductance, amplitude, f0, q, 1e6))
+    figure("pn_1mhz_no_poly_dbc_hz", tank.leeson_dbc(current_no_poly, conductance, amplitude, f0, q, 1e6))
+    figure("poly_noise_pct", 100 * (1 - (current_no_poly / current) ** 2))
     figure("tank_q", q)
     figure("tank_r_diff_kohm", 1e-3 / conductance)
     figure("noise_current_pa_rthz", current * 1e12)
@@ -210,9 +288,36 @@ def phase_noise():
     figure("f0_mhz", f0 / 1e6)
 
 
+# CORE MARGIN
+CORE_CODES = (0, 7)
+
+
+def core_margin():
+    """Pair margin at the resonance of each band, the peak of the tank's impedance."""
+    for run, code in enumerate(CORE_CODES):
+        point = bias.read_operating_point(RUN / f"core_op_{run}.txt", voltages_only=False)
+        gm, _ = pair_gm(point, code, f"band {code}")
+        converged(f"core_opall_{run}.txt", f"core_acop_{run}.txt", f"band {code}, .ac", code)
+        response = read_wrdata(RUN / f"core_ac_{run}.txt", scale="frequency")
+        impedance = column(response, "zr") + 1j * column(response, "zi")
+        peak = response["frequency"][int(np.argmax(abs(impedance)))]
+        figure("gm_margin", tank.pair_margin(response["frequency"], impedance, gm, peak))
+
+
+# BUFFER LOOP
+FLIP_FLOP_NETS = {"d", "q", "dp", "dn", "qp", "qn"}
+
+
+def buffer_loop():
+    """The buffer loop's .ac point, every node but the flip-flop loads' own."""
+    converged("loop_opall.txt", "loop_acop.txt", ".ac",
+              counts=lambda name: not name.startswith("xff") and name not in FLIP_FLOP_NETS)
+
+
 def main():
     benches = {"function": function, "tuning": tuning, "startup": startup, "mismatch": mismatch,
-               "pushing": pushing, "phase_noise": phase_noise}
+               "pushing": pushing, "phase_noise": phase_noise, "core_margin": core_margin,
+               "buffer_loop": buffer_loop}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
     try:

@@ -1,4 +1,4 @@
-* pushing: bands 0, 4 and 7 at vfine 0.9 V, supply 50 mV either side of the corner's
+* pushing: bands 0, 4 and 7 at vfine 0.9 V, supply stepped 50 mV inward from the corner's
 .include spice/vco.spice
 .include benches/fixture.spice
 
@@ -26,7 +26,19 @@ set wr_vecnames
 setplot const
 compose low values 0 0 1
 compose high values 0 1 1
-compose steps values -0.05 0.05
+
+* SUPPLY STEPS
+* 50 mV inward from the corner's supply, so both stay within 1.62 to 1.98 V
+compose steps values -0.025 0.025
+if supply > 1.97
+  compose steps values -0.05 0
+end
+if supply < 1.63
+  compose steps values 0 0.05
+end
+let rail_low = supply + steps[0]
+let rail_high = supply + steps[1]
+wrdata pushing_rails.txt rail_low rail_high
 
 foreach run 0 1 2
   foreach side 0 1

@@ -52,8 +52,9 @@ model's own at the bias.
 The gyrator path has ample margin at every corner. At ss_cold the control path and the negative-gm
 tail do not: vctrl at band 3 sits 58 mV under the ladder sink's saturation voltage, and the tail
 node sits 71 mV under its cascode pair's. The band overlap and start-up misses at ss_cold follow
-from this, and both stand in the pending list. The tuning bench prints the control margin as ctrl_margin_mv, the
-string bottom less 4 kT/q, for every corner.
+from this, and both stand in the pending list. The tuning bench prints both margins for every band
+(ctrl_margin_mv over the ladder sinks XMsa and XMsb, tail_margin_mv over the tail groups that carry
+current), each as the node voltage less that device's own saturation voltage at the operating point.
 
 ## Frequency spread at band 4
 

@@ -50,11 +50,21 @@ pending list.
 
 At ss_cold the envelope swings by 4 to 5% with a period near 200 ns after start-up, so the startup bench gives no figure there. The tank common mode moves with amplitude, the ladder follows it through the sense resistors, and the control path at ss_cold has under 1 mV above the ladder sink's compliance, so the loop through vctrl is slow and poorly damped. It stands in the pending list with the start-up rows.
 
-## Later operating points fall back to ngspice's transient op (open)
+## Later operating points fall back to ngspice's transient op
 
 With source stepping alone, the operating point that ngspice solves again for .ac, .noise or a
-second transient sometimes fails to step and is found by ngspice's transient op instead; signoff
-notes it for the tuning, mismatch, pushing and phase_noise benches. Turning plain Newton back on
-after the first operating point removed the fallback at tt but overflowed the varactor model's
-cosh at ff_hot, so it was taken out again. The first operating point of every run converges by
-source stepping.
+second transient sometimes failed to step and was found by ngspice's transient op instead. Turning
+plain Newton back on removed the fallback at tt but overflowed the varactor model's cosh at ff_hot.
+
+The benches that run .ac or .noise (tuning, phase_noise, buffer_loop, core_margin) now turn the
+fallback off for those analyses, so a point that does not converge stops the run, and keep each
+analysis' own operating point (keepopinfo). Their post prints op_shift_mv, the largest node
+difference from the first converged point, and fails above 1 mV. Two causes of a shift were found:
+
+- The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
+  divider flip-flops' latches) settled up to 1.8 V apart from every later solve. Each bench now
+  does one solve first and drops it; later solves then agree exactly.
+- A noise run adds BSIM4's tnoimod source and drain nodes, and at ff_hot source stepping stalled on
+  them with gmin at 1e-12. The noise point is solved with gmin at 1e-10 and checked like the others.
+
+Transients keep the fallback, since the kick and the settling time set their start.
