@@ -63,8 +63,13 @@ difference from the first converged point, and fails above 1 mV. Two causes of a
 
 - The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
   divider flip-flops' latches) settled up to 1.8 V apart from every later solve. Each bench now
-  does one solve first and drops it; later solves then agree exactly.
+  does one solve first and drops it; the .ac points then agree exactly at tt, ss_cold and ff_hot.
 - A noise run adds BSIM4's tnoimod source and drain nodes, and at ff_hot source stepping stalled on
-  them with gmin at 1e-12. The noise point is solved with gmin at 1e-10 and checked like the others.
+  them with gmin at 1e-12. The noise point is solved with gmin at 1e-10 and lies within 0.25 mV of
+  the first one on the IP's nodes.
+
+The check covers the IP's nodes. It leaves out the divider flip-flops, which latch either way, and
+the source node of a tail group that carries no current (held by leakage and gmin, it moved 100 mV
+with gmin); that group's segment gm is checked apart and stays under 1e-5 of the active gm.
 
 Transients keep the fallback, since the kick and the settling time set their start.
