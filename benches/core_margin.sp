@@ -1,6 +1,7 @@
 * core_margin: pair's small-signal margin over the tank loss, bands 0 and 7 at vfine 0.9 V
 .include spice/vco.spice
 .include benches/fixture.spice
+.include benches/replicas.spice
 
 .csparam supply={vdd}
 * CONTROLS
@@ -45,7 +46,7 @@ foreach run 0 1
   save all
   op
   wrdata core_opall_{$run}.txt all
-  let gm7 = @m.xdut.xcore.xneg.xm7.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm7 = @m.xrep7.msky130_fd_pr__nfet_01v8_lvt[gm]
   wrdata core_op_{$run}.txt gm7
 
   * TANK RESPONSE

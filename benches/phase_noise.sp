@@ -1,6 +1,7 @@
 * phase_noise: Leeson estimate at band 4, vfine 0.9 V, from .ac tank Q and .noise of the IP
 .include spice/vco.spice
 .include benches/fixture.spice
+.include benches/replicas.spice
 
 * CONTROLS
 Ven ens 0 {vdd}
@@ -37,7 +38,7 @@ destroy all
 save all
 op
 wrdata pn_opall.txt all
-let gm7 = @m.xdut.xcore.xneg.xm7.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm7 = @m.xrep7.msky130_fd_pr__nfet_01v8_lvt[gm]
 wrdata pn_op.txt gm7
 ac dec 200 100meg 2g
 let zr = real(v(xdut.tn) - v(xdut.tp))

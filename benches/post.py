@@ -110,9 +110,7 @@ def band_point(code):
     converged(f"opall_{code}.txt", f"acop_{code}.txt", f"band {code}, .ac")
     control = bias.headroom({"XMsa": point["ra"], "XMsb": point["rb"]},
                             {"XMsa": point["sat_sa"], "XMsb": point["sat_sb"]})
-    groups = bias.active_segments(code)
-    tail = bias.headroom({f"XMt{group}": point["s7"] for group in groups},
-                         {f"XMt{group}": point[f"sat_t{group}"] for group in groups})
+    tail = bias.headroom({"tail": point["s7"]}, {"tail": point["sat_t"]})
     return control, tail, pair_gm(point, f"band {code}")
 
 

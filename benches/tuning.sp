@@ -1,6 +1,7 @@
 * tuning: every band, vfine stepped 0.3 to 1.5 V, 25 ns a level
 .include spice/vco.spice
 .include benches/fixture.spice
+.include benches/replicas.spice
 
 .csparam supply={vdd}
 * CONTROLS
@@ -54,7 +55,7 @@ foreach code 0 1 2 3 4 5 6 7
   optran 0 0 1 0 0 0
 
   * OPERATING POINT
-  * Headroom of the ladder sinks and tail groups, and the gm of each pair segment
+  * Headroom of the ladder sinks and the tail, and the pair gm
   save all
   op
   wrdata opall_{$code}.txt all
@@ -63,11 +64,9 @@ foreach code 0 1 2 3 4 5 6 7
   let sat_sa = @m.xdut.xladder.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
   let sat_sb = @m.xdut.xladder.xmsb.msky130_fd_pr__nfet_01v8[vdsat]
   let s7 = v(xdut.xcore.xneg.s7)
-  let sat_ta = @m.xdut.xcore.xneg.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_tb = @m.xdut.xcore.xneg.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_tc = @m.xdut.xcore.xneg.xmtc.msky130_fd_pr__nfet_01v8[vdsat]
-  let gm7 = @m.xdut.xcore.xneg.xm7.msky130_fd_pr__nfet_01v8_lvt[gm]
-  wrdata op_{$code}.txt ra rb sat_sa sat_sb s7 sat_ta sat_tb sat_tc gm7
+  let sat_t = @m.xrept.msky130_fd_pr__nfet_01v8[vdsat]
+  let gm7 = @m.xrep7.msky130_fd_pr__nfet_01v8_lvt[gm]
+  wrdata op_{$code}.txt ra rb sat_sa sat_sb s7 sat_t gm7
 
   * TANK RESPONSE
   ac dec 100 100meg 2g
