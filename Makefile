@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 RUN := PATH=$(CURDIR)/$(BIN):$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables test sim check signoff pending crossings clean
+.PHONY: all venv tables test sim layout layout-plot check signoff pending crossings clean
 
 all: check
 
@@ -31,8 +31,16 @@ test: venv
 sim: venv
 	$(RUN) signoff sim signoff/vco.toml function --corner tt
 
+# CORE LAYOUT
+# Magic's generators draw the device cells under build/layout/cells, the script places and wires them.
+layout: venv
+	$(RUN) python layout/vco_core.py --out build/layout/vco_core.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png
+
 # SIGN-OFF
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(RUN) signoff run $$config || status=1; \

@@ -12,5 +12,12 @@ Cwvbc vbc vss 25f
 Cwvbvar vbvar vss 20f
 Cwtailb tailb vss 15f
 Cwtailc tailc vss 15f
+* tank and control lines inside the core and out to the buffer and ladder; the core's own
+* share goes once the extracted core is simulated
+Cwtp tp vss 12f
+Cwtn tn vss 12f
+Cwctl vctrl vss 5f
+Cwctlb vctrlb vss 5f
+Cwctlc vctrlc vss 5f
 
 .ends vco

@@ -4,12 +4,4 @@ Xind vdd vss vbn vbc vctrl vctrlb vctrlc tp tn active_inductor
 Xneg vss vbn tailb tailc tp tn negative_gm
 Xvar vdd vss vbvar vfine park tp tn varactor_pair
 
-* WIRE ESTIMATES
-* tank routing between the three parts and out to the buffer and ladder
-Cwtp tp vss 12f
-Cwtn tn vss 12f
-Cwctl vctrl vss 5f
-Cwctlb vctrlb vss 5f
-Cwctlc vctrlc vss 5f
-
 .ends vco_core

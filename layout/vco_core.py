@@ -1,0 +1,553 @@
+"""Draws vco_core from Magic-generated sky130 device cells."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# DEVICE SIZES
+# Schematic sizes (w is the total width). Every MOS is split into `units` equal cells, so a
+# change here needs nothing else than a rebuild.
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+SIZES = {
+    "M3": dict(w=96, l=0.35, nf=8, units=2),
+    "M4": dict(w=96, l=0.35, nf=8, units=2),
+    "M5a": dict(w=11, l=0.5, nf=4, units=2),
+    "M6a": dict(w=11, l=0.5, nf=4, units=2),
+    "M5b": dict(w=11, l=0.5, nf=4, units=2),
+    "M6b": dict(w=11, l=0.5, nf=4, units=2),
+    "M5c": dict(w=22, l=0.5, nf=8, units=2),
+    "M6c": dict(w=22, l=0.5, nf=8, units=2),
+    "M1": dict(w=1, l=1, nf=1, units=2),
+    "M2": dict(w=1, l=1, nf=1, units=2),
+    "M12": dict(w=2, l=4, nf=1, units=2),
+    "Mc3": dict(w=100, l=0.5, nf=50, units=10),
+    "Mc4": dict(w=100, l=0.5, nf=50, units=10),
+    "Ms3": dict(w=200, l=1, nf=100, units=10),
+    "Ms4": dict(w=200, l=1, nf=100, units=10),
+    "M7a": dict(w=24, l=0.3, nf=6, units=2),
+    "M8a": dict(w=24, l=0.3, nf=6, units=2),
+    "M7b": dict(w=12, l=0.3, nf=3, units=2),
+    "M8b": dict(w=12, l=0.3, nf=3, units=2),
+    "M7c": dict(w=36, l=0.3, nf=9, units=2),
+    "M8c": dict(w=36, l=0.3, nf=9, units=2),
+    "Mta": dict(w=80, l=1, nf=40, units=4),
+    "Mtb": dict(w=40, l=1, nf=20, units=2),
+    "Mtc": dict(w=120, l=1, nf=60, units=6),
+    "Ip": dict(w=1, l=0.15, nf=1, units=1),
+    "In": dict(w=0.5, l=0.15, nf=1, units=1),
+    "Tn": dict(w=1, l=0.15, nf=1, units=1),
+    "Tp": dict(w=1, l=0.15, nf=1, units=1),
+    "Td": dict(w=1, l=0.15, nf=1, units=1),
+    "Cpa": dict(w=11, l=11), "Cna": dict(w=11, l=11),
+    "Cpb": dict(w=11, l=11), "Cnb": dict(w=11, l=11),
+    "Cpc": dict(w=11, l=11), "Cnc": dict(w=11, l=11),
+    "Cpd": dict(w=8, l=8), "Cnd": dict(w=8, l=8),
+    "Vpa": dict(w=11, l=0.5), "Vna": dict(w=11, l=0.5),
+    "Vpb": dict(w=11, l=0.5), "Vnb": dict(w=11, l=0.5),
+    "Vpc": dict(w=11, l=0.5), "Vnc": dict(w=11, l=0.5),
+    "Vpd": dict(w=5.5, l=0.5), "Vnd": dict(w=5.5, l=0.5),
+    "Rs1": dict(l=40), "Rs2": dict(l=40), "Rs3": dict(l=40), "Rs4": dict(l=40),
+    "Rpa": dict(l=107), "Rna": dict(l=107),
+    "Rpb": dict(l=107), "Rnb": dict(l=107),
+    "Rpc": dict(l=107), "Rnc": dict(l=107),
+    "Rpd": dict(l=107), "Rnd": dict(l=107),
+}
+
+# CONNECTIONS
+# MOS: model, drain, gate, source, body. Varactor: gate, well. Resistor: top, bottom.
+# MIM: top plate, bottom plate.
+MOS = {
+    "M3": (PFET_LVT, "tp", "gp", "vdd", "vdd"),
+    "M4": (PFET_LVT, "tn", "gn", "vdd", "vdd"),
+    "M5a": (PFET_LVT, "gp", "vctrl", "tp", "tp"),
+    "M6a": (PFET_LVT, "gn", "vctrl", "tn", "tn"),
+    "M5b": (PFET_LVT, "gp", "vctrlb", "tp", "tp"),
+    "M6b": (PFET_LVT, "gn", "vctrlb", "tn", "tn"),
+    "M5c": (PFET_LVT, "gp", "vctrlc", "tp", "tp"),
+    "M6c": (PFET_LVT, "gn", "vctrlc", "tn", "tn"),
+    "M1": (NFET, "gp", "gn", "s12", "vss"),
+    "M2": (NFET, "gn", "gp", "s12", "vss"),
+    "M12": (NFET, "s12", "vbn", "vss", "vss"),
+    "Mc3": (NFET, "tp", "vbc", "c3", "vss"),
+    "Mc4": (NFET, "tn", "vbc", "c4", "vss"),
+    "Ms3": (NFET, "c3", "vbn", "vss", "vss"),
+    "Ms4": (NFET, "c4", "vbn", "vss", "vss"),
+    "M7a": (NFET_LVT, "tp", "tn", "s7a", "vss"),
+    "M8a": (NFET_LVT, "tn", "tp", "s7a", "vss"),
+    "M7b": (NFET_LVT, "tp", "tn", "s7b", "vss"),
+    "M8b": (NFET_LVT, "tn", "tp", "s7b", "vss"),
+    "M7c": (NFET_LVT, "tp", "tn", "s7c", "vss"),
+    "M8c": (NFET_LVT, "tn", "tp", "s7c", "vss"),
+    "Mta": (NFET, "s7a", "vbn", "vss", "vss"),
+    "Mtb": (NFET, "s7b", "tailb", "vss", "vss"),
+    "Mtc": (NFET, "s7c", "tailc", "vss", "vss"),
+    "Ip": (PFET, "parkn", "park", "vdd", "vdd"),
+    "In": (NFET, "parkn", "park", "vss", "vss"),
+    "Tn": (NFET, "tap3", "parkn", "biasd", "vss"),
+    "Tp": (PFET, "tap3", "park", "biasd", "vdd"),
+    "Td": (NFET, "biasd", "park", "vss", "vss"),
+}
+VARACTORS = {
+    "Vpa": ("gpa", "vfine"), "Vpb": ("gpb", "vfine"), "Vpc": ("gpc", "vfine"), "Vpd": ("gpd", "vfine"),
+    "Vna": ("gna", "vfine"), "Vnb": ("gnb", "vfine"), "Vnc": ("gnc", "vfine"), "Vnd": ("gnd", "vfine"),
+}
+RESISTORS = {
+    "Rs1": ("vbvar", "tap1"), "Rs2": ("tap1", "tap2"), "Rs3": ("tap2", "tap3"), "Rs4": ("tap3", "vss"),
+    "Rpa": ("vbvar", "gpa"), "Rpb": ("tap1", "gpb"), "Rpc": ("tap2", "gpc"), "Rpd": ("biasd", "gpd"),
+    "Rna": ("vbvar", "gna"), "Rnb": ("tap1", "gnb"), "Rnc": ("tap2", "gnc"), "Rnd": ("biasd", "gnd"),
+}
+MIMS = {
+    "Cpa": ("tp", "gpa"), "Cpb": ("tp", "gpb"), "Cpc": ("tp", "gpc"), "Cpd": ("tp", "gpd"),
+    "Cna": ("tn", "gna"), "Cnb": ("tn", "gnb"), "Cnc": ("tn", "gnc"), "Cnd": ("tn", "gnd"),
+}
+PORTS = ["vdd", "vss", "vbn", "vbc", "vbvar", "vfine", "tp", "tn", "vctrl", "vctrlb", "vctrlc",
+         "tailb", "tailc", "park"]
+
+# Nets of the tp half route in the left channel, those of the tn half in the right one, and
+# shared nets in both.
+LEFT_NETS = {"tp", "gp", "c3", "gpa", "gpb", "gpc", "gpd"}
+RIGHT_NETS = {"tn", "gn", "c4", "gna", "gnb", "gnc", "gnd"}
+
+
+def palindrome(half):
+    return half + half[::-1]
+
+
+def point_pair(rows):
+    """Rows of an array whose cells pair up under a half turn about the centre."""
+    return rows + [row[::-1] for row in rows[::-1]]
+
+
+# FLOORPLAN
+# Rows from top to bottom. "D" is a dummy of the row's end device with every terminal on the
+# dummy net; a row of MOS units is written as the left half of a palindrome, so each device's
+# units share one centroid.
+SINK_ROWS = point_pair([
+    ["Ms3", "Ms4", "Mtc", "Ms3", "Ms4", "Mta", "Ms3", "Ms4"],
+    ["Mtb", "Ms3", "Ms4", "Mtc", "Mta", "Ms3", "Ms4", "Mtc"],
+])
+ROWS = [
+    dict(kind="mos", units=palindrome(["M3", "M4"]), dummy="vdd"),
+    dict(kind="mos", units=palindrome(["M5c", "M6c", "M5b", "M6b", "M5a", "M6a"]), dummy="vdd"),
+    dict(kind="mos", units=palindrome(["M12", "M1", "M2"]), dummy="vss"),
+    dict(kind="mos", units=palindrome(["M7c", "M8c", "M7b", "M8b", "M7a", "M8a"]), dummy="vss"),
+    dict(kind="mos", units=["Mc3", "Mc4"] * 5, dummy="vss"),
+    dict(kind="mos", units=["Mc4", "Mc3"] * 5, dummy="vss"),
+] + [dict(kind="mos", units=row, dummy="vss") for row in SINK_ROWS] + [
+    dict(kind="mim", units=["Cpd", "Cpc", "Cpb", "Cpa", "Cna", "Cnb", "Cnc", "Cnd"]),
+    dict(kind="devices", units=["Vpd", "Vpc", "Vpb", "Vpa", "Ip", "In", "Tp", "Tn", "Td",
+                            "Vna", "Vnb", "Vnc", "Vnd"]),
+    dict(kind="devices", units=["Rpd", "Rpc", "Rpb", "Rpa", "Rs1", "Rs2", "Rs3", "Rs4",
+                            "Rna", "Rnb", "Rnc", "Rnd"]),
+]
+
+# RULES (um)
+GAP = 1.5             # between device cells, clears n-well to n-well of different nets
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.32
+TRUNK_PITCH = 0.9
+TRUNK_WIDTH = 0.5
+ROW_GAP = 1.2
+MIM_GAP = 2.0
+
+LAYER = {
+    "nwell": (64, 20), "poly": (66, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "npc": (95, 20),
+    "m3label": (70, 5), "boundary": (235, 4),
+}
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+# DEVICE CELLS
+def mos_unit(name):
+    size = SIZES[name]
+    nf = max(1, round(size["nf"] / size["units"]))
+    finger = grid(size["w"] / (size["units"] * nf))
+    return nf, finger
+
+
+def device_params():
+    """Generator calls for every distinct cell, keyed by cell name."""
+    cells = {}
+    for name, (model, *_nets) in MOS.items():
+        nf, finger = mos_unit(name)
+        length = SIZES[name]["l"]
+        cells[f"{model}_w{finger:g}_l{length:g}_nf{nf}".replace(".", "p")] = (
+            model, dict(w=finger, l=length, nf=nf, botc=0))
+    for name in VARACTORS:
+        size = SIZES[name]
+        cells[f"var_w{size['w']:g}_l{size['l']:g}".replace(".", "p")] = (
+            "sky130_fd_pr__cap_var_lvt", dict(w=size["w"], l=size["l"], nf=1, guard=0))
+    for name in RESISTORS:
+        cells[f"res_l{SIZES[name]['l']:g}".replace(".", "p")] = (
+            "sky130_fd_pr__res_high_po_0p35", dict(l=SIZES[name]["l"]))
+    for name in MIMS:
+        size = SIZES[name]
+        cells[f"mim_w{size['w']:g}_l{size['l']:g}".replace(".", "p")] = (
+            "sky130_fd_pr__cap_mim_m3_1", dict(w=size["w"], l=size["l"]))
+    return cells
+
+
+def cell_name(name):
+    if name in MOS:
+        nf, finger = mos_unit(name)
+        return f"{MOS[name][0]}_w{finger:g}_l{SIZES[name]['l']:g}_nf{nf}".replace(".", "p")
+    size = SIZES[name]
+    if name in VARACTORS:
+        return f"var_w{size['w']:g}_l{size['l']:g}".replace(".", "p")
+    if name in RESISTORS:
+        return f"res_l{size['l']:g}".replace(".", "p")
+    return f"mim_w{size['w']:g}_l{size['l']:g}".replace(".", "p")
+
+
+def generate(cells, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name, (generator, params) in sorted(cells.items()):
+        if (folder / f"{name}.gds").exists():
+            continue
+        lines.append(f"set p [sky130::{generator}_defaults]")
+        for key, value in params.items():
+            lines.append(f"dict set p {key} {value}")
+        lines.append(f"load {name}")
+        lines.append(f"sky130::{generator}_draw $p")
+        lines.append(f"save {name}")
+        lines.append(f"gds write {name}.gds")
+    if not lines:
+        return
+    lines.append("quit -noprompt")
+    (folder / "generate.tcl").write_text("\n".join(lines) + "\n")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "generate.tcl"],
+                            cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "generate.log").write_text(result.stdout + result.stderr)
+    missing = [name for name in cells if not (folder / f"{name}.gds").exists()]
+    if result.returncode or missing:
+        sys.exit(f"magic failed to generate {missing or 'cells'}; see {folder}/generate.log")
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == LAYER[layer]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return found
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def terminals(cell, kind):
+    """Terminal boxes of a generated cell in its own coordinates."""
+    metal = boxes(cell, "m1")
+    ring = None
+    if kind != "var":
+        ring = min((box for box in boxes(cell, "li") if box[3] - box[1] > 1.0), key=lambda b: b[0])
+    if kind == "res":
+        top = max(metal, key=lambda b: b[1])
+        bottom = min(metal, key=lambda b: b[1])
+        return dict(top=top, bottom=bottom, ring=ring)
+    npc = boxes(cell, "npc")
+    contacts = [box for box in metal if any(overlaps(box, poly) for poly in npc)]
+    gates = [box for box in contacts if box[1] > 0]
+    stripes = sorted((box for box in metal if box not in contacts and box[3] - box[1] > 0.2),
+                     key=lambda b: b[0])
+    return dict(gates=gates, stripes=stripes, ring=ring)
+
+
+def mim_terminals(cell):
+    plates = sorted(boxes(cell, "m4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return dict(bottom=plates[0], top=plates[-1])
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+        self.tracks = {}  # (row, side, net) -> y of an m2 track
+        self.points = {}  # (row, side, net) -> x of every via onto it
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer_number, datatype = LAYER[layer]
+        self.top.add(gdstk.rectangle((grid(min(x0, x1)), grid(min(y0, y1))),
+                                     (grid(max(x0, x1)), grid(max(y0, y1))),
+                                     layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, half_x, half_y=None):
+        half_y = half_x if half_y is None else half_y
+        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.075)
+        self.square("m1", x, y, 0.13, 0.16)
+        self.square("m2", x, y, 0.16, TRACK_WIDTH / 2)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.1)
+        self.square("m2", x, y, 0.2, TRACK_WIDTH / 2)
+        self.square("m3", x, y, TRUNK_WIDTH / 2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.1)
+        self.square("m3", x, y, TRUNK_WIDTH / 2)
+        self.square("m4", x, y, 0.2)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.085)
+        self.square("m1", x, y, 0.145, 0.175)
+
+    def drop(self, key, x, y_from):
+        """An m1 line from a terminal to its track."""
+        y = self.tracks[key]
+        self.rect("m1", x - 0.115, y_from, x + 0.115, y)
+        self.via1(x, y)
+        self.points.setdefault(key, []).append(x)
+
+
+def transform(box, x, y, mirror=False):
+    x0, y0, x1, y1 = box
+    if mirror:
+        x0, x1 = -x1, -x0
+    return (x0 + x, y0 + y, x1 + x, y1 + y)
+
+
+def unit_nets(unit, row):
+    """Nets of a placed unit: gate (or top), source, drain (or bottom) and body."""
+    if unit.startswith("D:"):
+        net = row["dummy"]
+        body = "vdd" if MOS[unit[2:]][0].startswith("sky130_fd_pr__pfet") else net
+        return dict(gate=net, source=net, drain=net, body=body)
+    if unit in MOS:
+        _model, drain, gate, source, body = MOS[unit]
+        return dict(gate=gate, source=source, drain=drain, body=body)
+    if unit in VARACTORS:
+        gate, well = VARACTORS[unit]
+        return dict(gate=gate, source=well, drain=well, body="vss")
+    first, second = RESISTORS[unit]
+    return dict(top=first, bottom=second, body="vss")
+
+
+def row_units(row):
+    units = list(row["units"])
+    if "dummy" in row:
+        units = ["D:" + units[0]] + units + ["D:" + units[-1]]
+    return units
+
+
+def build(out):
+    cells_dir = out.parent / "cells"
+    params = device_params()
+    generate(params, cells_dir)
+
+    library = gdstk.Library("vco_core", unit=1e-6, precision=5e-9)
+    loaded = {}
+    for name in params:
+        source = gdstk.read_gds(str(cells_dir / f"{name}.gds"))
+        cell = next(c for c in source.cells if c.name == name)
+        for child in cell.dependencies(True):
+            if child.name not in {c.name for c in library.cells}:
+                library.add(child)
+        library.add(cell)
+        loaded[name] = cell
+    top = library.new_cell("vco_core")
+    drawing = Drawing(top)
+
+    def cell_of(unit):
+        return loaded[cell_name(unit.removeprefix("D:"))]
+
+    # PLACEMENT
+    # Each row is centred on the axis of symmetry at x = 0.
+    placed = []
+    for row in ROWS:
+        units = row_units(row)
+        gap = MIM_GAP if row["kind"] == "mim" else GAP
+        widths = [cell_of(unit).bounding_box()[1][0] - cell_of(unit).bounding_box()[0][0]
+                  for unit in units]
+        x = -(sum(widths) + gap * (len(units) - 1)) / 2
+        entries = []
+        for unit, width in zip(units, widths):
+            cell = cell_of(unit)
+            (x0, _), (x1, _) = cell.bounding_box()
+            mirror = unit in MIMS and unit[1] == "n"
+            origin = x + x1 if mirror else x - x0
+            entries.append((unit, cell, grid(origin), mirror))
+            x += width + gap
+        placed.append(entries)
+
+    # ROW BANDS
+    # Gates and resistor tops reach m2 tracks above the row, stripes, bottoms and guard rings
+    # the tracks below it.
+    y_top = 0.0
+    row_y = []
+    for index, (row, entries) in enumerate(zip(ROWS, placed)):
+        above, below = [], []
+        if row["kind"] != "mim":
+            for unit, *_rest in entries:
+                nets = unit_nets(unit, row)
+                if "top" in nets:
+                    above.append(nets["top"])
+                    below += [nets["bottom"], nets["body"]]
+                else:
+                    above.append(nets["gate"])
+                    below += [nets["source"], nets["drain"], nets["body"]]
+        above = list(dict.fromkeys(above))
+        below = list(dict.fromkeys(below))
+        cell_top = max(cell.bounding_box()[1][1] for _u, cell, _x, _m in entries)
+        cell_bottom = min(cell.bounding_box()[0][1] for _u, cell, _x, _m in entries)
+        band_above = 2.0 if row["kind"] == "mim" else 0.8 + TRACK_PITCH * len(above)
+        band_below = 1.0 if row["kind"] == "mim" else 0.8 + TRACK_PITCH * len(below)
+        y = grid(y_top - band_above - cell_top)
+        for number, net in enumerate(above):
+            drawing.tracks[(index, "above", net)] = grid(
+                y + cell_top + 0.8 + TRACK_PITCH * (len(above) - 1 - number))
+        for number, net in enumerate(below):
+            drawing.tracks[(index, "below", net)] = grid(y + cell_bottom - 0.8 - TRACK_PITCH * number)
+        row_y.append(y)
+        y_top = y + cell_bottom - band_below - ROW_GAP
+
+    # DEVICES AND THEIR DROPS
+    mim_row = None
+    for index, (row, entries) in enumerate(zip(ROWS, placed)):
+        y = row_y[index]
+        for unit, cell, x, mirror in entries:
+            if mirror:
+                top.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(cell, (x, y)))
+            if row["kind"] == "mim":
+                mim_row = index
+                continue
+            nets = unit_nets(unit, row)
+            kind = "res" if unit in RESISTORS else "var" if unit in VARACTORS else "mos"
+            found = terminals(cell, kind)
+            if found["ring"]:
+                ring = transform(found["ring"], x, y)
+                ring_x = (ring[0] + ring[2]) / 2
+                ring_y = ring[1] + 0.4
+                drawing.mcon(ring_x, ring_y)
+                drawing.drop((index, "below", nets["body"]), ring_x, ring_y)
+            if kind == "var":
+                # The generator's well ends 15 nm past the gate poly, short of varac.5.
+                well = transform(boxes(cell, "nwell")[0], x, y)
+                poly = transform(boxes(cell, "poly")[0], x, y)
+                drawing.rect("nwell", well[0], poly[1] - 0.16, well[2], poly[3] + 0.16)
+            if kind == "res":
+                pad = transform(found["top"], x, y)
+                drawing.drop((index, "above", nets["top"]), (pad[0] + pad[2]) / 2, pad[1])
+                pad = transform(found["bottom"], x, y)
+                drawing.drop((index, "below", nets["bottom"]), (pad[0] + pad[2]) / 2, pad[3])
+                continue
+            gates = [transform(box, x, y) for box in found["gates"]]
+            bar = (min(b[0] for b in gates), min(b[1] for b in gates),
+                   max(b[2] for b in gates), max(b[3] for b in gates))
+            drawing.rect("m1", *bar)
+            center = (bar[0] + bar[2]) / 2
+            drawing.drop((index, "above", nets["gate"]), center, bar[1])
+            for number, box in enumerate(found["stripes"]):
+                box = transform(box, x, y)
+                net = nets["source"] if number % 2 == 0 else nets["drain"]
+                # A varactor's strap spans its gate, so it drops at its edge, clear of the
+                # lower gate contact.
+                x_drop = box[0] + 0.115 if box[2] - box[0] > 0.5 else (box[0] + box[2]) / 2
+                drawing.drop((index, "below", net), x_drop, box[3])
+
+    # MIM PLATES
+    # Bottom plates drop on m4 to the varactor row's gate tracks, top plates rise to a tank bus.
+    y_mim = row_y[mim_row]
+    mim_entries = placed[mim_row]
+    bus_y = y_mim + max(c.bounding_box()[1][1] for _u, c, _x, _m in mim_entries) + 1.0
+    plates = {"tp": [], "tn": []}
+    for unit, cell, x, mirror in mim_entries:
+        found = mim_terminals(cell)
+        plate = transform(found["top"], x, y_mim, mirror)
+        strip = transform(found["bottom"], x, y_mim, mirror)
+        net_top, net_bottom = MIMS[unit]
+        plate_x = (plate[0] + plate[2]) / 2
+        drawing.rect("m4", plate_x - 0.5, plate[3] - 0.5, plate_x + 0.5, bus_y)
+        plates[net_top].append(plate_x)
+        strip_x = (strip[0] + strip[2]) / 2
+        key = (mim_row + 1, "above", net_bottom)
+        track = drawing.tracks[key]
+        drawing.rect("m4", strip[0], strip[1], strip[2], track)
+        drawing.via3(strip_x, track)
+        drawing.via2(strip_x, track)
+        drawing.points.setdefault(key, []).append(strip_x)
+
+    # TRUNKS
+    tracks_of = {}
+    for key in drawing.points:
+        tracks_of.setdefault(key[2], []).append(key)
+    trunk_nets = sorted(net for net, keys in tracks_of.items() if len(keys) > 1 or net in PORTS)
+    left = [net for net in trunk_nets if net not in RIGHT_NETS]
+    right = [net for net in trunk_nets if net not in LEFT_NETS]
+    extent = max(abs(value) for points in drawing.points.values() for value in points)
+    for entries in placed:
+        for _unit, cell, x, _mirror in entries:
+            (x0, _), (x1, _) = cell.bounding_box()
+            extent = max(extent, abs(x + x0), abs(x + x1))
+    inner = extent + 2.0
+    trunk_x = {}
+    for number, net in enumerate(left):
+        trunk_x.setdefault(net, []).append(grid(-inner - TRUNK_PITCH * number))
+    for number, net in enumerate(right):
+        trunk_x.setdefault(net, []).append(grid(inner + TRUNK_PITCH * number))
+
+    # TRACKS
+    spans = {}
+    for key, y in drawing.tracks.items():
+        points = list(drawing.points.get(key, []))
+        if not points:
+            continue
+        net = key[2]
+        points += trunk_x.get(net, [])
+        drawing.rect("m2", min(points) - 0.2, y - TRACK_WIDTH / 2, max(points) + 0.2, y + TRACK_WIDTH / 2)
+        for x in trunk_x.get(net, []):
+            drawing.via2(x, y)
+            spans.setdefault(net, []).append(y)
+
+    # TANK BUSES
+    for net, xs in plates.items():
+        for x in trunk_x[net]:
+            drawing.rect("m4", min(xs + [x]) - 0.5, bus_y - 0.5, max(xs + [x]) + 0.5, bus_y + 0.5)
+            drawing.via3(x, bus_y)
+            spans[net].append(bus_y)
+
+    for net, xs in trunk_x.items():
+        ys = spans[net]
+        for x in xs:
+            drawing.rect("m3", x - TRUNK_WIDTH / 2, min(ys) - TRUNK_WIDTH / 2,
+                         x + TRUNK_WIDTH / 2, max(ys) + TRUNK_WIDTH / 2)
+        if net in PORTS:
+            top.add(gdstk.Label(net, (xs[0], (min(ys) + max(ys)) / 2),
+                                layer=LAYER["m3label"][0], texttype=LAYER["m3label"][1]))
+
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"vco_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/vco_core.gds")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build(out)
+
+
+if __name__ == "__main__":
+    main()
