@@ -1,6 +1,5 @@
-"""Draws vco_core from Magic-generated sky130 device cells."""
-
 import argparse
+import collections
 import math
 import os
 import subprocess
@@ -10,43 +9,43 @@ from pathlib import Path
 import gdstk
 
 # DEVICE SIZES
-# Schematic sizes (w is the total width). Every MOS is split into `units` equal cells, so a
-# change here needs nothing else than a rebuild.
+# As in the schematic, w is a device's total width. Each MOS is drawn as equal unit cells, as
+# many as the floorplan below places.
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 SIZES = {
-    "M3": dict(w=96, l=0.35, nf=8, units=2),
-    "M4": dict(w=96, l=0.35, nf=8, units=2),
-    "M5a": dict(w=11, l=0.5, nf=4, units=2),
-    "M6a": dict(w=11, l=0.5, nf=4, units=2),
-    "M5b": dict(w=11, l=0.5, nf=4, units=2),
-    "M6b": dict(w=11, l=0.5, nf=4, units=2),
-    "M5c": dict(w=22, l=0.5, nf=8, units=2),
-    "M6c": dict(w=22, l=0.5, nf=8, units=2),
-    "M1": dict(w=1, l=1, nf=1, units=2),
-    "M2": dict(w=1, l=1, nf=1, units=2),
-    "M12": dict(w=2, l=4, nf=1, units=2),
-    "Mc3": dict(w=100, l=0.5, nf=50, units=10),
-    "Mc4": dict(w=100, l=0.5, nf=50, units=10),
-    "Ms3": dict(w=200, l=1, nf=100, units=10),
-    "Ms4": dict(w=200, l=1, nf=100, units=10),
-    "M7a": dict(w=24, l=0.3, nf=6, units=2),
-    "M8a": dict(w=24, l=0.3, nf=6, units=2),
-    "M7b": dict(w=12, l=0.3, nf=3, units=2),
-    "M8b": dict(w=12, l=0.3, nf=3, units=2),
-    "M7c": dict(w=36, l=0.3, nf=9, units=2),
-    "M8c": dict(w=36, l=0.3, nf=9, units=2),
-    "Mta": dict(w=80, l=1, nf=40, units=4),
-    "Mtb": dict(w=40, l=1, nf=20, units=2),
-    "Mtc": dict(w=120, l=1, nf=60, units=6),
-    "Ip": dict(w=1, l=0.15, nf=1, units=1),
-    "In": dict(w=0.5, l=0.15, nf=1, units=1),
-    "Tn": dict(w=1, l=0.15, nf=1, units=1),
-    "Tp": dict(w=1, l=0.15, nf=1, units=1),
-    "Td": dict(w=1, l=0.15, nf=1, units=1),
+    "M3": dict(w=96, l=0.35, nf=8),
+    "M4": dict(w=96, l=0.35, nf=8),
+    "M5a": dict(w=11, l=0.5, nf=4),
+    "M6a": dict(w=11, l=0.5, nf=4),
+    "M5b": dict(w=11, l=0.5, nf=4),
+    "M6b": dict(w=11, l=0.5, nf=4),
+    "M5c": dict(w=22, l=0.5, nf=8),
+    "M6c": dict(w=22, l=0.5, nf=8),
+    "M1": dict(w=1, l=1, nf=1),
+    "M2": dict(w=1, l=1, nf=1),
+    "M12": dict(w=2, l=4, nf=1),
+    "Mc3": dict(w=100, l=0.5, nf=50),
+    "Mc4": dict(w=100, l=0.5, nf=50),
+    "Ms3": dict(w=200, l=1, nf=100),
+    "Ms4": dict(w=200, l=1, nf=100),
+    "M7a": dict(w=24, l=0.3, nf=6),
+    "M8a": dict(w=24, l=0.3, nf=6),
+    "M7b": dict(w=12, l=0.3, nf=3),
+    "M8b": dict(w=12, l=0.3, nf=3),
+    "M7c": dict(w=36, l=0.3, nf=9),
+    "M8c": dict(w=36, l=0.3, nf=9),
+    "Mta": dict(w=80, l=1, nf=40),
+    "Mtb": dict(w=40, l=1, nf=20),
+    "Mtc": dict(w=120, l=1, nf=60),
+    "Ip": dict(w=1, l=0.15, nf=1),
+    "In": dict(w=0.5, l=0.15, nf=1),
+    "Tn": dict(w=1, l=0.15, nf=1),
+    "Tp": dict(w=1, l=0.15, nf=1),
+    "Td": dict(w=1, l=0.15, nf=1),
     "Cpa": dict(w=11, l=11), "Cna": dict(w=11, l=11),
     "Cpb": dict(w=11, l=11), "Cnb": dict(w=11, l=11),
     "Cpc": dict(w=11, l=11), "Cnc": dict(w=11, l=11),
@@ -128,26 +127,25 @@ def point_pair(rows):
 
 
 # FLOORPLAN
-# Rows from top to bottom. "D" is a dummy of the row's end device with every terminal on the
-# dummy net; a row of MOS units is written as the left half of a palindrome, so each device's
-# units share one centroid.
+# Rows from top to bottom, each centred on the axis of symmetry. A row with a dummy net gets a
+# dummy copy of its end cell at either end, every terminal on that net.
 SINK_ROWS = point_pair([
     ["Ms3", "Ms4", "Mtc", "Ms3", "Ms4", "Mta", "Ms3", "Ms4"],
     ["Mtb", "Ms3", "Ms4", "Mtc", "Mta", "Ms3", "Ms4", "Mtc"],
 ])
-ROWS = [
+ROWS = [dict(kind="mos", units=row, dummy="vss") for row in SINK_ROWS] + [
+    dict(kind="mos", units=["Mc3", "Mc4"] * 5, dummy="vss"),
+    dict(kind="mos", units=["Mc4", "Mc3"] * 5, dummy="vss"),
+    dict(kind="mos", units=palindrome(["M7c", "M8c", "M7b", "M8b", "M7a", "M8a"]), dummy="vss"),
     dict(kind="mos", units=palindrome(["M3", "M4"]), dummy="vdd"),
     dict(kind="mos", units=palindrome(["M5c", "M6c", "M5b", "M6b", "M5a", "M6a"]), dummy="vdd"),
     dict(kind="mos", units=palindrome(["M12", "M1", "M2"]), dummy="vss"),
-    dict(kind="mos", units=palindrome(["M7c", "M8c", "M7b", "M8b", "M7a", "M8a"]), dummy="vss"),
-    dict(kind="mos", units=["Mc3", "Mc4"] * 5, dummy="vss"),
-    dict(kind="mos", units=["Mc4", "Mc3"] * 5, dummy="vss"),
-] + [dict(kind="mos", units=row, dummy="vss") for row in SINK_ROWS] + [
     dict(kind="mim", units=["Cpd", "Cpc", "Cpb", "Cpa", "Cna", "Cnb", "Cnc", "Cnd"]),
-    dict(kind="devices", units=["Vpd", "Vpc", "Vpb", "Vpa", "Ip", "In", "Tp", "Tn", "Td",
-                            "Vna", "Vnb", "Vnc", "Vnd"]),
-    dict(kind="devices", units=["Rpd", "Rpc", "Rpb", "Rpa", "Rs1", "Rs2", "Rs3", "Rs4",
-                            "Rna", "Rnb", "Rnc", "Rnd"]),
+    dict(kind="devices", units=["Vpd", "Vpc", "Vpb", "Vpa", "In", "Ip", "Td", "Tp", "Tn",
+                                "Vna", "Vnb", "Vnc", "Vnd"]),
+    dict(kind="devices", units=["Rpd", "Rpd", "Rpc", "Rpc", "Rpb", "Rpb", "Rpa", "Rpa",
+                                "Rs1", "Rs2", "Rs3", "Rs4",
+                                "Rna", "Rna", "Rnb", "Rnb", "Rnc", "Rnc", "Rnd", "Rnd"]),
 ]
 
 # RULES (um)
@@ -160,9 +158,9 @@ ROW_GAP = 1.2
 MIM_GAP = 2.0
 
 LAYER = {
-    "nwell": (64, 20), "poly": (66, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "npc": (95, 20),
-    "m3label": (70, 5), "boundary": (235, 4),
+    "nwell": (64, 20), "poly": (66, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "npc": (95, 20), "m3label": (70, 5),
 }
 
 
@@ -171,45 +169,48 @@ def grid(value):
 
 
 # DEVICE CELLS
+UNITS = collections.Counter(unit for row in ROWS for unit in row["units"])
+
+
 def mos_unit(name):
+    """Fingers and finger width of one unit cell; the units add up to the schematic's w."""
     size = SIZES[name]
-    nf = max(1, round(size["nf"] / size["units"]))
-    finger = grid(size["w"] / (size["units"] * nf))
+    nf = max(1, round(size["nf"] / UNITS[name]))
+    finger = grid(size["w"] / (UNITS[name] * nf))
+    if abs(finger * nf * UNITS[name] - size["w"]) > 0.01 * size["w"]:
+        sys.exit(f"{name}: {UNITS[name]} units of {nf} x {finger} um miss w = {size['w']}")
     return nf, finger
 
 
-def device_params():
-    """Generator calls for every distinct cell, keyed by cell name."""
-    cells = {}
-    for name, (model, *_nets) in MOS.items():
+def generator_call(name):
+    """Cell name, generator and parameters of one device's unit cell."""
+    size = SIZES[name]
+    if name in MOS:
         nf, finger = mos_unit(name)
-        length = SIZES[name]["l"]
-        cells[f"{model}_w{finger:g}_l{length:g}_nf{nf}".replace(".", "p")] = (
-            model, dict(w=finger, l=length, nf=nf, botc=0))
-    for name in VARACTORS:
-        size = SIZES[name]
-        cells[f"var_w{size['w']:g}_l{size['l']:g}".replace(".", "p")] = (
-            "sky130_fd_pr__cap_var_lvt", dict(w=size["w"], l=size["l"], nf=1, guard=0))
-    for name in RESISTORS:
-        cells[f"res_l{SIZES[name]['l']:g}".replace(".", "p")] = (
-            "sky130_fd_pr__res_high_po_0p35", dict(l=SIZES[name]["l"]))
-    for name in MIMS:
-        size = SIZES[name]
-        cells[f"mim_w{size['w']:g}_l{size['l']:g}".replace(".", "p")] = (
-            "sky130_fd_pr__cap_mim_m3_1", dict(w=size["w"], l=size["l"]))
-    return cells
+        model = MOS[name][0]
+        cell = f"{model}_w{finger:g}_l{size['l']:g}_nf{nf}"
+        call = (model, dict(w=finger, l=size["l"], nf=nf, botc=0))
+    elif name in VARACTORS:
+        # Without its guard ring the well can be widened past the gate poly (varac.5).
+        cell = f"var_w{size['w']:g}_l{size['l']:g}"
+        call = ("sky130_fd_pr__cap_var_lvt", dict(w=size["w"], l=size["l"], nf=1, guard=0))
+    elif name in RESISTORS:
+        # A resistor placed twice is drawn as two halves in series.
+        length = grid(size["l"] / UNITS[name])
+        cell = f"res_l{length:g}"
+        call = ("sky130_fd_pr__res_high_po_0p35", dict(l=length))
+    else:
+        cell = f"mim_w{size['w']:g}_l{size['l']:g}"
+        call = ("sky130_fd_pr__cap_mim_m3_1", dict(w=size["w"], l=size["l"]))
+    return cell.replace(".", "p"), call
 
 
 def cell_name(name):
-    if name in MOS:
-        nf, finger = mos_unit(name)
-        return f"{MOS[name][0]}_w{finger:g}_l{SIZES[name]['l']:g}_nf{nf}".replace(".", "p")
-    size = SIZES[name]
-    if name in VARACTORS:
-        return f"var_w{size['w']:g}_l{size['l']:g}".replace(".", "p")
-    if name in RESISTORS:
-        return f"res_l{size['l']:g}".replace(".", "p")
-    return f"mim_w{size['w']:g}_l{size['l']:g}".replace(".", "p")
+    return generator_call(name)[0]
+
+
+def device_params():
+    return dict(generator_call(name) for name in UNITS)
 
 
 def generate(cells, folder):
@@ -325,6 +326,10 @@ def transform(box, x, y, mirror=False):
     return (x0 + x, y0 + y, x1 + x, y1 + y)
 
 
+def base(unit):
+    return unit.removeprefix("D:").removesuffix("#1")
+
+
 def unit_nets(unit, row):
     """Nets of a placed unit: gate (or top), source, drain (or bottom) and body."""
     if unit.startswith("D:"):
@@ -337,12 +342,17 @@ def unit_nets(unit, row):
     if unit in VARACTORS:
         gate, well = VARACTORS[unit]
         return dict(gate=gate, source=well, drain=well, body="vss")
-    first, second = RESISTORS[unit]
-    return dict(top=first, bottom=second, body="vss")
+    first, second = RESISTORS[base(unit)]
+    if UNITS[base(unit)] == 1:
+        return dict(top=first, bottom=second, body="vss")
+    top = second if unit.endswith("#1") else first
+    return dict(top=top, bottom=base(unit) + "_mid", body="vss")
 
 
 def row_units(row):
-    units = list(row["units"])
+    units = []
+    for unit in row["units"]:
+        units.append(unit + "#1" if unit in RESISTORS and unit in units else unit)
     if "dummy" in row:
         units = ["D:" + units[0]] + units + ["D:" + units[-1]]
     return units
@@ -367,7 +377,7 @@ def build(out):
     drawing = Drawing(top)
 
     def cell_of(unit):
-        return loaded[cell_name(unit.removeprefix("D:"))]
+        return loaded[cell_name(base(unit))]
 
     # PLACEMENT
     # Each row is centred on the axis of symmetry at x = 0.
@@ -432,7 +442,7 @@ def build(out):
                 mim_row = index
                 continue
             nets = unit_nets(unit, row)
-            kind = "res" if unit in RESISTORS else "var" if unit in VARACTORS else "mos"
+            kind = "res" if base(unit) in RESISTORS else "var" if unit in VARACTORS else "mos"
             found = terminals(cell, kind)
             if found["ring"]:
                 ring = transform(found["ring"], x, y)
