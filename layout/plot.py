@@ -16,7 +16,9 @@ view.max_hier()
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()
-    info = view.cellview(0).layout().get_info(node.layer_index()) if node.layer_index() >= 0 else None
+    info = None
+    if node.layer_index() >= 0:
+        info = view.cellview(0).layout().get_info(node.layer_index())
     node.visible = info is not None and (info.layer, info.datatype) in SHOWN
     layers.next()
 

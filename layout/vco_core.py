@@ -96,13 +96,18 @@ MOS = {
     "Td": (NFET, "biasd", "park", "vss", "vss"),
 }
 VARACTORS = {
-    "Vpa": ("gpa", "vfine"), "Vpb": ("gpb", "vfine"), "Vpc": ("gpc", "vfine"), "Vpd": ("gpd", "vfine"),
-    "Vna": ("gna", "vfine"), "Vnb": ("gnb", "vfine"), "Vnc": ("gnc", "vfine"), "Vnd": ("gnd", "vfine"),
+    "Vpa": ("gpa", "vfine"), "Vpb": ("gpb", "vfine"),
+    "Vpc": ("gpc", "vfine"), "Vpd": ("gpd", "vfine"),
+    "Vna": ("gna", "vfine"), "Vnb": ("gnb", "vfine"),
+    "Vnc": ("gnc", "vfine"), "Vnd": ("gnd", "vfine"),
 }
 RESISTORS = {
-    "Rs1": ("vbvar", "tap1"), "Rs2": ("tap1", "tap2"), "Rs3": ("tap2", "tap3"), "Rs4": ("tap3", "vss"),
-    "Rpa": ("vbvar", "gpa"), "Rpb": ("tap1", "gpb"), "Rpc": ("tap2", "gpc"), "Rpd": ("biasd", "gpd"),
-    "Rna": ("vbvar", "gna"), "Rnb": ("tap1", "gnb"), "Rnc": ("tap2", "gnc"), "Rnd": ("biasd", "gnd"),
+    "Rs1": ("vbvar", "tap1"), "Rs2": ("tap1", "tap2"),
+    "Rs3": ("tap2", "tap3"), "Rs4": ("tap3", "vss"),
+    "Rpa": ("vbvar", "gpa"), "Rpb": ("tap1", "gpb"),
+    "Rpc": ("tap2", "gpc"), "Rpd": ("biasd", "gpd"),
+    "Rna": ("vbvar", "gna"), "Rnb": ("tap1", "gnb"),
+    "Rnc": ("tap2", "gnc"), "Rnd": ("biasd", "gnd"),
 }
 MIMS = {
     "Cpa": ("tp", "gpa"), "Cpb": ("tp", "gpb"), "Cpc": ("tp", "gpc"), "Cpd": ("tp", "gpd"),
@@ -214,11 +219,12 @@ def device_params():
 
 
 def generate(cells, folder):
+    # Magic's load would reopen an old .mag and draw over it, so every cell starts afresh.
     folder.mkdir(parents=True, exist_ok=True)
+    for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
+        old.unlink()
     lines = []
     for name, (generator, params) in sorted(cells.items()):
-        if (folder / f"{name}.gds").exists():
-            continue
         lines.append(f"set p [sky130::{generator}_defaults]")
         for key, value in params.items():
             lines.append(f"dict set p {key} {value}")
@@ -226,8 +232,6 @@ def generate(cells, folder):
         lines.append(f"sky130::{generator}_draw $p")
         lines.append(f"save {name}")
         lines.append(f"gds write {name}.gds")
-    if not lines:
-        return
     lines.append("quit -noprompt")
     (folder / "generate.tcl").write_text("\n".join(lines) + "\n")
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
@@ -425,7 +429,8 @@ def build(out):
             drawing.tracks[(index, "above", net)] = grid(
                 y + cell_top + 0.8 + TRACK_PITCH * (len(above) - 1 - number))
         for number, net in enumerate(below):
-            drawing.tracks[(index, "below", net)] = grid(y + cell_bottom - 0.8 - TRACK_PITCH * number)
+            drawing.tracks[(index, "below", net)] = grid(
+                y + cell_bottom - 0.8 - TRACK_PITCH * number)
         row_y.append(y)
         y_top = y + cell_bottom - band_below - ROW_GAP
 
@@ -442,7 +447,11 @@ def build(out):
                 mim_row = index
                 continue
             nets = unit_nets(unit, row)
-            kind = "res" if base(unit) in RESISTORS else "var" if unit in VARACTORS else "mos"
+            kind = "mos"
+            if base(unit) in RESISTORS:
+                kind = "res"
+            elif unit in VARACTORS:
+                kind = "var"
             found = terminals(cell, kind)
             if found["ring"]:
                 ring = transform(found["ring"], x, y)
@@ -497,7 +506,7 @@ def build(out):
         drawing.via2(strip_x, track)
         drawing.points.setdefault(key, []).append(strip_x)
 
-    # TRUNKS
+    # CHANNELS
     tracks_of = {}
     for key in drawing.points:
         tracks_of.setdefault(key[2], []).append(key)
@@ -524,7 +533,8 @@ def build(out):
             continue
         net = key[2]
         points += trunk_x.get(net, [])
-        drawing.rect("m2", min(points) - 0.2, y - TRACK_WIDTH / 2, max(points) + 0.2, y + TRACK_WIDTH / 2)
+        drawing.rect("m2", min(points) - 0.2, y - TRACK_WIDTH / 2,
+                     max(points) + 0.2, y + TRACK_WIDTH / 2)
         for x in trunk_x.get(net, []):
             drawing.via2(x, y)
             spans.setdefault(net, []).append(y)
@@ -536,6 +546,7 @@ def build(out):
             drawing.via3(x, bus_y)
             spans[net].append(bus_y)
 
+    # TRUNKS AND PORT LABELS
     for net, xs in trunk_x.items():
         ys = spans[net]
         for x in xs:
