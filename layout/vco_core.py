@@ -155,10 +155,11 @@ ROWS = [dict(kind="mos", units=row, dummy="vss") for row in SINK_ROWS] + [
 
 # RULES (um)
 GAP = 1.5             # between device cells, clears n-well to n-well of different nets
+NMOS_GAP = 0.6        # between guard rings in a row without wells
 TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.32
+TRACK_WIDTH = 0.2
 TRUNK_PITCH = 0.9
-TRUNK_WIDTH = 0.5
+TRUNK_WIDTH = 0.3
 ROW_GAP = 1.2
 MIM_GAP = 2.0
 
@@ -299,16 +300,16 @@ class Drawing:
     def via1(self, x, y):
         self.square("via1", x, y, 0.075)
         self.square("m1", x, y, 0.13, 0.16)
-        self.square("m2", x, y, 0.16, TRACK_WIDTH / 2)
+        self.square("m2", x, y, 0.16, 0.16)
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.1)
-        self.square("m2", x, y, 0.2, TRACK_WIDTH / 2)
-        self.square("m3", x, y, TRUNK_WIDTH / 2)
+        self.square("m2", x, y, 0.2, 0.185)
+        self.square("m3", x, y, 0.25)
 
     def via3(self, x, y):
         self.square("via3", x, y, 0.1)
-        self.square("m3", x, y, TRUNK_WIDTH / 2)
+        self.square("m3", x, y, 0.25)
         self.square("m4", x, y, 0.2)
 
     def mcon(self, x, y):
@@ -388,7 +389,11 @@ def build(out):
     placed = []
     for row in ROWS:
         units = row_units(row)
-        gap = MIM_GAP if row["kind"] == "mim" else GAP
+        gap = GAP
+        if row["kind"] == "mim":
+            gap = MIM_GAP
+        elif all(MOS.get(base(unit), ("",))[0].startswith("sky130_fd_pr__nfet") for unit in units):
+            gap = NMOS_GAP
         widths = [cell_of(unit).bounding_box()[1][0] - cell_of(unit).bounding_box()[0][0]
                   for unit in units]
         x = -(sum(widths) + gap * (len(units) - 1)) / 2
