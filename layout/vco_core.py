@@ -118,6 +118,8 @@ PORTS = ["vdd", "vss", "vbn", "vbc", "vbvar", "vfine", "tp", "tn", "vctrl", "vct
 
 # Nets of the tp half route in the left channel, those of the tn half in the right one, and
 # shared nets in both.
+TANK = {"tp", "tn", "gp", "gn"}
+PAIRS = [("tp", "tn"), ("gp", "gn"), ("c3", "c4")]
 LEFT_NETS = {"tp", "gp", "c3", "gpa", "gpb", "gpc", "gpd"}
 RIGHT_NETS = {"tn", "gn", "c4", "gna", "gnb", "gnc", "gnd"}
 
@@ -324,6 +326,11 @@ class Drawing:
         self.points.setdefault(key, []).append(x)
 
 
+def overlaps_trunk(x, low, high, taken):
+    return any(abs(x - other) < TRUNK_PITCH and low < top + 1.0 and high > bottom - 1.0
+               for other, bottom, top in taken)
+
+
 def transform(box, x, y, mirror=False):
     x0, y0, x1, y1 = box
     if mirror:
@@ -352,6 +359,18 @@ def unit_nets(unit, row):
         return dict(top=first, bottom=second, body="vss")
     top = second if unit.endswith("#1") else first
     return dict(top=top, bottom=base(unit) + "_mid", body="vss")
+
+
+def balance(nets, swaps):
+    """Swaps the tracks of a tp and tn pair in every other band that holds both, so neither
+    half always gets the longer drops."""
+    for pair in PAIRS:
+        if all(net in nets for net in pair):
+            if swaps[pair] % 2:
+                first, second = (nets.index(net) for net in pair)
+                nets[first], nets[second] = nets[second], nets[first]
+            swaps[pair] += 1
+    return nets
 
 
 def row_units(row):
@@ -412,6 +431,7 @@ def build(out):
     # the tracks below it.
     y_top = 0.0
     row_y = []
+    swaps = collections.Counter()
     for index, (row, entries) in enumerate(zip(ROWS, placed)):
         above, below = [], []
         if row["kind"] != "mim":
@@ -423,8 +443,8 @@ def build(out):
                 else:
                     above.append(nets["gate"])
                     below += [nets["source"], nets["drain"], nets["body"]]
-        above = list(dict.fromkeys(above))
-        below = list(dict.fromkeys(below))
+        above = balance(list(dict.fromkeys(above)), swaps)
+        below = balance(list(dict.fromkeys(below)), swaps)
         cell_top = max(cell.bounding_box()[1][1] for _u, cell, _x, _m in entries)
         cell_bottom = min(cell.bounding_box()[0][1] for _u, cell, _x, _m in entries)
         band_above = 2.0 if row["kind"] == "mim" else 0.8 + TRACK_PITCH * len(above)
@@ -511,24 +531,38 @@ def build(out):
         drawing.via2(strip_x, track)
         drawing.points.setdefault(key, []).append(strip_x)
 
-    # CHANNELS
+    # TRUNKS
+    # Each trunk runs on m3 just outside its net's outermost connection on its side, and steps
+    # outwards past the trunks it would overlap and past the MIM plates.
     tracks_of = {}
     for key in drawing.points:
         tracks_of.setdefault(key[2], []).append(key)
-    trunk_nets = sorted(net for net, keys in tracks_of.items() if len(keys) > 1 or net in PORTS)
-    left = [net for net in trunk_nets if net not in RIGHT_NETS]
-    right = [net for net in trunk_nets if net not in LEFT_NETS]
-    extent = max(abs(value) for points in drawing.points.values() for value in points)
-    for entries in placed:
-        for _unit, cell, x, _mirror in entries:
-            (x0, _), (x1, _) = cell.bounding_box()
-            extent = max(extent, abs(x + x0), abs(x + x1))
-    inner = extent + 2.0
+    trunk_nets = sorted((net for net, keys in tracks_of.items() if len(keys) > 1 or net in PORTS),
+                        key=lambda net: (net not in TANK, net))
+    span = {}
+    for net in trunk_nets:
+        ys = [drawing.tracks[key] for key in tracks_of[net]] + ([bus_y] if net in plates else [])
+        span[net] = (min(ys), max(ys))
+    mim_half = max(abs(x) + (c.bounding_box()[1][0] - c.bounding_box()[0][0]) / 2
+                   for _u, c, x, _m in mim_entries) + 1.0
+    mim_span = (min(y for key, y in drawing.tracks.items() if key[0] == mim_row + 1) - 1.0,
+                bus_y + 1.0)
     trunk_x = {}
-    for number, net in enumerate(left):
-        trunk_x.setdefault(net, []).append(grid(-inner - TRUNK_PITCH * number))
-    for number, net in enumerate(right):
-        trunk_x.setdefault(net, []).append(grid(inner + TRUNK_PITCH * number))
+    for side, other_half in ((-1, RIGHT_NETS), (1, LEFT_NETS)):
+        taken = []
+        for net in trunk_nets:
+            if net in other_half:
+                continue
+            points = [x for key in tracks_of[net] for x in drawing.points[key]]
+            points += plates.get(net, [])
+            outermost = max(points) if side > 0 else min(points)
+            low, high = span[net]
+            crosses_mim = low < mim_span[1] and high > mim_span[0]
+            x = grid(outermost + side * TRUNK_PITCH)
+            while (crosses_mim and abs(x) < mim_half) or overlaps_trunk(x, low, high, taken):
+                x = grid(x + side * 0.1)
+            taken.append((x, low, high))
+            trunk_x.setdefault(net, []).append(x)
 
     # TRACKS
     spans = {}
