@@ -158,7 +158,7 @@ ROWS = [dict(kind="mos", units=row, dummy="vss") for row in SINK_ROWS] + [
 # RULES (um)
 GAP = 1.5             # between device cells, clears n-well to n-well of different nets
 NMOS_GAP = 0.6        # between guard rings in a row without wells
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.2
 TRUNK_PITCH = 0.9
 TRUNK_WIDTH = 0.3
@@ -361,15 +361,43 @@ def unit_nets(unit, row):
     return dict(top=top, bottom=base(unit) + "_mid", body="vss")
 
 
-def balance(nets, swaps):
-    """Swaps the tracks of a tp and tn pair in every other band that holds both, so neither
-    half always gets the longer drops."""
+def drops(unit, row):
+    """How many drops a unit makes to each net's track above and below its row."""
+    nets = unit_nets(unit, row)
+    above, below = collections.Counter(), collections.Counter()
+    if "top" in nets:
+        above[nets["top"]] += 1
+        below[nets["bottom"]] += 1
+        below[nets["body"]] += 1
+        return above, below
+    above[nets["gate"]] += 1
+    if base(unit) in VARACTORS:
+        below[nets["source"]] += 1
+        return above, below
+    nf = mos_unit(base(unit))[0]
+    below[nets["source"]] += nf // 2 + 1
+    below[nets["drain"]] += (nf + 1) // 2
+    below[nets["body"]] += 1
+    return above, below
+
+
+def band_order(counts, debt):
+    """Tank tracks nearest the devices. Of each tp and tn pair, the one whose drops have run
+    shorter so far takes the farther track, which keeps the two halves' wiring alike."""
+    nets = sorted(counts, key=lambda net: net not in TANK)
     for pair in PAIRS:
-        if all(net in nets for net in pair):
-            if swaps[pair] % 2:
-                first, second = (nets.index(net) for net in pair)
-                nets[first], nets[second] = nets[second], nets[first]
-            swaps[pair] += 1
+        if not all(net in nets for net in pair):
+            continue
+        first, second = sorted(nets.index(net) for net in pair)
+        extra = (second - first) * TRACK_PITCH
+        near_tp = debt[pair] - counts[pair[1]] * extra
+        near_tn = debt[pair] + counts[pair[0]] * extra
+        if abs(near_tn) < abs(near_tp):
+            nets[first], nets[second] = pair[1], pair[0]
+            debt[pair] = near_tn
+        else:
+            nets[first], nets[second] = pair
+            debt[pair] = near_tp
     return nets
 
 
@@ -431,20 +459,16 @@ def build(out):
     # the tracks below it.
     y_top = 0.0
     row_y = []
-    swaps = collections.Counter()
+    debt = collections.Counter()  # drop length of the tp net less that of the tn net
     for index, (row, entries) in enumerate(zip(ROWS, placed)):
-        above, below = [], []
+        above, below = collections.Counter(), collections.Counter()
         if row["kind"] != "mim":
             for unit, *_rest in entries:
-                nets = unit_nets(unit, row)
-                if "top" in nets:
-                    above.append(nets["top"])
-                    below += [nets["bottom"], nets["body"]]
-                else:
-                    above.append(nets["gate"])
-                    below += [nets["source"], nets["drain"], nets["body"]]
-        above = balance(list(dict.fromkeys(above)), swaps)
-        below = balance(list(dict.fromkeys(below)), swaps)
+                up, down = drops(unit, row)
+                above.update(up)
+                below.update(down)
+        above = band_order(above, debt)
+        below = band_order(below, debt)
         cell_top = max(cell.bounding_box()[1][1] for _u, cell, _x, _m in entries)
         cell_bottom = min(cell.bounding_box()[0][1] for _u, cell, _x, _m in entries)
         band_above = 2.0 if row["kind"] == "mim" else 0.8 + TRACK_PITCH * len(above)
