@@ -116,12 +116,12 @@ MIMS = {
 PORTS = ["vdd", "vss", "vbn", "vbc", "vbvar", "vfine", "tp", "tn", "vctrl", "vctrlb", "vctrlc",
          "tailb", "tailc", "park"]
 
-# Nets of the tp half route in the left channel, those of the tn half in the right one, and
-# shared nets in both.
-TANK = {"tp", "tn", "gp", "gn"}
-PAIRS = [("tp", "tn"), ("gp", "gn"), ("c3", "c4")]
+# Trunks of the tp half's nets run on the left, those of the tn half on the right, and a shared
+# net gets one on each side.
 LEFT_NETS = {"tp", "gp", "c3", "gpa", "gpb", "gpc", "gpd"}
 RIGHT_NETS = {"tn", "gn", "c4", "gna", "gnb", "gnc", "gnd"}
+TANK = {"tp", "tn", "gp", "gn"}
+PAIRS = [("tp", "tn"), ("gp", "gn"), ("c3", "c4")]
 
 
 def palindrome(half):
