@@ -13,5 +13,12 @@ Cwvbvar vbvar vss 20f
 Cwtaila taila vss 15f
 Cwtailb tailb vss 15f
 Cwtailc tailc vss 15f
+* tank and control lines between the core and the buffer and ladder
+Cwtp tp vss 12f
+Cwtn tn vss 12f
+Cwctl vctrl vss 5f
+Cwctlb vctrlb vss 5f
+Cwctlc vctrlc vss 5f
+Cwctld vctrld vss 5f
 
 .ends vco
