@@ -11,27 +11,22 @@ XIep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XIen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SEGMENT DECODE
-* Segments switch in as a thermometer: b from code 2, c from code 4, d from code 6
-XNo1 no12 band1 x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNo2 x1 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNo3 no12 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNo4 no12 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIbp segb no12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIbn segb no12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNa1 na12 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNa2 na12 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNa3 na12 band1 x2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNa4 x2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIdp segd na12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIdn segd na12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Segments switch in as a thermometer: b from code 2, c from code 4, d from code 6. The OR and the
+* AND are selectors, so no node of the decode is held by a device at the edge of conduction.
+Xdb band1 vdd band2 b2n segb vdd vss ladder_mux2
+Xdd vss band1 band2 b2n segd vdd vss ladder_mux2
+XIbp no12 segb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIbn no12 segb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIdp na12 segd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIdn na12 segd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOW-DENSITY BIAS
 * The ladder sinks, the tail and the gate-node pair's tail run at a fifth of the mirror's
 * density (6/0.5 units at 5 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode
 * charges the tail's gates within the start-up budget.
 XMnl pl vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 XMpoffl pl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdl taila taila vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
 XMoffl taila enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,15 +50,23 @@ XMpoff pf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * Two diode stacks of M5's own device (2 um fingers at L = 0.5, each unit in its own well on its
 * source, as M5 is) at two current densities. Their source-gate voltages carry M5's threshold,
 * and their density ratio of five and a half, not the poly sheet resistance, sets the overdrive span of the taps.
-XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XMa4 ra ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa4 a4 ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa5 a5 ra a4 a4 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa6 a6 ra a5 a5 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa7 a7 ra a6 a6 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMsa ra taila vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMb4 rb rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb4 b4 rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb5 b5 rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb6 b6 rb b5 b5 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb7 b7 rb b6 b6 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMb8 rb rb b7 b7 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMsb rb taila vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * STRING
