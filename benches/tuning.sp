@@ -40,7 +40,7 @@ compose bit2 values 0 0 0 0 1 1 1 1
 option keepopinfo
 * The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
 * divider's latch) can settle apart from every later solve, so that one is done and dropped.
-optran 0 1 1 0 0 0
+optran 0 10 1 0 0 0
 op
 destroy all
 
@@ -52,17 +52,18 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
-  optran 0 1 1 0 0 0
+  optran 0 10 1 0 0 0
 
   * OPERATING POINT
   * Headroom of the ladder sinks and the tail, and the pair gm
   save all
   op
   wrdata opall_{$code}.txt all
-  let ra = v(xdut.xladder.ra)
-  let rb = v(xdut.xladder.rb)
-  let sat_sa = @m.xdut.xladder.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_sb = @m.xdut.xladder.xmsb.msky130_fd_pr__nfet_01v8[vdsat]
+  * the ladder sinks are stacks, whose top device is the one that leaves saturation
+  let ra = v(xdut.xladder.ra) - v(xdut.xladder.sa1)
+  let rb = v(xdut.xladder.rb) - v(xdut.xladder.sb1)
+  let sat_sa = @m.xdut.xladder.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_sb = @m.xdut.xladder.xmsb1.msky130_fd_pr__nfet_01v8[vdsat]
   let s7 = v(xdut.xcore.xneg.s7)
   let sat_t = @m.xrept.msky130_fd_pr__nfet_01v8[vdsat]
   let gm7 = @m.xrep7.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -78,7 +79,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * FINE SWEEP
   * the fallback is back on for the transient, whose start needs no exact operating point
-  optran 0 1 1 100n 10u 0
+  optran 0 10 1 100n 10u 0
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
   tran 20p 190n
