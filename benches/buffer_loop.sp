@@ -61,7 +61,7 @@ set wr_vecnames
 * weakly held node (the flip-flops' latches) can settle apart from every later solve, so that one
 * is done and dropped.
 option keepopinfo
-optran 0 10 1 0 0 0
+optran 0 1 1 0 0 0
 op
 destroy all
 op

@@ -31,7 +31,7 @@ compose levels values 0 1
 option keepopinfo
 * The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
 * divider's latch) can settle apart from every later solve, so that one is done and dropped.
-optran 0 10 1 0 0 0
+optran 0 1 1 0 0 0
 op
 destroy all
 

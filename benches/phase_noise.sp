@@ -30,7 +30,7 @@ set wr_vecnames
 option keepopinfo
 * The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
 * divider's latch) can settle apart from every later solve, so that one is done and dropped.
-optran 0 10 1 0 0 0
+optran 0 1 1 0 0 0
 op
 destroy all
 
@@ -65,7 +65,7 @@ wrdata pn_noiseop.txt all
 destroy all
 
 * AMPLITUDE
-optran 0 10 1 100n 10u 0
+optran 0 1 1 100n 10u 0
 delete all
 save v(xdut.tp) v(xdut.tn)
 tran 20p 120n

@@ -40,7 +40,7 @@ compose bit2 values 0 0 0 0 1 1 1 1
 option keepopinfo
 * The first solve of a run also orders the matrix, and weakly held nodes (an off tail group, the
 * divider's latch) can settle apart from every later solve, so that one is done and dropped.
-optran 0 10 1 0 0 0
+optran 0 1 1 0 0 0
 op
 destroy all
 
@@ -52,7 +52,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
-  optran 0 10 1 0 0 0
+  optran 0 1 1 0 0 0
 
   * OPERATING POINT
   * Headroom of the ladder sinks and the tail, and the pair gm
@@ -79,7 +79,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * FINE SWEEP
   * the fallback is back on for the transient, whose start needs no exact operating point
-  optran 0 10 1 100n 10u 0
+  optran 0 1 1 100n 10u 0
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
   tran 20p 190n

@@ -58,6 +58,9 @@ XMa5 a5 ra a4 a4 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd
 XMa6 a6 ra a5 a5 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMa7 a7 ra a6 a6 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+* The sinks are series-parallel stacks of the tail unit, so they keep its density with more
+* area: 4 x 4 under stack A, whose current sets most taps, and 2 x 2 under stack B, whose node
+* sits lowest and would lose its headroom to a deeper stack.
 XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
@@ -70,10 +73,8 @@ XMb5 b5 rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=
 XMb6 b6 rb b5 b5 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb7 b7 rb b6 b6 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb8 rb rb b7 b7 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsb2 sb1 taila sb2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsb3 sb2 taila sb3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsb4 sb3 taila vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMsb2 sb1 taila vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * STRING
 * Fifteen 10 kOhm steps from ra (lowest overdrive) to rb
