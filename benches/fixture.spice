@@ -7,8 +7,8 @@ Vdiv vdiv 0 {vdd}
 * 20 uA out of a PMOS mirror, the source an on-chip reference would be, with 10 MOhm and 1 pF of
 * wiring and leakage. Its compliance ends at vdd while en is low.
 Iset pref 0 20u
-Xsrc_d pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsrc iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsrc_d pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xsrc iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Rrefs iref 0 10meg
 Crefs iref 0 1p
 

@@ -9,22 +9,23 @@ XIn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 * At enable the reference line, held at vdd while en is low, drains through XMref for up to 40 ns
 * with vr above its settled value. vbn and vbc overshoot by up to 0.26 and 0.47 V meanwhile, and
 * the core's sinks run at up to six times their current for about 20 ns.
-XMref iref vr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; four unit fingers at 5 uA
+XMref iref vr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; four 4/2 fingers at 5 uA
 XMsw iref en vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff vr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS MIRROR
-* Unit finger 2/1 at 5 uA (2.5 uA/um, gm/ID near 7), 30 fingers and about 0.35 pF on p1. At
+* Fingers of 4/2 at 5 uA (gm/ID near 7). The mirror's devices have four times the area of the
+* 2/1 unit, since its error is common to every sink and moves the frequency of every sample. At
 * 1.62 V and -10 C p1 leaves XMn1 only 0.32 V of drain, so every copy runs 4% low there.
-XMn1 p1 vr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; copy of the reference, 20 uA
-XMp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; four unit fingers
+XMn1 p1 vr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; copy of the reference, 20 uA
+XMp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; four 4/2 fingers
 XMpoff p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN
 * 100 uA into 20 unit fingers under a replica of the core's cascode. The diode then sits at the
 * sinks' own drain voltage, so every 2/1 finger on vbn carries the 5 uA of the reference finger.
 * vbc must lead vbn at enable, or vbn overshoots until the replica cascode turns on.
-XMpn vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; five times the reference
+XMpn vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 ; five times the reference
 XMcn vbn vbc xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 ; 10 uA per 2/0.5 finger, as in the core
 XMdn xn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; the core's sink finger
 XMnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,13 +33,13 @@ XMnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * VBC
 * 20 uA into a diode at about ten times the cascodes' current per square, which holds the sinks'
 * drains 105 to 121 mV above their saturation voltage at tt, ss_cold and ff_hot
-XMpc vbc p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; same as the reference, 20 uA
+XMpc vbc p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; same as the reference, 20 uA
 XMbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 27 uA per square
 XMcoff vbc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VARACTOR BIAS
 * 10 uA into the string inside the varactor pair
-XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; half the reference
+XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; half the reference
 
 * WIRE ESTIMATES
 Cwvbn vbn vss 20f
