@@ -28,8 +28,8 @@ VDD = float(setting("SIGNOFF_VDD"))
 TEMP = float(setting("SIGNOFF_TEMP"))
 OP_SHIFT_LIMIT_V = 1e-3
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
-LEVEL_NS = 25.0
-SETTLE_NS = 40.0
+LEVEL_NS = 45.0
+SETTLE_NS = 35.0
 
 
 def figure(name, value, digits=4):

@@ -14,9 +14,10 @@ Vb1 b1s 0 0
 Rb1 b1s band1 1k
 Vb2 b2s 0 0
 Rb2 b2s band2 1k
-* levels 0.3 0.6 0.8 1.0 1.2 1.5 V; the first holds 65 ns to cover settling, the rest 25 ns,
+* levels 0.3 0.6 0.8 1.0 1.2 1.5 V; the first holds 80 ns to cover settling, the rest 45 ns,
+* since the varactor gates settle through their 100 kOhm bias resistors for about 40 ns after a step;
 * with 0.5 ns ramps through 1 kOhm
-Vf vfs 0 pwl(0 0.3 65n 0.3 65.5n 0.6 90n 0.6 90.5n 0.8 115n 0.8 115.5n 1.0 140n 1.0 140.5n 1.2 165n 1.2 165.5n 1.5 190n 1.5)
+Vf vfs 0 pwl(0 0.3 80n 0.3 80.5n 0.6 125n 0.6 125.5n 0.8 170n 0.8 170.5n 1.0 215n 1.0 215.5n 1.2 260n 1.2 260.5n 1.5 305n 1.5)
 Rf vfs vfine 1k
 
 * KICK
@@ -82,7 +83,7 @@ foreach code 0 1 2 3 4 5 6 7
   optran 0 1 1 100n 10u 0
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
-  tran 20p 190n
+  tran 20p 305n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
   destroy all
 end

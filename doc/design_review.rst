@@ -105,3 +105,156 @@ cut; figures are from the schematic.
      - Not built yet. The divided-clock domain is to be constrained to the fastest band and corner
        at the calibration fine voltage with margin (about 2.8 ns), recorded beside the slack. Listed in the pending list.
      - calibration rows (listed in the pending list).
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was read as a design review with its netlists, its waveforms and single-factor and
+crossing runs (C1 to C7), and the plan revised after it was read again against the specification
+and the first cut's figures (P1 to P5). "Run" names the run that shows the repair on the redesigned
+schematic; the extracted core's figures are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The band map was too narrow for the fixed-code drift: band 7 at 1.5 V topped out at
+       443.7 MHz at ff_hot.
+     - serious
+     - Map at tt from 319 to 586 MHz on the schematic. M3 at L = 0.4 and the stronger gate-node pair
+       also cut the drift of one code from tt to any corner to -10% and +10%.
+     - coverage rows at five corners (run); crossing runs (run).
+   * - C2
+     - The control path and the tail had no headroom at ss_cold, and the printed margin compared
+       the string bottom with 4 kT/q.
+     - serious
+     - Span from switched width (four thermometer segments) with a narrow overdrive range; the
+       ladder sinks and the tail run from a low-density line (taila); no cascode on the tail;
+       tuning prints ctrl_margin_mv and tail_margin_mv from each device's own saturation voltage.
+     - tuning at ss_cold and the ss_cold crossing with low passives (run, see the headroom table).
+   * - C3
+     - The pair gave 1.19 to 2.02 times the tank loss.
+     - serious
+     - A stronger gate-node pair (gm1 near a quarter of g_ds5) raises the inductor's Q, and the
+       tail scales with the code. The margin is 2.1 to 3.8 over bands and corners; the weakest band
+       stays under three and is listed.
+     - tuning.gm_margin (run); negative_gm_margin in the pending list.
+   * - C4
+     - The varactor biases moved with the poly corner, so the centre gain fell to 17.7 MHz/V at ff,
+       70 C, 1.98 V with high poly.
+     - serious
+     - Taps 0.28 V apart from 1.29 V down, and section e on vdd, whose step reaches the top of the
+       fine range at ss_cold; band2 parks section d.
+     - fine_gain at five corners and the crossings (run).
+   * - C5
+     - The poly resistors were thought silent in .noise.
+     - minor
+     - The kit installed here models res_high_po as a plain resistor that makes 4kT/R (a 21.4 kOhm
+       probe gave the computed noise to 0.03%), so adding the compensating network would count it
+       twice. phase_noise prints the estimate with and without the poly resistors' share and fails
+       if that share is zero.
+     - phase_noise (run).
+   * - C6
+     - The pushing bench stepped the supply outside 1.62 to 1.98 V.
+     - minor
+     - Steps 50 mV inward from the corner's supply; the post fails if either supply lies outside
+       the range.
+     - pushing (run).
+   * - C7
+     - .ac and .noise rested on ngspice's transient fallback.
+     - minor
+     - Those analyses run with the fallback off, so a point that does not converge stops the run;
+       the post prints op_shift_mv from the first converged point and fails above 1 mV.
+     - tuning, phase_noise, buffer_loop, core_margin (run).
+   * - P1
+     - The single-factor shifts multiply, so the crossings reach +20.9%.
+     - serious
+     - Map at tt from at most 325 to at least 580 MHz (319.5 to 586.4 MHz on the schematic). The
+       crossings were run once.
+     - crossing runs (run); the extraction allowance is in the design notes.
+   * - P2
+     - One fractional gain cannot hold 25 to 70 MHz/V over a 2.3 to 1 frequency span.
+     - serious
+     - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 26 MHz/V and
+       band 7 at ss_cold at 68.5 MHz/V. Parking a centre section was tried and cut the upper bands'
+       gain to 10 MHz/V (see Design failures).
+     - fine_gain at five corners (run).
+   * - P3
+     - A margin of three in the current-limited regime gives a swing far above M5's overdrive.
+     - serious
+     - Not fixed. M7 and M8 run near weak inversion, but the swing across M5 is 256 to 443 mV
+       peak against 80 to 170 mV of overdrive, and the measured map includes the pull that follows.
+     - tuning.swing_m5_mv (run).
+   * - P4
+     - A larger tail puts more gate area on slow bias lines.
+     - serious
+     - vbn and vbc are driven from 100 and 20 uA copies of iref; the tail takes its own 100 uA
+       low-density line.
+     - startup at five corners (run).
+   * - P5
+     - A cascoded tail is short of headroom at ss_cold.
+     - serious
+     - No cascode; low-density tail units that saturate near 60 mV.
+     - tuning.tail_margin_mv at ss_cold (run).
+
+Review of the redesigned core
+-----------------------------
+
+The redesign changed the architecture beyond the plan (one pair on a scaled tail instead of
+segments that grow with it, a low-density bias line, a switched tail for the gate-node pair, a
+fifth varactor section on vdd). It was read against the specification by a reviewer who had no
+part in it, with its own operating-point, transient and mismatch runs of the revision at that time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - With the centre section parked, bands 4 to 7 had 10 to 17 MHz/V at tt and the fast corners.
+     - serious
+     - Section d, at the bottom of the fine range, is parked instead.
+     - fine_gain at five corners (run).
+   * - V2
+     - Band 4 to 5 left a gap at ff_hot for the same reason.
+     - serious
+     - Same fix; the taps were set again from level runs.
+     - band_overlap at five corners (run).
+   * - V3
+     - The spread at band 4 was 2.04% over 28 samples, and two samples stopped on the varactor
+       model's cosh.
+     - serious
+     - Replica stacks of 176 and 40 um2, ladder sinks as stacks of the tail unit, bias mirrors at
+       four times the unit's area; source stepping with rshunt for transient operating points.
+     - mismatch, spread row (run; see the pending list for the figure).
+   * - V4
+     - The swing across M5 is far above its overdrive (263 to 437 mV against 79 to 267 mV), so M5
+       rectifies.
+     - serious
+     - Not fixed, as P3.
+     - tuning.swing_m5_mv (run).
+   * - V5
+     - Supply pushing is 47 to 111 MHz/V, partly through section e on vdd.
+     - minor (stretch)
+     - None yet; the stretch row is printed.
+     - pushing (run).
+   * - V6
+     - 25 ns fine levels are shorter than the varactor bias settles, so gains read 10 to 30% low.
+     - minor
+     - Levels now hold 45 ns (the first 80 ns) and are read 30 to 45 ns after each step.
+     - tuning (run).
+   * - V7
+     - The control margin still compared with 4 kT/q.
+     - minor
+     - Fixed with C2.
+     - tuning (run).

@@ -24,7 +24,10 @@ XIdn na12 segd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * The ladder sinks, the tail and the gate-node pair's tail run at a fifth of the mirror's
 * density (6/0.5 units at 5 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode
 * charges the tail's gates within the start-up budget.
-XMnl pl vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Two series units of vbn's own 2/1 finger length, since a copy at another length would
+* follow the core sinks' current only as far as the two thresholds agree
+XMnl pl vbn nl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMnl2 nl vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XMpoffl pl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
