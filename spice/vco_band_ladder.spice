@@ -102,8 +102,8 @@ XR15 t14 rb vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 * segments from the tuning runs, so the map steps evenly although the width steps do not.
 Xs0 ra t5 band0 b0n m0 vdd vss ladder_mux2
 Xs1 t1 t6 band0 b0n m1 vdd vss ladder_mux2
-Xs2 t5 t10 band0 b0n m2 vdd vss ladder_mux2
-Xs3 t7 t14 band0 b0n m3 vdd vss ladder_mux2
+Xs2 t4 t10 band0 b0n m2 vdd vss ladder_mux2
+Xs3 t7 rb band0 b0n m3 vdd vss ladder_mux2
 Xs4 m0 m1 band1 b1n n0 vdd vss ladder_mux2
 Xs5 m2 m3 band1 b1n n1 vdd vss ladder_mux2
 Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2
