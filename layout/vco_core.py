@@ -9,56 +9,32 @@ from pathlib import Path
 import gdstk
 
 # DEVICE SIZES
-# As in the schematic, w is a device's total width. Each MOS is drawn as equal unit cells, as
-# many as the floorplan below places.
+# As in the schematic, w is a device's total width and nf its fingers. Each MOS is drawn as equal
+# multi-finger cells from Magic's generator, as many as the floorplan below places.
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 SIZES = {
-    "M3": dict(w=96, l=0.35, nf=8),
-    "M4": dict(w=96, l=0.35, nf=8),
-    "M5a": dict(w=11, l=0.5, nf=4),
-    "M6a": dict(w=11, l=0.5, nf=4),
-    "M5b": dict(w=11, l=0.5, nf=4),
-    "M6b": dict(w=11, l=0.5, nf=4),
-    "M5c": dict(w=22, l=0.5, nf=8),
-    "M6c": dict(w=22, l=0.5, nf=8),
-    "M1": dict(w=1, l=1, nf=1),
-    "M2": dict(w=1, l=1, nf=1),
-    "M12": dict(w=2, l=4, nf=1),
-    "Mc3": dict(w=100, l=0.5, nf=50),
-    "Mc4": dict(w=100, l=0.5, nf=50),
-    "Ms3": dict(w=200, l=1, nf=100),
-    "Ms4": dict(w=200, l=1, nf=100),
-    "M7a": dict(w=24, l=0.3, nf=6),
-    "M8a": dict(w=24, l=0.3, nf=6),
-    "M7b": dict(w=12, l=0.3, nf=3),
-    "M8b": dict(w=12, l=0.3, nf=3),
-    "M7c": dict(w=36, l=0.3, nf=9),
-    "M8c": dict(w=36, l=0.3, nf=9),
-    "Mta": dict(w=80, l=1, nf=40),
-    "Mtb": dict(w=40, l=1, nf=20),
-    "Mtc": dict(w=120, l=1, nf=60),
-    "Ip": dict(w=1, l=0.15, nf=1),
-    "In": dict(w=0.5, l=0.15, nf=1),
-    "Tn": dict(w=1, l=0.15, nf=1),
-    "Tp": dict(w=1, l=0.15, nf=1),
-    "Td": dict(w=1, l=0.15, nf=1),
-    "Cpa": dict(w=11, l=11), "Cna": dict(w=11, l=11),
-    "Cpb": dict(w=11, l=11), "Cnb": dict(w=11, l=11),
-    "Cpc": dict(w=11, l=11), "Cnc": dict(w=11, l=11),
-    "Cpd": dict(w=8, l=8), "Cnd": dict(w=8, l=8),
-    "Vpa": dict(w=11, l=0.5), "Vna": dict(w=11, l=0.5),
-    "Vpb": dict(w=11, l=0.5), "Vnb": dict(w=11, l=0.5),
-    "Vpc": dict(w=11, l=0.5), "Vnc": dict(w=11, l=0.5),
-    "Vpd": dict(w=5.5, l=0.5), "Vnd": dict(w=5.5, l=0.5),
-    "Rs1": dict(l=40), "Rs2": dict(l=40), "Rs3": dict(l=40), "Rs4": dict(l=40),
-    "Rpa": dict(l=107), "Rna": dict(l=107),
-    "Rpb": dict(l=107), "Rnb": dict(l=107),
-    "Rpc": dict(l=107), "Rnc": dict(l=107),
-    "Rpd": dict(l=107), "Rnd": dict(l=107),
+    "M3": dict(w=160, l=0.4, nf=8), "M4": dict(w=160, l=0.4, nf=8),
+    "M5a": dict(w=12, l=0.5, nf=6), "M6a": dict(w=12, l=0.5, nf=6),
+    "M5b": dict(w=4, l=0.5, nf=2), "M6b": dict(w=4, l=0.5, nf=2),
+    "M5c": dict(w=6, l=0.5, nf=3), "M6c": dict(w=6, l=0.5, nf=3),
+    "M5d": dict(w=10, l=0.5, nf=5), "M6d": dict(w=10, l=0.5, nf=5),
+    "M1": dict(w=5, l=0.15, nf=1), "M2": dict(w=5, l=0.15, nf=1),
+    "M12a": dict(w=4, l=0.5, nf=1), "M12b": dict(w=2, l=0.5, nf=1), "M12c": dict(w=4, l=0.5, nf=1),
+    "Mc3": dict(w=70, l=0.5, nf=35), "Mc4": dict(w=70, l=0.5, nf=35),
+    "Ms3": dict(w=140, l=1, nf=70), "Ms4": dict(w=140, l=1, nf=70),
+    "M7": dict(w=48, l=0.3, nf=12), "M8": dict(w=48, l=0.3, nf=12),
+    "Mta": dict(w=480, l=0.5, nf=80), "Mtb": dict(w=180, l=0.5, nf=30),
+    "Mtc": dict(w=420, l=0.5, nf=70),
+    "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
+    "Tn": dict(w=1, l=0.15, nf=1), "Tp": dict(w=1, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
+    **{f"C{side}{section}": dict(w=8, l=8) for side in "pn" for section in "abcde"},
+    **{f"V{side}{section}": dict(w=11, l=0.5) for side in "pn" for section in "abcde"},
+    **{f"R{side}{section}": dict(l=107) for side in "pn" for section in "abcde"},
+    "Rs1": dict(l=37), "Rs2": dict(l=37), "Rs3": dict(l=37), "Rs4": dict(l=40),
 }
 
 # CONNECTIONS
@@ -73,54 +49,52 @@ MOS = {
     "M6b": (PFET_LVT, "gn", "vctrlb", "tn", "tn"),
     "M5c": (PFET_LVT, "gp", "vctrlc", "tp", "tp"),
     "M6c": (PFET_LVT, "gn", "vctrlc", "tn", "tn"),
+    "M5d": (PFET_LVT, "gp", "vctrld", "tp", "tp"),
+    "M6d": (PFET_LVT, "gn", "vctrld", "tn", "tn"),
     "M1": (NFET, "gp", "gn", "s12", "vss"),
     "M2": (NFET, "gn", "gp", "s12", "vss"),
-    "M12": (NFET, "s12", "vbn", "vss", "vss"),
+    "M12a": (NFET, "s12", "taila", "vss", "vss"),
+    "M12b": (NFET, "s12", "tailb", "vss", "vss"),
+    "M12c": (NFET, "s12", "tailc", "vss", "vss"),
     "Mc3": (NFET, "tp", "vbc", "c3", "vss"),
     "Mc4": (NFET, "tn", "vbc", "c4", "vss"),
     "Ms3": (NFET, "c3", "vbn", "vss", "vss"),
     "Ms4": (NFET, "c4", "vbn", "vss", "vss"),
-    "M7a": (NFET_LVT, "tp", "tn", "s7a", "vss"),
-    "M8a": (NFET_LVT, "tn", "tp", "s7a", "vss"),
-    "M7b": (NFET_LVT, "tp", "tn", "s7b", "vss"),
-    "M8b": (NFET_LVT, "tn", "tp", "s7b", "vss"),
-    "M7c": (NFET_LVT, "tp", "tn", "s7c", "vss"),
-    "M8c": (NFET_LVT, "tn", "tp", "s7c", "vss"),
-    "Mta": (NFET, "s7a", "vbn", "vss", "vss"),
-    "Mtb": (NFET, "s7b", "tailb", "vss", "vss"),
-    "Mtc": (NFET, "s7c", "tailc", "vss", "vss"),
+    "M7": (NFET_LVT, "tp", "tn", "s7", "vss"),
+    "M8": (NFET_LVT, "tn", "tp", "s7", "vss"),
+    "Mta": (NFET, "s7", "taila", "vss", "vss"),
+    "Mtb": (NFET, "s7", "tailb", "vss", "vss"),
+    "Mtc": (NFET, "s7", "tailc", "vss", "vss"),
     "Ip": (PFET, "parkn", "park", "vdd", "vdd"),
     "In": (NFET, "parkn", "park", "vss", "vss"),
-    "Tn": (NFET, "tap3", "parkn", "biasd", "vss"),
-    "Tp": (PFET, "tap3", "park", "biasd", "vdd"),
-    "Td": (NFET, "biasd", "park", "vss", "vss"),
+    "Tn": (NFET, "tap3", "parkn", "biasc", "vss"),
+    "Tp": (PFET, "tap3", "park", "biasc", "vdd"),
+    "Td": (NFET, "biasc", "park", "vss", "vss"),
 }
-VARACTORS = {
-    "Vpa": ("gpa", "vfine"), "Vpb": ("gpb", "vfine"),
-    "Vpc": ("gpc", "vfine"), "Vpd": ("gpd", "vfine"),
-    "Vna": ("gna", "vfine"), "Vnb": ("gnb", "vfine"),
-    "Vnc": ("gnc", "vfine"), "Vnd": ("gnd", "vfine"),
-}
+VARACTORS = {f"V{side}{section}": (f"g{side}{section}", "vfine")
+             for side in "pn" for section in "abcde"}
+GATE_BIAS = dict(a="vbvar", b="tap1", c="tap2", d="biasc", e="vdd")
 RESISTORS = {
     "Rs1": ("vbvar", "tap1"), "Rs2": ("tap1", "tap2"),
     "Rs3": ("tap2", "tap3"), "Rs4": ("tap3", "vss"),
-    "Rpa": ("vbvar", "gpa"), "Rpb": ("tap1", "gpb"),
-    "Rpc": ("tap2", "gpc"), "Rpd": ("biasd", "gpd"),
-    "Rna": ("vbvar", "gna"), "Rnb": ("tap1", "gnb"),
-    "Rnc": ("tap2", "gnc"), "Rnd": ("biasd", "gnd"),
+    **{f"R{side}{section}": (GATE_BIAS[section], f"g{side}{section}")
+       for side in "pn" for section in "abcde"},
 }
-MIMS = {
-    "Cpa": ("tp", "gpa"), "Cpb": ("tp", "gpb"), "Cpc": ("tp", "gpc"), "Cpd": ("tp", "gpd"),
-    "Cna": ("tn", "gna"), "Cnb": ("tn", "gnb"), "Cnc": ("tn", "gnc"), "Cnd": ("tn", "gnd"),
-}
+MIMS = {f"C{side}{section}": ("t" + side, f"g{side}{section}")
+        for side in "pn" for section in "abcde"}
 PORTS = ["vdd", "vss", "vbn", "vbc", "vbvar", "vfine", "tp", "tn", "vctrl", "vctrlb", "vctrlc",
-         "tailb", "tailc", "park"]
+         "vctrld", "taila", "tailb", "tailc", "park"]
 
 # Trunks of the tp half's nets run on the left, those of the tn half on the right, and a shared
 # net gets one on each side.
-LEFT_NETS = {"tp", "gp", "c3", "gpa", "gpb", "gpc", "gpd"}
-RIGHT_NETS = {"tn", "gn", "c4", "gna", "gnb", "gnc", "gnd"}
+LEFT_NETS = {"tp", "gp", "c3"} | {f"gp{section}" for section in "abcde"}
+RIGHT_NETS = {"tn", "gn", "c4"} | {f"gn{section}" for section in "abcde"}
 TANK = {"tp", "tn", "gp", "gn"}
+TRUNK_ORDER = ["tp", "tn", "gp", "gn"]
+
+# The tank and gate-node trunks run on metal 3 over the middle of the tank rows, where every row
+# has drops of both halves, so their tracks stop at the outermost drop.
+CENTRE_TRUNKS = {"tp": -4.5, "gp": -1.5, "gn": 1.5, "tn": 4.5}
 PAIRS = [("tp", "tn"), ("gp", "gn"), ("c3", "c4")]
 
 
@@ -135,24 +109,31 @@ def point_pair(rows):
 
 # FLOORPLAN
 # Rows from top to bottom, each centred on the axis of symmetry. A row with a dummy net gets a
-# dummy copy of its end cell at either end, every terminal on that net.
-SINK_ROWS = point_pair([
-    ["Ms3", "Ms4", "Mtc", "Ms3", "Ms4", "Mta", "Ms3", "Ms4"],
-    ["Mtb", "Ms3", "Ms4", "Mtc", "Mta", "Ms3", "Ms4", "Mtc"],
+# dummy copy of its end cell at either end, every terminal on that net. The tail and sink arrays
+# sit at the top, away from the tank rows, which are stacked between the cascodes and the MIM caps.
+# Segments c and d have 3 and 5 fingers, which split into no two equal cells, so each of them is
+# a mirrored pair of single cells about the axis rather than a common-centroid quad.
+TAIL_ROWS = point_pair([
+    ["Mta", "Mtc", "Mtb", "Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mta"],
+    ["Mtc", "Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mta", "Mtc", "Mta"],
 ])
-ROWS = [dict(kind="mos", units=row, dummy="vss") for row in SINK_ROWS] + [
-    dict(kind="mos", units=["Mc3", "Mc4"] * 5, dummy="vss"),
-    dict(kind="mos", units=["Mc4", "Mc3"] * 5, dummy="vss"),
-    dict(kind="mos", units=palindrome(["M7c", "M8c", "M7b", "M8b", "M7a", "M8a"]), dummy="vss"),
+SINK_ROWS = point_pair([
+    ["Ms3", "Ms4", "Ms3", "Ms4", "Ms3"],
+    ["Ms4", "Ms3", "Ms4", "Ms3", "Ms4"],
+])
+ROWS = [dict(kind="mos", units=row, dummy="vss") for row in TAIL_ROWS + SINK_ROWS] + [
+    dict(kind="mos", units=["Mc3", "Mc4", "Mc3", "Mc4", "Mc3"]),
+    dict(kind="mos", units=["Mc4", "Mc3", "Mc4", "Mc3", "Mc4"]),
+    dict(kind="mos", units=palindrome(["M7", "M8"]), dummy="vss"),
+    dict(kind="mos", units=["M12a", "M1", "M12b", "M2", "M12c"], dummy="vss"),
     dict(kind="mos", units=palindrome(["M3", "M4"]), dummy="vdd"),
-    dict(kind="mos", units=palindrome(["M5c", "M6c", "M5b", "M6b", "M5a", "M6a"]), dummy="vdd"),
-    dict(kind="mos", units=palindrome(["M12", "M1", "M2"]), dummy="vss"),
-    dict(kind="mim", units=["Cpd", "Cpc", "Cpb", "Cpa", "Cna", "Cnb", "Cnc", "Cnd"]),
-    dict(kind="devices", units=["Vpd", "Vpc", "Vpb", "Vpa", "In", "Ip", "Td", "Tp", "Tn",
-                                "Vna", "Vnb", "Vnc", "Vnd"]),
-    dict(kind="devices", units=["Rpd", "Rpd", "Rpc", "Rpc", "Rpb", "Rpb", "Rpa", "Rpa",
-                                "Rs1", "Rs2", "Rs3", "Rs4",
-                                "Rna", "Rna", "Rnb", "Rnb", "Rnc", "Rnc", "Rnd", "Rnd"]),
+    dict(kind="mos", units=["M5a", "M6a", "M5b", "M6b", "M6b", "M5b", "M6a", "M5a"], dummy="vdd"),
+    dict(kind="mos", units=["M5d", "M5c", "M6c", "M6d"], dummy="vdd"),
+    dict(kind="mim", units=[f"Cp{s}" for s in "edcba"] + [f"Cn{s}" for s in "abcde"]),
+    dict(kind="devices", units=[f"Vp{s}" for s in "edcba"] + ["In", "Ip", "Td", "Tp", "Tn"]
+         + [f"Vn{s}" for s in "abcde"]),
+    dict(kind="devices", units=[f"Rp{s}" for s in "edcba" for _half in range(2)]
+         + ["Rs1", "Rs2", "Rs3", "Rs4"] + [f"Rn{s}" for s in "abcde" for _half in range(2)]),
 ]
 
 # RULES (um)
@@ -161,6 +142,7 @@ NMOS_GAP = 0.6        # between guard rings in a row without wells
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.2
 TRUNK_PITCH = 0.9
+TANK_PITCH = 2.0
 TRUNK_WIDTH = 0.3
 ROW_GAP = 1.2
 MIM_GAP = 2.0
@@ -183,10 +165,10 @@ UNITS = collections.Counter(unit for row in ROWS for unit in row["units"])
 def mos_unit(name):
     """Fingers and finger width of one unit cell; the units add up to the schematic's w."""
     size = SIZES[name]
-    nf = max(1, round(size["nf"] / UNITS[name]))
-    finger = grid(size["w"] / (UNITS[name] * nf))
-    if abs(finger * nf * UNITS[name] - size["w"]) > 0.01 * size["w"]:
-        sys.exit(f"{name}: {UNITS[name]} units of {nf} x {finger} um miss w = {size['w']}")
+    nf, rest = divmod(size["nf"], UNITS[name])
+    finger = grid(size["w"] / size["nf"])
+    if rest:
+        sys.exit(f"{name}: {size['nf']} fingers do not split into {UNITS[name]} equal units")
     return nf, finger
 
 
@@ -326,9 +308,10 @@ class Drawing:
         self.points.setdefault(key, []).append(x)
 
 
-def overlaps_trunk(x, low, high, taken):
-    return any(abs(x - other) < TRUNK_PITCH and low < top + 1.0 and high > bottom - 1.0
-               for other, bottom, top in taken)
+def overlaps_trunk(x, low, high, net, taken):
+    return any(abs(x - other) < (TANK_PITCH if TANK & {net, other_net} else TRUNK_PITCH)
+               and low < top + 1.0 and high > bottom - 1.0
+               for other, bottom, top, other_net in taken)
 
 
 def transform(box, x, y, mirror=False):
@@ -401,6 +384,14 @@ def band_order(counts, debt):
     return nets
 
 
+def spaced(nets):
+    """A tank track keeps an empty track beside it, which halves its coupling to the next net."""
+    slots = []
+    for net in nets:
+        slots += [net, None] if net in TANK else [net]
+    return slots
+
+
 def row_units(row):
     units = []
     for unit in row["units"]:
@@ -467,17 +458,21 @@ def build(out):
                 up, down = drops(unit, row)
                 above.update(up)
                 below.update(down)
-        above = band_order(above, debt)
-        below = band_order(below, debt)
+        above = spaced(band_order(above, debt))
+        below = spaced(band_order(below, debt))
         cell_top = max(cell.bounding_box()[1][1] for _u, cell, _x, _m in entries)
         cell_bottom = min(cell.bounding_box()[0][1] for _u, cell, _x, _m in entries)
         band_above = 2.0 if row["kind"] == "mim" else 0.8 + TRACK_PITCH * len(above)
         band_below = 1.0 if row["kind"] == "mim" else 0.8 + TRACK_PITCH * len(below)
         y = grid(y_top - band_above - cell_top)
         for number, net in enumerate(above):
+            if net is None:
+                continue
             drawing.tracks[(index, "above", net)] = grid(
                 y + cell_top + 0.8 + TRACK_PITCH * (len(above) - 1 - number))
         for number, net in enumerate(below):
+            if net is None:
+                continue
             drawing.tracks[(index, "below", net)] = grid(
                 y + cell_bottom - 0.8 - TRACK_PITCH * number)
         row_y.append(y)
@@ -537,7 +532,7 @@ def build(out):
     # Bottom plates drop on m4 to the varactor row's gate tracks, top plates rise to a tank bus.
     y_mim = row_y[mim_row]
     mim_entries = placed[mim_row]
-    bus_y = y_mim + max(c.bounding_box()[1][1] for _u, c, _x, _m in mim_entries) + 1.0
+    bus_y = y_mim + max(c.bounding_box()[1][1] for _u, c, _x, _m in mim_entries) + 2.0
     plates = {"tp": [], "tn": []}
     for unit, cell, x, mirror in mim_entries:
         found = mim_terminals(cell)
@@ -556,36 +551,46 @@ def build(out):
         drawing.points.setdefault(key, []).append(strip_x)
 
     # TRUNKS
-    # Each trunk runs on m3 just outside its net's outermost connection on its side, and steps
-    # outwards past the trunks it would overlap and past the MIM plates.
+    # Past the centre trunks, each trunk runs on m3 just outside its net's outermost connection on
+    # its side, and steps outwards past the trunks it would overlap and past the MIM plates.
     tracks_of = {}
     for key in drawing.points:
         tracks_of.setdefault(key[2], []).append(key)
     trunk_nets = sorted((net for net, keys in tracks_of.items() if len(keys) > 1 or net in PORTS),
-                        key=lambda net: (net not in TANK, net))
+                        key=lambda net: (TRUNK_ORDER.index(net) if net in TRUNK_ORDER else 9, net))
     span = {}
     for net in trunk_nets:
         ys = [drawing.tracks[key] for key in tracks_of[net]] + ([bus_y] if net in plates else [])
         span[net] = (min(ys), max(ys))
     mim_half = max(abs(x) + (c.bounding_box()[1][0] - c.bounding_box()[0][0]) / 2
                    for _u, c, x, _m in mim_entries) + 1.0
+    # A tank trunk ends on the bus above the MIM plates, so only trunks that run on down need to
+    # clear them.
     mim_span = (min(y for key, y in drawing.tracks.items() if key[0] == mim_row + 1) - 1.0,
-                bus_y + 1.0)
+                bus_y - 0.6)
     trunk_x = {}
+    for net, x in CENTRE_TRUNKS.items():
+        # A via 2 beside a drop's via 1 on the same track leaves a notch in metal 2.
+        points = [point for key in tracks_of[net] for point in drawing.points[key]]
+        while any(abs(x - point) < 0.5 for point in points):
+            x = grid(x + math.copysign(0.05, x))
+        trunk_x[net] = [x]
     for side, other_half in ((-1, RIGHT_NETS), (1, LEFT_NETS)):
-        taken = []
+        taken = [(trunk_x[net][0], *span[net], net) for net in CENTRE_TRUNKS
+                 if trunk_x[net][0] * side > 0]
         for net in trunk_nets:
             if net in other_half:
                 continue
+            if net in CENTRE_TRUNKS:
+                continue
             points = [x for key in tracks_of[net] for x in drawing.points[key]]
-            points += plates.get(net, [])
             outermost = max(points) if side > 0 else min(points)
             low, high = span[net]
             crosses_mim = low < mim_span[1] and high > mim_span[0]
             x = grid(outermost + side * TRUNK_PITCH)
-            while (crosses_mim and abs(x) < mim_half) or overlaps_trunk(x, low, high, taken):
+            while (crosses_mim and abs(x) < mim_half) or overlaps_trunk(x, low, high, net, taken):
                 x = grid(x + side * 0.1)
-            taken.append((x, low, high))
+            taken.append((x, low, high, net))
             trunk_x.setdefault(net, []).append(x)
 
     # TRACKS

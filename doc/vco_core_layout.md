@@ -1,6 +1,6 @@
 # Core layout
 
-The core (vco_core) is drawn by one gdstk script, `layout/vco_core.py`. Magic's sky130 generators draw every device as a unit cell under build/layout/cells, and the script places those cells in rows and wires them. `make layout` writes build/layout/vco_core.gds, and `make layout-plot` renders the picture below from it.
+The core (vco_core) is drawn by one gdstk script, `layout/vco_core.py`. Magic's sky130 generators draw each device as a few multi-finger cells under build/layout/cells, and the script places those cells in rows and wires them. `make layout` writes build/layout/vco_core.gds, and `make layout-plot` renders the picture below from it.
 
 ![vco_core layout](vco_core_layout.png)
 
@@ -8,20 +8,24 @@ The core (vco_core) is drawn by one gdstk script, `layout/vco_core.py`. Magic's 
 
 The rows run from top to bottom as follows:
 
-- the sinks Ms3 and Ms4 with the tail groups Mta, Mtb and Mtc, four rows whose cells pair up under a half turn about the array's centre
-- the cascodes Mc3 and Mc4, two rows, the second the mirror of the first
-- the pair segments M7a to M8c, the transconductors M3 and M4, the control segments M5a to M6c, and M1 and M2 with M12
-- the MIM caps, then the varactor sections with the park switch, then the bias resistors
+- the tail groups Mta, Mtb and Mtc (5-finger cells of 6 um fingers), then the sinks Ms3 and Ms4 (7-finger cells), each array four rows whose cells pair up under a half turn about its centre
+- the cascodes Mc3 and Mc4, two rows of 7-finger cells in a checkerboard, so that each cascode's five cells are centred on the axis
+- the pair M7 and M8, then M1 and M2 with the tail devices M12a to M12c, then the transconductors M3 and M4
+- the control segments, two rows, then the MIM caps, the varactor sections with the park switch, and the bias resistors
 
-Every MOS row is a palindrome with a dummy at each end, so each device's unit cells share one centroid. The control segments keep one n-well per unit cell, strapped through its guard ring to the segment's own tank node (tp for M5x, tn for M6x). The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half about the axis of symmetry. Each 107 um bias resistor is drawn as two halves in series.
+The large tail and sink arrays sit at the top, away from the tank. Of their drains only the cascodes' reach tp and tn, so the tank rows form one stack from the cascodes down to the MIM caps.
+
+M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a and b are drawn as ABBA rows with a dummy at each end. Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segments c and d have 3 and 5 fingers, which do not split into two equal cells. Each of them is therefore a mirrored pair of single cells about the axis, M5 on the tp side and M6 on the tn side, rather than a common-centroid quad. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 107 um bias resistor is drawn as two halves in series.
 
 ## Wiring
 
-Every gate and resistor top rises on metal 1 to a metal-2 track above its row, and every source, drain, guard ring and resistor bottom drops to a track below it. The tank tracks lie nearest the devices. Where a row holds both nets of a pair (tp and tn, gp and gn), the track order is chosen so that the two halves collect the same length of drops over the whole core. Tracks of one net in different rows are joined by a metal-3 trunk just outside the net's outermost connection, on the left for the tp half and on the right for the tn half. The MIM top plates reach the tank trunks through a metal-4 bus, and their bottom plates drop on metal 4 to the varactor gate tracks. Every port is labelled on its metal-3 trunk.
+Every gate and resistor top rises on metal 1 to a metal-2 track above its row, and every source, drain, guard ring and resistor bottom drops to a track below it. The tank tracks lie nearest the devices with an empty track beside each. Where a row holds both nets of a pair, the track order is chosen so that the two halves collect the same length of drops over the whole core.
+
+The trunks of tp, tn, gp and gn run on metal 3 over the middle of the tank stack, tp and gp left of the axis and tn and gn right of it. Every interdigitated row has drops of both halves across its whole width, so a tank track ends at its outermost drop and needs no run out to the edge. The other nets have trunks just outside their outermost connection. The MIM top plates reach the tank trunks through a metal-4 bus above the MIM row, and their bottom plates drop on metal 4 to the varactor gate tracks. Every port is labelled on its metal-3 trunk.
 
 ## Changing sizes
 
-The sizes sit in one table at the top of the script, in the schematic's terms (total w, l, nf, resistor length, MIM w and l). The number of unit cells of each device is the number of times the floorplan places it, and the script stops if the units cannot add up to the schematic's w within 1%. A size change is an edit of that table followed by `make layout`.
+The sizes sit in one table at the top of the script, in the schematic's terms (total w, l and nf, resistor length, MIM w and l). The number of cells of each device is the number of times the floorplan places it, and the script stops if its fingers do not split evenly over them. A size change is an edit of that table followed by `make layout`.
 
 ## Results
 
@@ -29,17 +33,38 @@ Figures from the layout as built at this revision. The wiring capacitance of a n
 
 | Figure | Value |
 |---|---|
-| Area | 151.3 x 265.7 um (40,205 um2) |
-| Wiring capacitance on tp, tn | 208.4 fF, 211.0 fF |
-| Wiring capacitance on gp, gn | 42.7 fF, 40.6 fF |
-| Coupling tp to tn, gp to gn | 20.4 fF, 2.2 fF |
-| Part of it inside each 11 x 11 um MIM cell (top to bottom plate) | 11.4 fF |
-| N-well to substrate, M5a or M6a, M5b or M6b, M5c or M6c | 4.5 fF, 4.5 fF, 6.4 fF |
+| Area | 135.4 x 357.2 um (48,368 um2) |
+| Wiring capacitance on tp, tn | 153.6 fF, 151.0 fF |
+| Wiring capacitance on gp, gn | 43.9 fF, 40.3 fF |
+| Coupling tp to tn, gp to gn | 7.9 fF, 2.6 fF |
+| N-well to substrate, segment a, b, c, d (each side) | 4.7 fF, 3.0 fF, 2.3 fF, 3.1 fF |
 
-The n-well figures come from Magic's extraction of the unit cells alone (2.26 fF for a two-finger cell, 3.21 fF for a four-finger one, two cells a segment).
+The n-well figures come from Magic's extraction of the segment cells alone (1.52, 2.33 and 3.14 fF for a 1-, 3- and 5-finger cell).
+
+Most of the tank wiring comes with the device cells themselves. We extracted each generated cell alone and added up what it puts on tp:
+
+| Source on tp | Capacitance |
+|---|---|
+| MIM caps, top to bottom plate outside the model (5 x 6.7 fF) | 33.5 fF |
+| M3 drain stripes against gate and source (20 um fingers) | 23.4 fF |
+| Control segments, source stripes and n-wells | 25.2 fF |
+| M7 drains and M8 gates | 12.6 fF |
+| Mc3 drain stripes | 10.7 fF |
+| Sum, before any wire | about 105 fF |
+
+The wires themselves add about 48 fF on tp. On gp the cells put about 19 fF (M3's gates 11.9 fF, the segments' drains 6.0 fF, M1 and M2 about 1 fF), and the wires add about 25 fF.
+
+The MIM figure needs care. Magic extracts the plates' perimeter as a separate capacitor of 6.2 fF per 8 x 8 um cap, while the kit's cap_mim_m3_1 model already holds a perimeter term (cperim), so the extracted netlist counts that part twice.
+
+## Frequency cost
+
+The tuning bench ran at tt once with the schematic core and once with the extracted core, both with the top level's estimated wire loads. The frequencies are those of the transient, at the ends of the fine range.
+
+FREQUENCY_TABLE
 
 ## Open items
 
-- Magic's full rules report licon.16 in the gate area of every cap_var_lvt that the kit's generator draws. The generator's cap_var_hvt of the same size passes, and KLayout's deck passes both.
-- The tank wiring is far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). With the extracted core, the zero-phase frequency of the tank's differential impedance (the tuning bench's small-signal analysis at tt, vfine 0.3 V) fell by 19.9 to 23.5% in every band against the schematic core. Both runs kept the top level's estimated wire loads. The next cut has to shorten the tank and gate-node wiring, for example with two-dimensional unit arrays in place of long palindromic rows.
-- The tuning bench reads the operating points of M7a to M7c by their schematic names. Those devices are renumbered in the extracted netlist, so that bench voids its run on the extracted core.
+- The wiring stays far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). The device cells alone put about 105 fF on each tank node and 19 fF on each gate node, above the 60 fF and 15 fF the allowance leaves, so no wiring can meet it with these cells. The allowance needs either a band map and varactor sizing that absorb the extracted load, or a netlist whose cap and M3 geometry carry less fixed capacitance.
+- Magic's full rules report licon.16 in the gate area of every cap_var_lvt that the kit's generator draws. Guard ring on or off, nf 2 at 5.5 um, no top contact, no diffusion overlap and half contact coverage all give the same error, while the generator's cap_var_hvt of the same size passes and KLayout's deck passes both.
+- The tuning bench saves the gate node as xdut.xcore.xind.gp, which the extracted netlist flattens to xind_gp, so that bench writes no transient data on the extracted core. The figures above come from a copy of the bench that probes the flattened name.
+- The layout area grew against the first cut, because the tail groups now total 180 fingers of 6 um.
