@@ -21,7 +21,7 @@ SIZES = {
     "M5a": dict(w=12, l=0.5, nf=6), "M6a": dict(w=12, l=0.5, nf=6),
     "M5b": dict(w=4, l=0.5, nf=2), "M6b": dict(w=4, l=0.5, nf=2),
     "M5c": dict(w=6, l=0.5, nf=3), "M6c": dict(w=6, l=0.5, nf=3),
-    "M5d": dict(w=10, l=0.5, nf=5), "M6d": dict(w=10, l=0.5, nf=5),
+    "M5d": dict(w=12, l=0.5, nf=6), "M6d": dict(w=12, l=0.5, nf=6),
     "M1": dict(w=5, l=0.15, nf=1), "M2": dict(w=5, l=0.15, nf=1),
     "M12a": dict(w=4, l=0.5, nf=1), "M12b": dict(w=2, l=0.5, nf=1), "M12c": dict(w=4, l=0.5, nf=1),
     "Mc3": dict(w=70, l=0.5, nf=35), "Mc4": dict(w=70, l=0.5, nf=35),
@@ -111,8 +111,8 @@ def point_pair(rows):
 # Rows from top to bottom, each centred on the axis of symmetry. A row with a dummy net gets a
 # dummy copy of its end cell at either end, every terminal on that net. The tail and sink arrays
 # sit at the top, away from the tank rows, which are stacked between the cascodes and the MIM caps.
-# Segments c and d have 3 and 5 fingers, which split into no two equal cells, so each of them is
-# a mirrored pair of single cells about the axis rather than a common-centroid quad.
+# Segment c has 3 fingers, which split into no two equal cells, so it is a mirrored pair of single
+# cells about the axis, inside the quad of segment d, rather than a common-centroid quad itself.
 TAIL_ROWS = point_pair([
     ["Mta", "Mtc", "Mtb", "Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mta"],
     ["Mtc", "Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mta", "Mtc", "Mta"],
@@ -128,7 +128,7 @@ ROWS = [dict(kind="mos", units=row, dummy="vss") for row in TAIL_ROWS + SINK_ROW
     dict(kind="mos", units=["M12a", "M1", "M12b", "M2", "M12c"], dummy="vss"),
     dict(kind="mos", units=palindrome(["M3", "M4"]), dummy="vdd"),
     dict(kind="mos", units=["M5a", "M6a", "M5b", "M6b", "M6b", "M5b", "M6a", "M5a"], dummy="vdd"),
-    dict(kind="mos", units=["M5d", "M5c", "M6c", "M6d"], dummy="vdd"),
+    dict(kind="mos", units=["M5d", "M6d", "M5c", "M6c", "M6d", "M5d"], dummy="vdd"),
     dict(kind="mim", units=[f"Cp{s}" for s in "edcba"] + [f"Cn{s}" for s in "abcde"]),
     dict(kind="devices", units=[f"Vp{s}" for s in "edcba"] + ["In", "Ip", "Td", "Tp", "Tn"]
          + [f"Vn{s}" for s in "abcde"]),

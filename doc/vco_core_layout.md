@@ -13,9 +13,9 @@ The rows run from top to bottom as follows:
 - the pair M7 and M8, then M1 and M2 with the tail devices M12a to M12c, then the transconductors M3 and M4
 - the control segments, two rows, then the MIM caps, the varactor sections with the park switch, and the bias resistors
 
-The large tail and sink arrays sit at the top, away from the tank. Of their drains only the cascodes' reach tp and tn, so the tank rows form one stack from the cascodes down to the MIM caps.
+The large tail and sink arrays sit at the top, away from the tank. Their drains stop at s7, c3 and c4, and only the cascodes reach tp and tn, so the tank rows form one stack from the cascodes down to the MIM caps.
 
-M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a and b are drawn as ABBA rows with a dummy at each end. Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segments c and d have 3 and 5 fingers, which do not split into two equal cells. Each of them is therefore a mirrored pair of single cells about the axis, M5 on the tp side and M6 on the tn side, rather than a common-centroid quad. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 107 um bias resistor is drawn as two halves in series.
+M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a, b and d are drawn as ABBA rows with a dummy at each end. Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segment c has 3 fingers, which do not split into two equal cells. It is therefore a mirrored pair of single cells about the axis, M5c on the tp side and M6c on the tn side, inside the quad of segment d. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 107 um bias resistor is drawn as two halves in series.
 
 ## Wiring
 
@@ -34,12 +34,12 @@ Figures from the layout as built at this revision. The wiring capacitance of a n
 | Figure | Value |
 |---|---|
 | Area | 135.4 x 357.2 um (48,368 um2) |
-| Wiring capacitance on tp, tn | 153.6 fF, 151.0 fF |
-| Wiring capacitance on gp, gn | 43.9 fF, 40.3 fF |
-| Coupling tp to tn, gp to gn | 7.9 fF, 2.6 fF |
-| N-well to substrate, segment a, b, c, d (each side) | 4.7 fF, 3.0 fF, 2.3 fF, 3.1 fF |
+| Wiring capacitance on tp, tn | 159.2 fF, 154.8 fF |
+| Wiring capacitance on gp, gn | 47.1 fF, 43.0 fF |
+| Coupling tp to tn, gp to gn | 8.4 fF, 3.0 fF |
+| N-well to substrate, segment a, b, c, d (each side) | 4.7 fF, 3.0 fF, 2.3 fF, 4.7 fF |
 
-The n-well figures come from Magic's extraction of the segment cells alone (1.52, 2.33 and 3.14 fF for a 1-, 3- and 5-finger cell).
+The n-well figures come from Magic's extraction of the segment cells alone (1.52 fF for a 1-finger cell, 2.33 fF for a 3-finger one).
 
 Most of the tank wiring comes with the device cells themselves. We extracted each generated cell alone and added up what it puts on tp:
 
@@ -47,12 +47,12 @@ Most of the tank wiring comes with the device cells themselves. We extracted eac
 |---|---|
 | MIM caps, top to bottom plate outside the model (5 x 6.7 fF) | 33.5 fF |
 | M3 drain stripes against gate and source (20 um fingers) | 23.4 fF |
-| Control segments, source stripes and n-wells | 25.2 fF |
+| Control segments, source stripes and n-wells | 27.8 fF |
 | M7 drains and M8 gates | 12.6 fF |
 | Mc3 drain stripes | 10.7 fF |
-| Sum, before any wire | about 105 fF |
+| Sum, before any wire | about 108 fF |
 
-The wires themselves add about 48 fF on tp. On gp the cells put about 19 fF (M3's gates 11.9 fF, the segments' drains 6.0 fF, M1 and M2 about 1 fF), and the wires add about 25 fF.
+The wires themselves add about 51 fF on tp. On gp the cells put about 19 fF (M3's gates 11.9 fF, the segments' drains 6.5 fF, M1 and M2 about 1 fF), and the wires add about 28 fF.
 
 The MIM figure needs care. Magic extracts the plates' perimeter as a separate capacitor of 6.2 fF per 8 x 8 um cap, while the kit's cap_mim_m3_1 model already holds a perimeter term (cperim), so the extracted netlist counts that part twice.
 
@@ -60,11 +60,26 @@ The MIM figure needs care. Magic extracts the plates' perimeter as a separate ca
 
 The tuning bench ran at tt once with the schematic core and once with the extracted core, both with the top level's estimated wire loads. The frequencies are those of the transient, at the ends of the fine range.
 
-FREQUENCY_TABLE
+| Band | Schematic, vfine 0.3 V | Extracted | Change | Schematic, vfine 1.5 V | Extracted | Change |
+|---|---|---|---|---|---|---|
+| 0 | 319.5 MHz | 263.0 MHz | -17.7% | 354.4 MHz | 284.7 MHz | -19.7% |
+| 1 | 343.4 MHz | 284.7 MHz | -17.1% | 381.6 MHz | 308.6 MHz | -19.1% |
+| 2 | 364.9 MHz | 303.7 MHz | -16.8% | 406.9 MHz | 330.6 MHz | -18.8% |
+| 3 | 391.8 MHz | 327.3 MHz | -16.5% | 437.5 MHz | 356.6 MHz | -18.5% |
+| 4 | 426.4 MHz | 361.5 MHz | -15.2% | 477.7 MHz | 393.8 MHz | -17.6% |
+| 5 | 454.3 MHz | 385.7 MHz | -15.1% | 509.8 MHz | 420.5 MHz | -17.5% |
+| 6 | 482.9 MHz | 410.9 MHz | -14.9% | 543.7 MHz | 449.7 MHz | -17.3% |
+| 7 | 520.2 MHz | 442.7 MHz | -14.9% | 586.4 MHz | 484.7 MHz | -17.3% |
+
+Every band falls by 15 to 20%, the lower bands a little more than the upper ones. The first cut, drawn for the provisional netlist, lost 19.9 to 23.5% in the bench's small-signal analysis.
+
+## Start-up
+
+The core's configuration holds one specification row, core_startup, which runs the start-up bench on the whole VCO with the extracted core. At tt both runs (band 0 at vfine 0.3 V and band 7 at 1.5 V) reach 90% of the final amplitude 33.2 ns after enable, against a limit of 250 ns.
 
 ## Open items
 
-- The wiring stays far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). The device cells alone put about 105 fF on each tank node and 19 fF on each gate node, above the 60 fF and 15 fF the allowance leaves, so no wiring can meet it with these cells. The allowance needs either a band map and varactor sizing that absorb the extracted load, or a netlist whose cap and M3 geometry carry less fixed capacitance.
+- The wiring stays far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). The device cells alone put about 108 fF on each tank node and 19 fF on each gate node, above the 60 fF and 15 fF the allowance leaves, so no wiring can meet it with these cells. The allowance needs either a band map and varactor sizing that absorb the extracted load, or a netlist whose cap and M3 geometry carry less fixed capacitance.
 - Magic's full rules report licon.16 in the gate area of every cap_var_lvt that the kit's generator draws. Guard ring on or off, nf 2 at 5.5 um, no top contact, no diffusion overlap and half contact coverage all give the same error, while the generator's cap_var_hvt of the same size passes and KLayout's deck passes both.
 - The tuning bench saves the gate node as xdut.xcore.xind.gp, which the extracted netlist flattens to xind_gp, so that bench writes no transient data on the extracted core. The figures above come from a copy of the bench that probes the flattened name.
 - The layout area grew against the first cut, because the tail groups now total 180 fingers of 6 um.
