@@ -23,7 +23,7 @@ Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-tran 20p 120n
+tran 40p 120n
 wrdata mismatch_band4.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 destroy all
 
@@ -34,7 +34,7 @@ alter vb0 dc = $&high
 alter vb1 dc = $&high
 alter vf dc = 1.5
 save v(outp) v(outn)
-tran 20p 120n
+tran 40p 120n
 wrdata mismatch_band7.txt v(outp) v(outn)
 .endc
 .end

@@ -68,7 +68,7 @@ destroy all
 optran 0 1 1 100n 10u 0
 delete all
 save v(xdut.tp) v(xdut.tn)
-tran 20p 120n
+tran 40p 120n
 wrdata pn_tran.txt v(xdut.tp) v(xdut.tn)
 .endc
 .end

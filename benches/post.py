@@ -140,7 +140,7 @@ def tuning():
             "duties": duties,
             "idd": -average(t, column(data, "i(vdd)"), sweep_start) * 1e3,
             "cm": average(t, (tp + tn) / 2, sweep_start),
-            "m5": max(abs(tp - column(data, "v(xdut.xcore.xind.gp)"))[t >= sweep_start]) * 1e3,
+            "m5": max(abs(tp - column(data, "v(xdut.xcore.xind_gp)"))[t >= sweep_start]) * 1e3,
             "margin": tank_margin(code, gm, freqs[0] * 1e6),
             "control": control,
             "tail": tail,

@@ -42,7 +42,7 @@ foreach run 0 1
   alter vb2 dc = $&level
   alter vf dc = $&fine
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-  tran 20p 600n
+  tran 40p 600n
   wrdata startup_{$run}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn)
   destroy all
 end

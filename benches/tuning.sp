@@ -65,7 +65,8 @@ foreach code 0 1 2 3 4 5 6 7
   let rb = v(xdut.xladder.rb) - v(xdut.xladder.sb1)
   let sat_sa = @m.xdut.xladder.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]
   let sat_sb = @m.xdut.xladder.xmsb1.msky130_fd_pr__nfet_01v8[vdsat]
-  let s7 = v(xdut.xcore.xneg.s7)
+  * inner nets of the drawn core are named as Magic flattens them
+  let s7 = v(xdut.xcore.xneg_s7)
   let sat_t = @m.xrept.msky130_fd_pr__nfet_01v8[vdsat]
   let gm7 = @m.xrep7.msky130_fd_pr__nfet_01v8_lvt[gm]
   wrdata op_{$code}.txt ra rb sat_sa sat_sb s7 sat_t gm7
@@ -82,9 +83,9 @@ foreach code 0 1 2 3 4 5 6 7
   * the fallback is back on for the transient, whose start needs no exact operating point
   optran 0 1 1 100n 10u 0
   delete all
-  save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
-  tran 20p 305n
-  wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind.gp) v(vfine) i(vdd)
+  save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
+  tran 40p 305n
+  wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   destroy all
 end
 .endc

@@ -2,96 +2,51 @@
 
 The oscillator is a negative-gm oscillator whose inductor is a differential gyrator, after the
 differential tunable active inductor of "Design of VCO with a Differential Tunable Active
-Inductor" (Section III.A). M3 and M4 (LVT PMOS, 0.5 mA each from cascoded NMOS sinks) drive the
-tank nodes tp and tn. M5 and M6 (LVT PMOS in triode, each in a well on its own tank node) run
-from each tank node to its transconductor's gate and set the inductance through their drain
-conductance. M7 and M8 restore the loss from their own 0.375 mA tail, and three AC-coupled
-sections of cap_var_lvt a side tune the frequency. All figures below come from the schematic,
-with junction areas and the estimated wire loads, unless a line says otherwise.
+Inductor" (Section III.A). M3 and M4 (LVT PMOS, 160/0.4) drive the tank nodes tp and tn from
+cascoded NMOS sinks of 0.35 mA each. The control devices M5 and M6 run in triode from each tank
+node to its transconductor's gate, each in a well on its own tank node, and set the inductance
+through their drain conductance. A small NMOS pair M1 and M2 on the gate nodes cancels part of
+g_ds5 and raises the inductor's Q. M7 and M8 restore the loss from a tail that scales with the
+band code, and five AC-coupled sections of cap_var_lvt a side tune the frequency. Figures below
+say which run made them and whether they come from the schematic or the extracted core.
 
 ## Sizing
 
-Every device was sized from the gm/ID tables that `make tables` builds (see gm/ID tables), then
-adjusted in transient runs of the whole circuit.
+Every device started from the gm/ID tables that `make tables` builds (see gm/ID tables) and was
+then set in small-signal sweeps and transient runs of the whole circuit.
 
 | Device | Size | Why |
 |---|---|---|
-| M3, M4 | pfet_01v8_lvt 96/0.35, 8 fingers | gm/ID near 7 at 0.5 mA; the shortest LVT length keeps VSG3, and so the tank common mode, as high as it can be |
-| M5, M6 | pfet_01v8_lvt 22/1 main and 22/1 second segment, 5.5 um fingers | 44 um2 a side at band 4 for matching; L = 1 um so that the replica stacks can be built of the same device |
-| M1, M2 | nfet_01v8 1/1 on a 1.25 uA tail | gm1 near 20 uS, a tenth of g_ds5, and a drop across M5 of a few mV |
-| M7, M8 | nfet_01v8_lvt 36/0.3, 6 fingers, 0.375 mA tail | L = 0.3 um cuts gds7 fourfold against 0.15 um; the tail was raised from 0.25 mA once the buffer's load was known (see Design failures) |
-| Sinks | nfet_01v8 2/1 fingers, 5 uA each, cascoded by 2/0.5 fingers | every sink repeats the reference finger of the bias block |
-| Varactors | cap_var_lvt 11/0.5, three a side, MIM 11 x 11 um coupling | a 9 to 10% fine range; gate biases 0.4 V apart from a res_high_po string on vbvar |
-| Replica stacks | four 22/1 (A) and five 11/1 (B) devices of M5's kind, each in its own well | 88 and 55 um2; density ratio near 2.5 sets the overdrive span from band 0 to band 3 |
+| M3, M4 | pfet_01v8_lvt 160/0.4, 8 fingers | L = 0.4 keeps the threshold low enough for the control path at ss_cold, where L = 0.5 left the tank at 0.81 V; gds3 stays a small part of the loss |
+| M5a to M5d, M6a to M6d | pfet_01v8_lvt at L = 0.5 in 2 um fingers: 12, 4, 6 and 12 um | a thermometer of widths 12, 16, 22 and 34 um, about 1.35 apart; L = 0.5 gives four times the g_ds5 per fF of gate that L = 1 gave, and 1 um fingers fall into broken model bins |
+| M1, M2 | nfet_01v8 5/0.15 | gm1 near a quarter of g_ds5 at every band, from a tail (M12a to M12c, 4, 2 and 4 um of the tail unit) that switches with the segments |
+| M7, M8 | nfet_01v8_lvt 48/0.3, 12 fingers | near weak inversion; one pair, since segments that grew with the tail doubled the tank capacitance |
+| Tail | 80, 30 and 70 units of nfet_01v8 6/0.5 at 5 uA on taila, tailb and tailc | 0.4, 0.55, 0.75 and 0.9 mA over the four width steps; the unit saturates near 60 mV at ss_cold |
+| Sinks | 70 fingers of 2/1 at 5 uA under 35 cascode fingers of 2/0.5 | the bias block's unit finger |
+| Varactors | five sections a side of cap_var_lvt 11/0.5 behind 8 x 8 um MIM caps, 100 kOhm bias resistors | taps 0.28 V apart from 1.29 V on a 10 uA string, section e on vdd, section d parked by band2 |
+| Replica stacks | eight units of 44/0.5 (A) and of 10/0.5 (B) in series, each unit in its own well | 176 and 40 um2; density ratio 4.4 sets the overdrive span |
+| Ladder sinks | 4 x 4 and 2 x 2 series-parallel stacks of the tail unit | four and two times the unit's area at its density |
 
-The control overdrive of M5 and M6 is the source-gate voltage of a replica stack at its density,
-less M5's threshold. Stack A sets the lowest tap (band 0 and 4) and stack B the highest (band 3
-and 7), and a 150 kOhm res_high_po string divides between them, so the taps are ratios of two
-replica voltages and follow neither the poly sheet resistance nor the supply. A PMOS feed returns
-the stacks' 5 uA into the sensed common mode, so only its mirror error flows through the 20 kOhm
-sense resistors. band2 passes vctrl to the second segment, or parks that segment's gates on the
-sensed common mode.
+## Band control
 
-## Headroom at the operating point
+The code switches segments b, c and d in as a thermometer (b from code 2, c from code 4, d from
+code 6), so the width steps by about 1.35 every second band. Within each pair of codes band0
+picks one of two taps of a 15-step string between the replica stacks A (lowest overdrive, ra)
+and B (highest, rb), and the tap of each code was set from transient level runs so that the map
+steps by about 7%. The taps are ratios of two replica voltages, so they follow neither the supply
+nor the poly sheet resistance. An off segment parks its gate on the sensed common mode.
 
-Operating point at band 3 and 0.9 V, from our own decks of the whole circuit; thresholds are the
-model's own at the bias.
+The tail, the gate-node pair's tail and the ladder sinks run from taila, a low-density line that
+the ladder makes from a copy of vbn into a wide diode (100 uA), so all of them saturate near
+60 mV at ss_cold. The tail groups b and c follow band1 and band2.
 
-| Quantity | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Tank common mode (V) | 1.194 | 0.884 | 1.510 |
-| VSG3 (V) | 0.609 | 0.739 | 0.474 |
-| VT3, M3 (V) | 0.349 | 0.533 | 0.151 |
-| VT5, M5 (V) | 0.473 | 0.634 | 0.300 |
-| vctrl at band 3, the string bottom (V) | 0.492 | 0.089 | 0.946 |
-| VDSAT of the ladder sink (V) | 0.163 | 0.147 | 0.181 |
-| VGS7 (V) | 0.696 | 0.694 | 0.689 |
-| Tail node s7 (V) | 0.498 | 0.190 | 0.820 |
-| VDSAT of the tail and its cascode (V) | 0.261 | 0.261 | 0.288 |
+## Varactors
 
-The gyrator path has ample margin at every corner. At ss_cold the control path and the negative-gm
-tail do not: vctrl at band 3 sits 58 mV under the ladder sink's saturation voltage, and the tail
-node sits 71 mV under its cascode pair's. The band overlap and start-up misses at ss_cold follow
-from this, and both stand in the pending list. The tuning bench prints both margins for every band
-(ctrl_margin_mv over the ladder sinks XMsa and XMsb, tail_margin_mv over the tail groups that carry
-current), each as the node voltage less that device's own saturation voltage at the operating point.
-
-## Frequency spread at band 4
-
-Pelgrom estimate with the kit's A_VT (10.9 mV um for the LVT PMOS, 3.4 for nfet_01v8, 5.9 for
-pfet_01v8) at 150 mV of overdrive on M5, and f varying as g_ds5 to the power 0.45, which the
-band map gives.
-
-| Source | Area | sigma of the error | sigma f/f |
-|---|---|---|---|
-| M5 against M6, each 44 um2 | 44 um2 a side | 1.6 mV each, averaged over two sides | 0.35% |
-| Replica stack A, common to both sides | 88 um2 | 1.2 mV | 0.35% |
-| Feed against the two stack sinks, through 20 kOhm | 16 to 32 um2 | about 1 mV | 0.3% |
-| Bias reference, the sinks' common current | 8 um2 | 1.6% of the current | 0.4% |
-| Total, root sum of squares | | | 0.7% |
-
-The mismatch bench, 30 fixed-seed samples at tt, gave 0.87% (signoff run of signoff/vco.toml).
-The first cut had 40 kOhm sense resistors and 4 um2 feed devices, and gave 1.56%.
-
-## Band map at tt
-
-Tuning bench at tt, frequency of the tank in MHz at each fine level (signoff run of
-signoff/vco.toml, schematic).
-
-| Band | 0.3 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.5 V | Gain at centre (MHz/V) |
-|---|---|---|---|---|---|---|---|
-| 0 | 347.7 | 355.3 | 362.1 | 367.9 | 374.1 | 382.2 | 29.3 |
-| 1 | 366.5 | 374.9 | 382.1 | 388.4 | 395.0 | 403.5 | 31.2 |
-| 2 | 385.9 | 394.7 | 402.5 | 409.1 | 416.0 | 425.1 | 32.9 |
-| 3 | 405.4 | 414.4 | 422.6 | 429.5 | 436.9 | 446.5 | 34.5 |
-| 4 | 418.4 | 427.8 | 436.6 | 443.8 | 451.6 | 461.7 | 36.0 |
-| 5 | 435.4 | 445.6 | 455.1 | 462.7 | 471.0 | 481.5 | 38.2 |
-| 6 | 451.8 | 462.4 | 472.2 | 480.2 | 488.8 | 499.9 | 39.8 |
-| 7 | 466.6 | 477.3 | 487.7 | 495.9 | 504.9 | 516.6 | 41.1 |
-
-Band 0 at 0.3 V moves from 388.0 MHz at ss_cold to 295.5 MHz at ff_hot, +11.6% and -15.0% about
-tt, which is over the 15% budget on the hot side and leaves no room for coverage at both ends.
-Most of it is temperature: the mobility of M5 and M3 falls by a quarter from -10 to 70 C.
+Each section's C-V step falls at vfine = tap - 0.27 V at tt (0.36 V at ss_cold, 0.13 V at
+ff_hot). The string taps at about 1.29, 1.0, 0.72 and 0.44 V put four steps 0.28 V apart, and
+section e, whose gate bias comes from vdd, puts a fifth near 1.26 V at ss_cold, above what the
+string's current source can reach at 1.62 V. band2 parks section d at vss, where its C-V is flat.
+Parking the centre section was tried first and flattened the upper bands (see Design failures).
 
 ## Bias
 
@@ -140,36 +95,3 @@ provisional sizes, at bands 0 and 7:
   across it and gives 8.3 uA. Once the tank oscillates vbvar settles 6% above its DC value (1.48 V
   at tt), so either the string or its current must come down by 20 to 25%.
 
-## Start-up and amplitude
-
-The small-signal ratio of the pair's gm/2 to the tank's own loss (tuning.gm_margin, from the .ac
-response with gm/2 added back) is 1.25 to 1.88 at tt and 1.19 to 2.02 over the corners, against
-the three times of the specification. The active inductor's Q is near 0.5 (phase_noise.tank_q),
-so the loss is large, and the swing across M5 (tuning.swing_m5_mv, 105 to 210 mV peak) already
-exceeds its 100 to 150 mV overdrive. The start-up time is 142 to 186 ns where the amplitude
-settles, most of it the bias line charging on 20 uA.
-
-## Crossing runs
-
-The tuning and startup benches were run once outside CI at the crossings that the specification's
-ranges allow and the five corners leave out (`make crossings`, sweeps/crossings.toml, schematic).
-Every case below that misses a row stands in the pending list.
-
-| Crossing | f_low (MHz) | f_high (MHz) | Worst overlap (%) | Gain at centre (MHz/V) | Start-up t90 (ns) |
-|---|---|---|---|---|---|
-| ss, -10 C, 1.98 V, high R and C | 407.9 | 603.0 | 34.8 | 27.0 to 36.4 | 159 to 163 |
-| ff, 70 C, 1.62 V, low R and C | 293.7 | 440.3 | 45.3 | 28.6 to 42.4 | 167 to 169 |
-| ff, 70 C, 1.98 V, high R and C | 288.3 | 426.5 | 30.7 | 17.7 to 25.3 | 140 to 143 |
-| ss, -10 C, 1.62 V, low R and C | 402.3 | 575.6 | -39.0 | 26.6 to 37.0 | no figure, envelope moves 4.2% |
-
-The supply moves band 0 at ss and -10 C from 388 MHz at 1.62 V to 408 MHz at 1.98 V, because the
-control path is out of headroom at 1.62 V and is not at 1.98 V. High poly at ff and 70 C lowers the
-fine gain to 18 MHz/V, since vbvar is 10 uA times the varactor string and the sections' steps move
-out of the 0.8 to 1.0 V centre.
-
-## Simulation cost
-
-The tuning bench at tt takes 9,550 time points per band over 190 ns, an average step of 20 ps,
-which is about 110 steps per period at 450 MHz. Its eight bands take about 2 minutes on one
-core. The whole `signoff run` of signoff/vco.toml, faults included, took 6 minutes of wall time on
-8 cores (44 CPU minutes).
