@@ -97,3 +97,33 @@ With the five-section varactor pair, source stepping in ngspice's HSPICE mode (w
 ## The tank common mode left the control path no room at ss_cold
 
 With M3 at L = 0.5 and the tail current flowing through M3, the tank sat at 0.81 V at ss_cold, and the ladder sinks and the tail ran 16 to 78 mV under their saturation voltages. M3 is now 160/0.4, whose lower threshold lifts the tank by about 0.1 V, and the ladder sinks and the tail take a low-density bias line (taila) that saturates near 60 mV.
+
+## The drawn core loses 15 to 20% of frequency (open)
+
+The first drawing of the provisional core put 208 fF of wiring on each tank node and lowered every
+band by 20 to 24%. The second, for the final netlist, has 159 and 155 fF on tp and tn and 47 and
+43 fF on gp and gn, and still lowers every band at tt by 15 to 20% against the schematic (band 7
+at 1.5 V from 586 to 485 MHz). About 108 fF of each tank node's load comes with the generated
+device cells themselves (MIM perimeter, M3 drain stripes, the control segments' sources and wells,
+M7 and M8, the cascode drains), so the plan's 3% allowance cannot be met with these cells. The
+fixed load also dilutes the varactors, so the fine range of a band falls to about 7%. On the
+extracted core at five corners (tuning bench, taps of the schematic map), coverage_high reaches
+424.6 MHz at ff_hot, the band overlap falls to -9.0% and the centre gain to 15.3 MHz/V there.
+This is the first of the attempts on the extracted core, and the rows stand in the pending list
+with these figures. The next step is a map and varactor sizing set on the extracted netlist, with
+the MIM caps over the varactors and shorter M3 fingers.
+
+## Mismatch run slowed and stopped on the varactor model
+
+Two of the early mismatch samples stopped on the varactor model's cosh during gmin stepping, and
+source stepping alone left one band code at ss_cold without an operating point. Transient benches
+now solve their operating point by source stepping alone with rshunt, and the small-signal benches
+add dynamic gmin stepping ahead of it for their own points.
+
+## The frequency spread at band 4 was over 1.5%
+
+With 11 um2 of M5 a side at band 4, 36 um2 replica stacks and single 3 um2 ladder sinks, 30
+samples gave 2.04%. Larger replica stacks (176 and 40 um2) gave 1.97%, stacked ladder sinks
+1.72%, and the bias and ladder mirrors at four times the unit's area 1.01% (schematic, mismatch
+bench at tt). The common-mode errors of the bias chain, which move every sink and the tail
+together, were the largest part.
