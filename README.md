@@ -8,60 +8,59 @@ inductance, a 0.3 to 1.5 V fine-tune voltage drives AC-coupled MOS varactors, an
 buffer turns the tank swing into a differential rail-to-rail clock for a divide-by-two flip-flop.
 
 ```
- iref 20 uA --> vco_bias --- vbn, vbc, vbvar -------------------------+
- en ---------->    |                                                   v
- band[2:0] --> vco_band_ladder -- vctrl, vctrl2 --> vco_core -- tp, tn --> vco_buffer --> outp, outn
-                   ^ tank common mode <------------ (active_inductor,
-                                                     negative_gm,
- vfine ---------------------------------------->    varactor_pair)
+ iref 20 uA --> vco_bias --- vbn, vbc, vbvar --------------------------------+
+ en ---------->    |                                                          v
+ band[2:0] --> vco_band_ladder -- vctrl, vctrlb..d, taila..c, park --> vco_core -- tp, tn --> vco_buffer --> outp, outn
+                   ^ tank common mode <------------------------------- (active_inductor,
+                                                                         negative_gm,
+ vfine ---------------------------------------------------------------> varactor_pair)
 ```
 
 ## Results
 
-Worst case over the five corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and
-70 C) from the whole `signoff run` of signoff/vco.toml. Every figure is from the schematic with
-junction areas and estimated wire loads; no layout is drawn yet and the model is not built yet.
+The core (vco_core) is drawn, and the main configuration simulates it extracted (capacitance
+only); the bias, ladder and buffer stay schematic. Figures are the worst case over the five
+corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C), from `signoff sim`
+runs of the benches named, unless the row says schematic.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Netlist, run | Status |
 |---|---|---|---|---|
-| Coverage, lowest band edge | at most 398 MHz | 387.8 MHz | ss_cold | met |
-| Coverage, highest band edge | at least 460 MHz | 443.7 MHz | ff_hot | missed, pending |
-| Fine-tune reversals | 0 | 0 | all | met |
-| Band overlap | at least 15% | -2.8% | ss_cold | missed, pending |
-| Fine-tune gain at band centre | 25 to 70 MHz/V | 26.3 to 54.7 MHz/V | ss_hot, ff_cold | met |
-| Duty cycle at band edges | 47 to 53% | 49.7 to 50.8% | ss_cold, ss_hot | met |
-| Supply current at tt, buffer included | at most 3.5 mA | 1.755 mA | tt | met |
-| Start-up, enable to 90% amplitude | at most 250 ns | 142 to 186 ns at four corners | ss_cold gives no figure | pending |
-| Buffer start-up | at most 250 ns | 130 to 184 ns at four corners | ss_cold gives no figure | pending |
-| Frequency spread at band 4, 30 samples | sigma at most 1.5% | 0.87% | tt | met |
-| Duty cycle under mismatch | 47 to 53% | 49.9 to 51.3% | tt | met |
-| Divide-by-two clock at tt | 1.99 to 2.01 | 2.0002 | tt | met |
-| Divide-by-two clock | 1.99 to 2.01 | 1.9995 to 2.001 | all | met |
-| Output swing | at least 90% of vdd | 102.4% | ff_hot | met |
-| Buffer loop phase margin | at least 60 deg | 74.6 deg | ss_cold | met |
-| Model agreement | at most 2% | not built | | pending |
-| Calibration logic (five rows) | | not built | | pending |
-| Supply pushing (stretch) | at most 30 MHz/V | 369.5 MHz/V | ss_cold | missed |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -92.2 dBc/Hz | ss_hot | missed |
+| Coverage, lowest band edge | at most 398 MHz | 279.2 MHz (ff_cold) | extracted, tuning | met |
+| Coverage, highest band edge | at least 460 MHz | 424.6 MHz (ff_hot) | extracted, tuning | missed, pending |
+| Fine-tune reversals | 0 | 0 | extracted, tuning | met |
+| Band overlap | at least 15% | -9.0% (ff_hot) | extracted, tuning | missed, pending |
+| Fine-tune gain at band centre | 25 to 70 MHz/V | 15.3 MHz/V (ff_hot) | extracted, tuning | missed, pending |
+| Duty cycle at band edges | 47 to 53% | 48.7 to 50.2% | extracted, tuning | met |
+| Supply current at tt | at most 3.5 mA | 2.21 mA | extracted, tuning | met |
+| Start-up, enable to 90% amplitude | at most 250 ns | 60.4 ns (ss_cold) | schematic, startup | met |
+| Buffer start-up | at most 250 ns | 87.6 ns (ss_cold) | schematic, startup | met |
+| Frequency spread at band 4 | sigma at most 1.5% | 0.99% (22 of 30 samples) | extracted, mismatch | met |
+| Duty cycle under mismatch | 47 to 53% | 49.0 to 49.9% (22 samples) | extracted, mismatch | met |
+| Divide-by-two clock | 1.99 to 2.01 | 1.99993 to 2.00036 | extracted, function (tt, ss_cold, ss_hot) | met |
+| Output swing | at least 90% of vdd | 104.1% | extracted, function (tt, ss_cold, ss_hot) | met |
+| Buffer loop phase margin | at least 60 deg | 83.0 deg (tt) | schematic, buffer_loop | met |
+| Model agreement and calibration (six rows) | | not built | | pending |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -100.7 dBc/Hz (ss_cold) | schematic, phase_noise | met |
 
-The verdict of that run is SIGNOFF OPEN: every failing item stands in signoff/pending, with its
-best figure and reason. The two stretch rows (supply pushing and the Leeson phase-noise estimate)
-gate nothing and are missed. The phase noise is an estimate from the tank Q of an .ac run and the
-current noise of a .noise run, since ngspice has no periodic noise analysis.
+The closing `signoff run` of a clean clone gives the verdict and every figure at every corner;
+its verdict is SIGNOFF OPEN, since every missed row stands in signoff/pending with its figure and
+reason. The drawn core costs 15 to 20% of frequency against the schematic (see the design
+notes), which is what the three missed rows come from.
 
 ## Using it
 
-The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with venv, and the
-`signoff` command, which is the project's sign-off tool: only its last line SIGNOFF PASS is
-signed off. Two commands do all the set-up on a fresh machine:
+The machine needs ngspice, Magic (for the core's device cells), the SKY130 kit under
+`$PDK_ROOT`, Python 3 with venv, and the `signoff` command, which is the project's sign-off tool:
+only its last line SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the Python environment and runs the whole VCO at typical (the function bench through `signoff sim`) |
 | `make check` | runs the tests, then `signoff run` whole on every configuration in signoff/, then prints the pending list |
 
-`make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, and `make crossings` runs the
-once-only supply and passive crossings of sweeps/crossings.toml. `.ci/run` installs what is
+`make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, `make layout` draws the core
+into build/layout/vco_core.gds (`make layout-plot` renders doc/vco_core_layout.png from it), and
+`make crossings` runs the once-only supply and passive crossings of sweeps/crossings.toml. `.ci/run` installs what is
 missing and calls `make check`.
 
 | Folder | Contents |
@@ -70,6 +69,7 @@ missing and calls `make check`.
 | benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads) and post.py, which prints their figures |
 | vcomeas/ | the measurement module: frequency, duty cycle, envelope, start-up, tuning figures, tank Q and the Leeson estimate |
 | sizing/ | gm/ID table generator and lookup, junction-area check |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the core's layout script and its plot script |
+| signoff/ | the main configuration, the drawn core's configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design notes, design review, design failures, gm/ID tables, buffer notes |
+| doc/ | design notes, design review, design failures, core layout, gm/ID tables, buffer notes |

@@ -1,9 +1,9 @@
 # Datasheet
 
-maple-gyrator is a 400 MHz LC-style VCO on SKY130 whose inductor is a differential gyrator. Every
-figure below is from the schematic (junction areas and estimated wire loads), from the whole
-`signoff run` of signoff/vco.toml, unless it says otherwise. No figure comes from an extracted
-layout or from the model yet, since neither exists.
+maple-gyrator is a 400 MHz LC-style VCO on SKY130 whose inductor is a differential gyrator. Each
+figure below says whether it comes from the schematic (junction areas and estimated wire loads)
+or from the drawn core, extracted with its capacitance, and every figure is from `signoff sim`
+runs of the benches named. No figure comes from a model yet, since none exists.
 
 ## Ports
 
@@ -18,27 +18,34 @@ layout or from the model yet, since neither exists.
 
 ## Band edges over corners
 
-Tank frequency in MHz at the two ends of the code range (tuning bench).
+Tank frequency in MHz at the two ends of the code range (tuning bench, levels held 45 ns). The
+schematic columns are from a run one revision before the last two tap changes; the extracted
+columns are from the drawn core (capacitance extraction) with the final taps.
 
-| Corner | Band 0 at 0.3 V | Band 0 at 1.5 V | Band 7 at 0.3 V | Band 7 at 1.5 V | Gain at band centres (MHz/V) | Supply current (mA) |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 347.6 | 382.1 | 466.4 | 516.3 | 29.3 to 40.9 | 1.69 to 1.76 |
-| ss, 1.62 V, -10 C | 387.8 | 421.0 | 523.1 | 570.4 | 32.0 to 44.5 | 1.45 to 1.49 |
-| ss, 1.62 V, 70 C | 334.2 | 362.8 | 448.1 | 488.9 | 26.3 to 35.4 | 1.52 to 1.56 |
-| ff, 1.98 V, -10 C | 361.8 | 402.5 | 480.5 | 539.3 | 37.8 to 54.7 | 1.98 to 2.06 |
-| ff, 1.98 V, 70 C | 295.5 | 327.0 | 396.0 | 443.7 | 30.0 to 47.3 | 2.02 to 2.09 |
+| Corner | Schematic, band 0 at 0.3 V | Schematic, band 7 at 1.5 V | Extracted, band 0 at 0.3 V | Extracted, band 7 at 1.5 V |
+|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 306.7 | 575.4 | 251.7 | 479.5 |
+| ss, 1.62 V, -10 C | 330.0 | 640.3 | 263.6 | 523.8 |
+| ss, 1.62 V, 70 C | 277.7 | 535.0 | 225.8 | 442.2 |
+| ff, 1.98 V, -10 C | 336.2 | 616.6 | 279.2 | 518.1 |
+| ff, 1.98 V, 70 C | 275.1 | 503.1 | 231.3 | 424.6 |
 
-The band map at tt, band by band, is in the design notes (Band map at tt). The supply current
-includes the buffer and excludes the divider flip-flops, which have their own supply.
+On the extracted core the top band does not reach 460 MHz at ss_hot and ff_hot, the bands leave
+gaps at ff_hot and the centre gain of the lowest bands falls to 15.3 MHz/V, so coverage is not
+yet met (see the pending list). The supply current includes the buffer and excludes the divider
+flip-flops, which have their own supply.
 
 ## Other figures
 
-| Figure | Value | Conditions |
+| Figure | Value | Netlist and conditions |
 |---|---|---|
-| Frequency spread, sigma over mean | 0.87% | band 4, 0.9 V, 30 fixed-seed mismatch samples, tt |
-| Duty cycle | 49.7 to 50.8% | band edges, five corners |
-| Duty cycle under mismatch | 49.9 to 51.3% | band 7, 1.5 V, 30 samples, tt |
-| Start-up, enable to 90% amplitude | 142 to 186 ns | bands 0 and 7, four corners; no settled figure at ss_cold |
-| Buffer loop phase margin | 74.6 deg or more | five corners |
-| Phase noise at 1 MHz | -92.2 to -92.5 dBc/Hz | Leeson estimate from .ac tank Q (0.5) and .noise, band 4, 0.9 V |
-| Supply pushing | 3.2 to 38 MHz/V | bands 0, 4 and 7, vdd +/- 50 mV, except ss_cold (370 MHz/V) |
+| Supply current | 1.72 to 2.21 mA | extracted core, every band, tt |
+| Frequency spread, sigma over mean | 0.99% | extracted core, band 4, 0.9 V, 22 of 30 fixed-seed samples, tt (1.01% over 30 on the schematic) |
+| Duty cycle | 48.7 to 50.2% | extracted core, band edges, five corners |
+| Duty cycle under mismatch | 49.0 to 49.9% | extracted core, band 7, 1.5 V, 22 samples, tt |
+| Start-up, enable to 90% amplitude | 13.5 to 60.4 ns | schematic, bands 0 and 7, five corners |
+| Buffer start-up | 32.9 to 87.6 ns | schematic, bands 0 and 7, five corners |
+| Buffer loop phase margin | 83.0 deg | schematic, tt |
+| Phase noise at 1 MHz | -100.7 to -101.8 dBc/Hz | Leeson estimate from .ac tank Q and .noise, band 4, 0.9 V, schematic, ss_cold and ff_hot |
+
+Supply pushing, the model, the band calibration and the full datasheet plots are not yet done.

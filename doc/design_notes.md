@@ -95,3 +95,74 @@ provisional sizes, at bands 0 and 7:
   across it and gives 8.3 uA. Once the tank oscillates vbvar settles 6% above its DC value (1.48 V
   at tt), so either the string or its current must come down by 20 to 25%.
 
+## Headroom at ss_cold
+
+Margins are each node's voltage less its own device's saturation voltage, both from the operating
+point of the tuning bench at ss (1.62 V, -10 C, high poly), for every band. The control path is
+the top device of each ladder sink stack, the tail is the pair's tail node against a tail unit.
+
+| Band | Control, schematic (mV) | Tail, schematic (mV) |
+|---|---|---|
+| 0 | 82.6 | 177.5 |
+| 1 | 80.0 | 175.0 |
+| 2 | 72.1 | 152.7 |
+| 3 | 69.5 | 150.4 |
+| 4 | 57.6 | 123.4 |
+| 5 | 55.9 | 121.8 |
+| 6 | 47.0 | 103.4 |
+| 7 | 45.6 | 102.1 |
+
+Bands 6 and 7 miss the 50 mV margin by 3 to 4 mV, because the tail current of the upper bands
+flows through M3 and lowers the tank common mode to 0.86 V. On the extracted core the least
+control margin is 47.6 mV. The same table with low poly at ss_cold needs the crossing runs, which
+have not been made on this revision. Both items stand in the pending list.
+
+## Band map
+
+Tuning bench, tank frequency in MHz at the ends of the fine range, levels held 45 ns.
+
+| Corner | Schematic, band 0 at 0.3 V | Schematic, band 7 at 1.5 V | Extracted, band 0 at 0.3 V | Extracted, band 7 at 1.5 V |
+|---|---|---|---|---|
+| tt | 306.7 | 575.4 | 251.7 | 479.5 |
+| ss_cold | 330.0 | 640.3 | 263.6 | 523.8 |
+| ss_hot | 277.7 | 535.0 | 225.8 | 442.2 |
+| ff_cold | 336.2 | 616.6 | 279.2 | 518.1 |
+| ff_hot | 275.1 | 503.1 | 231.3 | 424.6 |
+
+The schematic figures are from `signoff sim` of the tuning bench with the core as schematic, one
+revision before the last two tap changes (band 4 one tap lower, band 7 at rb). The extracted
+figures are from `signoff sim` of the same bench with the drawn core (capacitance extraction),
+after those changes. A fixed code moves from -10% to +10% about tt over the corners, against
+-15% to +12% in the first cut, but the drawn core loses 15 to 20% in every band, and at ff_hot
+and ss_hot the top band no longer reaches 460 MHz. The band overlap and the fine gain of the
+lowest bands fail on the extracted core for the same reason (see the pending list).
+
+## Frequency spread at band 4
+
+The mismatch bench (30 fixed-seed samples at tt, band 4 at 0.9 V) gave a sigma of 1.01% on the
+schematic and 0.99% over the 22 samples that finished on the extracted core before the run was
+stopped; the whole run is part of `signoff run`. The largest part was the bias chain's error,
+which moves every sink and the tail together, so the bias and ladder mirrors were given four times
+the unit's area (see Design failures for the steps from 2.04%).
+
+## Start-up
+
+The startup bench on the schematic, bands 0 and 7 at the vfine extremes, from enable: t90 is 20 to
+37 ns at tt and 38 to 60 ns at ss_cold, and the buffer's outputs keep their duty cycle from 49 to
+88 ns, against 250 ns. The bias lines settle within 60 ns because vbn, vbc and taila are driven
+from 100, 20 and 100 uA copies of iref.
+
+## Phase noise
+
+The phase_noise bench's Leeson estimate (from .ac tank Q, .noise of the whole IP and a short
+transient) was -101.8 dBc/Hz at 1 MHz at ff_hot and -100.7 dBc/Hz at ss_cold on the schematic.
+The poly resistors make 0.3% of the noise current. ngspice has no periodic noise analysis, so
+these are estimates.
+
+## Simulation cost
+
+The drawn core extracts as 648 devices, since every finger of the sink and tail arrays is a
+device of its own, against about 150 in the schematic. A tuning run of eight bands on the
+extracted core took about 40 minutes a corner with 20 ps steps on a loaded machine, so the benches
+now take 40 ps steps. The wall time of the whole `make check` is in the closing figures of the
+clean-clone run.
