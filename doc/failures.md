@@ -127,3 +127,18 @@ samples gave 2.04%. Larger replica stacks (176 and 40 um2) gave 1.97%, stacked l
 1.72%, and the bias and ladder mirrors at four times the unit's area 1.01% (schematic, mismatch
 bench at tt). The common-mode errors of the bias chain, which move every sink and the tail
 together, were the largest part.
+
+## The buffer fault left the clock running (open)
+
+The planted fault shaping_footer_off gates the shaping NANDs' footers by vss. In the clean-clone
+sign-off run clock_typical stayed met under it: the weak cross-coupled keepers, whose own footers
+stay on, still pull the shaping outputs low, so the outputs keep toggling. The fault stays in the
+configuration as a listed miss, and a slip that stops the clock is still to be chosen.
+
+## Transient runs that stopped on the extracted core (open)
+
+With 40 ps steps, the tuning runs at tt and ss_cold on the extracted core stopped with "timestep
+too small" (at the bench's replica source at tt, at the reference node at ss_cold), while the same
+bench with 20 ps steps ran at all five corners. Mismatch sample 12 failed the operating point of
+its second transient by source stepping, and ngspice's transient fallback then overflowed the
+varactor model's cosh. Both stand in the pending list.
