@@ -164,5 +164,5 @@ these are estimates.
 The drawn core extracts as 648 devices, since every finger of the sink and tail arrays is a
 device of its own, against about 150 in the schematic. A tuning run of eight bands on the
 extracted core took about 40 minutes a corner with 20 ps steps on a loaded machine, so the benches
-now take 40 ps steps. The wall time of the whole `make check` is in the closing figures of the
-clean-clone run.
+now take 40 ps steps. The whole `make check` (tests, the layout and `signoff run` of both configurations) took 61
+minutes of wall time and 353 CPU minutes on 8 cores in a clean clone with an empty HOME.
