@@ -42,10 +42,12 @@ runs of the benches named, unless the row says schematic.
 | Model agreement and calibration (six rows) | | not built | | pending |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -100.7 dBc/Hz (ss_cold) | schematic, phase_noise | met |
 
-The closing `signoff run` of a clean clone gives the verdict and every figure at every corner;
-its verdict is SIGNOFF OPEN, since every missed row stands in signoff/pending with its figure and
-reason. The drawn core costs 15 to 20% of frequency against the schematic (see the design
-notes), which is what the three missed rows come from.
+The clean-clone `make check` of this revision (61 minutes on 8 cores) ended SIGNOFF FAIL on items
+that were then added to signoff/pending with their figures and reasons: the tuning runs at tt and
+ss_cold stopped with "timestep too small", one mismatch sample lost its operating point, the
+planted buffer fault left the clock running, and the core's start-up row was judged on the
+schematic. The drawn core costs 15 to 20% of frequency against the schematic (see the design
+notes), which is what the three missed tuning rows come from.
 
 ## Using it
 
