@@ -8,20 +8,6 @@ from vcomeas.wave import MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
-# SEGMENTS
-
-
-def test_active_segments_follow_band1_and_band2():
-    assert [bias.active_segments(code) for code in range(8)] == [
-        ("a",), ("a",), ("a", "b"), ("a", "b"), ("a", "c"), ("a", "c"), ("a", "b", "c"), ("a", "b", "c")]
-
-
-@pytest.mark.parametrize("code", [-1, 8, 2.0, "4", True])
-def test_active_segments_reject_other_codes(code):
-    with pytest.raises(MeasureError):
-        bias.active_segments(code)
-
-
 # HEADROOM
 
 

@@ -1,18 +1,9 @@
-"""Operating-point figures: device headroom, switched segments and the shift between two solutions."""
+"""Operating-point figures: device headroom and the shift between two solutions."""
 from pathlib import Path
 
 import numpy as np
 
 from .wave import MeasureError
-
-SEGMENTS = ("a", "b", "c")
-
-
-def active_segments(code):
-    """Tail groups that carry current at a band code: a always, b with band1, c with band2."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 7:
-        raise MeasureError(f"band code must be an integer from 0 to 7, not {code!r}")
-    return tuple(segment for segment, on in zip(SEGMENTS, (True, code & 2, code & 4)) if on)
 
 
 def headroom(nodes, saturations):
