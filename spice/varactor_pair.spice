@@ -25,11 +25,11 @@ XCpb tp gpb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCpc tp gpc sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCpd tp gpd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCpe tp gpe sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XVpa gpa vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVpb gpb vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVpc gpc vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVpd gpd vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVpe gpe vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
+XVpa gpa vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpb gpb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpc gpc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpd gpd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpe gpe vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 * 100 kOhm keeps each bias path's loss near 5 uS
 XRpa vbvar gpa vss sky130_fd_pr__res_high_po w=0.35 l=107
 XRpb tap1 gpb vss sky130_fd_pr__res_high_po w=0.35 l=107
@@ -43,11 +43,11 @@ XCnb tn gnb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCnc tn gnc sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCnd tn gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCne tn gne sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XVna gna vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVnb gnb vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVnc gnc vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVnd gnd vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
-XVne gne vfine vss sky130_fd_pr__cap_var_lvt w=11 l=0.5
+XVna gna vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVnb gnb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVnc gnc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVnd gnd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVne gne vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XRna vbvar gna vss sky130_fd_pr__res_high_po w=0.35 l=107
 XRnb tap1 gnb vss sky130_fd_pr__res_high_po w=0.35 l=107
 XRnc tap2 gnc vss sky130_fd_pr__res_high_po w=0.35 l=107

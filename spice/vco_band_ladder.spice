@@ -50,17 +50,17 @@ XMps vcm pf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XMpoff pf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICAS
-* Two diode stacks of M5's own device (2 um fingers at L = 0.5, each unit in its own well on its
+* Two diode stacks of M5's own device (2 um fingers at L = 0.35, each unit in its own well on its
 * source, as M5 is) at two current densities. Their source-gate voltages carry M5's threshold,
 * and their density ratio of 4.4, not the poly sheet resistance, sets the overdrive span of the taps.
-XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa4 a4 ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa5 a5 ra a4 a4 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa6 a6 ra a5 a5 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa7 a7 ra a6 a6 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa1 a1 ra vcm vcm sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa2 a2 ra a1 a1 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa3 a3 ra a2 a2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa4 a4 ra a3 a3 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa5 a5 ra a4 a4 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa6 a6 ra a5 a5 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa7 a7 ra a6 a6 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 * The sinks are series-parallel stacks of the tail unit, so they keep its density with more
 * area: 4 x 4 under stack A, whose current sets most taps, and 2 x 2 under stack B, whose node
 * sits lowest and would lose its headroom to a deeper stack.
@@ -68,14 +68,14 @@ XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 p
 XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMsa4 sa3 taila vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb4 b4 rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb5 b5 rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb6 b6 rb b5 b5 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb7 b7 rb b6 b6 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMb8 rb rb b7 b7 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb4 b4 rb b3 b3 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb5 b5 rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb6 b6 rb b5 b5 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb7 b7 rb b6 b6 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMb8 rb rb b7 b7 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMsb2 sb1 taila vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
@@ -100,10 +100,10 @@ XR15 t14 rb vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 * TAP SELECT
 * An 8:1 tree of transmission gates, band0 first. Each code has its own tap, chosen with its
 * segments from the tuning runs, so the map steps evenly although the width steps do not.
-Xs0 ra t5 band0 b0n m0 vdd vss ladder_mux2
-Xs1 t1 t6 band0 b0n m1 vdd vss ladder_mux2
-Xs2 t4 t10 band0 b0n m2 vdd vss ladder_mux2
-Xs3 t7 rb band0 b0n m3 vdd vss ladder_mux2
+Xs0 t7 t11 band0 b0n m0 vdd vss ladder_mux2
+Xs1 t9 t13 band0 b0n m1 vdd vss ladder_mux2
+Xs2 t6 t11 band0 b0n m2 vdd vss ladder_mux2
+Xs3 t9 rb band0 b0n m3 vdd vss ladder_mux2
 Xs4 m0 m1 band1 b1n n0 vdd vss ladder_mux2
 Xs5 m2 m3 band1 b1n n1 vdd vss ladder_mux2
 Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2
