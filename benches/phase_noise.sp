@@ -65,7 +65,11 @@ wrdata pn_noiseop.txt all
 destroy all
 
 * AMPLITUDE
+* replicas grounded for the transient, as in the tuning bench
 optran 0 1 1 100n 10u 0
+alter erepd gain = 0
+alter ereps gain = 0
+alter erepg gain = 0
 delete all
 save v(xdut.tp) v(xdut.tn)
 tran 40p 120n

@@ -195,13 +195,15 @@ def startup():
 
 
 # MISMATCH
+BAND7_S = 120e-9
+
+
 def mismatch():
-    data = load("mismatch_band4.txt")
+    """Band 4 over the 60 ns before the ramp to band 7, band 7 over the last 60 ns."""
+    data = load("mismatch.txt")
     t = data["time"]
     tank = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
-    figure("f_mhz", frequency(t, tank, 0.0, start=t[-1] - 60e-9) / 1e6, 6)
-    data = load("mismatch_band7.txt")
-    t = data["time"]
+    figure("f_mhz", frequency(t, tank, 0.0, BAND7_S - 60e-9, BAND7_S) / 1e6, 6)
     for name in ("v(outp)", "v(outn)"):
         figure("duty_pct", duty_cycle(t, column(data, name), VDD / 2, start=t[-1] - 60e-9))
 

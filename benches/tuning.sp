@@ -82,11 +82,21 @@ foreach code 0 1 2 3 4 5 6 7
   * FINE SWEEP
   * the fallback is back on for the transient, whose start needs no exact operating point
   optran 0 1 1 100n 10u 0
+  * The replicas are grounded for the transient and restored for the next operating point. A
+  * replica source's branch current carries the tracked node's rounding noise times C/dt, which
+  * fails the 1 pA current check once the step is cut at a breakpoint, and the step then ran down
+  * to its minimum.
+  alter erepd gain = 0
+  alter ereps gain = 0
+  alter erepg gain = 0
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   tran 40p 305n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   destroy all
+  alter erepd gain = 1
+  alter ereps gain = 1
+  alter erepg gain = 1
 end
 .endc
 .end
