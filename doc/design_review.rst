@@ -127,8 +127,10 @@ schematic; the extracted core's figures are in the design notes.
      - The band map was too narrow for the fixed-code drift: band 7 at 1.5 V topped out at
        443.7 MHz at ff_hot.
      - serious
-     - Map at tt from 319 to 586 MHz on the schematic. M3 at L = 0.4 and the stronger gate-node pair
-       also cut the drift of one code from tt to any corner to -10% and +10%.
+     - Map at tt from 319 to 586 MHz on the schematic, then set again on the extracted core (333 to
+       542 MHz at tt), with M5 at L = 0.35, a larger gate-node pair tail and 90 sink fingers lifting
+       the top band. M3 at L = 0.4 and the gate-node pair cut the drift of one code from tt to any
+       corner to about -10% and +10%.
      - coverage rows at five corners (run); crossing runs (run).
    * - C2
      - The control path and the tail had no headroom at ss_cold, and the printed margin compared
@@ -142,8 +144,8 @@ schematic; the extracted core's figures are in the design notes.
      - The pair gave 1.19 to 2.02 times the tank loss.
      - serious
      - A stronger gate-node pair (gm1 near a quarter of g_ds5) raises the inductor's Q, and the
-       tail scales with the code. The margin is 2.1 to 3.8 over bands and corners; the weakest band
-       stays under three and is listed.
+       tail scales with the code. On the extracted core the margin is 1.44 to 2.83 over bands and
+       corners; the weakest band stays under three and is listed.
      - tuning.gm_margin (run); negative_gm_margin in the pending list.
    * - C4
      - The varactor biases moved with the poly corner, so the centre gain fell to 17.7 MHz/V at ff,
@@ -181,15 +183,16 @@ schematic; the extracted core's figures are in the design notes.
    * - P2
      - One fractional gain cannot hold 25 to 70 MHz/V over a 2.3 to 1 frequency span.
      - serious
-     - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 26 MHz/V and
-       band 7 at ss_cold at 68.5 MHz/V. Parking a centre section was tried and cut the upper bands'
+     - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 25.4 MHz/V and
+       band 7 at ss_cold at 62 MHz/V on the extracted core. Parking a centre section was tried and cut the upper bands'
        gain to 10 MHz/V (see Design failures).
      - fine_gain at five corners (run).
    * - P3
      - A margin of three in the current-limited regime gives a swing far above M5's overdrive.
      - serious
-     - Not fixed. M7 and M8 run near weak inversion, but the swing across M5 is 256 to 443 mV
-       peak against 80 to 170 mV of overdrive, and the measured map includes the pull that follows.
+     - Not fixed. M7 and M8 run near weak inversion, but the swing across M5 is 115 to 277 mV
+       peak on the extracted core, above its overdrive, and the measured map includes the pull
+       that follows.
      - tuning.swing_m5_mv (run).
    * - P4
      - A larger tail puts more gate area on slow bias lines.

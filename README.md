@@ -20,34 +20,39 @@ buffer turns the tank swing into a differential rail-to-rail clock for a divide-
 
 The core (vco_core) is drawn, and the main configuration simulates it extracted (capacitance
 only); the bias, ladder and buffer stay schematic. Figures are the worst case over the five
-corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C), from `signoff sim`
-runs of the benches named, unless the row says schematic.
+corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) from the clean-clone
+`make check` of this revision, and the band map and varactors were set on the extracted core.
 
-| Row | Limit | Worst | Netlist, run | Status |
+| Row | Limit | Worst | Netlist, bench | Status |
 |---|---|---|---|---|
-| Coverage, lowest band edge | at most 398 MHz | 279.2 MHz (ff_cold) | extracted, tuning | met |
-| Coverage, highest band edge | at least 460 MHz | 424.6 MHz (ff_hot) | extracted, tuning | missed, pending |
+| Coverage, lowest band edge | at most 398 MHz | 367.5 MHz (ff_cold) | extracted, tuning | met |
+| Coverage, highest band edge | at least 460 MHz | 483.1 MHz (ff_hot) | extracted, tuning | met |
 | Fine-tune reversals | 0 | 0 | extracted, tuning | met |
-| Band overlap | at least 15% | -9.0% (ff_hot) | extracted, tuning | missed, pending |
-| Fine-tune gain at band centre | 25 to 70 MHz/V | 15.3 MHz/V (ff_hot) | extracted, tuning | missed, pending |
-| Duty cycle at band edges | 47 to 53% | 48.7 to 50.2% | extracted, tuning | met |
-| Supply current at tt | at most 3.5 mA | 2.21 mA | extracted, tuning | met |
-| Start-up, enable to 90% amplitude | at most 250 ns | 60.4 ns (ss_cold) | schematic, startup | met |
-| Buffer start-up | at most 250 ns | 87.6 ns (ss_cold) | schematic, startup | met |
-| Frequency spread at band 4 | sigma at most 1.5% | 0.99% (22 of 30 samples) | extracted, mismatch | met |
-| Duty cycle under mismatch | 47 to 53% | 49.0 to 49.9% (22 samples) | extracted, mismatch | met |
-| Divide-by-two clock | 1.99 to 2.01 | 1.99993 to 2.00036 | extracted, function (tt, ss_cold, ss_hot) | met |
-| Output swing | at least 90% of vdd | 104.1% | extracted, function (tt, ss_cold, ss_hot) | met |
-| Buffer loop phase margin | at least 60 deg | 83.0 deg (tt) | schematic, buffer_loop | met |
+| Band overlap | at least 15% | 39.1% (ff_hot) | extracted, tuning | met |
+| Fine-tune gain at band centre | 25 to 70 MHz/V | 25.3 to 61.9 MHz/V | extracted, tuning | met |
+| Duty cycle at band edges | 47 to 53% | 48.8 to 50.3% | extracted, tuning | met |
+| Supply current at tt | at most 3.5 mA | 2.45 mA | extracted, tuning | met |
+| Start-up, enable to 90% amplitude | at most 250 ns | 89.9 ns (ss_cold) | extracted, startup | met |
+| Buffer start-up | at most 250 ns | 140.6 ns (ss_cold) | extracted, startup | met |
+| Frequency spread at band 4 | sigma at most 1.5% | 0.95% (30 samples) | extracted, mismatch | met |
+| Duty cycle under mismatch | 47 to 53% | 49.2 to 50.2% | extracted, mismatch | met |
+| Divide-by-two clock | 1.99 to 2.01 | 1.99927 to 2.00019 | extracted, function | met |
+| Output swing | at least 90% of vdd | 102.1% | extracted, function | met |
+| Buffer loop phase margin | at least 60 deg | 74.6 deg (ss_cold) | schematic buffer, buffer_loop | met |
 | Model agreement and calibration (six rows) | | not built | | pending |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -100.7 dBc/Hz (ss_cold) | schematic, phase_noise | met |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.5 dBc/Hz (ss_cold) | extracted, phase_noise | met |
+| Supply pushing (stretch) | at most 30 MHz/V | 85.0 MHz/V (ss_cold) | extracted, pushing | missed |
 
-The clean-clone `make check` of this revision (61 minutes on 8 cores) ended SIGNOFF FAIL on items
-that were then added to signoff/pending with their figures and reasons: the tuning runs at tt and
-ss_cold stopped with "timestep too small", one mismatch sample lost its operating point, the
-planted buffer fault left the clock running, and the core's start-up row was judged on the
-schematic. The drawn core costs 15 to 20% of frequency against the schematic (see the design
-notes), which is what the three missed tuning rows come from.
+The five once-only crossings of supply, temperature and poly (`make crossings`) meet every tuning
+and start-up row as well (see the design notes). The pair's small-signal margin is 1.44 to 2.83,
+under the three that the sizing rule asks, and stands in the pending list with the other open
+items. The drawn core still costs 15 to 20% of frequency against the schematic, far over the
+plan's 3% allowance, so the map was set on the extracted netlist.
+
+That `make check` (64 minutes on 8 cores, empty HOME) ended SIGNOFF OPEN on both configurations:
+everything that failed stands in signoff/pending. The core's own configuration passes LVS,
+extraction, its start-up row on the extracted core and its layout fault. The planted buffer fault
+stops the clock and is caught by clock_typical.
 
 ## Using it
 

@@ -18,34 +18,34 @@ runs of the benches named. No figure comes from a model yet, since none exists.
 
 ## Band edges over corners
 
-Tank frequency in MHz at the two ends of the code range (tuning bench, levels held 45 ns). The
-schematic columns are from a run one revision before the last two tap changes; the extracted
-columns are from the drawn core (capacitance extraction) with the final taps.
+Tank frequency in MHz at the two ends of the code range, tuning bench (levels held 45 ns) on the
+extracted core, clean-clone sign-off run of this revision.
 
-| Corner | Schematic, band 0 at 0.3 V | Schematic, band 7 at 1.5 V | Extracted, band 0 at 0.3 V | Extracted, band 7 at 1.5 V |
-|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 306.7 | 575.4 | 251.7 | 479.5 |
-| ss, 1.62 V, -10 C | 330.0 | 640.3 | 263.6 | 523.8 |
-| ss, 1.62 V, 70 C | 277.7 | 535.0 | 225.8 | 442.2 |
-| ff, 1.98 V, -10 C | 336.2 | 616.6 | 279.2 | 518.1 |
-| ff, 1.98 V, 70 C | 275.1 | 503.1 | 231.3 | 424.6 |
+| Corner | Band 0 at 0.3 V | Band 0 at 1.5 V | Band 7 at 0.3 V | Band 7 at 1.5 V | Fine gain at band centres (MHz/V) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 333.0 | 371.7 | 483.9 | 541.9 | 31.8 to 49.3 |
+| ss, 1.62 V, -10 C | 350.2 | 397.1 | 524.7 | 598.2 | 38.8 to 61.9 |
+| ss, 1.62 V, 70 C | 300.9 | 341.1 | 443.0 | 504.8 | 33.4 to 52.5 |
+| ff, 1.98 V, -10 C | 367.5 | 408.1 | 528.2 | 585.5 | 34.8 to 54.3 |
+| ff, 1.98 V, 70 C | 312.9 | 346.0 | 438.4 | 483.1 | 25.3 to 39.1 |
 
-On the extracted core the top band does not reach 460 MHz at ss_hot and ff_hot, the bands leave
-gaps at ff_hot and the centre gain of the lowest bands falls to 15.3 MHz/V, so coverage is not
-yet met (see the pending list). The supply current includes the buffer and excludes the divider
-flip-flops, which have their own supply.
+Every band overlaps the next by at least 39% of the wider fine range, and no fine step reverses.
+The five crossings of supply, temperature and poly in the design notes stay within 300.5 and
+620.2 MHz with at least 23.7% of overlap. The supply current includes the buffer and excludes the
+divider flip-flops, which have their own supply.
 
 ## Other figures
 
 | Figure | Value | Netlist and conditions |
 |---|---|---|
-| Supply current | 1.72 to 2.21 mA | extracted core, every band, tt |
-| Frequency spread, sigma over mean | 0.99% | extracted core, band 4, 0.9 V, 22 of 30 fixed-seed samples, tt (1.01% over 30 on the schematic) |
-| Duty cycle | 48.7 to 50.2% | extracted core, band edges, five corners |
-| Duty cycle under mismatch | 49.0 to 49.9% | extracted core, band 7, 1.5 V, 22 samples, tt |
-| Start-up, enable to 90% amplitude | 13.5 to 60.4 ns | schematic, bands 0 and 7, five corners |
-| Buffer start-up | 32.9 to 87.6 ns | schematic, bands 0 and 7, five corners |
-| Buffer loop phase margin | 83.0 deg | schematic, tt |
-| Phase noise at 1 MHz | -100.7 to -101.8 dBc/Hz | Leeson estimate from .ac tank Q and .noise, band 4, 0.9 V, schematic, ss_cold and ff_hot |
+| Supply current | 1.98 to 2.45 mA | extracted core, every band, tt |
+| Frequency spread, sigma over mean | 0.95% | extracted core, band 4, 0.9 V, 30 fixed-seed samples, tt |
+| Duty cycle | 48.8 to 50.3% | extracted core, band edges, five corners |
+| Duty cycle under mismatch | 49.2 to 50.2% | extracted core, band 7, 1.5 V, 30 samples, tt |
+| Start-up, enable to 90% amplitude | 37.2 to 89.9 ns | extracted core, bands 0 and 7, five corners |
+| Buffer start-up | 77.6 to 140.6 ns | extracted core, bands 0 and 7, five corners |
+| Buffer loop phase margin | 74.6 to 87.9 deg | schematic buffer, five corners |
+| Phase noise at 1 MHz | -99.5 to -101.1 dBc/Hz | Leeson estimate from .ac tank Q and .noise, band 4, 0.9 V, extracted core, five corners |
+| Supply pushing | 30 to 85 MHz/V | extracted core, bands 0, 4 and 7, supply stepped 50 mV inward, five corners |
 
-Supply pushing, the model, the band calibration and the full datasheet plots are not yet done.
+The model, the band calibration and the datasheet plots are not yet done.

@@ -3,7 +3,7 @@
 The oscillator is a negative-gm oscillator whose inductor is a differential gyrator, after the
 differential tunable active inductor of "Design of VCO with a Differential Tunable Active
 Inductor" (Section III.A). M3 and M4 (LVT PMOS, 160/0.4) drive the tank nodes tp and tn from
-cascoded NMOS sinks of 0.35 mA each. The control devices M5 and M6 run in triode from each tank
+cascoded NMOS sinks of 0.45 mA each. The control devices M5 and M6 run in triode from each tank
 node to its transconductor's gate, each in a well on its own tank node, and set the inductance
 through their drain conductance. A small NMOS pair M1 and M2 on the gate nodes cancels part of
 g_ds5 and raises the inductor's Q. M7 and M8 restore the loss from a tail that scales with the
@@ -18,23 +18,28 @@ then set in small-signal sweeps and transient runs of the whole circuit.
 | Device | Size | Why |
 |---|---|---|
 | M3, M4 | pfet_01v8_lvt 160/0.4, 8 fingers | L = 0.4 keeps the threshold low enough for the control path at ss_cold, where L = 0.5 left the tank at 0.81 V; gds3 stays a small part of the loss |
-| M5a to M5d, M6a to M6d | pfet_01v8_lvt at L = 0.5 in 2 um fingers: 12, 4, 6 and 12 um | a thermometer of widths 12, 16, 22 and 34 um, about 1.35 apart; L = 0.5 gives four times the g_ds5 per fF of gate that L = 1 gave, and 1 um fingers fall into broken model bins |
-| M1, M2 | nfet_01v8 5/0.15 | gm1 near a quarter of g_ds5 at every band, from a tail (M12a to M12c, 4, 2 and 4 um of the tail unit) that switches with the segments |
+| M5a to M5d, M6a to M6d | pfet_01v8_lvt at L = 0.35 in 2 um fingers: 20, 4, 6 and 12 um | a thermometer of widths 20, 24, 30 and 42 um; L = 0.35 gives the most g_ds5 per fF of gate and lifted the top band by about 5% over L = 0.5 in our small-signal runs of the schematic with lumped wiring; 1 um fingers fall into broken model bins |
+| M1, M2 | nfet_01v8 5/0.15 | gm1 cancels part of the inductor's series loss, from a tail (M12a to M12c, 4, 2 and 20 um of the tail unit) that switches with the segments; gm1 stays under half of g_ds5 |
 | M7, M8 | nfet_01v8_lvt 48/0.3, 12 fingers | near weak inversion; one pair, since segments that grew with the tail doubled the tank capacitance |
 | Tail | 80, 30 and 70 units of nfet_01v8 6/0.5 at 5 uA on taila, tailb and tailc | 0.4, 0.55, 0.75 and 0.9 mA over the four width steps; the unit saturates near 60 mV at ss_cold |
-| Sinks | 70 fingers of 2/1 at 5 uA under 35 cascode fingers of 2/0.5 | the bias block's unit finger |
-| Varactors | five sections a side of cap_var_lvt 11/0.5 behind 8 x 8 um MIM caps, 100 kOhm bias resistors | taps 0.28 V apart from 1.29 V on a 10 uA string, section e on vdd, section d parked by band2 |
-| Replica stacks | eight units of 44/0.5 (A) and of 10/0.5 (B) in series, each unit in its own well | 176 and 40 um2; density ratio 4.4 sets the overdrive span |
+| Sinks | 90 fingers of 2/1 at 5 uA under 45 cascode fingers of 2/0.5 | the bias block's unit finger; 90 rather than 70 lifted the top band by about 4% in the same runs |
+| Varactors | five sections a side of cap_var_lvt 20/0.5 behind 8 x 8 um MIM caps, 100 kOhm bias resistors | taps 0.28 V apart from 1.29 V on a 10 uA string, section e on vdd, section d parked by band2 |
+| Replica stacks | eight units of 44/0.35 (A) and of 10/0.35 (B) in series, each unit in its own well | M5's own length; density ratio 4.4 sets the overdrive span |
 | Ladder sinks | 4 x 4 and 2 x 2 series-parallel stacks of the tail unit | four and two times the unit's area at its density |
 
 ## Band control
 
 The code switches segments b, c and d in as a thermometer (b from code 2, c from code 4, d from
-code 6), so the width steps by about 1.35 every second band. Within each pair of codes band0
-picks one of two taps of a 15-step string between the replica stacks A (lowest overdrive, ra)
-and B (highest, rb), and the tap of each code was set from transient level runs so that the map
-steps by about 7%. The taps are ratios of two replica voltages, so they follow neither the supply
-nor the poly sheet resistance. An off segment parks its gate on the sensed common mode.
+code 6). Within each pair of codes band0 picks one of two taps of a 15-step string between the
+replica stacks A (lowest overdrive, ra) and B (highest, rb). The taps (t7, t11, t9, t13, t6, t11,
+t9 and rb for codes 0 to 7) were set on the extracted core so that the map steps by 5 to 6.5% at
+the slow, cold crossing with low poly, whose fine range is the narrowest. The taps are ratios of
+two replica voltages, so they follow neither the supply nor the poly sheet resistance. An off
+segment parks its gate on the sensed common mode.
+
+At the top bands the inductor's series loss, (g_ds5 - gm1)/(gm3 g_ds5), pulls the resonance down
+about as fast as a wider M5 pushes it up, so the top band is set by gm3, by gm1 and by g_ds5 per
+fF of M5's gate rather than by the segments' width.
 
 The tail, the gate-node pair's tail and the ladder sinks run from taila, a low-density line that
 the ladder makes from a copy of vbn into a wide diode (100 uA), so all of them saturate near
@@ -98,71 +103,92 @@ provisional sizes, at bands 0 and 7:
 ## Headroom at ss_cold
 
 Margins are each node's voltage less its own device's saturation voltage, both from the operating
-point of the tuning bench at ss (1.62 V, -10 C, high poly), for every band. The control path is
-the top device of each ladder sink stack, the tail is the pair's tail node against a tail unit.
+point of the tuning bench at ss (1.62 V, -10 C) on the extracted core, for every band. The control
+path is the top device of each ladder sink stack, the tail is the pair's tail node against a tail
+unit. High poly is the ss_cold corner of the clean-clone sign-off run, low poly the crossing run.
 
-| Band | Control, schematic (mV) | Tail, schematic (mV) |
-|---|---|---|
-| 0 | 82.6 | 177.5 |
-| 1 | 80.0 | 175.0 |
-| 2 | 72.1 | 152.7 |
-| 3 | 69.5 | 150.4 |
-| 4 | 57.6 | 123.4 |
-| 5 | 55.9 | 121.8 |
-| 6 | 47.0 | 103.4 |
-| 7 | 45.6 | 102.1 |
+| Band | Control, high poly (mV) | Tail, high poly (mV) | Control, low poly (mV) | Tail, low poly (mV) |
+|---|---|---|---|---|
+| 0 | 154.4 | 158.4 | 158.3 | 158.4 |
+| 1 | 153.7 | 157.8 | 157.6 | 157.8 |
+| 2 | 144.9 | 135.1 | 148.8 | 135.1 |
+| 3 | 144.2 | 134.5 | 148.1 | 134.5 |
+| 4 | 144.7 | 119.2 | 148.5 | 119.2 |
+| 5 | 140.4 | 115.5 | 144.5 | 115.7 |
+| 6 | 130.3 | 96.7 | 134.2 | 96.8 |
+| 7 | 127.6 | 94.3 | 131.6 | 94.5 |
 
-Bands 6 and 7 miss the 50 mV margin by 3 to 4 mV, because the tail current of the upper bands
-flows through M3 and lowers the tank common mode to 0.86 V. On the extracted core the least
-control margin is 47.6 mV. The same table with low poly at ss_cold needs the crossing runs, which
-have not been made on this revision. Both items stand in the pending list.
+Every margin is above 50 mV. M5 and the ladder replicas at L = 0.35 have a lower threshold than
+at L = 0.5, which lifted the ladder by about 80 mV against the tank common mode.
 
 ## Band map
 
-Tuning bench, tank frequency in MHz at the ends of the fine range, levels held 45 ns.
+Tuning bench on the extracted core, clean-clone sign-off run of this revision. Frequencies are in
+MHz at the ends of the fine range, levels held 45 ns. The overlap is the least of the seven
+pairs, the margin is the pair's small-signal gm over the tank loss.
 
-| Corner | Schematic, band 0 at 0.3 V | Schematic, band 7 at 1.5 V | Extracted, band 0 at 0.3 V | Extracted, band 7 at 1.5 V |
-|---|---|---|---|---|
-| tt | 306.7 | 575.4 | 251.7 | 479.5 |
-| ss_cold | 330.0 | 640.3 | 263.6 | 523.8 |
-| ss_hot | 277.7 | 535.0 | 225.8 | 442.2 |
-| ff_cold | 336.2 | 616.6 | 279.2 | 518.1 |
-| ff_hot | 275.1 | 503.1 | 231.3 | 424.6 |
+| Corner | Band 0, 0.3 V | Band 7, 0.3 V | Band 7, 1.5 V | Overlap (%) | Fine gain (MHz/V) | Duty (%) | Idd max (mA) | Pair margin | Control margin (mV) | Tail margin (mV) | Swing across M5 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 333.0 | 483.9 | 541.9 | 44.1 | 31.8 to 49.3 | 49.1 to 49.8 | 2.45 | 1.59 to 2.50 | 549 | 376 | 140 to 257 |
+| ss_cold | 350.2 | 524.7 | 598.2 | 46.8 | 38.8 to 61.9 | 49.1 to 50.0 | 2.04 | 1.44 to 2.32 | 128 | 94 | 115 to 218 |
+| ss_hot | 300.9 | 443.0 | 504.8 | 49.2 | 33.4 to 52.5 | 49.4 to 50.3 | 2.14 | 1.45 to 2.28 | 318 | 184 | 132 to 259 |
+| ff_cold | 367.5 | 528.2 | 585.5 | 41.9 | 34.8 to 54.3 | 48.8 to 49.6 | 2.87 | 1.76 to 2.83 | 796 | 577 | 144 to 263 |
+| ff_hot | 312.9 | 438.4 | 483.1 | 39.1 | 25.3 to 39.1 | 49.2 to 50.1 | 2.88 | 1.62 to 2.52 | 986 | 669 | 150 to 277 |
 
-The schematic figures are from `signoff sim` of the tuning bench with the core as schematic, one
-revision before the last two tap changes (band 4 one tap lower, band 7 at rb). The extracted
-figures are from `signoff sim` of the same bench with the drawn core (capacitance extraction),
-after those changes. A fixed code moves from -10% to +10% about tt over the corners, against
--15% to +12% in the first cut, but the drawn core loses 15 to 20% in every band, and at ff_hot
-and ss_hot the top band no longer reaches 460 MHz. The band overlap and the fine gain of the
-lowest bands fail on the extracted core for the same reason (see the pending list).
+A fixed code moves by about -10% to +10% about tt over the corners. The binding figures are the
+top band at ff_hot (483.1 MHz against 460) and the centre gain of band 0 at ff_hot (25.3 MHz/V
+against 25), which sits in the dip between the C-V steps of sections b and a. The pair's margin
+stays under three at every band (see the pending list).
+
+## Crossings
+
+`make crossings` runs the tuning and startup benches on the extracted core at five crossings of
+the supply, temperature and passive ranges that the CI corners leave out. The tuning figures are
+from the final taps; the startup runs (bands 0 and 7, whose taps did not change) are from the
+run before the last tap change.
+
+| Crossing | Lowest edge (MHz) | Highest edge (MHz) | Least overlap (%) | Fine gain (MHz/V) | t90 (ns) | Clock (ns) |
+|---|---|---|---|---|---|---|
+| ss, -10 C, 1.62 V, low poly | 362.7 | 602.8 | 36.8 | 37.6 to 59.9 | 74.7 to 99.0 | 137.5 to 138.7 |
+| ss, -10 C, 1.98 V, low poly | 386.5 | 620.2 | 23.7 | 36.9 to 58.1 | 39.4 to 69.8 | 94.5 to 100.9 |
+| ss, -10 C, 1.98 V, high poly | 372.5 | 609.4 | 35.6 | 34.1 to 52.4 | 38.9 to 69.5 | 95.3 to 102.6 |
+| ff, 70 C, 1.62 V, low poly | 300.5 | 477.6 | 50.1 | 31.6 to 48.0 | 81.3 to 85.6 | 97.2 to 106.2 |
+| ff, 70 C, 1.98 V, high poly | 303.4 | 463.6 | 26.1 | 30.7 to 42.7 | 60.6 to 64.5 | 81.1 to 87.1 |
+
+Every crossing meets every tuning and start-up row. The slow, cold crossing at 1.98 V with low
+poly sets the bottom (386.5 MHz against 398) and the narrowest fine range, because section e sits
+on vdd and its step leaves the fine range at 1.98 V. With the taps before the last change its
+bands 6 and 7 overlapped by only 8%, so the taps were set again for even steps. The fast, hot
+crossing at 1.98 V with high poly sets the top (463.6 MHz against 460). Duty cycle stays within
+48.2 to 50.6% and the supply current under 2.9 mA.
 
 ## Frequency spread at band 4
 
-The mismatch bench (30 fixed-seed samples at tt, band 4 at 0.9 V) gave a sigma of 1.01% on the
-schematic and 0.99% over the 22 samples that finished on the extracted core before the run was
-stopped; the whole run is part of `signoff run`. The largest part was the bias chain's error,
-which moves every sink and the tail together, so the bias and ladder mirrors were given four times
-the unit's area (see Design failures for the steps from 2.04%).
+The mismatch bench (30 fixed-seed samples at tt on the extracted core, band 4 at 0.9 V for the
+frequency, then band 7 at 1.5 V for the duty cycle) gave a sigma of 0.95% of the 435.4 MHz mean
+in the clean-clone sign-off run, and duty cycles of 49.2 to 50.2%. The largest part was the bias
+chain's error, which moves every sink and the tail together, so the bias and ladder mirrors were
+given four times the unit's area (see Design failures for the steps from 2.04%).
 
 ## Start-up
 
-The startup bench on the schematic, bands 0 and 7 at the vfine extremes, from enable: t90 is 20 to
-37 ns at tt and 38 to 60 ns at ss_cold, and the buffer's outputs keep their duty cycle from 49 to
-88 ns, against 250 ns. The bias lines settle within 60 ns because vbn, vbc and taila are driven
-from 100, 20 and 100 uA copies of iref.
+The startup bench on the extracted core, bands 0 and 7 at the vfine extremes, from enable, in the
+clean-clone sign-off run: t90 is 46 to 79 ns at tt and 67 to 90 ns at ss_cold, and the buffer's
+outputs keep their duty cycle from 78 to 141 ns, against 250 ns at every corner. The bias lines
+settle within 60 ns because vbn, vbc and taila are driven from 100, 20 and 100 uA copies of iref.
 
-## Phase noise
+## Phase noise and pushing
 
 The phase_noise bench's Leeson estimate (from .ac tank Q, .noise of the whole IP and a short
-transient) was -101.8 dBc/Hz at 1 MHz at ff_hot and -100.7 dBc/Hz at ss_cold on the schematic.
-The poly resistors make 0.3% of the noise current. ngspice has no periodic noise analysis, so
-these are estimates.
+transient) is -99.5 dBc/Hz at 1 MHz at ss_cold and -101.1 dBc/Hz at ff_cold on the extracted
+core. The poly resistors change it by under 0.1 dB. ngspice has no periodic noise analysis, so
+these are estimates. Supply pushing at bands 0, 4 and 7 is 30 to 85 MHz/V, above the stretch goal
+of 30 MHz/V, and largest at ss_cold, partly through section e on vdd.
 
 ## Simulation cost
 
-The drawn core extracts as 648 devices, since every finger of the sink and tail arrays is a
+The drawn core extracts as 742 devices, since every finger of the sink and tail arrays is a
 device of its own, against about 150 in the schematic. A tuning run of eight bands on the
-extracted core took about 40 minutes a corner with 20 ps steps on a loaded machine, so the benches
-now take 40 ps steps. The whole `make check` (tests, the layout and `signoff run` of both configurations) took 61
-minutes of wall time and 353 CPU minutes on 8 cores in a clean clone with an empty HOME.
+extracted core takes 17 to 25 minutes a corner with 40 ps steps, depending on the machine's load.
+The whole `make check` (tests, the layout and `signoff run` of both configurations) took 64
+minutes of wall time and 407 CPU minutes on 8 cores in a clean clone with an empty HOME.

@@ -44,11 +44,12 @@ A 0.375 mA tail (M7 and M8 at 36/0.3) starts every band at every corner with 1.2
 The specification asks for about three times the tank loss at the weakest corner and band. The
 active inductor's Q is near 0.5, so three times would need about 0.6 mA of tail and a swing far
 over the control overdrive. The margin is printed by the tuning bench and the item stands in the
-pending list.
+pending list. On the extracted core of this revision the margin is 1.44 to 2.83 over
+the five corners, weakest at bands 1 and 7 at ss_cold and ss_hot.
 
-## Slow amplitude modulation at ss_cold (open)
+## Slow amplitude modulation at ss_cold
 
-At ss_cold the envelope swings by 4 to 5% with a period near 200 ns after start-up, so the startup bench gives no figure there. The tank common mode moves with amplitude, the ladder follows it through the sense resistors, and the control path at ss_cold has under 1 mV above the ladder sink's compliance, so the loop through vctrl is slow and poorly damped. It stands in the pending list with the start-up rows.
+At ss_cold the envelope swung by 4 to 5% with a period near 200 ns after start-up, so the startup bench gave no figure there. The tank common mode moves with amplitude, the ladder follows it through the sense resistors, and the control path at ss_cold had under 1 mV above the ladder sink's compliance, so the loop through vctrl was slow and poorly damped. The redesigned band control keeps over 100 mV of control margin at ss_cold (see the headroom table in the design notes), and the startup bench now gives t90 at every corner.
 
 ## Later operating points fall back to ngspice's transient op
 
@@ -98,7 +99,7 @@ With the five-section varactor pair, source stepping in ngspice's HSPICE mode (w
 
 With M3 at L = 0.5 and the tail current flowing through M3, the tank sat at 0.81 V at ss_cold, and the ladder sinks and the tail ran 16 to 78 mV under their saturation voltages. M3 is now 160/0.4, whose lower threshold lifts the tank by about 0.1 V, and the ladder sinks and the tail take a low-density bias line (taila) that saturates near 60 mV.
 
-## The drawn core loses 15 to 20% of frequency (open)
+## The drawn core loses 15 to 20% of frequency
 
 The first drawing of the provisional core put 208 fF of wiring on each tank node and lowered every
 band by 20 to 24%. The second, for the final netlist, has 159 and 155 fF on tp and tn and 47 and
@@ -107,11 +108,21 @@ at 1.5 V from 586 to 485 MHz). About 108 fF of each tank node's load comes with 
 device cells themselves (MIM perimeter, M3 drain stripes, the control segments' sources and wells,
 M7 and M8, the cascode drains), so the plan's 3% allowance cannot be met with these cells. The
 fixed load also dilutes the varactors, so the fine range of a band falls to about 7%. On the
-extracted core at five corners (tuning bench, taps of the schematic map), coverage_high reaches
-424.6 MHz at ff_hot, the band overlap falls to -9.0% and the centre gain to 15.3 MHz/V there.
-This is the first of the attempts on the extracted core, and the rows stand in the pending list
-with these figures. The next step is a map and varactor sizing set on the extracted netlist, with
-the MIM caps over the varactors and shorter M3 fingers.
+extracted core at five corners (tuning bench, taps of the schematic map), coverage_high reached
+424.6 MHz at ff_hot, the band overlap fell to -9.0% and the centre gain to 15.3 MHz/V there.
+
+The map was then set on the extracted netlist instead. At the top bands the inductor's series
+loss, (g_ds5 - gm1)/(gm3 g_ds5), pulls the resonance down as fast as a wider M5 pushes it up, so
+width alone moved band 7 by under 1%. Three changes lifted the top, each measured alone in
+small-signal and transient runs of the schematic with the extracted wiring added as lumped
+capacitors (our own scratch decks, not kept in the project): M5, M6 and the ladder replicas at
+L = 0.35 (about 5%), group c of the gate-node pair's tail from 4 to 20 um (about 6%, with gm1 at
+most 0.4 of g_ds5 at codes 4 to 7 in the schematic's operating point), and 90 sink fingers in
+place of 70 (about 4%). Segment a grew from 12 to 20 um to lift the lowest bands, the varactors
+grew from 11 to 20 um for the fine range, and the taps were chosen again, for steps of 4.3 to 6.7% at the five corners.
+Transient level runs of the extracted netlist at five corners, from the same scratch decks, then
+set the taps and the varactor width over three rounds, and `signoff sim` of the tuning bench at
+ff_hot and ss_cold checked the last two. The figures in the design notes are from the sign-off run.
 
 ## Mismatch run slowed and stopped on the varactor model
 
@@ -128,17 +139,47 @@ samples gave 2.04%. Larger replica stacks (176 and 40 um2) gave 1.97%, stacked l
 bench at tt). The common-mode errors of the bias chain, which move every sink and the tail
 together, were the largest part.
 
-## The buffer fault left the clock running (open)
+## The buffer fault left the clock running
 
-The planted fault shaping_footer_off gates the shaping NANDs' footers by vss. In the clean-clone
-sign-off run clock_typical stayed met under it: the weak cross-coupled keepers, whose own footers
-stay on, still pull the shaping outputs low, so the outputs keep toggling. The fault stays in the
-configuration as a listed miss, and a slip that stops the clock is still to be chosen.
+The first planted buffer fault gated the shaping NANDs' footers by vss. In the clean-clone
+sign-off run clock_typical stayed met under it, because the weak cross-coupled keepers, whose own
+footers stay on, still pulled the shaping outputs low and the outputs kept toggling. We replaced
+it with input_enable_off, which gates the input stage's enable switch by vss. No keeper acts on
+the input stages, and both phases share that subcircuit, so both outputs stay at vdd. The
+function bench then gives a divide ratio of 0 at tt, and the fault is caught.
 
-## Transient runs that stopped on the extracted core (open)
+## Tuning runs stopped on the replica sources
 
 With 40 ps steps, the tuning runs at tt and ss_cold on the extracted core stopped with "timestep
-too small" (at the bench's replica source at tt, at the reference node at ss_cold), while the same
-bench with 20 ps steps ran at all five corners. Mismatch sample 12 failed the operating point of
-its second transient by source stepping, and ngspice's transient fallback then overflowed the
-varactor model's cosh. Both stand in the pending list.
+too small" on a vfine step (170 ns in band 1 at tt, 260 ns in band 6 at ss_cold), while the same
+bench with 20 ps steps ran. At tt ngspice named the branch of Erepg, at ss_cold the node pref.
+
+The replicas that give gm7 and the tail's saturation voltage are E-sources from tp, the tail
+node and taila, and they stayed in the circuit during the transient. Each source's branch current
+is its replica's gate and junction charge current, the tracked node's change over the step times
+C/dt. A node's rounding noise is harmless to its own voltage check, but the branch current near
+zero is held to abstol (1 pA), so once the step is cut after a breakpoint the check fails more
+often the shorter the step, and the step runs down to its minimum. By then the matrix is badly
+conditioned, which is why a quiet node such as pref can be the last one named.
+
+The tuning bench now sets the three replica gains to zero before each transient and back to one
+after it, so the replicas serve only the operating points. At tt the operating-point figures and
+the 42 fine-level frequencies of the seven bands that had run before are unchanged to the last
+printed digit, and all five corners run to the end with 40 ps steps.
+
+## Mismatch sample 12 lost band 7's operating point
+
+The mismatch bench ran band 4 at 0.9 V and then a second transient at band 7 and 1.5 V, with an
+operating point of its own. In sample 12 source stepping failed there, and ngspice's transient
+fallback drove a varactor node into the overflow of the model's cosh, which voids the run. A
+second transient that started at band 4 and ramped to band 7 failed the same way in sample 12,
+so it is the second operating point after a transient that fails, not band 7 itself.
+
+The bench now runs one transient of 300 ns with a single operating point at band 4. At 120 ns
+band0, band1 and vfine ramp to band 7 and 1.5 V through the bench's 1 kOhm resistors. The
+frequency is read over the 60 ns before the ramp and the duty cycle over the last 60 ns. After
+the ramp the frequency settles with a time constant of about 15 ns, so 120 ns of settling leaves
+it within 0.1 MHz of a run that starts at band 7. Sample 12 now gives 360.96 MHz and duty cycles
+of 49.13 and 49.64%. In samples 1 to 8 the frequency is unchanged and the duty cycles agree with
+the old ones within 0.02 points, except sample 6 (0.16 points), which is the spread of that
+figure between successive 30 ns windows.

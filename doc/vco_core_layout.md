@@ -33,15 +33,12 @@ Figures from the layout as built at this revision. The wiring capacitance of a n
 
 | Figure | Value |
 |---|---|
-| Area | 135.4 x 357.2 um (48,368 um2) |
-| Wiring capacitance on tp, tn | 159.2 fF, 154.8 fF |
-| Wiring capacitance on gp, gn | 47.1 fF, 43.0 fF |
-| Coupling tp to tn, gp to gn | 8.4 fF, 3.0 fF |
-| N-well to substrate, segment a, b, c, d (each side) | 4.7 fF, 3.0 fF, 2.3 fF, 4.7 fF |
+| Area | 135.4 x 366.2 um (49,586 um2) |
+| Wiring capacitance on tp, tn | 167.8 fF, 164.3 fF |
+| Wiring capacitance on gp, gn | 49.8 fF, 46.8 fF |
 
-The n-well figures come from Magic's extraction of the segment cells alone (1.52 fF for a 1-finger cell, 2.33 fF for a 3-finger one).
 
-Most of the tank wiring comes with the device cells themselves. We extracted each generated cell alone and added up what it puts on tp:
+Most of the tank wiring comes with the device cells themselves. For the previous revision (M5 at L = 0.5, 70 sink fingers, varactors of 11 um) we extracted each generated cell alone and added up what it puts on tp:
 
 | Source on tp | Capacitance |
 |---|---|
@@ -58,7 +55,7 @@ The MIM figure needs care. Magic extracts the plates' perimeter as a separate ca
 
 ## Frequency cost
 
-The tuning bench ran at tt once with the schematic core and once with the extracted core, both with the top level's estimated wire loads. The frequencies are those of the transient, at the ends of the fine range.
+On the previous revision the tuning bench ran at tt once with the schematic core and once with the extracted core, both with the top level's estimated wire loads. The frequencies are those of the transient, at the ends of the fine range.
 
 | Band | Schematic, vfine 0.3 V | Extracted | Change | Schematic, vfine 1.5 V | Extracted | Change |
 |---|---|---|---|---|---|---|
@@ -71,15 +68,24 @@ The tuning bench ran at tt once with the schematic core and once with the extrac
 | 6 | 482.9 MHz | 410.9 MHz | -14.9% | 543.7 MHz | 449.7 MHz | -17.3% |
 | 7 | 520.2 MHz | 442.7 MHz | -14.9% | 586.4 MHz | 484.7 MHz | -17.3% |
 
-Every band falls by 15 to 20%, the lower bands a little more than the upper ones. The first cut, drawn for the provisional netlist, lost 19.9 to 23.5% in the bench's small-signal analysis.
+Every band falls by 15 to 20%, the lower bands a little more than the upper ones. The first cut, drawn for the provisional netlist, lost 19.9 to 23.5% in the bench's small-signal analysis. The present band map and varactors were set on the extracted netlist, so this loss is part of the map (see the design notes). The tuning bench now probes the gate node by its flattened name, so it no longer runs on the schematic core.
 
 ## Start-up
 
-The core's configuration holds one specification row, core_startup, which runs the start-up bench on the whole VCO with the extracted core. At tt both runs (band 0 at vfine 0.3 V and band 7 at 1.5 V) reach 90% of the final amplitude 33.2 ns after enable, against a limit of 250 ns.
+The core's configuration holds one specification row, core_startup, which runs the start-up bench on the whole VCO with the extracted core. That configuration lists the core alone, and its deck includes the bias, ladder and buffer schematics. Both runs (band 0 at vfine 0.3 V and band 7 at 1.5 V) reach 90% of the final amplitude well inside the 250 ns limit at every corner.
+
+| Corner | Enable to 90% amplitude (ns) | Enable to clock duty within 47 to 53% (ns) |
+|---|---|---|
+| tt | 46.4 to 79.4 | 102.8 to 107.3 |
+| ss_cold | 66.8 to 89.9 | 140.5 to 140.6 |
+| ss_hot | 58.2 to 81.9 | 127.9 to 133.4 |
+| ff_cold | 37.2 to 60.9 | 85.9 to 89.4 |
+| ff_hot | 60.2 to 64.4 | 77.6 to 83.2 |
+
+These come from the whole `signoff run` of the core's configuration in the clean-clone `make check` of this revision.
 
 ## Open items
 
-- The wiring stays far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). The device cells alone put about 108 fF on each tank node and 19 fF on each gate node, above the 60 fF and 15 fF the allowance leaves, so no wiring can meet it with these cells. The allowance needs either a band map and varactor sizing that absorb the extracted load, or a netlist whose cap and M3 geometry carry less fixed capacitance.
+- The wiring stays far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). The device cells alone put about 108 fF on each tank node and 19 fF on each gate node, above the 60 fF and 15 fF the allowance leaves, so no wiring can meet it with these cells. The band map and varactor sizes therefore absorb the extracted load.
 - Magic's full rules report licon.16 in the gate area of every cap_var_lvt that the kit's generator draws. Guard ring on or off, nf 2 at 5.5 um, no top contact, no diffusion overlap and half contact coverage all give the same error, while the generator's cap_var_hvt of the same size passes and KLayout's deck passes both.
-- The tuning bench saves the gate node as xdut.xcore.xind.gp, which the extracted netlist flattens to xind_gp, so that bench writes no transient data on the extracted core. The figures above come from a copy of the bench that probes the flattened name.
 - The layout area grew against the first cut, because the tail groups now total 180 fingers of 6 um.
