@@ -49,10 +49,13 @@ under the three that the sizing rule asks, and stands in the pending list with t
 items. The drawn core still costs 15 to 20% of frequency against the schematic, far over the
 plan's 3% allowance, so the map was set on the extracted netlist.
 
-That `make check` (64 minutes on 8 cores, empty HOME) ended SIGNOFF OPEN on both configurations:
+That `make check` (64 minutes on 8 cores, empty HOME; 71 minutes with the same worst figures
+in a second clean clone) ended SIGNOFF OPEN on both configurations:
 everything that failed stands in signoff/pending. The core's own configuration passes LVS,
 extraction, its start-up row on the extracted core and its layout fault. The planted buffer fault
-stops the clock and is caught by clock_typical.
+stops the clock and is caught by clock_typical. signoff's own values table
+(build/signoff/vco/spec/values.csv) labels these runs "schematic", since the bias, ladder and
+buffer in them are schematic; the core in them is the extracted one.
 
 ## Using it
 

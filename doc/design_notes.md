@@ -191,4 +191,6 @@ The drawn core extracts as 742 devices, since every finger of the sink and tail 
 device of its own, against about 150 in the schematic. A tuning run of eight bands on the
 extracted core takes 17 to 25 minutes a corner with 40 ps steps, depending on the machine's load.
 The whole `make check` (tests, the layout and `signoff run` of both configurations) took 64
-minutes of wall time and 407 CPU minutes on 8 cores in a clean clone with an empty HOME.
+minutes of wall time and 407 CPU minutes on 8 cores in a clean clone with an empty HOME, and 71
+minutes and 457 CPU minutes in a second clean clone of the same circuit and benches, whose worst
+figure for every row was the same as in the results table of the README.
