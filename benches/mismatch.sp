@@ -4,8 +4,8 @@
 
 * CONTROLS
 * One transient holds band 4 and then ramps to band 7 at 120 ns through the 1 kOhm resistors.
-* A second operating point, even at band 4, failed source stepping in some samples after the
-* first transient, and the transient fallback then overflowed the varactor model.
+* A second operating point after the first transient, even one at band 4, failed source stepping
+* in sample 12, and the transient fallback then overflowed the varactor model.
 Ven ens 0 {vdd}
 Ren ens en 1k
 Vb0 b0s 0 pwl(0 0 120n 0 120.5n {vdd})

@@ -183,8 +183,8 @@ schematic; the extracted core's figures are in the design notes.
    * - P2
      - One fractional gain cannot hold 25 to 70 MHz/V over a 2.3 to 1 frequency span.
      - serious
-     - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 25.4 MHz/V and
-       band 7 at ss_cold at 62 MHz/V on the extracted core. Parking a centre section was tried and cut the upper bands'
+     - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 25.3 MHz/V and
+       band 7 at ss_cold at 61.9 MHz/V on the extracted core. Parking a centre section was tried and cut the upper bands'
        gain to 10 MHz/V (see Design failures).
      - fine_gain at five corners (run).
    * - P3
