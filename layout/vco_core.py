@@ -24,11 +24,11 @@ SIZES = {
     "M5d": dict(w=12, l=0.35, nf=6), "M6d": dict(w=12, l=0.35, nf=6),
     "M1": dict(w=5, l=0.15, nf=1), "M2": dict(w=5, l=0.15, nf=1),
     "M12a": dict(w=4, l=0.5, nf=1), "M12b": dict(w=2, l=0.5, nf=1), "M12c": dict(w=20, l=0.5, nf=4),
-    "Mc3": dict(w=90, l=0.5, nf=45), "Mc4": dict(w=90, l=0.5, nf=45),
-    "Ms3": dict(w=180, l=1, nf=90), "Ms4": dict(w=180, l=1, nf=90),
+    "Mc3": dict(w=90, l=0.5, nf=9), "Mc4": dict(w=90, l=0.5, nf=9),
+    "Ms3": dict(w=180, l=1, nf=45), "Ms4": dict(w=180, l=1, nf=45),
     "M7": dict(w=48, l=0.3, nf=12), "M8": dict(w=48, l=0.3, nf=12),
-    "Mta": dict(w=480, l=0.5, nf=80), "Mtb": dict(w=180, l=0.5, nf=30),
-    "Mtc": dict(w=420, l=0.5, nf=70),
+    "Mta": dict(w=480, l=0.5, nf=40), "Mtb": dict(w=180, l=0.5, nf=15),
+    "Mtc": dict(w=420, l=0.5, nf=35),
     "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
     "Tn": dict(w=1, l=0.15, nf=1), "Tp": dict(w=1, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
     **{f"C{side}{section}": dict(w=8, l=8) for side in "pn" for section in "abcde"},
@@ -109,21 +109,25 @@ def point_pair(rows):
 
 # FLOORPLAN
 # Rows from top to bottom, each centred on the axis of symmetry. A row with a dummy net gets a
-# dummy copy of its end cell at either end, every terminal on that net. The tail and sink arrays
-# sit at the top, away from the tank rows, which are stacked between the cascodes and the MIM caps.
-# Segment c has 3 fingers, which split into no two equal cells, so it is a mirrored pair of single
-# cells about the axis, inside the quad of segment d, rather than a common-centroid quad itself.
-TAIL_ROWS = point_pair([
-    ["Mta", "Mtc", "Mtb", "Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mta"],
-    ["Mtc", "Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mta", "Mtc", "Mta"],
-])
-SINK_ROWS = point_pair([
-    ["Ms3", "Ms4", "Ms3", "Ms4", "Ms3"],
-    ["Ms4", "Ms3", "Ms4", "Ms3", "Ms4"],
-])
+# single-finger dummy of its end cell's finger at either end, every terminal on that net. The tail
+# and sink arrays sit at the top, away from the tank rows, which are stacked between the cascodes
+# and the MIM caps.
+# The sink, cascode and tail fingers are the widest that keep the bias mirror's ratios exact, so
+# every device comes in an odd number of cells. Each array is a checkerboard of two rows whose
+# centroids coincide along the rows and lie a fraction of a row apart across them (a ninth for
+# the sinks). Segment c has 3 fingers, which split into no two equal cells, so it is a mirrored
+# pair of single cells about the axis, inside the quad of segment d.
+TAIL_ROWS = [
+    ["Mta", "Mtc", "Mta", "Mtb", "Mtc", "Mtc", "Mta", "Mtc", "Mta"],
+    ["Mta", "Mtc", "Mta", "Mtc", "Mtb", "Mtb", "Mta", "Mtc", "Mta"],
+]
+SINK_ROWS = [
+    ["Ms3", "Ms4", "Ms3", "Ms4", "Ms3", "Ms4", "Ms3", "Ms4", "Ms3"],
+    ["Ms4", "Ms3", "Ms4", "Ms3", "Ms4", "Ms3", "Ms4", "Ms3", "Ms4"],
+]
 ROWS = [dict(kind="mos", units=row, dummy="vss") for row in TAIL_ROWS + SINK_ROWS] + [
-    dict(kind="mos", units=["Mc3", "Mc4", "Mc3", "Mc4", "Mc3"]),
-    dict(kind="mos", units=["Mc4", "Mc3", "Mc4", "Mc3", "Mc4"]),
+    dict(kind="mos", units=["Mc3", "Mc4", "Mc3"]),
+    dict(kind="mos", units=["Mc4", "Mc3", "Mc4"]),
     dict(kind="mos", units=palindrome(["M7", "M8"]), dummy="vss"),
     dict(kind="mos", units=["M12a", "M1", "M12b", "M2", "M12c"], dummy="vss"),
     dict(kind="mos", units=palindrome(["M3", "M4"]), dummy="vdd"),
@@ -172,11 +176,14 @@ def mos_unit(name):
     return nf, finger
 
 
-def generator_call(name):
-    """Cell name, generator and parameters of one device's unit cell."""
+def generator_call(unit):
+    """Cell name, generator and parameters of one placed unit's cell."""
+    name = base(unit)
     size = SIZES[name]
     if name in MOS:
         nf, finger = mos_unit(name)
+        if unit.startswith("D:"):
+            nf = 1
         model = MOS[name][0]
         cell = f"{model}_w{finger:g}_l{size['l']:g}_nf{nf}"
         call = (model, dict(w=finger, l=size["l"], nf=nf, botc=0))
@@ -195,12 +202,12 @@ def generator_call(name):
     return cell.replace(".", "p"), call
 
 
-def cell_name(name):
-    return generator_call(name)[0]
+def cell_name(unit):
+    return generator_call(unit)[0]
 
 
 def device_params():
-    return dict(generator_call(name) for name in UNITS)
+    return dict(generator_call(unit) for row in ROWS for unit in row_units(row))
 
 
 def generate(cells, folder):
@@ -357,7 +364,7 @@ def drops(unit, row):
     if base(unit) in VARACTORS:
         below[nets["source"]] += 1
         return above, below
-    nf = mos_unit(base(unit))[0]
+    nf = 1 if unit.startswith("D:") else mos_unit(base(unit))[0]
     below[nets["source"]] += nf // 2 + 1
     below[nets["drain"]] += (nf + 1) // 2
     below[nets["body"]] += 1
@@ -420,7 +427,7 @@ def build(out):
     drawing = Drawing(top)
 
     def cell_of(unit):
-        return loaded[cell_name(base(unit))]
+        return loaded[cell_name(unit)]
 
     # PLACEMENT
     # Each row is centred on the axis of symmetry at x = 0.
@@ -569,11 +576,16 @@ def build(out):
     mim_span = (min(y for key, y in drawing.tracks.items() if key[0] == mim_row + 1) - 1.0,
                 bus_y - 0.6)
     trunk_x = {}
-    for net, x in CENTRE_TRUNKS.items():
-        # A via 2 beside a drop's via 1 on the same track leaves a notch in metal 2.
+    for net, nominal in CENTRE_TRUNKS.items():
+        # A via 2 beside a drop's via 1 on the same track leaves a notch in metal 2, so the trunk
+        # moves to the nearest place clear of its own drops and of the centre trunks already set.
         points = [point for key in tracks_of[net] for point in drawing.points[key]]
-        while any(abs(x - point) < 0.5 for point in points):
-            x = grid(x + math.copysign(0.05, x))
+        others = [xs[0] for xs in trunk_x.values()]
+        candidates = sorted((grid(nominal + step * 0.05) for step in range(-40, 41)),
+                            key=lambda x: abs(x - nominal))
+        x = next(x for x in candidates if x * nominal > 0.25
+                 and all(abs(x - point) >= 0.5 for point in points)
+                 and all(abs(x - other) >= TANK_PITCH for other in others))
         trunk_x[net] = [x]
     for side, other_half in ((-1, RIGHT_NETS), (1, LEFT_NETS)):
         taken = [(trunk_x[net][0], *span[net], net) for net in CENTRE_TRUNKS

@@ -31,10 +31,11 @@ XM12b s12 tailb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 XM12c s12 tailc vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * SINKS
-* 90 unit fingers of the bias mirror (5 uA each), cascoded so gm3 does not follow the swing
-XMc3 tp vbc c3 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=45 ad=13.34 as=13.34 pd=105.3 ps=105.3
-XMs3 c3 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=90 ad=26.1 as=26.68 pd=206.1 ps=210.7
-XMc4 tn vbc c4 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=45 ad=13.34 as=13.34 pd=105.3 ps=105.3
-XMs4 c4 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=90 ad=26.1 as=26.68 pd=206.1 ps=210.7
+* 45 fingers of 4/1 at 10 uA, the bias mirror's own finger, under 9 cascode fingers of 10/0.5.
+* Cascoded so gm3 does not follow the swing.
+XMc3 tp vbc c3 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XMs3 c3 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=45 ad=26.68 as=26.68 pd=197.3 ps=197.3
+XMc4 tn vbc c4 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XMs4 c4 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=45 ad=26.68 as=26.68 pd=197.3 ps=197.3
 
 .ends active_inductor

@@ -22,16 +22,16 @@ XIdn na12 segd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * LOW-DENSITY BIAS
 * The ladder sinks, the tail and the gate-node pair's tail run at a fifth of the mirror's
-* density (6/0.5 units at 5 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode
+* density (12/0.5 fingers at 10 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode
 * charges the tail's gates within the start-up budget.
-* Two series units of vbn's own 2/1 finger length, since a copy at another length would
+* Two series devices of vbn's own 4/1 finger, since a copy at another length would
 * follow the core sinks' current only as far as the two thresholds agree
-XMnl pl vbn nl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XMnl2 nl vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMnl pl vbn nl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMnl2 nl vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XMpoffl pl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdl taila taila vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+XMdl taila taila vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
 XMoffl taila enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE SENSE
@@ -61,13 +61,13 @@ XMa5 a5 ra a4 a4 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 p
 XMa6 a6 ra a5 a5 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMa7 a7 ra a6 a6 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-* The sinks are series-parallel stacks of the tail unit, so they keep its density with more
-* area: 4 x 4 under stack A, whose current sets most taps, and 2 x 2 under stack B, whose node
-* sits lowest and would lose its headroom to a deeper stack.
-XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsa4 sa3 taila vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* The sinks are series-parallel stacks of the tail finger, so they keep its density with more
+* area: four deep of two fingers under stack A, whose current sets most taps, and two deep of one
+* finger under stack B, whose node sits lowest and would lose its headroom to a deeper stack.
+XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa4 sa3 taila vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
@@ -76,8 +76,8 @@ XMb5 b5 rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd
 XMb6 b6 rb b5 b5 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb7 b7 rb b6 b6 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb8 rb rb b7 b7 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMsb2 sb1 taila vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMsb2 sb1 taila vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * STRING
 * Fifteen 10 kOhm steps from ra (lowest overdrive) to rb
