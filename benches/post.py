@@ -294,6 +294,18 @@ def core_margin():
         figure("gm_margin", tank.pair_margin(response["frequency"], impedance, gm, peak))
 
 
+# CORE HEADROOM
+def core_headroom():
+    """Tail margin of the drawn core at every band; the ladder sinks' margin is printed beside it."""
+    for code in range(8):
+        point = bias.read_operating_point(RUN / f"headroom_{code}.txt")
+        tail = bias.headroom({"tail": point["s7"]}, {"tail": point["sat_t"]})
+        control = bias.headroom({"XMsa": point["ra"], "XMsb": point["rb"]},
+                                {"XMsa": point["sat_sa"], "XMsb": point["sat_sb"]})
+        figure("tail_margin_mv", tail[0] * 1e3)
+        print(f"band {code}: ladder sink margin {control[0] * 1e3:.1f} mV ({control[1]})")
+
+
 # BUFFER LOOP
 FLIP_FLOP_NETS = {"d", "q", "dp", "dn", "qp", "qn"}
 
@@ -307,7 +319,7 @@ def buffer_loop():
 def main():
     benches = {"function": function, "tuning": tuning, "startup": startup, "mismatch": mismatch,
                "pushing": pushing, "phase_noise": phase_noise, "core_margin": core_margin,
-               "buffer_loop": buffer_loop}
+               "core_headroom": core_headroom, "buffer_loop": buffer_loop}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
     try:
