@@ -30,9 +30,10 @@ STEPS_PER_PERIOD = 20
 BIT_LOW = 0.1 * VDD
 BIT_HIGH = 0.9 * VDD
 
-# A code is accepted if it is the closest to the target by its model frequency at 0.9 V. Where the
-# two closest codes' distances differ by less than 2 MHz (the count's 1 MHz resolution plus one
-# count), either code is accepted.
+# A code is accepted if it is the closest to the target by its model frequency at 0.9 V, and again
+# by the transistors' frequency at 0.9 V at the same code, so that the code kept around the model
+# also serves the circuit. Where the two closest codes' distances differ by less than 2 MHz (the
+# count's 1 MHz resolution plus one count), either code is accepted.
 TIE_MHZ = 2.0
 
 
@@ -67,9 +68,11 @@ def load_fit(workdir):
             raise BenchError(f"fit {source} cannot be read ({error})") from None
         return fit, f"fit read from {source}"
 
-    # The fit's own report goes to stderr, so only this bench's figure reaches signoff
+    # The fit's own report goes to stderr, so only this bench's figure reaches signoff. The model
+    # takes the bands in the documented order, as the model bench does, and each band keeps the
+    # transistors' frequency at its own code.
     with contextlib.redirect_stdout(sys.stderr):
-        fit = vcomodel.fit_corner(workdir)
+        fit = vcomodel.fit_corner(workdir, in_band_order=True)
     return fit, "fit from the transistor runs of this corner"
 
 
@@ -80,6 +83,7 @@ def check_fit(fit):
         codes = [band["code"] for band in bands]
         coeffs = [[float(value) for value in band["coeffs"]] for band in bands]
         amps = [float(band["amp_v"]) for band in bands]
+        circuit = [float(band["check_hz"]) / 1e6 for band in bands]
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the fit is malformed ({error!r})") from None
     if codes != list(range(8)):
@@ -91,9 +95,11 @@ def check_fit(fit):
             raise BenchError(f"band {code} has amplitude {amp} V")
         if not values[0] > 0:
             raise BenchError(f"band {code} runs at {values[0]} Hz at {vcenter} V")
+        if not (math.isfinite(circuit[code]) and circuit[code] > 0):
+            raise BenchError(f"band {code} has a transistor frequency of {circuit[code]} MHz")
     if not math.isfinite(vcenter):
         raise BenchError(f"the fit's centre voltage is {vcenter}")
-    return vcenter, coeffs, amps
+    return vcenter, coeffs, amps, circuit
 
 
 def expected_codes(frequencies_mhz, target):
@@ -228,7 +234,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unset")
 
     fit, source = load_fit(workdir)
-    vcenter, coeffs, _ = check_fit(fit)
+    vcenter, coeffs, _, circuit = check_fit(fit)
     frequencies = [vcomodel.band_frequency(values, VFINE, vcenter) / 1e6 for values in coeffs]
     card = vcomodel.model_card(fit)
     step_max = 1 / (max(frequencies) * 1e6 * STEPS_PER_PERIOD)
@@ -236,6 +242,8 @@ def main():
     print(f"model: {fit.get('netlist', 'unknown')} netlist at {fit.get('corner', 'unknown')}, "
           f"{source}, signoff corner {corner}")
     print(f"model frequency at {VFINE} V for codes 0 to 7: {band_list} MHz")
+    print(f"transistor frequency at {VFINE} V for codes 0 to 7: "
+          f"{', '.join(f'{frequency:.1f}' for frequency in circuit)} MHz")
     print(f"each run: {STOP * 1e6:g} us transient, step at most {step_max * 1e12:.0f} ps, "
           f"reset released at {RESET_RELEASE * 1e9:g} ns")
 
@@ -257,10 +265,11 @@ def main():
         seconds = time.monotonic() - started
 
         accepted = expected_codes(frequencies, target)
+        on_circuit = expected_codes(circuit, target)
         done = logic_level(values["done_end"])
         bits = [logic_level(values[f"band{bit}_end"]) for bit in range(3)]
         chosen = None if None in bits else bits[0] + 2 * bits[1] + 4 * bits[2]
-        passed = done == 1 and chosen in accepted
+        passed = done == 1 and chosen in accepted and chosen in on_circuit
 
         state = "done high" if done == 1 else "done not high"
         if "done_at" in values:
@@ -268,8 +277,10 @@ def main():
         picked = ("band pins undefined" if chosen is None
                   else f"chose code {chosen} ({frequencies[chosen]:.1f} MHz)")
         wanted = " or ".join(f"{code} ({frequencies[code]:.1f} MHz)" for code in accepted)
-        print(f"target {target} MHz: {state}, {picked}, expected code {wanted}, "
-              f"{'pass' if passed else 'FAIL'} (ngspice {seconds:.1f} s)")
+        wanted_circuit = " or ".join(f"{code} ({circuit[code]:.1f} MHz)" for code in on_circuit)
+        print(f"target {target} MHz: {state}, {picked}, expected code {wanted} on the model and "
+              f"{wanted_circuit} on the transistors, {'pass' if passed else 'FAIL'} "
+              f"(ngspice {seconds:.1f} s)")
         failures += not passed
 
     print(f"failures = {failures}")
