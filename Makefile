@@ -50,18 +50,12 @@ flow:
 	bash benches/calibration_flow.sh
 
 # SIGN-OFF
-# The drawn core's configuration runs beside the main one on two cores of its own, so that its
-# start-up runs overlap the main one's instead of following them. Its report is printed once both
-# have ended.
-CORE_JOBS ?= 2
-
+# Both configurations run even when the first fails, and the exit status is that of both.
 signoff: venv layout
-	@mkdir -p build
-	@$(RUN) signoff run -j $(CORE_JOBS) signoff/vco_core.toml > build/signoff_vco_core.log 2>&1 & core=$$!; \
-	echo "== signoff run signoff/vco.toml"; \
+	@echo "== signoff run signoff/vco.toml"; \
 	$(RUN) signoff run signoff/vco.toml; status=$$?; \
-	wait $$core || status=1; \
-	echo "== signoff run -j $(CORE_JOBS) signoff/vco_core.toml"; cat build/signoff_vco_core.log; \
+	echo "== signoff run signoff/vco_core.toml"; \
+	$(RUN) signoff run signoff/vco_core.toml || status=1; \
 	exit $$status
 
 pending:

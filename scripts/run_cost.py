@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Simulation cost of a signoff run folder: model instances of each deck's flattened netlist and
+the time of each ngspice run, for the design notes.
+
+A run's time is taken from its folder: from the deck that signoff writes (run.sp) to the last file
+that the run or its post script wrote. ngspice runs on one thread here, so on a machine with a
+free core for every run that time is also its CPU time.
+"""
+import argparse
+import collections
+import re
+import sys
+from pathlib import Path
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+KIT_DEVICE = re.compile(r"^sky130_fd_pr__\w+$")
+
+
+def logical_lines(path, seen=None):
+    """Lines of a SPICE file with its continuations joined and its own includes read in place."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        sys.exit(f"run_cost: {error}")
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(1).strip("'\""))
+            target = target if target.is_absolute() else path.parent / target
+            # the kit's model files define no instances and are not read
+            if "libs.tech" in str(target):
+                continue
+            yield from logical_lines(target, seen)
+        else:
+            yield line
+
+
+def parse(lines):
+    """Subcircuit bodies by name and the top level's instance lines."""
+    subcircuits, top, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            subcircuits[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            (subcircuits[current] if current else top).append(words)
+    return subcircuits, top
+
+
+def master(words, subcircuits):
+    """The subcircuit or kit device that an instance line names (the last word before its parameters)."""
+    names = [word for word in words[1:] if "=" not in word]
+    for word in reversed(names):
+        if word.lower() in subcircuits or KIT_DEVICE.match(word):
+            return word.lower()
+    return None
+
+
+def count(instances, subcircuits, stack=()):
+    """Kit device instances under a list of instance lines, flattened."""
+    found = collections.Counter()
+    for words in instances:
+        name = master(words, subcircuits)
+        if name is None:
+            sys.exit(f"run_cost: no subcircuit or kit device in '{' '.join(words)[:80]}'")
+        if name in subcircuits:
+            if name in stack:
+                sys.exit(f"run_cost: {name} instantiates itself")
+            found.update(count(subcircuits[name], subcircuits, stack + (name,)))
+        else:
+            found[name] += 1
+    return found
+
+
+def deck_instances(deck):
+    subcircuits, top = parse(logical_lines(deck))
+    return count(top, subcircuits)
+
+
+def run_seconds(folder):
+    deck = folder / "run.sp"
+    files = [path for path in folder.iterdir() if path.is_file()]
+    if not deck.exists() or not files:
+        return None
+    return max(path.stat().st_mtime for path in files) - deck.stat().st_mtime
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("spec", help="the spec folder of a signoff run, which holds BENCH/CORNER/")
+    args = parser.parse_args()
+    spec = Path(args.spec)
+    runs = sorted(path.parent for path in spec.glob("*/*/run.sp"))
+    runs += sorted(path.parent for path in spec.glob("*/*/*/run.sp"))
+    if not runs:
+        sys.exit(f"run_cost: no run.sp under {spec}")
+    print("| Bench | Corner or sample | MOS | All kit devices | Minutes |")
+    print("|---|---|---|---|---|")
+    totals = collections.Counter()
+    for folder in runs:
+        devices = deck_instances(folder / "run.sp")
+        mos = sum(n for name, n in devices.items() if "fet" in name)
+        seconds = run_seconds(folder)
+        parts = folder.relative_to(spec).parts
+        bench, rest = parts[0], "/".join(parts[1:])
+        totals[bench] += seconds or 0.0
+        print(f"| {bench} | {rest} | {mos} | {sum(devices.values())} | {seconds / 60:.1f} |")
+    print()
+    print("| Bench | Minutes, all runs |")
+    print("|---|---|")
+    for bench, seconds in sorted(totals.items()):
+        print(f"| {bench} | {seconds / 60:.1f} |")
+    print(f"| all | {sum(totals.values()) / 60:.1f} |")
+
+
+if __name__ == "__main__":
+    main()
