@@ -2,9 +2,10 @@
 """Simulation cost of a signoff run folder: model instances of each deck's flattened netlist and
 the time of each ngspice run, for the design notes.
 
-A run's time is taken from its folder: from the deck that signoff writes (run.sp) to the last file
-that the run or its post script wrote. ngspice runs on one thread here, so on a machine with a
-free core for every run that time is also its CPU time.
+A deck's time is taken from its folder: from the deck (run.sp, or each deck that a command bench
+writes) to the last file of the same name that the run wrote. ngspice runs on one thread here, so
+on a machine with a free core for every run that time is also its CPU time. A command bench's
+minutes are the sum over its decks.
 """
 import argparse
 import collections
@@ -94,12 +95,27 @@ def deck_instances(deck):
     return count(top, subcircuits)
 
 
-def run_seconds(folder):
-    deck = folder / "run.sp"
-    files = [path for path in folder.iterdir() if path.is_file()]
-    if not deck.exists() or not files:
-        return None
-    return max(path.stat().st_mtime for path in files) - deck.stat().st_mtime
+def deck_seconds(deck):
+    """From a deck to the newest file of its stem beside it."""
+    outputs = [path for path in deck.parent.iterdir()
+               if path.is_file() and path.name.startswith(deck.stem + ".") or path.name == deck.stem + ".txt"]
+    if deck.name == "run.sp":
+        outputs = [path for path in deck.parent.iterdir() if path.is_file()]
+    return max(path.stat().st_mtime for path in outputs) - deck.stat().st_mtime
+
+
+def runs(spec):
+    """(bench, corner or sample, decks) of every run folder under a spec folder."""
+    found = []
+    for marker in sorted(spec.glob("**/run.sp")) + sorted(spec.glob("**/command.log.cmd")):
+        folder = marker.parent
+        parts = folder.relative_to(spec).parts
+        if marker.name == "run.sp":
+            decks = [marker]
+        else:
+            decks = sorted(path for path in folder.glob("**/*.sp") if path.name != "run.sp")
+        found.append((parts[0], "/".join(parts[1:]), decks))
+    return found
 
 
 def main():
@@ -107,21 +123,19 @@ def main():
     parser.add_argument("spec", help="the spec folder of a signoff run, which holds BENCH/CORNER/")
     args = parser.parse_args()
     spec = Path(args.spec)
-    runs = sorted(path.parent for path in spec.glob("*/*/run.sp"))
-    runs += sorted(path.parent for path in spec.glob("*/*/*/run.sp"))
-    if not runs:
-        sys.exit(f"run_cost: no run.sp under {spec}")
-    print("| Bench | Corner or sample | MOS | All kit devices | Minutes |")
-    print("|---|---|---|---|---|")
+    found = runs(spec)
+    if not found:
+        sys.exit(f"run_cost: no run.sp or command bench under {spec}")
+    print("| Bench | Corner or sample | Decks | MOS | All kit devices | Minutes |")
+    print("|---|---|---|---|---|---|")
     totals = collections.Counter()
-    for folder in runs:
-        devices = deck_instances(folder / "run.sp")
+    for bench, rest, decks in found:
+        counts = [deck_instances(deck) for deck in decks[:1] + decks[-1:]]
+        devices = max(counts, key=lambda c: sum(c.values()), default=collections.Counter())
         mos = sum(n for name, n in devices.items() if "fet" in name)
-        seconds = run_seconds(folder)
-        parts = folder.relative_to(spec).parts
-        bench, rest = parts[0], "/".join(parts[1:])
-        totals[bench] += seconds or 0.0
-        print(f"| {bench} | {rest} | {mos} | {sum(devices.values())} | {seconds / 60:.1f} |")
+        seconds = sum(deck_seconds(deck) for deck in decks)
+        totals[bench] += seconds
+        print(f"| {bench} | {rest} | {len(decks)} | {mos} | {sum(devices.values())} | {seconds / 60:.1f} |")
     print()
     print("| Bench | Minutes, all runs |")
     print("|---|---|")
