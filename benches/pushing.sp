@@ -23,6 +23,10 @@ Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* Each run solves a new operating point at another rail and code. Gmin stepping goes ahead of
+* source stepping, since source stepping alone failed at ss_cold, band 4 and 1.67 V, and the
+* transient fallback behind it then overflowed the varactor model.
+optran 0 1 1 100n 10u 0
 setplot const
 compose low values 0 0 1
 compose high values 0 1 1

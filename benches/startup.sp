@@ -4,7 +4,7 @@
 
 .csparam supply={vdd}
 * CONTROLS
-* en rises at 20.05 ns with a 200 ps edge, off the noise source's 0.1 ns grid, since a noise step
+* en rises at 20.05 ns with a 200 ps edge, off the noise source's 0.2 ns grid, since a noise step
 * and the edge at one instant collapsed the time step; the operating point is solved with en low
 Ven ens 0 pwl(0 0 20.05n 0 20.25n {vdd})
 Ren ens en 1k
@@ -18,11 +18,11 @@ Vf vfs 0 0.3
 Rf vfs vfine 1k
 
 * START-UP NOISE
-* Seeded gaussian current across the tank, 0.9 uA rms at 0.1 ns steps (5 GHz), sized from the
-* phase_noise bench's .noise run (14 pA per root Hz at tt). It stops at 200 ns, over twice the
-* slowest start, so that the settled amplitude is read without it and the 0.1 ns noise steps do
-* not set the time step for the rest of the run.
-Vnoise noise 0 dc 0 trrandom(2 0.1n 0 0.9u 0)
+* Seeded gaussian current across the tank, 0.7 uA rms at 0.2 ns steps (2.5 GHz, over five times
+* the highest band), sized from the phase_noise bench's .noise run (14 pA per root Hz at tt). It
+* stops at 200 ns, over twice the slowest start, so that the settled amplitude is read without it
+* and the noise steps do not set the time step for the rest of the run.
+Vnoise noise 0 dc 0 trrandom(2 0.2n 0 0.7u 0)
 Vwindow window 0 pwl(0 1 200.05n 1 200.15n 0)
 Bkick xdut.tp xdut.tn i=v(noise)*v(window)
 
