@@ -78,7 +78,7 @@ only its last line SIGNOFF PASS is signed off. Two commands do all the set-up on
 | Command | What it does |
 |---|---|
 | `make sim` | builds the Python environment and runs the whole VCO at typical (the function bench through `signoff sim`) |
-| `make check` | runs the tests, then `signoff run` whole on both configurations in signoff/ (the core's beside the main one), then prints the pending list |
+| `make check` | runs the tests, then `signoff run` whole on both configurations in signoff/, one after the other, then prints the pending list |
 
 `make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, `make layout` draws the core
 into build/layout/vco_core.gds (`make layout-plot` renders doc/vco_core_layout.png from it), and
@@ -92,13 +92,13 @@ installs what is missing and calls `make check`.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair, vco_buffer |
-| benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads), post.py, which prints their figures, the model bench, the calibration bench and its wrapper, the counter's reset test and flow script |
+| benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads), post.py, which prints their figures, the model bench, the calibration bench and its wrapper, the counter's reset test, its Icarus bench around a clock model and its flow script |
 | vcomeas/ | the measurement module: frequency, duty cycle, envelope, start-up, tuning figures, tank Q, the Leeson estimate and the model fit |
 | model/ | the VCO's Verilog-A model for OpenVAF |
 | rtl/ | the band-calibration counter |
 | flow/ | the counter's stock-flow configuration, constraints and final timing script |
 | sweeps/ | once-only crossings and the long model and calibration sweeps |
-| scripts/ | the datasheet plot generator |
+| scripts/ | the datasheet plot generator and the run cost table of the design notes |
 | sizing/ | gm/ID table generator and lookup, junction-area check |
 | layout/ | the core's layout script and its plot script |
 | signoff/ | the main configuration, the drawn core's configuration, the locked limits and the pending list |

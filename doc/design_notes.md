@@ -21,11 +21,11 @@ then set in small-signal sweeps and transient runs of the whole circuit.
 | M5a to M5d, M6a to M6d | pfet_01v8_lvt at L = 0.35 in 2 um fingers: 20, 4, 6 and 12 um | a thermometer of widths 20, 24, 30 and 42 um; L = 0.35 gives the most g_ds5 per fF of gate and lifted the top band by about 5% over L = 0.5 in our small-signal runs of the schematic with lumped wiring; 1 um fingers fall into broken model bins |
 | M1, M2 | nfet_01v8 5/0.15 | gm1 cancels part of the inductor's series loss, from a tail (M12a to M12c, 4, 2 and 20 um of the tail unit) that switches with the segments; gm1 stays under half of g_ds5 |
 | M7, M8 | nfet_01v8_lvt 48/0.3, 12 fingers | near weak inversion; one pair, since segments that grew with the tail doubled the tank capacitance |
-| Tail | 80, 30 and 70 units of nfet_01v8 6/0.5 at 5 uA on taila, tailb and tailc | 0.4, 0.55, 0.75 and 0.9 mA over the four width steps; the unit saturates near 60 mV at ss_cold |
-| Sinks | 90 fingers of 2/1 at 5 uA under 45 cascode fingers of 2/0.5 | the bias block's unit finger; 90 rather than 70 lifted the top band by about 4% in the same runs |
+| Tail | 40, 15 and 35 fingers of nfet_01v8 12/0.5 at 10 uA on taila, tailb and tailc | 0.4, 0.55, 0.75 and 0.9 mA over the four width steps; the finger saturates near 60 mV at ss_cold, and 12 um is the widest that keeps the ladder's one-finger sink B in the same ratio |
+| Sinks | 45 fingers of 4/1 at 10 uA under 9 cascode fingers of 10/0.5 | the bias block's finger, the widest that keeps the core, the bias diode (10 fingers) and the ladder's copy (4) in exact ratio; 180 um rather than 140 um lifted the top band by about 4% in the same runs |
 | Varactors | five sections a side of cap_var_lvt 20/0.5 behind 8 x 8 um MIM caps, 100 kOhm bias resistors | taps 0.28 V apart from 1.29 V on a 10 uA string, section e on vdd, section d parked by band2 |
 | Replica stacks | eight units of 44/0.35 (A) and of 10/0.35 (B) in series, each unit in its own well | M5's own length; density ratio 4.4 sets the overdrive span |
-| Ladder sinks | 4 x 4 and 2 x 2 series-parallel stacks of the tail unit | four and two times the unit's area at its density |
+| Ladder sinks | four deep of two tail fingers and two deep of one | eight and two times the finger's area at its density |
 
 ## Band control
 
@@ -55,17 +55,18 @@ Parking the centre section was tried first and flattened the upper bands (see De
 
 ## Bias
 
-vco_bias takes iref into four unit fingers (nfet_01v8 2/1 at 5 uA) and copies it once into a PMOS
+vco_bias takes iref into four fingers of nfet_01v8 4/2 at 5 uA and copies it once into a PMOS
 mirror of the same finger. The mirror drives 100 uA into vbn, 20 uA into vbc and 10 uA into
 vbvar, so the sink gates on vbn (about 700 um at L = 1) charge in tens of ns rather than the
-160 ns they took on 20 uA. The vbn diode is 20 unit fingers under a replica of the core's
-cascode (2/0.5 fingers at 10 uA), with the gate taken from the replica's drain. It therefore runs
-at the sinks' own drain voltage, and every cascoded finger on vbn carries what a finger of the
-diode carries. vbc comes from a single diode at about ten times the cascodes' current per
-square. With en low every branch is off and vbn and vbc sit at vss.
+160 ns they took on 20 uA. The vbn diode is 10 fingers of the core's 4/1 sink finger under a
+replica of the core's cascode (two 10/0.5 fingers at 50 uA), with the gate taken from the
+replica's drain. It therefore runs at the sinks' own drain voltage, and every cascoded finger on
+vbn carries what a finger of the diode carries. vbc comes from a single diode at about ten times
+the cascodes' current per square. With en low every branch is off and vbn and vbc sit at vss.
 
 Operating point with en high, from our own decks of the bias block, the fixture's reference source
-and a copy of one sink group and the varactor pair:
+and a copy of one sink group and the varactor pair, made when the sink finger was 2/1 (a 4/1
+finger now carries twice that current at the same density):
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -219,3 +219,11 @@ the same code, on a slower hour of the machine, stopped the tuning bench at ff_c
 30 minutes that signoff gives a deck by default, with seven of its eight bands run (18 minutes in
 the first). The tuning bench now has 60 minutes.
 
+
+## Two tank trunks 0.1 um apart after the finger change
+
+With single-finger dummies the rows of the gate-node pair and the segments moved, and the gn trunk,
+which stepped right from its nominal place until it cleared its own drops, ended 0.45 um from the
+tn trunk. Their vias then sat 0.1 um apart, and both DRC decks reported metal-3 spacing (8 places
+in KLayout, 65 in Magic). Each pair of centre trunks now takes the mirrored places nearest its
+nominal ones that keep 0.5 um from its own drops and 2 um from the other pair.

@@ -8,20 +8,22 @@ The core (vco_core) is drawn by one gdstk script, `layout/vco_core.py`. Magic's 
 
 The rows run from top to bottom as follows:
 
-- the tail groups Mta, Mtb and Mtc (5-finger cells of 6 um fingers), then the sinks Ms3 and Ms4 (7-finger cells), each array four rows whose cells pair up under a half turn about its centre
-- the cascodes Mc3 and Mc4, two rows of 7-finger cells in a checkerboard, so that each cascode's five cells are centred on the axis
+- the tail groups Mta, Mtb and Mtc (5-finger cells of 12/0.5 fingers), then the sinks Ms3 and Ms4 (5-finger cells of 4/1 fingers), each array two rows of nine cells
+- the cascodes Mc3 and Mc4, two rows of 3-finger cells of 10/0.5 fingers in a checkerboard
 - the pair M7 and M8, then M1 and M2 with the tail devices M12a to M12c, then the transconductors M3 and M4
 - the control segments, two rows, then the MIM caps, the varactor sections with the park switch, and the bias resistors
 
+The sink, cascode and tail fingers are the widest that keep the bias mirror's ratios exact across the core, the bias block and the ladder (see the design notes), so every extracted finger is one model instance fewer in each transient. They leave every one of those devices an odd number of cells, which no array of two rows can centre exactly. Each array is therefore a checkerboard whose centroids coincide along the rows and lie a fraction of a row apart across them: a ninth of a row between Ms3 and Ms4, a third between Mc3 and Mc4. The tail groups share one node and only set the tail current of each band, and Mtc and Mtb lie 0.07 and 0.17 of a row from Mta's centroid.
+
 The large tail and sink arrays sit at the top, away from the tank. Their drains stop at s7, c3 and c4, and only the cascodes reach tp and tn, so the tank rows form one stack from the cascodes down to the MIM caps.
 
-M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a, b and d are drawn as ABBA rows with a dummy at each end. Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segment c has 3 fingers, which do not split into two equal cells. It is therefore a mirrored pair of single cells about the axis, M5c on the tp side and M6c on the tn side, inside the quad of segment d. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 107 um bias resistor is drawn as two halves in series.
+M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a, b and d are drawn as ABBA rows. Every row with dummies has a single-finger dummy of its end device's finger at each end, all terminals on vss (NMOS rows) or vdd (PMOS rows). Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segment c has 3 fingers, which do not split into two equal cells. It is therefore a mirrored pair of single cells about the axis, M5c on the tp side and M6c on the tn side, inside the quad of segment d. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 107 um bias resistor is drawn as two halves in series.
 
 ## Wiring
 
 Every gate and resistor top rises on metal 1 to a metal-2 track above its row, and every source, drain, guard ring and resistor bottom drops to a track below it. The tank tracks lie nearest the devices with an empty track beside each. Where a row holds both nets of a pair, the track order is chosen so that the two halves collect the same length of drops over the whole core.
 
-The trunks of tp, tn, gp and gn run on metal 3 over the middle of the tank stack, tp and gp left of the axis and tn and gn right of it. Every interdigitated row has drops of both halves across its whole width, so a tank track ends at its outermost drop and needs no run out to the edge. The other nets have trunks just outside their outermost connection. The MIM top plates reach the tank trunks through a metal-4 bus above the MIM row, and their bottom plates drop on metal 4 to the varactor gate tracks. Every port is labelled on its metal-3 trunk.
+The trunks of tp, tn, gp and gn run on metal 3 over the middle of the tank stack, tp and gp left of the axis and tn and gn right of it. Each pair takes the mirrored places nearest its nominal ones (1.5 and 4.5 um from the axis) that keep 0.5 um from its own drops and 2 um from the other pair, which puts gp and gn at 1.05 um and tp and tn at 7.2 um from the axis. Every interdigitated row has drops of both halves across its whole width, so a tank track ends at its outermost drop and needs no run out to the edge. The other nets have trunks just outside their outermost connection. The MIM top plates reach the tank trunks through a metal-4 bus above the MIM row, and their bottom plates drop on metal 4 to the varactor gate tracks. Every port is labelled on its metal-3 trunk.
 
 ## Changing sizes
 
