@@ -27,7 +27,7 @@ Bkick xdut.tp xdut.tn i=v(noise)*v(window)
 
 .control
 save v(outp) v(outn) v(qp) v(qn) i(vdd)
-tran 40p 400n
+tran 60p 400n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(outp) v(outn) v(qp) v(qn) i(vdd)

@@ -25,7 +25,7 @@ Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-tran 40p 300n
+tran 60p 300n
 wrdata mismatch.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 .endc
 .end

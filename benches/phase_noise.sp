@@ -72,7 +72,7 @@ alter ereps gain = 0
 alter erepg gain = 0
 delete all
 save v(xdut.tp) v(xdut.tn)
-tran 40p 120n
+tran 60p 120n
 wrdata pn_tran.txt v(xdut.tp) v(xdut.tn)
 .endc
 .end

@@ -58,7 +58,7 @@ foreach run 0 1 2
     alter vb1 dc = $&b1
     alter vb2 dc = $&b2
     save v(xdut.tp) v(xdut.tn)
-    tran 40p 100n
+    tran 60p 100n
     wrdata pushing_{$run}_{$side}.txt v(xdut.tp) v(xdut.tn)
     destroy all
   end

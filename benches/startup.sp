@@ -43,7 +43,7 @@ foreach run 0 1
   alter vb2 dc = $&level
   alter vf dc = $&fine
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-  tran 40p 400n
+  tran 60p 400n
   wrdata startup_{$run}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn)
   destroy all
 end

@@ -91,7 +91,8 @@ foreach code 0 1 2 3 4 5 6 7
   alter erepg gain = 0
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
-  tran 40p 305n
+  * at most 60 ps a step, 28 a period of the top band
+  tran 60p 305n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   destroy all
   alter erepd gain = 1

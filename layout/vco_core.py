@@ -26,7 +26,7 @@ SIZES = {
     "M12a": dict(w=4, l=0.5, nf=1), "M12b": dict(w=2, l=0.5, nf=1), "M12c": dict(w=20, l=0.5, nf=4),
     "Mc3": dict(w=90, l=0.5, nf=9), "Mc4": dict(w=90, l=0.5, nf=9),
     "Ms3": dict(w=180, l=1, nf=45), "Ms4": dict(w=180, l=1, nf=45),
-    "M7": dict(w=48, l=0.3, nf=6), "M8": dict(w=48, l=0.3, nf=6),
+    "M7": dict(w=48, l=0.3, nf=12), "M8": dict(w=48, l=0.3, nf=12),
     "Mta": dict(w=480, l=0.5, nf=40), "Mtb": dict(w=180, l=0.5, nf=15),
     "Mtc": dict(w=420, l=0.5, nf=35),
     "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
@@ -576,23 +576,17 @@ def build(out):
     mim_span = (min(y for key, y in drawing.tracks.items() if key[0] == mim_row + 1) - 1.0,
                 bus_y - 0.6)
     trunk_x = {}
-    for left, right in (("gp", "gn"), ("tp", "tn")):
-        # A via 2 beside a drop's via 1 on the same track leaves a notch in metal 2, so each pair
-        # takes the mirrored places nearest its nominal one that keep 0.5 um from its own drops
-        # and clear the pair already placed.
-        nominal = CENTRE_TRUNKS[right]
-        points = {net: [point for key in tracks_of[net] for point in drawing.points[key]]
-                  for net in (left, right)}
-        placed = [abs(xs[0]) for xs in trunk_x.values()]
-        candidates = sorted((grid(0.05 * step) for step in range(6, 161)),
+    for net, nominal in CENTRE_TRUNKS.items():
+        # A via 2 beside a drop's via 1 on the same track leaves a notch in metal 2, so the trunk
+        # moves to the nearest place clear of its own drops and of the centre trunks already set.
+        points = [point for key in tracks_of[net] for point in drawing.points[key]]
+        others = [xs[0] for xs in trunk_x.values()]
+        candidates = sorted((grid(nominal + step * 0.05) for step in range(-40, 41)),
                             key=lambda x: abs(x - nominal))
-        x = next((x for x in candidates
-                  if all(abs(-x - point) >= 0.5 for point in points[left])
-                  and all(abs(x - point) >= 0.5 for point in points[right])
-                  and all(abs(x - other) >= TANK_PITCH for other in placed)), None)
-        if x is None:
-            sys.exit(f"no mirrored places for the {left} and {right} trunks within 8 um of the axis")
-        trunk_x[left], trunk_x[right] = [-x], [x]
+        x = next(x for x in candidates if x * nominal > 0.25
+                 and all(abs(x - point) >= 0.5 for point in points)
+                 and all(abs(x - other) >= TANK_PITCH for other in others))
+        trunk_x[net] = [x]
     for side, other_half in ((-1, RIGHT_NETS), (1, LEFT_NETS)):
         taken = [(trunk_x[net][0], *span[net], net) for net in CENTRE_TRUNKS
                  if trunk_x[net][0] * side > 0]

@@ -2,9 +2,9 @@
 
 * PAIR
 * Near weak inversion, so a margin of three costs little swing. L = 0.3 keeps gds7 a small
-* part of the tank loss. Six 8 um fingers, three to each cell of the ABBA row.
-XM7 tp tn s7 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-XM8 tn tp s7 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* part of the tank loss.
+XM7 tp tn s7 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XM8 tn tp s7 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * TAIL
 * Uncascoded low-density fingers (12/0.5 at 10 uA) that saturate near 60 mV. Group a is always on,

@@ -179,7 +179,7 @@ set wr_singlescale
 set wr_vecnames
 optran 0 1 1 100n 10u 0
 save v(xdut.tp) v(xdut.tn)
-tran 40p {stop:g}n
+tran 60p {stop:g}n
 wrdata band_{code}.txt v(xdut.tp) v(xdut.tn)
 quit
 .endc
