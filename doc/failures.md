@@ -225,5 +225,17 @@ the first). The tuning bench now has 60 minutes.
 With single-finger dummies the rows of the gate-node pair and the segments moved, and the gn trunk,
 which stepped right from its nominal place until it cleared its own drops, ended 0.45 um from the
 tn trunk. Their vias then sat 0.1 um apart, and both DRC decks reported metal-3 spacing (8 places
-in KLayout, 65 in Magic). Each pair of centre trunks now takes the mirrored places nearest its
-nominal ones that keep 0.5 um from its own drops and 2 um from the other pair.
+in KLayout, 65 in Magic). Each centre trunk now takes the place nearest its nominal one, on either
+side, that keeps 0.5 um from its own drops and 2 um from the centre trunks already placed.
+
+## A wider pair finger cost band 0 its gain at ff_hot
+
+To cut twelve more model instances, M7 and M8 were drawn as six 8 um fingers instead of twelve of
+4 um, and the tank and gate-node trunks were placed as mirrored pairs (7.2 and 1.05 um from the
+axis). In the clean-clone check of that revision band 0 at ff_hot read 24.87 MHz/V between 0.8 and
+1.0 V, under the 25 MHz/V of fine_gain (25.53 before), and mismatch samples 23 and 24 failed
+source stepping, after which the transient fallback overflowed the varactor model. The drawn tn
+lost 6 fF against tp, which moved band 0's centre deeper into the dip between the C-V steps of
+sections a and b, where the gain sits 2% above its limit. Both changes were taken back, and the
+layout is again the one that met every row. The centre gain at band 0 stays the least margin of
+the tuning rows until the varactor bias is made to settle.

@@ -23,7 +23,7 @@ M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and seg
 
 Every gate and resistor top rises on metal 1 to a metal-2 track above its row, and every source, drain, guard ring and resistor bottom drops to a track below it. The tank tracks lie nearest the devices with an empty track beside each. Where a row holds both nets of a pair, the track order is chosen so that the two halves collect the same length of drops over the whole core.
 
-The trunks of tp, tn, gp and gn run on metal 3 over the middle of the tank stack, tp and gp left of the axis and tn and gn right of it. Each pair takes the mirrored places nearest its nominal ones (1.5 and 4.5 um from the axis) that keep 0.5 um from its own drops and 2 um from the other pair, which puts gp and gn at 1.05 um and tp and tn at 7.2 um from the axis. Every interdigitated row has drops of both halves across its whole width, so a tank track ends at its outermost drop and needs no run out to the edge. The other nets have trunks just outside their outermost connection. The MIM top plates reach the tank trunks through a metal-4 bus above the MIM row, and their bottom plates drop on metal 4 to the varactor gate tracks. Every port is labelled on its metal-3 trunk.
+The trunks of tp, tn, gp and gn run on metal 3 over the middle of the tank stack, tp and gp left of the axis and tn and gn right of it. Each takes the place nearest its nominal one (1.5 um from the axis for gp and gn, 4.5 um for tp and tn), on either side, that keeps 0.5 um from its own drops and 2 um from the centre trunks already placed. The cells are placed unmirrored, so the drops of the two halves do not mirror each other, and the trunks sit at -5.45 and 4.65 um (tp, tn) and -1.05 and 1.3 um (gp, gn). Every interdigitated row has drops of both halves across its whole width, so a tank track ends at its outermost drop and needs no run out to the edge. The other nets have trunks just outside their outermost connection. The MIM top plates reach the tank trunks through a metal-4 bus above the MIM row, and their bottom plates drop on metal 4 to the varactor gate tracks. Every port is labelled on its metal-3 trunk.
 
 ## Changing sizes
 
