@@ -234,8 +234,8 @@ To cut twelve more model instances, M7 and M8 were drawn as six 8 um fingers ins
 4 um, and the tank and gate-node trunks were placed as mirrored pairs (7.2 and 1.05 um from the
 axis). In the clean-clone check of that revision band 0 at ff_hot read 24.87 MHz/V between 0.8 and
 1.0 V, under the 25 MHz/V of fine_gain (25.53 before), and mismatch samples 23 and 24 failed
-source stepping, after which the transient fallback overflowed the varactor model. The drawn tn
-lost 6 fF against tp, which moved band 0's centre deeper into the dip between the C-V steps of
-sections a and b, where the gain sits 2% above its limit. Both changes were taken back, and the
-layout is again the one that met every row. The centre gain at band 0 stays the least margin of
+source stepping, after which the transient fallback overflowed the varactor model. With both
+changes the extracted tn carried 152.8 fF against 157.0 fF on tp (159.0 and 157.0 fF without
+them). Which of the two changes cost the gain was not traced. Both were taken back, and the layout
+is again the one that met every row. The centre gain of band 0 at ff_hot stays the least margin of
 the tuning rows until the varactor bias is made to settle.
