@@ -8,7 +8,6 @@ module calibration_logic_tb;
 
     logic       ref_clk = 1'b0;
     logic       vco_clk = 1'b0;
-    logic       div_clk = 1'b0;
     logic       rst_n   = 1'b0;
     logic [9:0] target  = '0;
     logic [2:0] band;
@@ -20,37 +19,31 @@ module calibration_logic_tb;
     // Band centres at 0.9 V from the calibration bench's transistor points at tt
     function automatic real band_mhz(logic [2:0] code);
         case (code)
-            3'd0: return 352.3;
-            3'd1: return 373.3;
-            3'd2: return 392.9;
-            3'd3: return 413.2;
-            3'd4: return 433.7;
-            3'd5: return 460.3;
-            3'd6: return 483.8;
-            default: return 509.4;
+            3'd0: return 352.1;
+            3'd1: return 373.1;
+            3'd2: return 392.7;
+            3'd3: return 413.0;
+            3'd4: return 433.6;
+            3'd5: return 460.1;
+            3'd6: return 483.6;
+            default: return 509.0;
         endcase
     endfunction
 
     always #31.25 ref_clk = ~ref_clk;  // 16 MHz
 
-    // VCO AND DIVIDE-BY-TWO
+    // VCO
     // The clock's half period follows the band pins, as the oscillator's would.
     always begin
         #(500.0 / band_mhz(band));
         vco_clk = ~vco_clk;
     end
 
-    always_ff @(posedge vco_clk or negedge rst_n)
-        if (!rst_n) div_clk <= 1'b0;
-        else        div_clk <= ~div_clk;
-
-    band_cal dut (
-        .ref_clk(ref_clk),
-        .rst_n  (rst_n),
-        .div_clk(div_clk),
-        .target (target),
-        .band   (band),
-        .done   (done)
+    // COUNTER AND ITS DIVIDE-BY-TWO
+    // The same wrapper that the calibration bench runs through d_cosim
+    calibration_top dut (
+        .inputs ({rst_n, ref_clk, vco_clk, target}),
+        .outputs({done, band})
     );
 
     // EXPECTED CODES

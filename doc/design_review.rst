@@ -261,3 +261,58 @@ part in it, with its own operating-point, transient and mismatch runs of the rev
      - minor
      - Fixed with C2.
      - tuning (run).
+
+Review of the signed-off revision: sign-off cost
+------------------------------------------------
+
+The first revision that ended SIGNOFF PASS was read as a design review with its netlists, its
+clean-clone sign-off run and runs made apart from it, and the plan was read again after that
+review. The rows below are the findings on the sign-off's cost and on the licon.16 row (D4, D5)
+and the plan's budget for them (E3, E4). "Run" is the clean-clone `make check` of this revision.
+D1 to D3, D6 to D9 and the other findings of the plan's review (E1, E2, E5 to E8) are not repaired
+in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D4
+     - The sign-off took 62 to 76 minutes of CI's 120 and 450 to 575 CPU minutes on 8 cores. The
+       extracted core had 742 devices, 578 of them single fingers of the sinks and the tail, the
+       crossed-band fault reran the model bench at five corners and the core's row repeated the
+       start-up bench.
+     - serious
+     - Sink, cascode and tail fingers of 4/1, 10/0.5 and 12/0.5, the widest that keep every
+       mirror ratio exact, and single-finger dummies (355 extracted devices); the crossed-band
+       fault on the calibration bench at tt, the kept-code fault on the counter's Icarus bench, the
+       core's row on a DC headroom bench; transients at 60 ps steps.
+     - run: 26.4 minutes wall and 183 CPU minutes on 8 cores, 3 of 3 faults caught; per-bench
+       figures in the design notes (Simulation cost).
+   * - D5
+     - The licon.16 row did not say that it is a fault of the kit's Magic rules: the generator's own
+       cap_var_lvt, drawn alone with default parameters, fails licon.16 in Magic's full rules, its
+       cap_var_hvt passes, and KLayout's deck passes both.
+     - minor
+     - The row's reason starts with 'tool:', says what was seen and names the KLayout half of the
+       same drc check as the stand-in.
+     - signoff/pending; a lone 20/0.5 cap_var_lvt drawn by Magic's generator reports licon.16 and
+       varac.5, its cap_var_hvt nothing; run: drc open on licon.16 alone, KLayout clean.
+   * - E3
+     - At most 300 MOS instances in the core cannot be met with exact ratios; the widest exact units
+       leave about 362.
+     - serious
+     - Units chosen per mirror family across core, bias and ladder; the core has 355 devices (311
+       MOS), and the whole netlist of a transient 514 MOS against 901.
+     - run: signoff extract; instance counts in the design notes.
+   * - E4
+     - The CI budget did not follow from the plan, since the ladder's replica stacks and new
+       configurations add simulation while CI may run on 2 cores.
+     - serious
+     - 180 CPU minutes after the instance cut; faults on short benches; the core's row a DC bench.
+     - run: 183 CPU minutes, 2% over the budget in an hour when one band deck ran at 74 s
+       against 59 s at another hour; the budget is not met by that run.

@@ -27,7 +27,7 @@ def logical_lines(path, seen=None):
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
-        sys.exit(f"run_cost: {error}")
+        raise LookupError(f"{error}") from None
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -130,12 +130,18 @@ def main():
     print("|---|---|---|---|---|---|")
     totals = collections.Counter()
     for bench, rest, decks in found:
-        counts = [deck_instances(deck) for deck in decks[:1] + decks[-1:]]
-        devices = max(counts, key=lambda c: sum(c.values()), default=collections.Counter())
-        mos = sum(n for name, n in devices.items() if "fet" in name)
+        # a fault run's decks include files from a copy of the project that is gone by now
+        try:
+            counts = [deck_instances(deck) for deck in decks[:1] + decks[-1:]]
+            devices = max(counts, key=lambda c: sum(c.values()), default=collections.Counter())
+            mos = str(sum(n for name, n in devices.items() if "fet" in name))
+            every = str(sum(devices.values()))
+        except LookupError as error:
+            mos = every = "not counted"
+            print(f"run_cost: {bench} {rest}: {error}", file=sys.stderr)
         seconds = sum(deck_seconds(deck) for deck in decks)
         totals[bench] += seconds
-        print(f"| {bench} | {rest} | {len(decks)} | {mos} | {sum(devices.values())} | {seconds / 60:.1f} |")
+        print(f"| {bench} | {rest} | {len(decks)} | {mos} | {every} | {seconds / 60:.1f} |")
     print()
     print("| Bench | Minutes, all runs |")
     print("|---|---|")

@@ -25,48 +25,53 @@ against a 16 MHz reference for every code and keeps the one closest to the targe
 The core (vco_core) is drawn, and the main configuration simulates it extracted (capacitance
 only); the bias, ladder and buffer stay schematic. Figures are the worst case over the five
 corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) from the clean-clone
-`make check` described below, and the band map and varactors were set on the extracted core.
+`make check` of this revision, and the band map and varactors were set on the extracted core.
 
 | Row | Limit | Worst | Netlist, bench | Status |
 |---|---|---|---|---|
-| Coverage, lowest band edge | at most 398 MHz | 367.5 MHz (ff_cold) | extracted, tuning | met |
-| Coverage, highest band edge | at least 460 MHz | 483.1 MHz (ff_hot) | extracted, tuning | met |
+| Coverage, lowest band edge | at most 398 MHz | 368.5 MHz (ff_cold) | extracted, tuning | met |
+| Coverage, highest band edge | at least 460 MHz | 483.8 MHz (ff_hot) | extracted, tuning | met |
 | Fine-tune reversals | 0 | 0 | extracted, tuning | met |
-| Band overlap | at least 15% | 39.1% (ff_hot) | extracted, tuning | met |
-| Fine-tune gain at band centre | 25 to 70 MHz/V | 25.3 to 61.9 MHz/V | extracted, tuning | met |
-| Duty cycle at band edges | 47 to 53% | 48.8 to 50.3% | extracted, tuning | met |
+| Band overlap | at least 15% | 39.9% (ff_hot) | extracted, tuning | met |
+| Fine-tune gain at band centre | 25 to 70 MHz/V | 25.5 to 63.3 MHz/V | extracted, tuning | met |
+| Duty cycle at band edges | 47 to 53% | 48.9 to 50.3% | extracted, tuning | met |
 | Supply current at tt | at most 3.5 mA | 2.45 mA | extracted, tuning | met |
-| Start-up, enable to 90% amplitude | at most 250 ns | 109.5 ns (ss_cold) | extracted, startup | met |
-| Buffer start-up | at most 250 ns | 140.6 ns (ss_cold) | extracted, startup | met |
-| Frequency spread at band 4 | sigma at most 1.5% | 0.95% (30 samples) | extracted, mismatch | met |
-| Duty cycle under mismatch | 47 to 53% | 49.2 to 50.2% | extracted, mismatch | met |
-| Divide-by-two clock | 1.99 to 2.01 | 1.99927 to 2.00019 | extracted, function | met |
-| Output swing | at least 90% of vdd | 102.1% | extracted, function | met |
+| Start-up, enable to 90% amplitude | at most 250 ns | 112.6 ns (ss_cold) | extracted, startup | met |
+| Buffer start-up | at most 250 ns | 153.8 ns (ss_cold) | extracted, startup | met |
+| Frequency spread at band 4 | sigma at most 1.5% | 0.91% (30 samples) | extracted, mismatch | met |
+| Duty cycle under mismatch | 47 to 53% | 49.3 to 50.4% | extracted, mismatch | met |
+| Divide-by-two clock | 1.99 to 2.01 | 1.99956 to 2.00019 | extracted, function | met |
+| Output swing | at least 90% of vdd | 101.3% | extracted, function | met |
 | Buffer loop phase margin | at least 60 deg | 74.6 deg (ss_cold) | schematic buffer, buffer_loop | met |
-| Model against transistors at band centres (0.9 V) | at most 2% | 0.127% (ff_cold) | extracted, model | met |
-| Calibration bench, failed checks | 0 | 0 (five targets) | model, calibration_sim | met |
+| Model against transistors at band centres (0.9 V) | at most 2% | 0.133% (ff_cold) | extracted, model | met |
+| Calibration bench, failed checks | 0 | 0 (five targets) | model and transistors, calibration_sim | met |
 | Calibration counter, unknown outputs after reset | 0 | 0 | RTL, calibration_reset | met |
-| Counter setup slack, slow corner, 5% derate | at least 0 | 0.387 ns at 2.998 ns | routed, calibration_flow | met |
+| Counter setup slack, slow corner, 5% derate | at least 0 | 0.355 ns at 2.966 ns | routed, calibration_flow | met |
 | Counter hold slack, fast corner, 5% derate | at least 0 | 0.148 ns | routed, calibration_flow | met |
 | Counter routing violations | 0 | 0 | routed, calibration_flow | met |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.5 dBc/Hz (ss_cold) | extracted, phase_noise | met |
-| Supply pushing (stretch) | at most 30 MHz/V | 85.0 MHz/V (ss_cold) | extracted, pushing | missed |
+| Counter bench around a clock model, failed checks | 0 | 0 (nine targets) | RTL, calibration_logic | met |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.2 dBc/Hz (ss_cold) | extracted, phase_noise | met |
+| Supply pushing (stretch) | at most 30 MHz/V | 85.5 MHz/V (ss_cold) | extracted, pushing | missed |
 
-The five once-only crossings of supply, temperature and poly (`make crossings`) meet every tuning
-and start-up row as well (see the design notes). The pair's small-signal margin is 1.44 to 2.83,
-under the three that the sizing rule asks, and stands in the pending list with the other open
-items. The drawn core still costs 15 to 20% of frequency against the schematic, far over the
-plan's 3% allowance, so the map was set on the extracted netlist.
+The five once-only crossings of supply, temperature and poly (`make crossings`, run once on this
+revision) meet every tuning and start-up row as well (see the design notes). The drawn core's own
+row (its configuration, signoff/vco_core.toml) is the pair's tail node over
+its tail unit's saturation voltage at every band, 92.7 mV at ss_cold against the plan's 50 mV. The
+pair's small-signal margin is 1.42 to 2.78, under the three that the sizing rule asks, and stands
+in the pending list with the other open items. The drawn core still costs 15 to 20% of frequency
+against the schematic, far over the plan's 3% allowance, so the map was set on the extracted
+netlist.
 
-The last clean-clone `make check` (empty HOME, 70 minutes on 8 cores) passed all 21 rows of the
-main configuration and caught its three planted faults there, so it ended SIGNOFF PASS: the buffer
-fault stops the clock (clock_typical), band0 and band1 crossed at the ladder miss the model by 4.2
-to 5.8% at codes 1, 2, 5 and 6 at every corner (model_agreement), and the counter that keeps its
-last code fails all five checks of the calibration bench. The core's configuration ended SIGNOFF
-OPEN: LVS, extraction, its start-up row on the extracted core and its layout fault (a well on the
-wrong tank node, caught by LVS) pass, and licon.16 stands in the pending list. signoff's own
-values table (build/signoff/vco/spec/values.csv) labels the runs "schematic", since the bias,
-ladder and buffer in them are schematic; the core in them is the extracted one.
+The clean-clone `make check` of this revision (empty HOME, 26.4 minutes and 183 CPU minutes on 8
+cores) passed all 22 rows of the main configuration and caught its three planted faults there, so
+it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical), band0 and band1 crossed at
+the ladder make the codes kept for 398 and 460 MHz select the neighbouring band on the transistors
+(calibration_bench, two failed checks), and the counter that keeps its last code fails seven of
+the nine checks of its Icarus bench (calibration_logic). The core's configuration ended SIGNOFF
+OPEN: LVS, extraction, its headroom row and its layout fault (a well on the wrong tank node, caught
+by LVS) pass, and licon.16 stands in the pending list as a fault of the kit's Magic rules.
+signoff's own values table (build/signoff/vco/spec/values.csv) labels the runs "schematic", since
+the bias, ladder and buffer in them are schematic; the core in them is the extracted one.
 
 ## Using it
 

@@ -61,6 +61,6 @@ The worst setup path runs from the second stage of the div_clk reset synchronise
 
 The reset test (calibration_reset) runs two instances of the counter in Icarus on one ref_clk and rst_n, one with div_clk at 200 MHz and one with div_clk stopped. It counts every bit of band and done that is X or Z inside reset, for 100 reference cycles after release and inside a second reset, and prints unknown_outputs.
 
-The logic bench (calibration_logic) runs the counter in Icarus around a clock whose period follows the band pins, with the band map at 0.9 V of the calibration bench's transistor runs at tt (352.3 to 509.4 MHz). For nine targets from 300 to 600 MHz, inside the map and past both ends, it checks that done rises and that the kept code is the closest band, or the second closest where the two lie within 2 MHz of each other, and it prints the failed checks. It takes under a second. The planted fault keep_last_code, which leaves band at code 7 when the sweep ends, fails seven of the nine targets there.
+The logic bench (calibration_logic) runs the counter in Icarus around a clock whose period follows the band pins, with the band map at 0.9 V of the calibration bench's transistor runs at tt (352.1 to 509.0 MHz). For nine targets from 300 to 600 MHz, inside the map and past both ends, it checks that done rises and that the kept code is the closest band, or the second closest where the two lie within 2 MHz of each other, and it prints the failed checks. It takes under a second. The planted fault keep_last_code, which leaves band at code 7 when the sweep ends, fails seven of the nine targets there.
 
 The calibration bench (calibration_sim) fits the model to the transistor VCO at tt, compiles this RTL with Icarus and runs it around the compiled model in ngspice through d_cosim, with vfine at 0.9 V, a 16 MHz reference through 50 Ohm and the band outputs through 1 kOhm and 100 fF into the model's band pins. The model takes the bands in the documented order, as the model bench does. For each of five targets (398, 412, 427, 443 and 460 MHz) it checks that done is high at the end and that the kept code is the closest both by its model frequency at 0.9 V and by the transistors' frequency at 0.9 V at the same code, and it counts the failed checks. A circuit that decodes its band pins out of order therefore fails there: with band0 and band1 crossed at the ladder (the planted fault band_bits_crossed), the codes kept for 398 and 460 MHz select the neighbouring band on the transistors. `make calibration-sweep` runs the same bench at 32 targets (results in the calibration sweep note).

@@ -106,89 +106,98 @@ provisional sizes, at bands 0 and 7:
 Margins are each node's voltage less its own device's saturation voltage, both from the operating
 point of the tuning bench at ss (1.62 V, -10 C) on the extracted core, for every band. The control
 path is the top device of each ladder sink stack, the tail is the pair's tail node against a tail
-unit. High poly is the ss_cold corner of the clean-clone sign-off run, low poly the crossing run.
+unit. High poly is the ss_cold corner of the sign-off run of this revision, low poly its crossing run.
 
 | Band | Control, high poly (mV) | Tail, high poly (mV) | Control, low poly (mV) | Tail, low poly (mV) |
 |---|---|---|---|---|
-| 0 | 154.4 | 158.4 | 158.3 | 158.4 |
-| 1 | 153.7 | 157.8 | 157.6 | 157.8 |
-| 2 | 144.9 | 135.1 | 148.8 | 135.1 |
-| 3 | 144.2 | 134.5 | 148.1 | 134.5 |
-| 4 | 144.7 | 119.2 | 148.5 | 119.2 |
-| 5 | 140.4 | 115.5 | 144.5 | 115.7 |
-| 6 | 130.3 | 96.7 | 134.2 | 96.8 |
-| 7 | 127.6 | 94.3 | 131.6 | 94.5 |
+| 0 | 149.0 | 156.7 | 154.1 | 156.8 |
+| 1 | 148.3 | 156.2 | 153.5 | 156.2 |
+| 2 | 139.5 | 133.5 | 144.7 | 133.5 |
+| 3 | 138.9 | 132.9 | 144.0 | 133.0 |
+| 4 | 138.3 | 116.7 | 143.6 | 116.9 |
+| 5 | 134.6 | 113.4 | 139.9 | 113.7 |
+| 6 | 124.7 | 94.8 | 129.9 | 95.0 |
+| 7 | 122.3 | 92.7 | 127.5 | 92.9 |
 
 Every margin is above 50 mV. M5 and the ladder replicas at L = 0.35 have a lower threshold than
 at L = 0.5, which lifted the ladder by about 80 mV against the tank common mode.
 
 ## Band map
 
-Tuning bench on the extracted core, clean-clone sign-off run of this revision. Frequencies are in
-MHz at the ends of the fine range, levels held 45 ns. The overlap is the least of the seven
-pairs, the margin is the pair's small-signal gm over the tank loss.
+Tuning bench on the extracted core, clean-clone `make check` of this revision (the sign-off run
+below). Frequencies are in MHz at the ends of the fine range, levels held 45 ns, 60 ps steps. The
+overlap is the least of the seven pairs, the margin is the pair's small-signal gm over the tank
+loss.
 
 | Corner | Band 0, 0.3 V | Band 7, 0.3 V | Band 7, 1.5 V | Overlap (%) | Fine gain (MHz/V) | Duty (%) | Idd max (mA) | Pair margin | Control margin (mV) | Tail margin (mV) | Swing across M5 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 333.0 | 483.9 | 541.9 | 44.1 | 31.8 to 49.3 | 49.1 to 49.8 | 2.45 | 1.59 to 2.50 | 549 | 376 | 140 to 257 |
-| ss_cold | 350.2 | 524.7 | 598.2 | 46.8 | 38.8 to 61.9 | 49.1 to 50.0 | 2.04 | 1.44 to 2.32 | 128 | 94 | 115 to 218 |
-| ss_hot | 300.9 | 443.0 | 504.8 | 49.2 | 33.4 to 52.5 | 49.4 to 50.3 | 2.14 | 1.45 to 2.28 | 318 | 184 | 132 to 259 |
-| ff_cold | 367.5 | 528.2 | 585.5 | 41.9 | 34.8 to 54.3 | 48.8 to 49.6 | 2.87 | 1.76 to 2.83 | 796 | 577 | 144 to 263 |
-| ff_hot | 312.9 | 438.4 | 483.1 | 39.1 | 25.3 to 39.1 | 49.2 to 50.1 | 2.88 | 1.62 to 2.52 | 986 | 669 | 150 to 277 |
+| tt | 336.0 | 486.0 | 544.9 | 44.8 | 32.3 to 50.2 | 48.9 to 49.9 | 2.45 | 1.58 to 2.47 | 546 | 376 | 136 to 260 |
+| ss_cold | 356.4 | 529.8 | 605.0 | 48.1 | 39.8 to 63.3 | 49.1 to 50.0 | 2.06 | 1.42 to 2.26 | 122 | 93 | 108 to 220 |
+| ss_hot | 305.4 | 447.4 | 510.5 | 50.0 | 34.0 to 53.6 | 49.4 to 50.3 | 2.16 | 1.45 to 2.25 | 313 | 182 | 133 to 265 |
+| ff_cold | 368.5 | 527.3 | 585.5 | 42.6 | 35.0 to 54.0 | 49.0 to 49.7 | 2.85 | 1.75 to 2.78 | 795 | 580 | 142 to 258 |
+| ff_hot | 313.9 | 438.6 | 483.8 | 39.9 | 25.5 to 39.5 | 49.4 to 50.1 | 2.87 | 1.61 to 2.50 | 985 | 671 | 148 to 275 |
 
 A fixed code moves by about -10% to +10% about tt over the corners. The binding figures are the
-top band at ff_hot (483.1 MHz against 460) and the centre gain of band 0 at ff_hot (25.3 MHz/V
-against 25), which sits in the dip between the C-V steps of sections b and a. The pair's margin
-stays under three at every band (see the pending list).
+top band at ff_hot (483.8 MHz against 460) and the centre gain of band 0 at ff_hot (25.5 MHz/V
+against 25), which sits in the dip between the C-V steps of sections b and a. The wider sink,
+cascode and tail fingers took 10.8 fF off tp and 5.3 fF off tn and moved the band edges up by
+0.2 to 1.8% against the revision with 2 um fingers and 40 ps steps, with the same taps. The pair's margin stays under three at
+every band (see the pending list).
 
 ## Crossings
 
 `make crossings` runs the tuning and startup benches on the extracted core at five crossings of
-the supply, temperature and passive ranges that the CI corners leave out. The tuning figures are
-from the final taps; the startup runs (bands 0 and 7, whose taps did not change) are from the
-run before the last tap change.
+the supply, temperature and passive ranges that the CI corners leave out. It was run once on this
+revision, with the same taps as before the finger change (9.8 minutes wall, 61 CPU minutes on 8
+cores).
 
 | Crossing | Lowest edge (MHz) | Highest edge (MHz) | Least overlap (%) | Fine gain (MHz/V) | t90 (ns) | Clock (ns) |
 |---|---|---|---|---|---|---|
-| ss, -10 C, 1.62 V, low poly | 362.7 | 602.8 | 36.8 | 37.6 to 59.9 | 74.7 to 99.0 | 137.5 to 138.7 |
-| ss, -10 C, 1.98 V, low poly | 386.5 | 620.2 | 23.7 | 36.9 to 58.1 | 39.4 to 69.8 | 94.5 to 100.9 |
-| ss, -10 C, 1.98 V, high poly | 372.5 | 609.4 | 35.6 | 34.1 to 52.4 | 38.9 to 69.5 | 95.3 to 102.6 |
-| ff, 70 C, 1.62 V, low poly | 300.5 | 477.6 | 50.1 | 31.6 to 48.0 | 81.3 to 85.6 | 97.2 to 106.2 |
-| ff, 70 C, 1.98 V, high poly | 303.4 | 463.6 | 26.1 | 30.7 to 42.7 | 60.6 to 64.5 | 81.1 to 87.1 |
+| ss, -10 C, 1.62 V, low poly | 368.1 | 608.8 | 38.1 | 38.4 to 61.0 | 70.2 to 113.6 | 147.8 to 151.9 |
+| ss, -10 C, 1.98 V, low poly | 392.2 | 626.1 | 25.3 | 37.6 to 59.4 | 35.2 to 78.5 | 107.2 to 113.1 |
+| ss, -10 C, 1.98 V, high poly | 379.0 | 615.9 | 37.2 | 35.0 to 53.8 | 34.1 to 78.4 | 110.4 to 114.9 |
+| ff, 70 C, 1.62 V, low poly | 301.7 | 478.8 | 50.9 | 31.9 to 48.5 | 86.6 to 91.6 | 107.1 to 116.4 |
+| ff, 70 C, 1.98 V, high poly | 304.6 | 464.2 | 27.4 | 31.2 to 43.4 | 68.1 to 72.5 | 89.8 to 94.3 |
 
 Every crossing meets every tuning and start-up row. The slow, cold crossing at 1.98 V with low
-poly sets the bottom (386.5 MHz against 398) and the narrowest fine range, because section e sits
-on vdd and its step leaves the fine range at 1.98 V. With the taps before the last change its
-bands 6 and 7 overlapped by only 8%, so the taps were set again for even steps. The fast, hot
-crossing at 1.98 V with high poly sets the top (463.6 MHz against 460). Duty cycle stays within
-48.2 to 50.6% and the supply current under 2.9 mA.
+poly sets the bottom (392.2 MHz against 398) and the narrowest fine range, because section e sits
+on vdd and its step leaves the fine range at 1.98 V. The fast, hot crossing at 1.98 V with high
+poly sets the top (464.2 MHz against 460). Duty cycle stays within 48.0 to 50.6% and the supply
+current under 2.9 mA.
 
 ## Frequency spread at band 4
 
 The mismatch bench (30 fixed-seed samples at tt on the extracted core, band 4 at 0.9 V for the
-frequency, then band 7 at 1.5 V for the duty cycle) gave a sigma of 0.95% of the 435.4 MHz mean
-in the clean-clone sign-off run, and duty cycles of 49.2 to 50.2%. The largest part was the bias
-chain's error, which moves every sink and the tail together, so the bias and ladder mirrors were
-given four times the unit's area (see Design failures for the steps from 2.04%).
+frequency, then band 7 at 1.5 V for the duty cycle) gave 431.5 to 445.8 MHz with a sigma of
+0.91% of the 438.0 MHz mean in the sign-off run, and duty cycles of 49.3 to 50.4%. The sinks,
+cascodes and tail now have a fifth to a half as many fingers of the same total area, so their
+Pelgrom sigma is unchanged, and the spread moved from 0.95% with 2 um fingers. The largest part
+was the bias chain's error, which moves every sink and the tail together, so the bias and ladder
+mirrors were given four times the unit's area (see Design failures for the steps from 2.04%).
 
 ## Start-up
 
 The startup bench on the extracted core, bands 0 and 7 at the vfine extremes, from enable, in the
-clean-clone sign-off run: t90 is 42 to 80 ns at tt and 75 to 110 ns at ss_cold, and the buffer's
-outputs keep their duty cycle from 78 to 141 ns, against 250 ns at every corner. The start-up
-noise is a seeded sequence, so the same design gives other t90 figures with another sequence
-(67 to 90 ns at ss_cold when the noise ran to 300 ns and the run to 600 ns). In the ss_cold
-runs the amplitude rises to 1.7 (band 0) and 2.7 (band 7) times its final value near 150 ns and
-falls to it by 200 ns. Its cause was not traced, and t90 counts the first rise. The bias lines
-settle within 60 ns because vbn, vbc and taila are driven from 100, 20 and 100 uA copies of iref.
+sign-off run: t90 is 42.6 to 84.7 ns at tt and 69.5 to 112.6 ns at ss_cold, and the buffer's
+outputs keep their duty cycle from 86.2 to 153.8 ns, against 250 ns at every corner. The start-up
+noise is a seeded sequence with the spectral density of the phase_noise bench's .noise run, now
+held for 0.2 ns a sample instead of 0.1 ns, so the same design gives other t90 figures with another
+sequence (34.2 to 109.5 ns and 77.6 to 140.6 ns with 0.1 ns samples and 2 um fingers). In the
+ss_cold runs of the previous revision the amplitude rose to 1.7 (band 0) and 2.7 (band 7) times its
+final value near 150 ns and fell to it by 200 ns. Its cause was not traced, and t90 counts the
+first rise. The bias lines settle within 60 ns because vbn, vbc and taila are driven from 100, 20
+and 100 uA copies of iref.
 
 ## Phase noise and pushing
 
 The phase_noise bench's Leeson estimate (from .ac tank Q, .noise of the whole IP and a short
-transient) is -99.5 dBc/Hz at 1 MHz at ss_cold and -101.1 dBc/Hz at ff_cold on the extracted
-core. The poly resistors change it by under 0.1 dB. ngspice has no periodic noise analysis, so
-these are estimates. Supply pushing at bands 0, 4 and 7 is 30 to 85 MHz/V, above the stretch goal
-of 30 MHz/V, and largest at ss_cold, partly through section e on vdd.
+transient) is -99.2 dBc/Hz at 1 MHz at ss_cold and -100.9 dBc/Hz at ff_cold and ff_hot on the
+extracted core (sign-off run). The poly resistors change it by under 0.1 dB. ngspice has no
+periodic noise analysis, so these are estimates. Supply pushing at bands 0, 4 and 7 is 29.6 to
+85.5 MHz/V, above the stretch goal of 30 MHz/V except at band 0 at ff_hot, and largest at ss_cold,
+partly through section e on vdd. Each pushing run now solves its operating point with gmin stepping
+ahead of source stepping, since at ss_cold, band 4 and 1.67 V source stepping alone failed and
+the transient fallback overflowed the varactor model.
 
 ## Model
 
@@ -201,46 +210,84 @@ about vdd/2. Nothing in the model limits ngspice's time step, so every deck that
 TMAX of a twentieth to a fortieth of the shortest period.
 
 The model bench runs the transistor VCO at each corner, one ngspice run a band, the runs started
-side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 and 1.5 V (80 ns for the first
-level, 45 ns for the rest, as in the tuning bench). It fits each band's cubic by least squares to the six fit levels and then runs the compiled model
-at 0.9 V. The fit refuses fewer than five distinct levels and a band whose frequency does not
-rise at every step. The model takes the bands in the documented order, frequency rising with the
-code, so code k of the model is the k-th band at 0.9 V, and the transistors at code k are held to
-it. A circuit that decodes its band pins out of order then misses the model by about a band step
-at the codes it swaps (the planted fault band_bits_crossed, with band0 and band1 crossed at the
-ladder, misses at codes 1, 2, 5 and 6). The calibration bench fits the same way but refuses a
-band map out of order.
+side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.8, 0.9, 1.0,
+1.2 and 1.5 V (80 ns for the first level, 45 ns for the rest, as in the tuning bench). It fits
+each band's cubic by least squares to the six fit levels and then runs the compiled model at
+0.9 V. The fit refuses fewer than five distinct levels and a band whose frequency does not rise at
+every step. The model takes the bands in the documented order, frequency rising with the code,
+so code k of the model is the k-th band at 0.9 V, and the transistors at code k are held to it.
+The calibration bench fits the same way at tt and holds each code that the counter keeps to the
+transistors at 0.9 V as well as to the model. A circuit that decodes its band pins out of order
+therefore fails there: with band0 and band1 crossed at the ladder (the planted fault
+band_bits_crossed), the codes kept for 398 and 460 MHz select the neighbouring band on the
+transistors, and the bench counts two failed checks.
 
-On the extracted core the model agrees with the transistors at 0.9 V within 0.0006 to 0.127%
-over the 40 band centres of the five corners. The fastest band at 0.9 V is band 7 at ss_cold,
-556.0 MHz, which sets the divided clock of the counter's flow. A model bench run takes about 16
-minutes a corner on a quiet machine and 25 under CI's load. The transistor frequencies at 0.9 V
-are:
+On the extracted core the model agrees with the transistors at 0.9 V within 0.0025 to 0.133% over
+the 40 band centres of the five corners (sign-off run). The fastest band at 0.9 V is band 7 at
+ss_cold, 561.9 MHz, which sets the divided clock of the counter's flow (2.966 ns with 20% margin).
+The transistor frequencies at 0.9 V are:
 
 | Corner | Band 0 | Band 7 | Largest model error (%) |
 |---|---|---|---|
-| tt | 348.9 | 506.5 | 0.071 |
-| ss_cold | 370.3 | 556.0 | 0.042 |
-| ss_hot | 318.2 | 469.4 | 0.068 |
-| ff_cold | 386.2 | 552.3 | 0.127 |
-| ff_hot | 327.9 | 456.3 | 0.080 |
+| tt | 352.1 | 509.0 | 0.077 |
+| ss_cold | 377.1 | 561.9 | 0.048 |
+| ss_hot | 323.1 | 474.4 | 0.063 |
+| ff_cold | 387.5 | 551.8 | 0.133 |
+| ff_hot | 329.1 | 456.8 | 0.081 |
 
-The calibration bench runs the counter's RTL around the model fitted at tt. The counter and the
-flow are described in the band calibration note.
+The calibration bench runs the counter's RTL around the model fitted at tt. The counter, its
+Icarus bench and the flow are described in the band calibration note.
 
 ## Simulation cost
 
-The drawn core extracts as 742 devices, since every finger of the sink and tail arrays is a
-device of its own, against about 150 in the schematic. A tuning run of eight bands on the
-extracted core takes 17 to 25 minutes a corner with 40 ps steps, depending on the machine's load.
-The whole `make check` (tests, the layout and `signoff run` of both configurations) took 104
-minutes of wall time and 558 CPU minutes in a clean clone once the model, the calibration benches
-and their faults were in, and CI's own run of the next revision ran over its 120-minute limit
-(see Design failures). Three changes brought the clean-clone `make check` to 70 minutes and 526
-CPU minutes on 8 cores. The model fit starts its band runs side by side while the machine has idle
-CPUs, which matters in the fault runs, where seven long runs (the crossed-band fault's five
-corners, the counter fault's tt fit and the buffer fault's function run) would otherwise each run
-their bands one after another on a machine with idle CPUs. The core's configuration runs beside the main
-one on two cores. The start-up noise stops at 200 ns and the run at 400 ns. The main
-configuration's rows took 53 minutes and its faults 16, and the core's configuration 31 minutes
-beside them.
+Every finger that Magic extracts is a model instance of its own in every transient, so the cost of
+a transient follows the whole simulated netlist's instance count rather than the schematic's. The
+sink, cascode and tail fingers are therefore the widest that keep the bias mirror's ratios exact
+across the core, the bias block and the ladder (sink 4/1, cascode 10/0.5, tail 12/0.5), and each
+row's dummies are single fingers. The counts and times below come from the run folders, through
+scripts/run_cost.py, which flattens each deck's netlist and times each deck from its folder.
+
+| Netlist | 2 um fingers (51f4b13) | This revision |
+|---|---|---|
+| Extracted core, devices (MOS) | 742 (698) | 355 (311) |
+| Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) |
+
+CPU minutes of each bench. The 51f4b13 figures come from one `signoff sim` of its benches at tt in
+a clean clone (the whole tt set took 139.7 CPU minutes), this revision's from the sign-off run.
+
+| Bench | 51f4b13, tt | This revision, tt | This revision, each corner | This revision, all runs |
+|---|---|---|---|---|
+| tuning | 15.1 | 8.2 | 7.5 to 10.9 | 43.2 |
+| model | 20.9 | 9.2 | 8.7 to 10.3 | 47.1 |
+| mismatch, 30 samples | 65.0 | 32.3 | | 32.3 |
+| startup | 8.7 | 3.4 | 2.9 to 4.6 | 19.0 |
+| pushing | 4.4 | 2.3 | 1.7 to 2.5 | 10.5 |
+| function | 4.8 | 1.8 | 1.5 to 2.0 | 9.0 |
+| calibration_sim, tt only | 20.4 | 8.8 | | 8.8 |
+| phase_noise | 0.9 | 0.6 | 0.4 to 0.6 | 2.7 |
+| buffer_loop | 0.0 | 0.0 | 0.0 | 0.1 |
+
+The planted faults now run on the shortest bench that judges them. The crossed band bits rerun the
+calibration bench at tt (9.2 minutes) instead of the model bench at five corners, the buffer's
+enable fault reruns the function bench at tt (1.2 minutes), and the counter that keeps its last
+code fails the counter's own Icarus bench (under a second) instead of the calibration bench. The
+core's configuration holds one row from eight operating points of the drawn core (0.6 minutes over
+five corners) instead of the start-up bench at five corners.
+
+The transients take at most 60 ps a step instead of 40 ps, for about a fifth fewer Newton
+iterations (37,547 against 29,718 in a 350 ns band run). On the tuning bench at ss_cold and
+ff_hot, the highest and the gain-limited corners, 60 ps moved the frequencies by -0.14 to +0.03%,
+the duty cycles by -0.22 to +0.22 points and the centre gains by -0.5 to +1.0% against 40 ps.
+80 ps would have cut another 10% of the iterations but moved band 7 at ss_cold by -0.33% and its
+duty cycle by up to -0.51 points. ngspice's device bypass was tried too and left out, since it
+moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
+
+| Clean-clone `make check`, 8 cores | Wall | CPU (user and system) |
+|---|---|---|
+| 51f4b13, 2 um fingers | 76.4 minutes | 575 minutes |
+| This revision | 26.4 minutes | 183.3 minutes |
+
+The machine's speed moves these figures. One 350 ns band deck took 58.7 s of CPU alone at one hour
+of this session and 74.4 s alone at another, and the sign-off run above fell in a slow hour (its
+tuning runs took 7.5 to 10.9 minutes a corner against 7.4 to 8.9 with 40 ps steps in an earlier
+check). On a two-core machine the same work would take about 95 minutes of CI's 120.

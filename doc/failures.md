@@ -239,3 +239,23 @@ changes the extracted tn carried 152.8 fF against 157.0 fF on tp (159.0 and 157.
 them). Which of the two changes cost the gain was not traced. Both were taken back, and the layout
 is again the one that met every row. The centre gain of band 0 at ff_hot stays the least margin of
 the tuning rows until the varactor bias is made to settle.
+
+## The sign-off would not fit CI on two cores
+
+A clean-clone check took 70 to 76 minutes on 8 cores and 526 to 575 CPU minutes, which two cores
+cannot finish inside CI's 120 minutes. Every extracted finger is a model instance in every
+transient, and the core's 742 devices (578 of them single 2 um fingers of the sinks and the tail)
+made a band of the tuning bench cost about two minutes. The crossed-band fault reran the model
+bench at five corners, and the core's configuration repeated the start-up bench at five corners.
+The sink, cascode and tail fingers are now the widest that keep the mirror ratios exact, the row
+dummies single fingers (355 devices), each fault runs on the shortest bench that judges it, the
+core's row comes from operating points, and the transients take 60 ps steps. The clean-clone
+check of this revision took 26.4 minutes and 183 CPU minutes on 8 cores, 2% over the 180 CPU
+minutes planned, in an hour when one band deck ran a quarter slower than at another hour.
+
+## The pushing bench lost an operating point at ss_cold
+
+With the wider fingers, the pushing bench's operating point at ss_cold, band 4 and 1.67 V failed
+source stepping, and ngspice's transient fallback then overflowed the varactor model's cosh, which
+voided the run. Gmin stepping now goes ahead of source stepping in that deck, as in the model
+bench's transistor runs, and all five corners solve.

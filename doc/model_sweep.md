@@ -8,8 +8,8 @@ tuning bench counts them, but over every 50 mV step.
 
 | Corner | Lowest (MHz) | Highest (MHz) | Reversals | Least overlap (%) | Step gain (MHz/V) | Coverage |
 |---|---|---|---|---|---|---|
-| tt | 333.0 | 542.0 | 0 | 44.4 | 19.7 to 65.7 | met |
-| ss_cold | 350.3 | 598.4 | 0 | 46.7 | 20.2 to 73.0 | met |
-| ss_hot | 301.0 | 505.0 | 0 | 49.1 | 17.4 to 61.4 | met |
-| ff_cold | 367.5 | 585.9 | 0 | 42.4 | 10.6 to 61.5 | met |
-| ff_hot | 312.9 | 483.8 | 0 | 40.0 | 6.8 to 48.7 | met |
+| tt | 335.9 | 545.0 | 0 | 45.2 | 20.1 to 66.4 | met |
+| ss_cold | 356.5 | 605.1 | 0 | 48.1 | 20.8 to 74.6 | met |
+| ss_hot | 305.5 | 510.7 | 0 | 49.9 | 17.7 to 62.7 | met |
+| ff_cold | 368.5 | 585.9 | 0 | 43.2 | 10.8 to 62.1 | met |
+| ff_hot | 313.9 | 484.6 | 0 | 40.8 | 6.9 to 49.3 | met |

@@ -35,9 +35,13 @@ Figures from the layout as built at this revision. The wiring capacitance of a n
 
 | Figure | Value |
 |---|---|
-| Area | 135.4 x 366.2 um (49,586 um2) |
-| Wiring capacitance on tp, tn | 167.8 fF, 164.3 fF |
-| Wiring capacitance on gp, gn | 49.8 fF, 46.8 fF |
+| Area | 135.4 x 346.7 um (46,943 um2) |
+| Extracted devices | 355 (311 MOS, 10 varactors, 10 MIM caps, 24 resistor halves) |
+| Wiring capacitance on tp, tn | 157.0 fF, 159.0 fF |
+| Wiring capacitance on gp, gn | 49.4 fF, 52.1 fF |
+
+With 2 um sink, cascode and tail fingers the core was 135.4 x 366.2 um with 742 devices and 167.8,
+164.3, 49.8 and 46.8 fF on tp, tn, gp and gn.
 
 
 Most of the tank wiring comes with the device cells themselves. For the previous revision (M5 at L = 0.5, 70 sink fingers, varactors of 11 um) we extracted each generated cell alone and added up what it puts on tp:
@@ -72,22 +76,26 @@ On the previous revision the tuning bench ran at tt once with the schematic core
 
 Every band falls by 15 to 20%, the lower bands a little more than the upper ones. The first cut, drawn for the provisional netlist, lost 19.9 to 23.5% in the bench's small-signal analysis. The present band map and varactors were set on the extracted netlist, so this loss is part of the map (see the design notes). The tuning bench now probes the gate node by its flattened name, so it no longer runs on the schematic core.
 
-## Start-up
+## Headroom
 
-The core's configuration holds one specification row, core_startup, which runs the start-up bench on the whole VCO with the extracted core. That configuration lists the core alone, and its deck includes the bias, ladder and buffer schematics. Both runs (band 0 at vfine 0.3 V and band 7 at 1.5 V) reach 90% of the final amplitude well inside the 250 ns limit at every corner.
+The core's configuration holds one specification row, core_tail_headroom: the pair's tail node s7
+less the saturation voltage of a tail unit at the same bias, at every band, from eight operating
+points of the whole VCO with the extracted core (benches/core_headroom.sp). That configuration
+lists the core alone, and its deck includes the bias, ladder and buffer schematics. The start-up
+row on the extracted core is judged in the main configuration.
 
-| Corner | Enable to 90% amplitude (ns) | Enable to clock duty within 47 to 53% (ns) |
-|---|---|---|
-| tt | 46.4 to 79.4 | 102.8 to 107.3 |
-| ss_cold | 66.8 to 89.9 | 140.5 to 140.6 |
-| ss_hot | 58.2 to 81.9 | 127.9 to 133.4 |
-| ff_cold | 37.2 to 60.9 | 85.9 to 89.4 |
-| ff_hot | 60.2 to 64.4 | 77.6 to 83.2 |
+| Corner | Tail margin over the eight bands (mV) |
+|---|---|
+| tt | 375.8 to 453.5 |
+| ss_cold | 92.7 to 156.7 |
+| ss_hot | 182.1 to 261.4 |
+| ff_cold | 579.7 to 655.8 |
+| ff_hot | 671.3 to 761.1 |
 
-These come from the whole `signoff run` of the core's configuration in the clean-clone `make check` of this revision.
+These come from the whole `signoff run` of the core's configuration in the clean-clone `make check`
+of this revision; the plan asks for 50 mV.
 
 ## Open items
 
 - The wiring stays far above the 3% allowance of "Architecture of the 400 MHz active-inductor VCO" (Band control). The device cells alone put about 108 fF on each tank node and 19 fF on each gate node, above the 60 fF and 15 fF the allowance leaves, so no wiring can meet it with these cells. The band map and varactor sizes therefore absorb the extracted load.
-- Magic's full rules report licon.16 in the gate area of every cap_var_lvt that the kit's generator draws. Guard ring on or off, nf 2 at 5.5 um, no top contact, no diffusion overlap and half contact coverage all give the same error, while the generator's cap_var_hvt of the same size passes and KLayout's deck passes both.
-- The layout area grew against the first cut, because the tail groups now total 180 fingers of 6 um.
+- Magic's full rules report licon.16 in the gate area of every cap_var_lvt that the kit's generator draws, and in a lone 20/0.5 cap_var_lvt that the generator draws with its default parameters. Guard ring on or off, nf 2 at 5.5 um, no top contact, no diffusion overlap and half contact coverage all give the same error on our layout, while the generator's cap_var_hvt of the same size passes and KLayout's deck passes both. It stands in the pending list as a fault of the kit's Magic rules, with the KLayout half of the same check as the stand-in.
