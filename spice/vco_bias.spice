@@ -14,9 +14,9 @@ XMsw iref en vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMoff vr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS MIRROR
-* Fingers of 4/2 at 5 uA (gm/ID near 7). The mirror's devices have twice the area of the
-* 4/1 sink finger, since its error is common to every sink and moves the frequency of every sample. At
-* 1.62 V and -10 C p1 leaves XMn1 only 0.32 V of drain, so every copy runs 4% low there.
+* Fingers of 4/2 at 5 uA (gm/ID near 7). The mirror's devices have twice the area of the 4/1 sink
+* finger, since its error is common to every sink and moves the frequency of every sample.
+* At 1.62 V and -10 C p1 leaves XMn1 only 0.32 V of drain, so every copy runs 4% low there.
 XMn1 p1 vr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; copy of the reference, 20 uA
 XMp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; four 4/2 fingers
 XMpoff p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -62,7 +62,7 @@ in the pending list with the other open items. The drawn core still costs 15 to 
 against the schematic, far over the plan's 3% allowance, so the map was set on the extracted
 netlist.
 
-The clean-clone `make check` of this revision (empty HOME, 26.4 minutes and 183 CPU minutes on 8
+The clean-clone `make check` of this revision (empty HOME, 24.5 minutes and 170 CPU minutes on 8
 cores) passed all 22 rows of the main configuration and caught its three planted faults there, so
 it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical), band0 and band1 crossed at
 the ladder make the codes kept for 398 and 460 MHz select the neighbouring band on the transistors

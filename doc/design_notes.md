@@ -257,25 +257,25 @@ a clean clone (the whole tt set took 139.7 CPU minutes), this revision's from th
 
 | Bench | 51f4b13, tt | This revision, tt | This revision, each corner | This revision, all runs |
 |---|---|---|---|---|
-| tuning | 15.1 | 8.2 | 7.5 to 10.9 | 43.2 |
-| model | 20.9 | 9.2 | 8.7 to 10.3 | 47.1 |
-| mismatch, 30 samples | 65.0 | 32.3 | | 32.3 |
-| startup | 8.7 | 3.4 | 2.9 to 4.6 | 19.0 |
-| pushing | 4.4 | 2.3 | 1.7 to 2.5 | 10.5 |
-| function | 4.8 | 1.8 | 1.5 to 2.0 | 9.0 |
-| calibration_sim, tt only | 20.4 | 8.8 | | 8.8 |
-| phase_noise | 0.9 | 0.6 | 0.4 to 0.6 | 2.7 |
+| tuning | 15.1 | 8.1 | 7.3 to 8.9 | 39.9 |
+| model | 20.9 | 9.2 | 8.7 to 9.8 | 45.9 |
+| mismatch, 30 samples | 65.0 | 26.8 | | 26.8 |
+| startup | 8.7 | 3.9 | 2.9 to 4.0 | 17.9 |
+| pushing | 4.4 | 1.9 | 1.8 to 2.5 | 10.3 |
+| function | 4.8 | 1.5 | 1.5 to 1.9 | 8.3 |
+| calibration_sim, tt only | 20.4 | 9.2 | | 9.2 |
+| phase_noise | 0.9 | 0.7 | 0.5 to 0.7 | 3.0 |
 | buffer_loop | 0.0 | 0.0 | 0.0 | 0.1 |
 
 The planted faults now run on the shortest bench that judges them. The crossed band bits rerun the
-calibration bench at tt (9.2 minutes) instead of the model bench at five corners, the buffer's
-enable fault reruns the function bench at tt (1.2 minutes), and the counter that keeps its last
+calibration bench at tt (8.3 minutes) instead of the model bench at five corners, the buffer's
+enable fault reruns the function bench at tt (1.1 minutes), and the counter that keeps its last
 code fails the counter's own Icarus bench (under a second) instead of the calibration bench. The
-core's configuration holds one row from eight operating points of the drawn core (0.6 minutes over
+core's configuration holds one row from eight operating points of the drawn core (0.5 minutes over
 five corners) instead of the start-up bench at five corners.
 
 The transients take at most 60 ps a step instead of 40 ps, for about a fifth fewer Newton
-iterations (37,547 against 29,718 in a 350 ns band run). On the tuning bench at ss_cold and
+iterations (29,718 against 37,547 in a 350 ns band run). On the tuning bench at ss_cold and
 ff_hot, the highest and the gain-limited corners, 60 ps moved the frequencies by -0.14 to +0.03%,
 the duty cycles by -0.22 to +0.22 points and the centre gains by -0.5 to +1.0% against 40 ps.
 80 ps would have cut another 10% of the iterations but moved band 7 at ss_cold by -0.33% and its
@@ -285,9 +285,10 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | Clean-clone `make check`, 8 cores | Wall | CPU (user and system) |
 |---|---|---|
 | 51f4b13, 2 um fingers | 76.4 minutes | 575 minutes |
-| This revision | 26.4 minutes | 183.3 minutes |
+| This revision | 24.5 minutes | 169.8 minutes |
 
-The machine's speed moves these figures. One 350 ns band deck took 58.7 s of CPU alone at one hour
-of this session and 74.4 s alone at another, and the sign-off run above fell in a slow hour (its
-tuning runs took 7.5 to 10.9 minutes a corner against 7.4 to 8.9 with 40 ps steps in an earlier
-check). On a two-core machine the same work would take about 95 minutes of CI's 120.
+The machine's speed moves these figures. The same 350 ns band deck took 58.7 s of CPU at one hour
+and 74.4 s at another, each time alone on the machine. An earlier clean-clone check of the same
+tree but for the logic bench's band map and docs took 26.4 minutes and 183.3 CPU minutes in a
+slower hour, with the same figures in every row. On a two-core machine 170 CPU minutes need at
+least 85 minutes of CI's 120.

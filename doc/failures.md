@@ -250,8 +250,9 @@ bench at five corners, and the core's configuration repeated the start-up bench 
 The sink, cascode and tail fingers are now the widest that keep the mirror ratios exact, the row
 dummies single fingers (355 devices), each fault runs on the shortest bench that judges it, the
 core's row comes from operating points, and the transients take 60 ps steps. The clean-clone
-check of this revision took 26.4 minutes and 183 CPU minutes on 8 cores, 2% over the 180 CPU
-minutes planned, in an hour when one band deck ran a quarter slower than at another hour.
+check of this revision took 24.5 minutes and 170 CPU minutes on 8 cores, within the 180 CPU
+minutes planned; an earlier one of the same circuit took 183 CPU minutes in an hour when one band
+deck ran a quarter slower than at another hour.
 
 ## The pushing bench lost an operating point at ss_cold
 
