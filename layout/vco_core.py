@@ -102,11 +102,6 @@ def palindrome(half):
     return half + half[::-1]
 
 
-def point_pair(rows):
-    """Rows of an array whose cells pair up under a half turn about the centre."""
-    return rows + [row[::-1] for row in rows[::-1]]
-
-
 # FLOORPLAN
 # Rows from top to bottom, each centred on the axis of symmetry. A row with a dummy net gets a
 # single-finger dummy of its end cell's finger at either end, every terminal on that net. The tail
@@ -583,9 +578,11 @@ def build(out):
         others = [xs[0] for xs in trunk_x.values()]
         candidates = sorted((grid(nominal + step * 0.05) for step in range(-40, 41)),
                             key=lambda x: abs(x - nominal))
-        x = next(x for x in candidates if x * nominal > 0.25
-                 and all(abs(x - point) >= 0.5 for point in points)
-                 and all(abs(x - other) >= TANK_PITCH for other in others))
+        x = next((x for x in candidates if x * nominal > 0.25
+                  and all(abs(x - point) >= 0.5 for point in points)
+                  and all(abs(x - other) >= TANK_PITCH for other in others)), None)
+        if x is None:
+            sys.exit(f"no place for the {net} trunk within 2 um of {nominal} um")
         trunk_x[net] = [x]
     for side, other_half in ((-1, RIGHT_NETS), (1, LEFT_NETS)):
         taken = [(trunk_x[net][0], *span[net], net) for net in CENTRE_TRUNKS

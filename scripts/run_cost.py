@@ -97,10 +97,8 @@ def deck_instances(deck):
 
 def deck_seconds(deck):
     """From a deck to the newest file of its stem beside it."""
-    outputs = [path for path in deck.parent.iterdir()
-               if path.is_file() and path.name.startswith(deck.stem + ".") or path.name == deck.stem + ".txt"]
-    if deck.name == "run.sp":
-        outputs = [path for path in deck.parent.iterdir() if path.is_file()]
+    outputs = [path for path in deck.parent.iterdir() if path.is_file()
+               and (deck.name == "run.sp" or path.name.startswith(deck.stem + "."))]
     return max(path.stat().st_mtime for path in outputs) - deck.stat().st_mtime
 
 
