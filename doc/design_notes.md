@@ -286,6 +286,7 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 |---|---|---|
 | 51f4b13, 2 um fingers | 76.4 minutes | 575 minutes |
 | This revision | 24.5 minutes | 169.8 minutes |
+| This revision, after a tidy of the layout script with the same geometry | 22.8 minutes | 157.5 minutes |
 
 The machine's speed moves these figures. The same 350 ns band deck took 58.7 s of CPU at one hour
 and 74.4 s at another, each time alone on the machine. An earlier clean-clone check of the same
