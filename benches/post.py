@@ -104,14 +104,19 @@ def pair_gm(point, what):
     return gm
 
 
+def margins(point):
+    """Headroom of the ladder sinks and of the pair's tail at one operating point."""
+    control = bias.headroom({"XMsa": point["ra"], "XMsb": point["rb"]},
+                            {"XMsa": point["sat_sa"], "XMsb": point["sat_sb"]})
+    tail = bias.headroom({"tail": point["s7"]}, {"tail": point["sat_t"]})
+    return control, tail
+
+
 def band_point(code):
     """Headroom and pair gm at one band's operating point; the ac run must have kept that point."""
     point = bias.read_operating_point(RUN / f"op_{code}.txt", voltages_only=False)
     converged(f"opall_{code}.txt", f"acop_{code}.txt", f"band {code}, .ac")
-    control = bias.headroom({"XMsa": point["ra"], "XMsb": point["rb"]},
-                            {"XMsa": point["sat_sa"], "XMsb": point["sat_sb"]})
-    tail = bias.headroom({"tail": point["s7"]}, {"tail": point["sat_t"]})
-    return control, tail, pair_gm(point, f"band {code}")
+    return (*margins(point), pair_gm(point, f"band {code}"))
 
 
 def tank_margin(code, gm, f_hz):
@@ -298,10 +303,7 @@ def core_margin():
 def core_headroom():
     """Tail margin of the drawn core at every band; the ladder sinks' margin is printed beside it."""
     for code in range(8):
-        point = bias.read_operating_point(RUN / f"headroom_{code}.txt")
-        tail = bias.headroom({"tail": point["s7"]}, {"tail": point["sat_t"]})
-        control = bias.headroom({"XMsa": point["ra"], "XMsb": point["rb"]},
-                                {"XMsa": point["sat_sa"], "XMsb": point["sat_sb"]})
+        control, tail = margins(bias.read_operating_point(RUN / f"headroom_{code}.txt"))
         figure("tail_margin_mv", tail[0] * 1e3)
         print(f"band {code}: ladder sink margin {control[0] * 1e3:.1f} mV ({control[1]})")
 
