@@ -12,8 +12,8 @@ import numpy as np
 from vcomeas import bias, tank
 from vcomeas import tuning as tune
 from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
-                          envelope, frequency, frequency_ratio, read_wrdata, swing_pct, t90,
-                          window)
+                          envelope, freq_settle, frequency, frequency_ratio, read_wrdata,
+                          swing_pct, t90, window)
 
 
 def setting(name):
@@ -190,6 +190,8 @@ ENABLE_S = 20.15e-9
 
 
 def startup():
+    """t90 and clock settling are the rows. The frequency settling is printed only, and a run whose
+    record cannot decide it says why instead of giving a number, so the rows are still judged."""
     for run in (0, 1):
         data = load(f"startup_{run}.txt")
         t = data["time"]
@@ -197,6 +199,10 @@ def startup():
         figure("t90_ns", t90(t, tank, ENABLE_S) * 1e9)
         outp, outn = column(data, "v(outp)"), column(data, "v(outn)")
         figure("clock_ns", clock_settle(t, outp, outn, VDD / 2, ENABLE_S) * 1e9)
+        try:
+            figure("freq_settle_ns", freq_settle(t, tank, ENABLE_S) * 1e9)
+        except MeasureError as error:
+            print(f"run {run}: freq_settle_ns not decided in {t[-1] * 1e9:.0f} ns: {error}")
 
 
 # MISMATCH

@@ -11,10 +11,12 @@ from vcomeas.wave import (
     clock_settle,
     column,
     crossings,
+    cycle_frequencies,
     edge_ratio,
     cycle_duties,
     duty_cycle,
     envelope,
+    freq_settle,
     frequency,
     frequency_ratio,
     read_wrdata,
@@ -302,6 +304,120 @@ def test_t90_before_enable():
     vp, vn = growing_sine(t, 0.0)
     with pytest.raises(MeasureError, match="before the enable"):
         t90(t, vp - vn, 50e-9)
+
+
+# FREQUENCY SETTLING
+
+
+def swept_sine(t, freq, amplitude=0.3):
+    """Sine whose instantaneous frequency follows freq(t), from the integrated phase."""
+    f = freq(t)
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    return amplitude * np.sin(phase)
+
+
+def relaxing(t_enable, tau, excess):
+    return lambda t: F_OSC * (1 + excess * np.exp(-np.maximum(t - t_enable, 0.0) / tau))
+
+
+def test_cycle_frequencies_coarse_steps():
+    # A third harmonic bends the wave at its crossings, and 30 to 90 ps steps at 550 MHz leave a
+    # straight line between samples up to 0.07% off cycle to cycle
+    t = uneven_time(100e-9, step=60e-12)
+    phase = 2 * math.pi * 550e6 * t
+    v = np.sin(phase) + 0.2 * np.sin(3 * phase + 0.5)
+    t_mid, freqs = cycle_frequencies(t, v)
+    assert np.all(np.diff(t_mid) >= 0)
+    assert len(freqs) == pytest.approx(2 * 54, abs=1)
+    assert np.max(np.abs(freqs / 550e6 - 1)) < 1.5e-4
+
+
+def test_freq_settle_step():
+    # 2% high until 300 ns after enable, the latest settling that a 400 ns record shows
+    t_enable = 20e-9
+    t_step = t_enable + 300e-9
+    t = uneven_time(400e-9)
+    v = swept_sine(t, lambda t: np.where(t < t_step, 1.02 * F_OSC, F_OSC))
+    assert freq_settle(t, v, t_enable) == pytest.approx(300e-9, abs=PERIOD)
+
+
+def test_freq_settle_exponential():
+    # 5% high at enable, relaxing with 30 ns, is within 0.1% after 30 ns * ln(50)
+    t_enable = 20e-9
+    t = uneven_time(400e-9)
+    v = swept_sine(t, relaxing(t_enable, 30e-9, 0.05))
+    assert freq_settle(t, v, t_enable) == pytest.approx(30e-9 * math.log(50), rel=0.01)
+
+
+def test_freq_settle_slow_exponential():
+    # With 60 ns the last 60 ns still sit 0.045% above the end value, and the settling is read
+    # against their mean
+    t_enable = 20e-9
+    tau, excess = 60e-9, 1e-3 * math.exp(5)
+    t = uneven_time(400e-9)
+    v = swept_sine(t, relaxing(t_enable, tau, excess))
+    offset = excess * tau / 60e-9 * (math.exp(-320e-9 / tau) - math.exp(-380e-9 / tau))
+    expected = tau * math.log(excess / (1e-3 + offset * (1 + 1e-3)))
+    assert freq_settle(t, v, t_enable) == pytest.approx(expected, rel=0.01)
+    assert 250e-9 < expected < 300e-9
+
+
+def test_freq_settle_swapped_polarity():
+    t_enable = 20e-9
+    t = uneven_time(400e-9)
+    v = swept_sine(t, relaxing(t_enable, 30e-9, 0.05))
+    assert freq_settle(t, -v, t_enable) == pytest.approx(freq_settle(t, v, t_enable), rel=EXACT)
+    assert freq_settle(t, 0.5 - v, t_enable, level=0.5) == pytest.approx(30e-9 * math.log(50), rel=0.01)
+
+
+def test_freq_settle_truncated():
+    t_enable = 20e-9
+    freq = relaxing(t_enable, 60e-9, 1e-3 * math.exp(5))
+
+    # Ends while the frequency still falls
+    t = uneven_time(300e-9)
+    with pytest.raises(MeasureError, match="drifts by"):
+        freq_settle(t, swept_sine(t, freq), t_enable)
+
+    # Too short to hold a final window
+    t = uneven_time(15e-9)
+    with pytest.raises(MeasureError, match="cycle"):
+        freq_settle(t, swept_sine(t, freq), t_enable)
+
+
+@pytest.mark.parametrize("rate", [3e-3, 1.2e-3, -1.2e-3])
+def test_freq_settle_chirp(rate):
+    # Per 100 ns, so 0.18% and 0.072% across the final window, both over half the tolerance
+    t = uneven_time(400e-9)
+    v = swept_sine(t, lambda t: F_OSC * (1 + rate * t / 100e-9))
+    with pytest.raises(MeasureError, match="drifts by"):
+        freq_settle(t, v, 20e-9)
+
+
+def test_freq_settle_lone_cycle_off():
+    # One long period inside the final window, which the drift fit alone would pass
+    t = uneven_time(400e-9)
+    v = swept_sine(t, lambda t: np.where(np.abs(t - 370e-9) < PERIOD, 0.99 * F_OSC, F_OSC))
+    with pytest.raises(MeasureError, match="from their mean"):
+        freq_settle(t, v, 20e-9)
+
+
+def test_freq_settle_garbled():
+    t = uneven_time(400e-9)
+    v = swept_sine(t, relaxing(20e-9, 30e-9, 0.05))
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        freq_settle(t, v, 20e-9)
+    with pytest.raises(MeasureError, match="shape"):
+        freq_settle(t[:-1], v[1:-1], 20e-9)
+    with pytest.raises(MeasureError, match="cycle"):
+        freq_settle(t, np.zeros_like(t), 20e-9)
+
+
+def test_freq_settle_before_enable():
+    t = uneven_time(400e-9)
+    with pytest.raises(MeasureError, match="before the enable"):
+        freq_settle(t, swept_sine(t, lambda t: np.full_like(t, F_OSC)), 20e-9)
 
 
 # BUFFER CLOCK

@@ -316,3 +316,116 @@ def swing_pct(t, v, vdd, start=None, stop=None):
     cycles = _cycles(t, v, None, start, stop)
     highs, lows = _extremes(cycles)
     return 100.0 * (highs.min() - lows.max()) / vdd
+
+
+# FREQUENCY SETTLING
+
+
+def _fine_crossings(t, v, level):
+    """Crossings of level from a cubic through the two samples either side, with rising flags.
+
+    A straight line between samples left 0.07% of cycle-to-cycle spread at 60 ps steps on a
+    550 MHz tank, close to the settling tolerance, and the cubic cuts it to under 0.02%. A
+    crossing next to either end of the record, or one whose cubic root leaves its interval,
+    keeps the straight-line time.
+    """
+    times, index, rising = _transitions(t, v, level)
+    inner = (index >= 1) & (index + 2 < len(t))
+    i = index[inner]
+    if len(i) == 0:
+        return times, rising
+
+    step = t[i + 1] - t[i]
+    x = np.stack([(t[i + k] - t[i]) / step for k in (-1, 0, 1, 2)], axis=1)
+    y = np.stack([v[i + k] - level for k in (-1, 0, 1, 2)], axis=1)
+    try:
+        coefficients = np.linalg.solve(x[:, :, None] ** np.arange(4), y[..., None])[..., 0]
+    except np.linalg.LinAlgError:
+        return times, rising
+
+    # Newton from the straight-line time
+    slope = coefficients[:, 1:] * np.arange(1, 4)
+    root = (times[inner] - t[i]) / step
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        for _ in range(6):
+            value = np.sum(coefficients * root[:, None] ** np.arange(4), axis=1)
+            gradient = np.sum(slope * root[:, None] ** np.arange(3), axis=1)
+            root = root - value / gradient
+    good = np.isfinite(root) & (root >= 0) & (root <= 1)
+    refined = times[inner]
+    refined[good] = t[i][good] + root[good] * step[good]
+    times = times.copy()
+    times[inner] = refined
+    return times, rising
+
+
+def cycle_frequencies(t, v, level=0.0):
+    """Frequency of every whole period between like crossings of level, at the period's mid time.
+
+    Periods from rise to rise and from fall to fall are merged, so a swapped polarity gives the
+    same cycles.
+    """
+    t, v = _pair(t, v)
+    times, rising = _fine_crossings(t, v, level)
+    mids, freqs = [], []
+    for edge, selected in (("rise", rising), ("fall", ~rising)):
+        times_edge = times[selected]
+        periods = np.diff(times_edge)
+        if np.any(periods <= 0):
+            raise MeasureError(f"two {edge} crossings of {level:g} fall at one time")
+        mids.append(0.5 * (times_edge[1:] + times_edge[:-1]))
+        freqs.append(1.0 / periods)
+    mids, freqs = np.concatenate(mids), np.concatenate(freqs)
+    order = np.argsort(mids, kind="stable")
+    return mids[order], freqs[order]
+
+
+def final_frequency(t_mid, freqs, t_end, span=60e-9, tolerance=1e-3, periods=10):
+    """Mean cycle frequency over the last span of the record, which must have settled there.
+
+    The window fails when its fitted drift from start to end exceeds half the tolerance, or when
+    any one cycle inside it lies more than tolerance from the mean. An exponential that is within
+    tolerance 20 ns before a 60 ns window drifts by under 0.048% across it, whatever its time
+    constant, and a slower drift would leave the mean too far from the end value to judge by.
+    """
+    t_mid, freqs = _pair(t_mid, freqs)
+    inside = (t_mid >= t_end - span) & (t_mid <= t_end)
+    last_t, last_f = t_mid[inside], freqs[inside]
+    # rise and fall periods are both counted, so a window holds about two cycles a period
+    if len(last_f) < 2 * periods:
+        raise MeasureError(
+            f"the last {span * 1e9:g} ns before {t_end * 1e9:g} ns hold {len(last_f)} cycle(s), "
+            f"at least {2 * periods} ({periods} periods of each edge) are needed")
+    mean = float(np.mean(last_f))
+    slope = np.polyfit(last_t - last_t[0], last_f, 1)[0]
+    drift = abs(slope) * span / mean
+    if drift > tolerance / 2:
+        raise MeasureError(
+            f"the frequency drifts by {100 * drift:.3g}% across the last {span * 1e9:g} ns, "
+            f"more than {100 * tolerance / 2:g}%")
+    worst = float(np.max(np.abs(last_f / mean - 1)))
+    if worst > tolerance:
+        raise MeasureError(
+            f"a cycle in the last {span * 1e9:g} ns lies {100 * worst:.3g}% from their mean, "
+            f"more than {100 * tolerance:g}%")
+    return mean
+
+
+def freq_settle(t, v, t_enable, span=60e-9, tolerance=1e-3, level=0.0):
+    """Time from enable to the last moment the cycle frequency lies over tolerance from its final value."""
+    t, v = _pair(t, v)
+    t_mid, freqs = cycle_frequencies(t, v, level)
+    final = final_frequency(t_mid, freqs, t[-1], span, tolerance)
+    error = np.abs(freqs / final - 1)
+
+    # Interpolate between the last cycle outside and the next one
+    outside = np.flatnonzero(error > tolerance)
+    if len(outside) == 0:
+        moment = t_mid[0]
+    else:
+        k = int(outside[-1])
+        moment = t_mid[k] + (error[k] - tolerance) * (t_mid[k + 1] - t_mid[k]) / (error[k] - error[k + 1])
+    if moment < t_enable:
+        raise MeasureError(
+            f"the frequency settles at {moment * 1e9:g} ns, before the enable at {t_enable * 1e9:g} ns")
+    return moment - t_enable

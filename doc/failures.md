@@ -260,3 +260,32 @@ With the wider fingers, the pushing bench's operating point at ss_cold, band 4 a
 source stepping, and ngspice's transient fallback then overflowed the varactor model's cosh, which
 voided the run. Gmin stepping now goes ahead of source stepping in that deck, as in the model
 bench's transistor runs, and all five corners solve.
+
+## Start-up amplitude overshoot (open)
+
+At ss_cold the tank amplitude overshot to 1.80 times its final value at 161 ns in band 0 at 0.3 V and 3.01 times at 159 ns in band 7 at 1.5 V, and was back within 3% of it by 250 ns. The overshoot is not limited to ss_cold, since tt gives 1.72 times at 126 ns and 2.52 times at 131 ns. The figures come from dev copies of the startup bench that save the bias lines, on the extracted core with the other blocks from the schematic.
+
+The enable sequence at ss_cold runs as follows, with en rising at 20.05 ns:
+
+| Time | Event |
+|---|---|
+| 20 to 70 ns | p1 falls from 1.62 to 0.19 V (0.29 V final) and the reference diode peaks at 43.7 uA at 61 ns (19.9 uA final) |
+| 69 to 77 ns | vbn peaks at 0.92 V (0.75 V final) and vbc at 1.28 V (1.06 V final), the vbn replica sink carries 292 uA against 95 uA, idd peaks at 3.1 mA and the tank common mode drops to 0.38 V |
+| 100 ns | vbn and vbc are within 5 and 11 mV of their final values |
+| 100 to 130 ns | taila rises from 0.03 to 0.65 V without overshoot (0.67 V final), and the tail diode reaches 57 uA at 130 ns and 80 uA at 150 ns (88 uA final) |
+| 130 to 200 ns | vctrl falls from 1.17 to 0.27 V in band 0 and from 1.03 to 0.22 V in band 7 (0.27 and 0.19 V final) |
+| 150 to 400 ns | vbvar rises from 0.80 to 1.30 V and is still rising at the end of the record |
+
+The oscillation starts only when taila comes up, about 30 ns after vbn and vbc have settled, so the bias overshoot at enable is over before there is an amplitude to disturb. The tail bias itself rises monotonically. The slow varactor bias is not the cause either, because vbvar rises by 0.23 to 0.27 V between 250 and 400 ns while the amplitude moves by 3% at most. The overshoot follows the ladder's control line instead. While en is low the ladder sinks are off and the replica nodes ra and rb float up towards the sensed common mode (1.38 V at ss_cold). They are pulled down only by the sinks on taila, which turns on the pair's tail at the same time. The pair therefore starts with vctrl 0.6 to 0.9 V above its final value, where the active inductor loses less, and the amplitude falls back as vctrl settles.
+
+Two dev runs at ss_cold support this. With ra and rb started at 0.32 and 0.21 V by an initial condition (they floated back to 0.71 and 0.66 V before enable), vctrl at 130 ns was 0.75 and 0.66 V, and the overshoot fell to 1.60 and 1.87 times. vbvar at 150 ns was 0.80 V in both runs, so the difference is not the varactor bias. With an NMOS switch on each of ra and rb to vss while en is low, the overshoot was 1.56 and 1.79 times at ss_cold and 1.43 and 2.01 times at tt, since the replicas charge the nodes again between enable and the arrival of taila.
+
+| Run | Corner | Overshoot, band 0 and 7 | t90_ns | clock_ns |
+|---|---|---|---|---|
+| as designed | ss_cold | 1.80, 3.01 | 112.6, 69.5 | 151.3, 153.8 |
+| as designed | tt | 1.72, 2.52 | 84.7, 42.6 | 114.5, 119.8 |
+| ra, rb initial condition | ss_cold | 1.60, 1.87 | 98.4, 115.2 | 134.7, 139.7 |
+| ra, rb parked at vss | ss_cold | 1.56, 1.79 | 99.9, 116.9 | 131.1, 140.1 |
+| ra, rb parked at vss | tt | 1.43, 2.01 | 90.1, 95.6 | 101.7, 108.3 |
+
+No mend was made in the reference, vbn, vbc or low-density bias, because the trace puts the cause in the ladder's replica and tap nodes. The park switches were a dev experiment and are not in the ladder. A mend would hold ra and rb near their final levels until taila is up, or keep the pair's tail off until the ladder sinks have pulled the taps down, and it should be judged on t90 as well, which rose from 42.6 to 95.6 ns in band 7 at tt with the park switches.
