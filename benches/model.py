@@ -33,6 +33,8 @@ def main():
         print(f"band {code}: transistors {band['check_hz'] / 1e6:.3f} MHz, model {f_model / 1e6:.3f} MHz, "
               f"model amplitude {amp:.3f} V against {band['amp_v']:.3f} V fitted")
         print(f"error_pct = {error_pct:.4g}")
+    for band in fit["bands"]:
+        print(f"drift_max_pct = {max(abs(d) for d in band['drift_pct']):.4g}")
 
 
 if __name__ == "__main__":

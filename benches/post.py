@@ -12,8 +12,8 @@ import numpy as np
 from vcomeas import bias, tank
 from vcomeas import tuning as tune
 from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
-                          envelope, freq_settle, frequency, frequency_ratio, read_wrdata,
-                          swing_pct, t90, window)
+                          envelope, freq_settle, frequency, frequency_drift, frequency_ratio,
+                          read_wrdata, swing_pct, t90, window)
 
 
 def setting(name):
@@ -30,6 +30,7 @@ OP_SHIFT_LIMIT_V = 1e-3
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
 LEVEL_NS = 45.0
 SETTLE_NS = 35.0
+DRIFT_SPAN_S = 10e-9
 
 
 def figure(name, value, digits=4):
@@ -112,11 +113,16 @@ def margins(point):
     return control, tail
 
 
+def driver_margin(point):
+    """Headroom of the varactor bias source over the tap stack."""
+    return bias.headroom({"XMpv": point["drv"]}, {"XMpv": point["sat_v"]})
+
+
 def band_point(code):
     """Headroom and pair gm at one band's operating point; the ac run must have kept that point."""
     point = bias.read_operating_point(RUN / f"op_{code}.txt", voltages_only=False)
     converged(f"opall_{code}.txt", f"acop_{code}.txt", f"band {code}, .ac")
-    return (*margins(point), pair_gm(point, f"band {code}"))
+    return (*margins(point), driver_margin(point), pair_gm(point, f"band {code}"))
 
 
 def tank_margin(code, gm, f_hz):
@@ -132,16 +138,18 @@ def tuning():
         t = data["time"]
         tp, tn = column(data, "v(xdut.tp)"), column(data, "v(xdut.tn)")
         outp, outn = column(data, "v(outp)"), column(data, "v(outn)")
-        freqs, duties = [], []
+        freqs, duties, drifts = [], [], []
         for index, level in enumerate(FINE_LEVELS):
             start, stop = level_window(index)
             freqs.append(frequency(t, tp - tn, 0.0, start, stop) / 1e6)
+            drifts.append(frequency_drift(t, tp - tn, stop, DRIFT_SPAN_S, 0.0))
             if level in (FINE_LEVELS[0], FINE_LEVELS[-1]):
                 duties += [duty_cycle(t, out, VDD / 2, start, stop) for out in (outp, outn)]
         sweep_start = level_window(0)[0]
-        control, tail, gm = band_point(code)
+        control, tail, driver, gm = band_point(code)
         bands.append({
             "freqs": freqs,
+            "drifts": drifts,
             "duties": duties,
             "idd": -average(t, column(data, "i(vdd)"), sweep_start) * 1e3,
             "cm": average(t, (tp + tn) / 2, sweep_start),
@@ -149,6 +157,7 @@ def tuning():
             "margin": tank_margin(code, gm, freqs[0] * 1e6),
             "control": control,
             "tail": tail,
+            "driver": driver,
         })
 
     edges = [f for band in bands for f in (band["freqs"][0], band["freqs"][-1])]
@@ -171,6 +180,11 @@ def tuning():
     # printed only
     for code, band in enumerate(bands):
         print(f"band {code}: " + " ".join(f"{f:.1f}" for f in band["freqs"]) + " MHz")
+    for code, band in enumerate(bands):
+        print(f"band {code} drift over the last 10 ns of each level: "
+              + " ".join(f"{d:+.3f}" for d in band["drifts"]) + " %")
+    for band in bands:
+        figure("drift_max_pct", max(abs(d) for d in band["drifts"]))
     for band in bands:
         figure("tank_cm_v", band["cm"])
     for band in bands:
@@ -181,6 +195,8 @@ def tuning():
         figure("ctrl_margin_mv", band["control"][0] * 1e3)
     for band in bands:
         figure("tail_margin_mv", band["tail"][0] * 1e3)
+    for band in bands:
+        figure("varactor_bias_margin_mv", band["driver"][0] * 1e3)
     for code, band in enumerate(bands):
         print(f"band {code}: control headroom set by {band['control'][1]}, tail by {band['tail'][1]}")
 

@@ -69,7 +69,10 @@ foreach code 0 1 2 3 4 5 6 7
   let s7 = v(xdut.xcore.xneg_s7)
   let sat_t = @m.xrept.msky130_fd_pr__nfet_01v8[vdsat]
   let gm7 = @m.xrep7.msky130_fd_pr__nfet_01v8_lvt[gm]
-  wrdata op_{$code}.txt ra rb sat_sa sat_sb s7 sat_t gm7
+  * the varactor bias source, whose drain is the top of the tap stack
+  let drv = supply - v(xdut.vbvar)
+  let sat_v = @m.xdut.xbias.xmpv.msky130_fd_pr__pfet_01v8[vdsat]
+  wrdata op_{$code}.txt ra rb sat_sa sat_sb s7 sat_t gm7 drv sat_v
 
   * TANK RESPONSE
   ac dec 100 100meg 2g

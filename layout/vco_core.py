@@ -31,10 +31,11 @@ SIZES = {
     "Mtc": dict(w=420, l=0.5, nf=35),
     "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
     "Tn": dict(w=1, l=0.15, nf=1), "Tp": dict(w=1, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
-    **{f"C{side}{section}": dict(w=8, l=8) for side in "pn" for section in "abcde"},
+    **{f"C{side}{section}": dict(w=5.5, l=5.5) for side in "pn" for section in "abcde"},
     **{f"V{side}{section}": dict(w=20, l=0.5) for side in "pn" for section in "abcde"},
-    **{f"R{side}{section}": dict(l=107) for side in "pn" for section in "abcde"},
-    "Rs1": dict(l=37), "Rs2": dict(l=37), "Rs3": dict(l=37), "Rs4": dict(l=40),
+    **{f"R{side}{section}": dict(l=21.4) for side in "pn" for section in "abcde"},
+    "Rs1": dict(l=7.4), "Rs2": dict(l=7.4), "Rs3": dict(l=7.4), "Rs4": dict(l=7.4),
+    "Rs5": dict(l=14.8), "Mv1": dict(w=40, l=0.5, nf=4), "Mv2": dict(w=40, l=1, nf=4),
 }
 
 # CONNECTIONS
@@ -67,28 +68,30 @@ MOS = {
     "Mtc": (NFET, "s7", "tailc", "vss", "vss"),
     "Ip": (PFET, "parkn", "park", "vdd", "vdd"),
     "In": (NFET, "parkn", "park", "vss", "vss"),
-    "Tn": (NFET, "tap3", "parkn", "biasc", "vss"),
-    "Tp": (PFET, "tap3", "park", "biasc", "vdd"),
-    "Td": (NFET, "biasc", "park", "vss", "vss"),
+    "Tn": (NFET, "tape", "parkn", "biase", "vss"),
+    "Tp": (PFET, "tape", "park", "biase", "vdd"),
+    "Td": (NFET, "biase", "park", "vss", "vss"),
+    "Mv1": (NFET_LVT, "vbvar", "vbvar", "tapd", "vss"),
+    "Mv2": (NFET, "tapd", "tapd", "vss", "vss"),
 }
-VARACTORS = {f"V{side}{section}": (f"g{side}{section}", "vfine")
+VARACTORS = {f"V{side}{section}": (f"gate{side}{section}", "vfine")
              for side in "pn" for section in "abcde"}
-GATE_BIAS = dict(a="vbvar", b="tap1", c="tap2", d="biasc", e="vdd")
+GATE_BIAS = dict(a="vbvar", b="tapb", c="tapc", d="tapd", e="biase")
 RESISTORS = {
-    "Rs1": ("vbvar", "tap1"), "Rs2": ("tap1", "tap2"),
-    "Rs3": ("tap2", "tap3"), "Rs4": ("tap3", "vss"),
-    **{f"R{side}{section}": (GATE_BIAS[section], f"g{side}{section}")
+    "Rs1": ("vbvar", "tapb"), "Rs2": ("tapb", "tapc"), "Rs3": ("tapc", "tapd"),
+    "Rs4": ("tapd", "tape"), "Rs5": ("tape", "vss"),
+    **{f"R{side}{section}": (GATE_BIAS[section], f"gate{side}{section}")
        for side in "pn" for section in "abcde"},
 }
-MIMS = {f"C{side}{section}": ("t" + side, f"g{side}{section}")
+MIMS = {f"C{side}{section}": ("t" + side, f"gate{side}{section}")
         for side in "pn" for section in "abcde"}
 PORTS = ["vdd", "vss", "vbn", "vbc", "vbvar", "vfine", "tp", "tn", "vctrl", "vctrlb", "vctrlc",
          "vctrld", "taila", "tailb", "tailc", "park"]
 
 # Trunks of the tp half's nets run on the left, those of the tn half on the right, and a shared
 # net gets one on each side.
-LEFT_NETS = {"tp", "gp", "c3"} | {f"gp{section}" for section in "abcde"}
-RIGHT_NETS = {"tn", "gn", "c4"} | {f"gn{section}" for section in "abcde"}
+LEFT_NETS = {"tp", "gp", "c3"} | {f"gatep{section}" for section in "abcde"}
+RIGHT_NETS = {"tn", "gn", "c4"} | {f"gaten{section}" for section in "abcde"}
 TANK = {"tp", "tn", "gp", "gn"}
 TRUNK_ORDER = ["tp", "tn", "gp", "gn"]
 
@@ -129,10 +132,10 @@ ROWS = [dict(kind="mos", units=row, dummy="vss") for row in TAIL_ROWS + SINK_ROW
     dict(kind="mos", units=["M5a", "M6a", "M5b", "M6b", "M6b", "M5b", "M6a", "M5a"], dummy="vdd"),
     dict(kind="mos", units=["M5d", "M6d", "M5c", "M6c", "M6d", "M5d"], dummy="vdd"),
     dict(kind="mim", units=[f"Cp{s}" for s in "edcba"] + [f"Cn{s}" for s in "abcde"]),
-    dict(kind="devices", units=[f"Vp{s}" for s in "edcba"] + ["In", "Ip", "Td", "Tp", "Tn"]
+    dict(kind="devices", units=[f"Vp{s}" for s in "edcba"] + ["In", "Ip", "Td", "Tp", "Tn", "Mv1", "Mv2"]
          + [f"Vn{s}" for s in "abcde"]),
     dict(kind="devices", units=[f"Rp{s}" for s in "edcba" for _half in range(2)]
-         + ["Rs1", "Rs2", "Rs3", "Rs4"] + [f"Rn{s}" for s in "abcde" for _half in range(2)]),
+         + ["Rs1", "Rs2", "Rs3", "Rs4", "Rs5"] + [f"Rn{s}" for s in "abcde" for _half in range(2)]),
 ]
 
 # RULES (um)

@@ -1,57 +1,61 @@
 .subckt varactor_pair vdd vss vbvar vfine park tp tn
 
 * GATE BIAS TAPS
-* Each section's C-V step falls at vfine = tap - 0.27 V (0.36 V at ss_cold, 0.13 V at ff_hot).
-* 10 uA from the bias block puts the taps near 1.29, 1.0, 0.72 and 0.44 V, 0.28 V apart, so the
-* summed C-V stays nearly straight over the fine range. Section e sits on vdd, whose step reaches
-* the top of the fine range at ss_cold, where the string would leave its current source no headroom.
-XRs1 vbvar tap1 vss sky130_fd_pr__res_high_po w=0.35 l=37
-XRs2 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=37
-XRs3 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=37
-XRs4 tap3 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+* The taps hang on a stack of two diodes, XMv1 over XMv2, fed with about 60 uA from the bias
+* block, so they are sums and ratios of two V_GS (1.26, 1.05, 0.84, 0.64 and 0.42 V at tt) and
+* follow neither the supply nor the poly sheet. A vfine step pushes the varactors' charge into
+* every gate at once, and the stack's few kOhm times all ten gates is the network's slowest mode
+* (about 7 ns); a single V_GS multiplier holds the taps stiffer but rang for 50 ns on that charge.
+XMv1 vbvar vbvar tapd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMv2 tapd tapd vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XRs1 vbvar tapb vss sky130_fd_pr__res_high_po w=0.35 l=7.4
+XRs2 tapb tapc vss sky130_fd_pr__res_high_po w=0.35 l=7.4
+XRs3 tapc tapd vss sky130_fd_pr__res_high_po w=0.35 l=7.4
+XRs4 tapd tape vss sky130_fd_pr__res_high_po w=0.35 l=7.4
+XRs5 tape vss vss sky130_fd_pr__res_high_po w=0.35 l=14.8
 
 * PARK SWITCH
-* band2 parks section d, whose step sits at the bottom of the fine range, at vss, in depletion, where its C-V is flat over the whole fine range
+* band2 parks section e, whose step sits at the bottom of the fine range, at vss, in depletion, where its C-V is flat over the whole fine range
 XIp parkn park vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn parkn park vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTn tap3 parkn biasc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp tap3 park biasc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTd biasc park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTn tape parkn biase vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTp tape park biase vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTd biase park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TP SIDE
 * MIM top plate on the tank, bottom plate (the one with substrate parasitics) on the varactor
-XCpa tp gpa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCpb tp gpb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCpc tp gpc sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCpd tp gpd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCpe tp gpe sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XVpa gpa vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpb gpb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpc gpc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpd gpd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpe gpe vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-* 100 kOhm keeps each bias path's loss near 5 uS
-XRpa vbvar gpa vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRpb tap1 gpb vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRpc tap2 gpc vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRpd biasc gpd vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRpe vdd gpe vss sky130_fd_pr__res_high_po w=0.35 l=107
+XCpa tp gatepa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCpb tp gatepb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCpc tp gatepc sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCpd tp gatepd sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCpe tp gatepe sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XVpa gatepa vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpb gatepb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpc gatepc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpd gatepd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVpe gatepe vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+* 23 kOhm keeps each gate's own time constant near 3.5 ns and its loss across the MIM under 30 uS
+XRpa vbvar gatepa vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRpb tapb gatepb vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRpc tapc gatepc vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRpd tapd gatepd vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRpe biase gatepe vss sky130_fd_pr__res_high_po w=0.35 l=21.4
 
 * TN SIDE
-XCna tn gna sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCnb tn gnb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCnc tn gnc sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCnd tn gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCne tn gne sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XVna gna vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVnb gnb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVnc gnc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVnd gnd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVne gne vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XRna vbvar gna vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRnb tap1 gnb vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRnc tap2 gnc vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRnd biasc gnd vss sky130_fd_pr__res_high_po w=0.35 l=107
-XRne vdd gne vss sky130_fd_pr__res_high_po w=0.35 l=107
+XCna tn gatena sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCnb tn gatenb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCnc tn gatenc sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCnd tn gatend sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCne tn gatene sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XVna gatena vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVnb gatenb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVnc gatenc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVnd gatend vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XVne gatene vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XRna vbvar gatena vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRnb tapb gatenb vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRnc tapc gatenc vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRnd tapd gatend vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRne biase gatene vss sky130_fd_pr__res_high_po w=0.35 l=21.4
 
 .ends varactor_pair

@@ -38,8 +38,8 @@ XMbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58
 XMcoff vbc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VARACTOR BIAS
-* 10 uA into the string inside the varactor pair
-XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; half the reference
+* 60 uA into the varactor pair's diode stack and string
+XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; three times the reference
 
 * WIRE ESTIMATES
 Cwvbn vbn vss 20f

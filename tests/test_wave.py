@@ -18,6 +18,7 @@ from vcomeas.wave import (
     envelope,
     freq_settle,
     frequency,
+    frequency_drift,
     frequency_ratio,
     read_wrdata,
     settled_amplitude,
@@ -215,6 +216,20 @@ def test_frequency_ratio():
     slow = square(t, rises[::2], rises[1::2])
     assert frequency_ratio(t, fast, slow, start=2e-9) == pytest.approx(2.0, rel=EXACT)
     assert frequency_ratio(t, slow, fast, start=2e-9) == pytest.approx(0.5, rel=EXACT)
+
+
+def test_frequency_drift():
+    t = uneven_time(80e-9)
+    rises = np.concatenate((1e-9 + PERIOD * np.arange(12), 1e-9 + PERIOD * 11.5 + PERIOD * 1.01 * np.arange(1, 28)))
+    v = square(t, rises, rises + 0.5 * PERIOD)
+    step_at = rises[12]
+    # spans wholly before and after the step: no drift, then the 1% period step as a falling frequency
+    assert frequency_drift(t, v, step_at - 0.1e-9, 10e-9, 0.9) == pytest.approx(0.0, abs=1e-6)
+    assert frequency_drift(t, v, step_at + 10e-9, 10e-9, 0.9) == pytest.approx(-1.0, rel=0.02)
+    assert frequency_drift(t, VDD - v, step_at + 10e-9, 10e-9, 0.9) == pytest.approx(-1.0, rel=0.02)
+    assert frequency_drift(t, v, 75e-9, 10e-9, 0.9) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(MeasureError, match="rising crossing"):
+        frequency_drift(t, v, 30e-9, 3e-9, 0.9)
 
 
 def test_average():

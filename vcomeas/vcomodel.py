@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wave import MeasureError, column, envelope, frequency, read_wrdata
+from .wave import MeasureError, column, envelope, frequency, frequency_drift, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -21,6 +21,7 @@ RUN_LEVELS = sorted(FIT_LEVELS + [CHECK_LEVEL])
 FIRST_NS = 80.0
 LEVEL_NS = 45.0
 WINDOW_NS = 15.0
+DRIFT_NS = 10.0
 
 # settings the kit's models need in ngspice, as signoff gives its own decks
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
@@ -234,16 +235,18 @@ def idle_cpus():
 
 
 def band_points(data):
-    """Frequency at every run level and the tank's mean differential amplitude over the fit levels."""
+    """Frequency and drift (percent over the last DRIFT_NS) at every run level, and the tank's
+    mean differential amplitude over the fit levels."""
     t = data["time"]
     tank = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
-    freqs, amps = {}, []
+    freqs, drifts, amps = {}, {}, []
     for index, level in enumerate(RUN_LEVELS):
         start, stop = level_window(index)
         freqs[level] = frequency(t, tank, 0.0, start, stop)
+        drifts[level] = frequency_drift(t, tank, stop, DRIFT_NS * 1e-9, 0.0)
         if level in FIT_LEVELS:
             amps.append(float(np.mean(envelope(t, tank, start, stop)[1])))
-    return freqs, float(np.mean(amps))
+    return freqs, drifts, float(np.mean(amps))
 
 
 def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout_s=3600):
@@ -266,9 +269,10 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
                 time.sleep(2.0)
             for code in [code for code, run in running.items() if run["process"].poll() is not None]:
                 finish_ngspice(running.pop(code), timeout_s)
-                freqs, amp = band_points(read_wrdata(Path(workdir) / f"band_{code}.txt"))
+                freqs, drifts, amp = band_points(read_wrdata(Path(workdir) / f"band_{code}.txt"))
                 points[code] = {"levels": FIT_LEVELS, "freqs_hz": [freqs[v] for v in FIT_LEVELS],
-                                "amp_v": amp, "check_hz": freqs[CHECK_LEVEL]}
+                                "amp_v": amp, "check_hz": freqs[CHECK_LEVEL],
+                                "drift_pct": [drifts[v] for v in RUN_LEVELS]}
             overdue = [code for code, run in running.items() if time.monotonic() - run["started"] > timeout_s]
             if overdue:
                 raise MeasureError(f"ngspice band_{overdue[0]} took over {timeout_s:g} s")
@@ -283,6 +287,8 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
         freqs[CHECK_LEVEL] = points[code]["check_hz"]
         report(f"band {code}: " + " ".join(f"{freqs[v] / 1e6:.2f}" for v in RUN_LEVELS)
                + f" MHz at {' '.join(f'{v:g}' for v in RUN_LEVELS)} V, amplitude {points[code]['amp_v']:.3f} V")
+        report(f"band {code} drift over the last {DRIFT_NS:g} ns of each level: "
+               + " ".join(f"{d:+.3f}" for d in points[code]["drift_pct"]) + " %")
     return points
 
 
@@ -320,6 +326,7 @@ def fit_corner(workdir, report=print, in_band_order=False):
                     netlist_kind(netlist), os.environ["SIGNOFF_CORNER"])
     for band in fit["bands"]:
         band["check_hz"] = points[band["code"]]["check_hz"]
+        band["drift_pct"] = points[band["code"]]["drift_pct"]
     return fit
 
 

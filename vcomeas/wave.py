@@ -225,6 +225,13 @@ def frequency_ratio(t, v_fast, v_slow, start=None, stop=None, level=None):
     return frequency(t, v_fast, level, start, stop) / frequency(t, v_slow, level, start, stop)
 
 
+def frequency_drift(t, v, end, span, level=None):
+    """Frequency over the span that ends at `end` against the span before it, in percent of the later."""
+    late = frequency(t, v, level, end - span, end)
+    early = frequency(t, v, level, end - 2 * span, end - span)
+    return 100.0 * (late - early) / late
+
+
 def edge_ratio(t, v_fast, v_slow, level, start=None, stop=None):
     """Rising edges of v_fast per rising edge of v_slow in the window, as a counter would give.
 
