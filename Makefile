@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 RUN := PATH=$(CURDIR)/$(BIN):$$PATH
 
-.PHONY: all venv tables test model sim layout layout-plot flow check signoff pending crossings model-sweep calibration-sweep datasheet-runs plots clean
+.PHONY: all venv tables test model sim layout layout-plot flow check signoff pending crossings static static-note model-sweep calibration-sweep datasheet-runs plots clean
 
 all: check
 
@@ -69,6 +69,25 @@ crossings: venv
 	$(RUN) signoff sim sweeps/crossings.toml tuning startup \
 	  --corner ss_cold_1v62_rc_low,ss_cold_1v98_rc_low,ss_cold_1v98_rc_high,ff_hot_1v62_rc_low,ff_hot_1v98_rc_high \
 	  --out build/crossings
+
+# ONCE-ONLY STATIC TUNING RUN
+# Bands 0, 4 and 7, each fine level from its own operating point on the extracted core; not part
+# of CI. static-note compares a tuning and a model bench run when their --out folders are given,
+# for example STATIC_TUNING=build/sweeps/corners STATIC_MODEL=build/sweeps/corners.
+STATIC_SIM := signoff sim sweeps/static.toml static --corner tt,ss_cold,ff_hot -j 3 --out build/static
+STATIC_COMPARE := $(if $(STATIC_TUNING),--tuning $(STATIC_TUNING)) $(if $(STATIC_MODEL),--model $(STATIC_MODEL))
+
+STATIC_NOTE := python scripts/static_table.py build/static --command "$(STATIC_SIM)" $(STATIC_COMPARE)
+STATIC_PLOT := python scripts/static_plot.py build/static
+
+static: venv layout
+	$(RUN) $(STATIC_SIM)
+	$(RUN) $(STATIC_NOTE)
+	$(RUN) $(STATIC_PLOT)
+
+static-note: venv
+	$(RUN) $(STATIC_NOTE)
+	$(RUN) $(STATIC_PLOT)
 
 # DATASHEET RUNS, LONG SWEEPS AND PLOTS
 # Not part of CI. Results are written into doc/ and doc/plots/, misses included.

@@ -306,6 +306,51 @@ def t90(t, v, t_enable, span=100e-9, tolerance=0.02):
     return crossing - t_enable
 
 
+# SETTLING
+
+
+def frequency_drift(t, v, level=None, span=200e-9, per=10e-9):
+    """Change of frequency over `per` in percent, from the least-squares line through the
+    cycle-by-cycle frequencies over the last span of the record.
+
+    A fit over many periods is used because single periods of a transient carry the time
+    step's jitter, which hides a slow drift when two short windows are compared.
+    """
+    t, v = _pair(t, v)
+    if not (span > 0 and per > 0):
+        raise MeasureError(f"drift span {span} s and interval {per} s must be positive")
+    cycles = _cycles(t, v, level, t[-1] - span, None, minimum=4)
+    periods = np.diff(cycles.rises)
+    t_mid = 0.5 * (cycles.rises[1:] + cycles.rises[:-1])
+    slope, mean = np.polyfit(t_mid - t_mid.mean(), 1.0 / periods, 1)
+    return 100.0 * slope * per / mean
+
+
+@dataclass
+class SettledPoint:
+    frequency_hz: float  # over the last window
+    drift_pct: float  # per 10 ns, from the fit over the drift span
+    amplitude: float  # mean envelope over the drift span
+
+
+def settled_frequency(t, v, level=None, window_s=50e-9, span=200e-9, drift_limit_pct=0.002,
+                      envelope_tolerance=0.01):
+    """Frequency over the last window_s of a record whose envelope and frequency have settled.
+
+    Raises NotSettled when the envelope moves by more than envelope_tolerance over the last
+    span, or the frequency drifts by more than drift_limit_pct per 10 ns there.
+    """
+    t, v = _pair(t, v)
+    t_mid, amplitude = envelope(t, v, start=t[-1] - span)
+    mean = settled_amplitude(t_mid, amplitude, t[-1], span, envelope_tolerance)
+    drift = frequency_drift(t, v, level, span)
+    if not abs(drift) <= drift_limit_pct:
+        raise NotSettled(
+            f"the frequency drifts by {drift:+.4f}% per 10 ns over the last {span * 1e9:g} ns, "
+            f"more than {drift_limit_pct:g}%")
+    return SettledPoint(frequency(t, v, level, t[-1] - window_s), drift, mean)
+
+
 # SWING
 
 

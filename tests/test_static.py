@@ -1,0 +1,152 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vcomeas.wave import MeasureError, NotSettled, frequency_drift, settled_frequency
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import static_table  # noqa: E402
+
+F_OSC = 433.0e6
+RECORD = 600e-9
+
+
+def uneven_time(stop, step=4e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def chirp(t, drift_pct_per_10ns=0.0, amplitude=None):
+    """Sine whose frequency moves by the given percent every 10 ns."""
+    rate = drift_pct_per_10ns / 100 / 10e-9
+    phase = 2 * math.pi * F_OSC * (t + rate * t ** 2 / 2)
+    return (0.6 if amplitude is None else amplitude) * np.sin(phase)
+
+
+# DRIFT
+
+
+@pytest.mark.parametrize("drift", [0.01, -0.01, 0.002])
+def test_drift_of_a_chirp(drift):
+    t = uneven_time(RECORD)
+    assert frequency_drift(t, chirp(t, drift), 0.0) == pytest.approx(drift, rel=0.02)
+
+
+def test_drift_of_a_steady_sine():
+    t = uneven_time(RECORD)
+    assert abs(frequency_drift(t, chirp(t), 0.0)) < 1e-6
+
+
+def test_drift_needs_periods():
+    t = uneven_time(5e-9)
+    with pytest.raises(MeasureError, match="rising crossing"):
+        frequency_drift(t, chirp(t), 0.0)
+    with pytest.raises(MeasureError, match="positive"):
+        frequency_drift(t, chirp(t), 0.0, span=0.0)
+
+
+# SETTLED POINT
+
+
+def test_settled_point():
+    t = uneven_time(RECORD)
+    point = settled_frequency(t, chirp(t), 0.0)
+    assert point.frequency_hz == pytest.approx(F_OSC, rel=1e-5)
+    assert point.amplitude == pytest.approx(0.6, rel=1e-3)
+    assert abs(point.drift_pct) < 1e-6
+
+
+def test_settled_point_refuses_a_drift():
+    t = uneven_time(RECORD)
+    with pytest.raises(NotSettled, match="drifts by -0.00"):
+        settled_frequency(t, chirp(t, -0.004), 0.0)
+
+
+def test_settled_point_refuses_a_growing_envelope():
+    t = uneven_time(RECORD)
+    growth = 0.6 * (1 + 0.03 * np.clip((t - 400e-9) / 200e-9, 0, 1))
+    with pytest.raises(NotSettled, match="moves by"):
+        settled_frequency(t, chirp(t, amplitude=growth), 0.0)
+
+
+def test_settled_point_refuses_garbled_input():
+    t = uneven_time(RECORD)
+    v = chirp(t)
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        settled_frequency(t, v, 0.0)
+    with pytest.raises(MeasureError, match="shape"):
+        settled_frequency(t, v[:-1], 0.0)
+    with pytest.raises(MeasureError, match="rising crossing"):
+        settled_frequency(t, np.zeros_like(t) + 0.1, 0.0)
+
+
+# NOTE FROM RUN FOLDERS
+
+
+def write_run(folder, corner, drop=None):
+    points = {str(code): {level: {"f_mhz": 400.0 + 10 * code + 40 * float(level), "drift_pct": 1e-4,
+                                  "amplitude_v": 0.4, "record_ns": 600.0}
+                          for level in static_table.LEVELS} for code in static_table.CODES}
+    if drop:
+        del points[drop[0]][drop[1]]
+    record = {"corner": corner, "netlist": "extracted core", "revision": "0" * 40, "uncommitted": False,
+              "window_ns": 50.0, "drift_span_ns": 200.0, "drift_limit_pct": 0.002,
+              "envelope_tolerance": 0.01, "points": points}
+    path = Path(folder) / "spec" / "static" / corner
+    path.mkdir(parents=True)
+    (path / "static.json").write_text(json.dumps(record))
+
+
+def test_note_gains(tmp_path):
+    write_run(tmp_path, "tt")
+    runs = static_table.load_static(tmp_path)
+    assert static_table.centre_gain(runs["tt"], 4) == pytest.approx(40.0)
+    assert [gain for _, gain in static_table.local_gains(runs["tt"], 7)] == pytest.approx([40.0] * 4)
+    text = static_table.note(runs, str(tmp_path), "make static", None, None)
+    assert "| tt | 4 | 40.00 | 40.00 | 40.00 | 40.00 | 40.00 |" in text
+    assert "were not compared" in text
+
+
+def test_note_refuses_a_missing_point(tmp_path):
+    write_run(tmp_path, "tt", drop=("4", "0.9"))
+    with pytest.raises(static_table.TableError, match="band 4 at 0.9 V"):
+        static_table.load_static(tmp_path)
+
+
+def test_note_refuses_a_missing_bench_corner(tmp_path):
+    write_run(tmp_path / "static", "ss_cold")
+    runs = static_table.load_static(tmp_path / "static")
+    with pytest.raises(static_table.TableError, match="no tuning run at ss_cold"):
+        static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
+
+
+def test_note_compares_the_benches(tmp_path):
+    write_run(tmp_path / "static", "tt")
+    tuning = tmp_path / "tuning" / "spec" / "tuning" / "tt"
+    tuning.mkdir(parents=True)
+    gains = [40.0, 0, 0, 0, 41.6, 0, 0, 38.0]
+    (tuning / "run.log").write_text("".join(f"kvco_mhz_per_v = {gain}\nidd_ma = 2.5\n" for gain in gains))
+    model = tmp_path / "model" / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    bands = [{"code": code, "check_hz": (436.0 + 10 * code) * 1e6 * (1.002 if code == 7 else 1.0)}
+             for code in range(8)]
+    (model / "model_fit.json").write_text(json.dumps({"netlist": "extracted core", "bands": bands}))
+    runs = static_table.load_static(tmp_path / "static")
+    text = static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), str(tmp_path / "model"))
+    assert "| tt | 0 | 40.00 | 40.00 | +0.00 | within |" in text
+    assert "| tt | 4 | 40.00 | 41.60 | +4.00 | outside |" in text
+    assert "| tt | 7 | 40.00 | 38.00 | -5.00 | outside |" in text
+    assert "| tt | 4 | 476.000 | 476.000 | +0.000 | within |" in text
+    assert "| tt | 7 | 506.000 | 507.012 | +0.200 | outside |" in text
+
+    (tuning / "run.log").write_text("kvco_mhz_per_v = 40.0\n")
+    with pytest.raises(static_table.TableError, match="1 kvco_mhz_per_v"):
+        static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
