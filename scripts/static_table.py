@@ -137,6 +137,11 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def words(items):
+    items = [str(item) for item in items]
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
 def verdict(value, budget):
     return "within" if abs(value) <= budget else "outside"
 
@@ -195,13 +200,13 @@ def note(runs, static_folder, command, tuning, model):
     largest = max(drifts)
 
     lines = ["# Static tuning run", "",
-             f"Bands {', '.join(map(str, CODES))} were run at vfine {', '.join(LEVELS)} V on the extracted core "
+             f"Bands {words(CODES)} were run at vfine {words(LEVELS)} V on the extracted core "
              "(vco_core from its layout with extracted capacitance, the other blocks from their schematics). "
              "Each level starts from its own operating point. vfine is held at that DC value, the operating "
              "point is solved with the transient fallback off, and a transient of "
              f"{records} ns follows from that point with the tuning bench's 1 ns, 20 uA differential kick "
-             "across the tank. Every level therefore sees the varactor bias network at its settled value, "
-             "unlike the stepped benches.", "",
+             "across the tank. Every level therefore sees the varactor bias network at its settled value. "
+             "The tuning and model benches step vfine through one record, so they are held to this run.", "",
              f"The frequency is read from v(xdut.tp) - v(xdut.tn) over the last {settings['window_ns']:g} ns. "
              "The drift is the slope of a least-squares line through the cycle-by-cycle frequencies over the "
              f"last {settings['drift_span_ns']:g} ns, given as the change over 10 ns in percent. A fit is used "
@@ -212,7 +217,7 @@ def note(runs, static_folder, command, tuning, model):
              "## Run", "",
              f"- Command: `{command}`",
              f"- Tree: {revision}" + (" with uncommitted changes" if uncommitted else ""),
-             f"- Corners: {', '.join(corners)}",
+             f"- Corners: {words(corners)}",
              f"- Run folders: {static_folder}/spec/static/CORNER", "",
              "## Frequency", "",
              "Frequencies are in MHz.", ""]
