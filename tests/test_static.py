@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vcomeas.wave import MeasureError, NotSettled, frequency_drift, settled_frequency
+from vcomeas.wave import MeasureError, NotSettled, frequency_slope, settled_frequency
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
@@ -36,20 +36,20 @@ def chirp(t, drift_pct_per_10ns=0.0, amplitude=None):
 @pytest.mark.parametrize("drift", [0.01, -0.01, 0.002])
 def test_drift_of_a_chirp(drift):
     t = uneven_time(RECORD)
-    assert frequency_drift(t, chirp(t, drift), 0.0) == pytest.approx(drift, rel=0.02)
+    assert frequency_slope(t, chirp(t, drift), 0.0) == pytest.approx(drift, rel=0.02)
 
 
 def test_drift_of_a_steady_sine():
     t = uneven_time(RECORD)
-    assert abs(frequency_drift(t, chirp(t), 0.0)) < 1e-6
+    assert abs(frequency_slope(t, chirp(t), 0.0)) < 1e-6
 
 
 def test_drift_needs_periods():
     t = uneven_time(5e-9)
     with pytest.raises(MeasureError, match="rising crossing"):
-        frequency_drift(t, chirp(t), 0.0)
+        frequency_slope(t, chirp(t), 0.0)
     with pytest.raises(MeasureError, match="positive"):
-        frequency_drift(t, chirp(t), 0.0, span=0.0)
+        frequency_slope(t, chirp(t), 0.0, span=0.0)
 
 
 # SETTLED POINT

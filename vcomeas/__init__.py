@@ -12,6 +12,7 @@ from .wave import (
     frequency,
     frequency_drift,
     frequency_ratio,
+    frequency_slope,
     read_wrdata,
     settled_amplitude,
     settled_frequency,

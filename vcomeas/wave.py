@@ -316,7 +316,7 @@ def t90(t, v, t_enable, span=100e-9, tolerance=0.02):
 # SETTLING
 
 
-def frequency_drift(t, v, level=None, span=200e-9, per=10e-9):
+def frequency_slope(t, v, level=None, span=200e-9, per=10e-9):
     """Change of frequency over `per` in percent, from the least-squares line through the
     cycle-by-cycle frequencies over the last span of the record.
 
@@ -350,7 +350,7 @@ def settled_frequency(t, v, level=None, window_s=50e-9, span=200e-9, drift_limit
     t, v = _pair(t, v)
     t_mid, amplitude = envelope(t, v, start=t[-1] - span)
     mean = settled_amplitude(t_mid, amplitude, t[-1], span, envelope_tolerance)
-    drift = frequency_drift(t, v, level, span)
+    drift = frequency_slope(t, v, level, span)
     if not abs(drift) <= drift_limit_pct:
         raise NotSettled(
             f"the frequency drifts by {drift:+.4f}% per 10 ns over the last {span * 1e9:g} ns, "
