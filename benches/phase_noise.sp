@@ -1,4 +1,4 @@
-* phase_noise: Leeson estimate at band 4, vfine 0.9 V, from .ac tank Q and .noise of the IP
+* phase_noise: Leeson estimate at band 4, vfine 0.9 V, from .ac tank Q and .noise of the IP, plus the varactor taps' FM noise
 .include spice/vco.spice
 .include benches/fixture.spice
 .include benches/replicas.spice
@@ -19,6 +19,45 @@ Rf vfs vfine 1k
 * Iprobe is the .ac and .noise input across the tank; the kick starts the amplitude run
 Iprobe xdut.tp xdut.tn dc 0 ac 1
 Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
+
+* VARACTOR SECTION REPLICAS
+* The extracted core's section capacitances can't be read by name, so each tp section is copied
+* here (MIM, varactor and gate resistor) at the IP's own DC voltages of tp, its gate node and vfine.
+* The copies go through a 1e6 s filter, which keeps the probe's ac and the tank swing off the
+* replicas, and each replica is excited alone by its own source, whose current gives its admittance.
+.subckt dc_copy in out
+Esense raw 0 in 0 1
+Rhold raw held 1meg
+Chold held 0 1
+Edrive out 0 held 0 1
+.ends dc_copy
+Xcopytp xdut.tp reptp dc_copy
+Xcopyvf vfine repvf dc_copy
+Xcopya xdut.xcore.xvar_gatepa repbiasa dc_copy
+Xcopyb xdut.xcore.xvar_gatepb repbiasb dc_copy
+Xcopyc xdut.xcore.xvar_gatepc repbiasc dc_copy
+Xcopyd xdut.xcore.xvar_gatepd repbiasd dc_copy
+Xcopye xdut.xcore.xvar_gatepe repbiase dc_copy
+Vrepa repmima reptp dc 0 ac 1
+Vrepb repmimb reptp dc 0 ac 1
+Vrepc repmimc reptp dc 0 ac 1
+Vrepd repmimd reptp dc 0 ac 1
+Vrepe repmime reptp dc 0 ac 1
+XrepCa repmima repgatea sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XrepCb repmimb repgateb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XrepCc repmimc repgatec sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XrepCd repmimd repgated sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XrepCe repmime repgatee sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XrepVa repgatea repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XrepVb repgateb repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XrepVc repgatec repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XrepVd repgated repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XrepVe repgatee repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
+XrepRa repbiasa repgatea 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
+XrepRb repbiasb repgateb 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
+XrepRc repbiasc repgatec 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
+XrepRd repbiasd repgated 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
+XrepRe repbiase repgatee 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
 
 
 .control
@@ -44,6 +83,17 @@ ac dec 200 100meg 2g
 let zr = real(v(xdut.tn) - v(xdut.tp))
 let zi = imag(v(xdut.tn) - v(xdut.tp))
 wrdata pn_ac.txt zr zi
+foreach k a b c d e
+  let rep_yr = real(-i(vrep{$k}))
+  let rep_yi = imag(-i(vrep{$k}))
+  let rep_gr = real(v(repgate{$k}))
+  let rep_gi = imag(v(repgate{$k}))
+  let tp_gr = real(v(xdut.xcore.xvar_gatep{$k}) / v(xdut.tp))
+  let tp_gi = imag(v(xdut.xcore.xvar_gatep{$k}) / v(xdut.tp))
+  let tn_gr = real(v(xdut.xcore.xvar_gaten{$k}) / v(xdut.tn))
+  let tn_gi = imag(v(xdut.xcore.xvar_gaten{$k}) / v(xdut.tn))
+  wrdata pn_rep_{$k}.txt rep_yr rep_yi rep_gr rep_gi tp_gr tp_gi tn_gr tn_gi
+end
 setplot previous
 wrdata pn_acop.txt all
 
@@ -57,15 +107,52 @@ wrdata pn_acop.txt all
 * the first one.
 option gmin=1e-10
 noise v(xdut.tn, xdut.tp) Iprobe dec 200 100meg 2g 1
-option gmin=1e-12
 setplot previous
 wrdata pn_noise.txt all
 setplot previous
 wrdata pn_noiseop.txt all
 destroy all
 
+* GATE NOISE
+* The taps' FM term is each gate's noise at 1 MHz (its tap's and its own resistor's) times its
+* section's share of the fine gain, summed in amplitude over all ten gates because they share one driver.
+foreach gate pa pb pc pd pe na nb nc nd ne
+  noise v(xdut.xcore.xvar_gate{$gate}) Iprobe dec 20 0.5meg 2meg
+  setplot previous
+  wrdata pn_gate_{$gate}.txt onoise_spectrum
+  setplot previous
+  wrdata pn_gateop_{$gate}.txt all
+  destroy all
+end
+option gmin=1e-12
+
+* FINE STEP
+* A second point 20 mV up the fine line gives the small-signal fine gain and each replica's step
+alter vf dc = 0.92
+op
+wrdata pn_opall_step.txt all
+ac dec 200 100meg 2g
+let zr = real(v(xdut.tn) - v(xdut.tp))
+let zi = imag(v(xdut.tn) - v(xdut.tp))
+wrdata pn_ac_step.txt zr zi
+foreach k a b c d e
+  let rep_yr = real(-i(vrep{$k}))
+  let rep_yi = imag(-i(vrep{$k}))
+  let rep_gr = real(v(repgate{$k}))
+  let rep_gi = imag(v(repgate{$k}))
+  let tp_gr = real(v(xdut.xcore.xvar_gatep{$k}) / v(xdut.tp))
+  let tp_gi = imag(v(xdut.xcore.xvar_gatep{$k}) / v(xdut.tp))
+  let tn_gr = real(v(xdut.xcore.xvar_gaten{$k}) / v(xdut.tn))
+  let tn_gi = imag(v(xdut.xcore.xvar_gaten{$k}) / v(xdut.tn))
+  wrdata pn_rep_step_{$k}.txt rep_yr rep_yi rep_gr rep_gi tp_gr tp_gi tn_gr tn_gi
+end
+setplot previous
+wrdata pn_acop_step.txt all
+destroy all
+alter vf dc = 0.9
+
 * AMPLITUDE
-* replicas grounded for the transient, as in the tuning bench
+* pair and tail replicas grounded for the transient, as in the tuning bench; the section replicas draw no current
 optran 0 1 1 100n 10u 0
 alter erepd gain = 0
 alter ereps gain = 0

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from vcomeas import bias, tank
+from vcomeas import bias, fm, tank
 from vcomeas import tuning as tune
 from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
                           envelope, freq_settle, frequency, frequency_drift, frequency_ratio,
@@ -255,6 +255,9 @@ BOLTZMANN = 1.380649e-23
 PHASE_NOISE_CODE = 4
 # the kit's res_high_po is a head and a body resistor inside its subcircuit
 POLY_PART = re.compile(r"^onoise_r\.xdut\..*\.(rhead|rbody)$", re.IGNORECASE)
+OFFSET_HZ = 1e6
+SECTIONS = "abcde"
+GATE = "xdut.xcore.xvar_gate{side}{section}"
 
 
 def phase_noise():
@@ -264,6 +267,8 @@ def phase_noise():
     current noise from .noise of the whole IP across the tank, and the amplitude and
     frequency from a short transient. The poly resistors' share of the noise at f0 is taken
     from the noise run's per-device parts, and the estimate is printed with and without it.
+    The varactor taps' low-frequency noise moves the frequency, which a noise run at f0 misses,
+    so that FM term is added as a power to the Leeson figure.
     """
     point = bias.read_operating_point(RUN / "pn_op.txt", voltages_only=False)
     gm = pair_gm(point, f"band {PHASE_NOISE_CODE}")
@@ -294,8 +299,12 @@ def phase_noise():
     current_no_poly = current * tank.without_parts(total, poly) / total
     print(f"{len(poly) // 2} poly resistors counted in the noise run")
 
-    figure("pn_1mhz_dbc_hz", tank.leeson_dbc(current, conductance, amplitude, f0, q, 1e6))
-    figure("pn_1mhz_no_poly_dbc_hz", tank.leeson_dbc(current_no_poly, conductance, amplitude, f0, q, 1e6))
+    leeson = tank.leeson_dbc(current, conductance, amplitude, f0, q, OFFSET_HZ)
+    taps = tap_fm_noise(f0)
+    figure("pn_1mhz_dbc_hz", fm.power_sum_dbc([leeson, taps]))
+    figure("pn_1mhz_leeson_dbc_hz", leeson)
+    figure("pn_taps_1mhz_dbc_hz", taps)
+    figure("pn_1mhz_no_poly_dbc_hz", tank.leeson_dbc(current_no_poly, conductance, amplitude, f0, q, OFFSET_HZ))
     figure("poly_noise_pct", 100 * (1 - (current_no_poly / current) ** 2))
     figure("tank_q", q)
     figure("tank_r_diff_kohm", 1e-3 / conductance)
@@ -303,6 +312,89 @@ def phase_noise():
     figure("noise_factor", current ** 2 / conductance / (4 * BOLTZMANN * (273.15 + TEMP)))
     figure("amplitude_diff_mv", amplitude * 1e3)
     figure("f0_mhz", f0 / 1e6)
+
+
+def held_alike(point, pairs, what):
+    """Every pair of nodes within the shift limit at one operating point."""
+    for first, second in pairs:
+        missing = [name for name in (first, second) if name not in point]
+        if missing:
+            raise MeasureError(f"{what}: the operating point lacks {', '.join(missing)}")
+        if abs(point[first] - point[second]) > OP_SHIFT_LIMIT_V:
+            raise MeasureError(f"{what}: {first} at {point[first]:.6g} V and {second} at {point[second]:.6g} V")
+
+
+def gate_noise(gate):
+    """Gate node noise at the offset, from that gate's own noise run."""
+    converged("pn_opall.txt", f"pn_gateop_{gate}.txt", f"gate {gate} .noise")
+    noise = read_wrdata(RUN / f"pn_gate_{gate}.txt", scale="frequency")
+    freq = noise["frequency"]
+    if not freq[0] <= OFFSET_HZ <= freq[-1]:
+        raise MeasureError(f"gate {gate}: the noise run does not span {OFFSET_HZ:.4g} Hz")
+    density = column(noise, "onoise_spectrum")
+    if not np.all(density > 0):
+        raise MeasureError(f"gate {gate}: the noise density is not positive")
+    return float(np.exp(np.interp(np.log(OFFSET_HZ), np.log(freq), np.log(density))))
+
+
+def tap_fm_noise(f_near):
+    """Phase noise at the offset from every varactor gate's noise times its section's gain.
+
+    The fine gain comes from the tank's zero-reactance shift over a 20 mV step of vfine, and is
+    split among the sections by their capacitance steps, read on tp-side replicas and carried
+    onto each IP gate by that gate's own gate-to-tank ratio. The tn sections use the tp
+    replicas, so both tank nodes and all gates must sit at the same DC voltages as their tp
+    counterparts.
+    """
+    converged("pn_opall_step.txt", "pn_acop_step.txt", "fine step .ac")
+    points = [bias.read_operating_point(RUN / name) for name in ("pn_opall.txt", "pn_opall_step.txt")]
+    for point in points:
+        held_alike(point, [("xdut.tn", "xdut.tp"), ("reptp", "xdut.tp"), ("repvf", "vfine")]
+                   + [(GATE.format(side="n", section=k), GATE.format(side="p", section=k)) for k in SECTIONS]
+                   + [(f"repgate{k}", GATE.format(side="p", section=k)) for k in SECTIONS],
+                   "replicas and tank sides")
+
+    traces = [read_wrdata(RUN / name, scale="frequency") for name in ("pn_ac.txt", "pn_ac_step.txt")]
+    freq = traces[0]["frequency"]
+    if not np.array_equal(freq, traces[1]["frequency"]):
+        raise MeasureError("the two .ac runs are not on the same frequencies")
+    impedances = [column(trace, "zr") + 1j * column(trace, "zi") for trace in traces]
+    f_low, f_high = (tank.zero_reactance(freq, impedance, f_near)[0] for impedance in impedances)
+    fine_low, fine_high = (point["vfine"] for point in points)
+    omega = 2 * np.pi * f_low
+    tank_step = fm.value_at(freq, 1 / impedances[1] - 1 / impedances[0], f_low).imag / omega
+
+    steps, gate_well, names = [], [], []
+    replica_sum = 0.0
+    for k in SECTIONS:
+        low, high = (read_wrdata(RUN / name, scale="frequency") for name in (f"pn_rep_{k}.txt", f"pn_rep_step_{k}.txt"))
+        for data in (low, high):
+            if not np.array_equal(data["frequency"], freq):
+                raise MeasureError(f"section {k}: the replica trace is not on the tank's frequencies")
+
+        def at_f0(data, name):
+            return fm.value_at(freq, column(data, f"{name}r") + 1j * column(data, f"{name}i"), f_low)
+
+        replica = [at_f0(data, "rep_y") for data in (low, high)]
+        replica_ratios = [at_f0(data, "rep_g") for data in (low, high)]
+        if not replica[0].imag > 0:
+            raise MeasureError(f"section {k}: the replica's capacitance is {replica[0].imag / omega:.4g} F")
+        replica_sum += 2 * (replica[1] - replica[0]).imag / omega / 4
+        for side in ("p", "n"):
+            ip_ratios = [at_f0(data, f"t{side}_g") for data in (low, high)]
+            steps.append(fm.embedded_step(*replica, replica_ratios, ip_ratios).imag / omega)
+            gate = GATE.format(side=side, section=k)
+            gate_well.append((points[1][gate] - fine_high) - (points[0][gate] - fine_low))
+            names.append(f"{side}{k}")
+
+    gains, split = fm.split_fine_gain(f_high - f_low, tank_step, steps, gate_well)
+    noise = [gate_noise(name) for name in names]
+    for name, gain, density in zip(names, gains, noise):
+        print(f"gate {name}: {gain / 1e6:.4g} MHz/V, {density * 1e9:.4g} nV/rtHz, {abs(gain) * density:.4g} Hz/rtHz")
+    figure("fine_gain_mhz_per_v", (f_high - f_low) / (fine_high - fine_low) / 1e6)
+    figure("split_sum_pct", 100 * split, 6)
+    print(f"replicas alone, without the IP's gate ratios, add up to {100 * replica_sum / tank_step:.4g}%")
+    return fm.tap_noise_dbc(gains, noise, OFFSET_HZ)
 
 
 # CORE MARGIN
