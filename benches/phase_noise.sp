@@ -53,11 +53,11 @@ XrepVb repgateb repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XrepVc repgatec repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XrepVd repgated repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XrepVe repgatee repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XrepRa repbiasa repgatea 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
-XrepRb repbiasb repgateb 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
-XrepRc repbiasc repgatec 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
-XrepRd repbiasd repgated 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
-XrepRe repbiase repgatee 0 sky130_fd_pr__res_high_po w=0.35 l=21.4
+XrepRa repbiasa repgatea 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
+XrepRb repbiasb repgateb 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
+XrepRc repbiasc repgatec 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
+XrepRd repbiasd repgated 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
+XrepRe repbiase repgatee 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
 
 
 .control

@@ -12,7 +12,7 @@ import numpy as np
 from vcomeas import bias, fm, tank
 from vcomeas import tuning as tune
 from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
-                          envelope, freq_settle, frequency, frequency_drift, frequency_ratio,
+                          envelope, freq_settle, frequency, frequency_ratio, frequency_slope,
                           read_wrdata, swing_pct, t90, window)
 
 
@@ -31,6 +31,7 @@ FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
 LEVEL_NS = 45.0
 SETTLE_NS = 35.0
 DRIFT_SPAN_S = 10e-9
+DRIFT_FIT_S = 20e-9
 
 
 def figure(name, value, digits=4):
@@ -142,7 +143,7 @@ def tuning():
         for index, level in enumerate(FINE_LEVELS):
             start, stop = level_window(index)
             freqs.append(frequency(t, tp - tn, 0.0, start, stop) / 1e6)
-            drifts.append(frequency_drift(t, tp - tn, stop, DRIFT_SPAN_S, 0.0))
+            drifts.append(frequency_slope(t, tp - tn, 0.0, DRIFT_FIT_S, DRIFT_SPAN_S, stop))
             if level in (FINE_LEVELS[0], FINE_LEVELS[-1]):
                 duties += [duty_cycle(t, out, VDD / 2, start, stop) for out in (outp, outn)]
         sweep_start = level_window(0)[0]

@@ -33,9 +33,9 @@ SIZES = {
     "Tn": dict(w=1, l=0.15, nf=1), "Tp": dict(w=1, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
     **{f"C{side}{section}": dict(w=5.5, l=5.5) for side in "pn" for section in "abcde"},
     **{f"V{side}{section}": dict(w=20, l=0.5) for side in "pn" for section in "abcde"},
-    **{f"R{side}{section}": dict(l=21.4) for side in "pn" for section in "abcde"},
-    "Rs1": dict(l=7.4), "Rs2": dict(l=7.4), "Rs3": dict(l=7.4), "Rs4": dict(l=7.4),
-    "Rs5": dict(l=14.8), "Mv1": dict(w=40, l=0.5, nf=4), "Mv2": dict(w=40, l=1, nf=4),
+    **{f"R{side}{section}": dict(l=16.5) for side in "pn" for section in "abcde"},
+    "Rs1": dict(l=5.5), "Rs2": dict(l=5.5), "Rs3": dict(l=5.5), "Rs4": dict(l=5.5),
+    "Rs5": dict(l=11), "Mv1": dict(w=40, l=0.5, nf=4), "Mv2": dict(w=40, l=1, nf=4),
 }
 
 # CONNECTIONS

@@ -1,18 +1,18 @@
 .subckt varactor_pair vdd vss vbvar vfine park tp tn
 
 * GATE BIAS TAPS
-* The taps hang on a stack of two diodes, XMv1 over XMv2, fed with about 60 uA from the bias
+* The taps hang on a stack of two diodes, XMv1 over XMv2, fed with about 70 uA from the bias
 * block, so they are sums and ratios of two V_GS (1.26, 1.05, 0.84, 0.64 and 0.42 V at tt) and
 * follow neither the supply nor the poly sheet. A vfine step pushes the varactors' charge into
 * every gate at once, and the stack's few kOhm times all ten gates is the network's slowest mode
 * (about 7 ns); a single V_GS multiplier holds the taps stiffer but rang for 50 ns on that charge.
 XMv1 vbvar vbvar tapd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMv2 tapd tapd vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRs1 vbvar tapb vss sky130_fd_pr__res_high_po w=0.35 l=7.4
-XRs2 tapb tapc vss sky130_fd_pr__res_high_po w=0.35 l=7.4
-XRs3 tapc tapd vss sky130_fd_pr__res_high_po w=0.35 l=7.4
-XRs4 tapd tape vss sky130_fd_pr__res_high_po w=0.35 l=7.4
-XRs5 tape vss vss sky130_fd_pr__res_high_po w=0.35 l=14.8
+XRs1 vbvar tapb vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+XRs2 tapb tapc vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+XRs3 tapc tapd vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+XRs4 tapd tape vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+XRs5 tape vss vss sky130_fd_pr__res_high_po w=0.35 l=11
 
 * PARK SWITCH
 * band2 parks section e, whose step sits at the bottom of the fine range, at vss, in depletion, where its C-V is flat over the whole fine range
@@ -34,12 +34,12 @@ XVpb gatepb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVpc gatepc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVpd gatepd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVpe gatepe vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-* 23 kOhm keeps each gate's own time constant near 3.5 ns and its loss across the MIM under 30 uS
-XRpa vbvar gatepa vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRpb tapb gatepb vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRpc tapc gatepc vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRpd tapd gatepd vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRpe biase gatepe vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+* 18 kOhm keeps each gate's own time constant near 2.5 ns and its loss across the MIM under 40 uS
+XRpa vbvar gatepa vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRpb tapb gatepb vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRpc tapc gatepc vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRpd tapd gatepd vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRpe biase gatepe vss sky130_fd_pr__res_high_po w=0.35 l=16.5
 
 * TN SIDE
 XCna tn gatena sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
@@ -52,10 +52,10 @@ XVnb gatenb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVnc gatenc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVnd gatend vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVne gatene vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XRna vbvar gatena vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRnb tapb gatenb vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRnc tapc gatenc vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRnd tapd gatend vss sky130_fd_pr__res_high_po w=0.35 l=21.4
-XRne biase gatene vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+XRna vbvar gatena vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRnb tapb gatenb vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRnc tapc gatenc vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRnd tapd gatend vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+XRne biase gatene vss sky130_fd_pr__res_high_po w=0.35 l=16.5
 
 .ends varactor_pair

@@ -38,8 +38,8 @@ XMbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58
 XMcoff vbc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VARACTOR BIAS
-* 60 uA into the varactor pair's diode stack and string
-XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; three times the reference
+* 70 uA into the varactor pair's diode stack and string
+XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 3.5 times the reference
 
 * WIRE ESTIMATES
 Cwvbn vbn vss 20f

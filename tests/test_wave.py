@@ -18,8 +18,8 @@ from vcomeas.wave import (
     envelope,
     freq_settle,
     frequency,
-    frequency_drift,
     frequency_ratio,
+    frequency_slope,
     read_wrdata,
     settled_amplitude,
     swing_pct,
@@ -218,18 +218,18 @@ def test_frequency_ratio():
     assert frequency_ratio(t, slow, fast, start=2e-9) == pytest.approx(0.5, rel=EXACT)
 
 
-def test_frequency_drift():
+def test_frequency_slope_before_a_stop():
+    # 0.02% per 10 ns of rising frequency up to 50 ns, then a 1% step the fit must not see
     t = uneven_time(80e-9)
-    rises = np.concatenate((1e-9 + PERIOD * np.arange(12), 1e-9 + PERIOD * 11.5 + PERIOD * 1.01 * np.arange(1, 28)))
-    v = square(t, rises, rises + 0.5 * PERIOD)
-    step_at = rises[12]
-    # spans wholly before and after the step: no drift, then the 1% period step as a falling frequency
-    assert frequency_drift(t, v, step_at - 0.1e-9, 10e-9, 0.9) == pytest.approx(0.0, abs=1e-6)
-    assert frequency_drift(t, v, step_at + 10e-9, 10e-9, 0.9) == pytest.approx(-1.0, rel=0.02)
-    assert frequency_drift(t, VDD - v, step_at + 10e-9, 10e-9, 0.9) == pytest.approx(-1.0, rel=0.02)
-    assert frequency_drift(t, v, 75e-9, 10e-9, 0.9) == pytest.approx(0.0, abs=1e-6)
+    rate = 0.02e-2 / 10e-9
+    phase = F_OSC * (t + 0.5 * rate * t ** 2)
+    phase = np.where(t > 50e-9, phase + 0.01 * F_OSC * (t - 50e-9), phase)
+    v = np.sin(2 * math.pi * phase)
+    assert frequency_slope(t, v, 0.0, 20e-9, 10e-9, stop=50e-9) == pytest.approx(0.02, rel=0.05)
+    assert frequency_slope(t, -v, 0.0, 20e-9, 10e-9, stop=50e-9) == pytest.approx(0.02, rel=0.05)
+    assert frequency_slope(t, v, 0.0, 20e-9, 20e-9, stop=50e-9) == pytest.approx(0.04, rel=0.05)
     with pytest.raises(MeasureError, match="rising crossing"):
-        frequency_drift(t, v, 30e-9, 3e-9, 0.9)
+        frequency_slope(t, v, 0.0, 5e-9, 10e-9, stop=50e-9)
 
 
 def test_average():

@@ -10,7 +10,6 @@ from .wave import (
     duty_cycle,
     envelope,
     frequency,
-    frequency_drift,
     frequency_ratio,
     frequency_slope,
     read_wrdata,

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wave import MeasureError, column, envelope, frequency, frequency_drift, read_wrdata
+from .wave import MeasureError, column, envelope, frequency, frequency_slope, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -235,15 +235,15 @@ def idle_cpus():
 
 
 def band_points(data):
-    """Frequency and drift (percent over the last DRIFT_NS) at every run level, and the tank's
-    mean differential amplitude over the fit levels."""
+    """Frequency and drift (percent per DRIFT_NS, fitted over the last twice that) at every run
+    level, and the tank's mean differential amplitude over the fit levels."""
     t = data["time"]
     tank = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
     freqs, drifts, amps = {}, {}, []
     for index, level in enumerate(RUN_LEVELS):
         start, stop = level_window(index)
         freqs[level] = frequency(t, tank, 0.0, start, stop)
-        drifts[level] = frequency_drift(t, tank, stop, DRIFT_NS * 1e-9, 0.0)
+        drifts[level] = frequency_slope(t, tank, 0.0, 2 * DRIFT_NS * 1e-9, DRIFT_NS * 1e-9, stop)
         if level in FIT_LEVELS:
             amps.append(float(np.mean(envelope(t, tank, start, stop)[1])))
     return freqs, drifts, float(np.mean(amps))

@@ -225,13 +225,6 @@ def frequency_ratio(t, v_fast, v_slow, start=None, stop=None, level=None):
     return frequency(t, v_fast, level, start, stop) / frequency(t, v_slow, level, start, stop)
 
 
-def frequency_drift(t, v, end, span, level=None):
-    """Frequency over the span that ends at `end` against the span before it, in percent of the later."""
-    late = frequency(t, v, level, end - span, end)
-    early = frequency(t, v, level, end - 2 * span, end - span)
-    return 100.0 * (late - early) / late
-
-
 def edge_ratio(t, v_fast, v_slow, level, start=None, stop=None):
     """Rising edges of v_fast per rising edge of v_slow in the window, as a counter would give.
 
@@ -316,9 +309,9 @@ def t90(t, v, t_enable, span=100e-9, tolerance=0.02):
 # SETTLING
 
 
-def frequency_slope(t, v, level=None, span=200e-9, per=10e-9):
+def frequency_slope(t, v, level=None, span=200e-9, per=10e-9, stop=None):
     """Change of frequency over `per` in percent, from the least-squares line through the
-    cycle-by-cycle frequencies over the last span of the record.
+    cycle-by-cycle frequencies over the span that ends at stop (the record's end by default).
 
     A fit over many periods is used because single periods of a transient carry the time
     step's jitter, which hides a slow drift when two short windows are compared.
@@ -326,7 +319,8 @@ def frequency_slope(t, v, level=None, span=200e-9, per=10e-9):
     t, v = _pair(t, v)
     if not (span > 0 and per > 0):
         raise MeasureError(f"drift span {span} s and interval {per} s must be positive")
-    cycles = _cycles(t, v, level, t[-1] - span, None, minimum=4)
+    stop = t[-1] if stop is None else stop
+    cycles = _cycles(t, v, level, stop - span, stop, minimum=4)
     periods = np.diff(cycles.rises)
     t_mid = 0.5 * (cycles.rises[1:] + cycles.rises[:-1])
     slope, mean = np.polyfit(t_mid - t_mid.mean(), 1.0 / periods, 1)
