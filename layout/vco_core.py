@@ -30,12 +30,12 @@ SIZES = {
     "Mta": dict(w=480, l=0.5, nf=40), "Mtb": dict(w=180, l=0.5, nf=15),
     "Mtc": dict(w=420, l=0.5, nf=35),
     "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
-    "Tn": dict(w=1, l=0.15, nf=1), "Tp": dict(w=1, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
+    "Tn": dict(w=4, l=0.15, nf=1), "Tp": dict(w=4, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
     **{f"C{side}{section}": dict(w=5.5, l=5.5) for side in "pn" for section in "abcde"},
     **{f"V{side}{section}": dict(w=20, l=0.5) for side in "pn" for section in "abcde"},
     **{f"R{side}{section}": dict(l=16.5) for side in "pn" for section in "abcde"},
-    "Rs1": dict(l=5.5), "Rs2": dict(l=5.5), "Rs3": dict(l=5.5), "Rs4": dict(l=5.5),
-    "Rs5": dict(l=11), "Mv1": dict(w=40, l=0.5, nf=4), "Mv2": dict(w=40, l=1, nf=4),
+    "Rs1": dict(l=5.5), "Rs2": dict(l=2.25), "Rs3": dict(l=2.25), "Rs4": dict(l=5.5),
+    "Rs5": dict(l=17.4), "Mv1": dict(w=40, l=0.5, nf=4), "Mv2": dict(w=40, l=1, nf=4),
 }
 
 # CONNECTIONS
@@ -78,8 +78,8 @@ VARACTORS = {f"V{side}{section}": (f"gate{side}{section}", "vfine")
              for side in "pn" for section in "abcde"}
 GATE_BIAS = dict(a="vbvar", b="tapb", c="tapc", d="tapd", e="biase")
 RESISTORS = {
-    "Rs1": ("vbvar", "tapb"), "Rs2": ("tapb", "tapc"), "Rs3": ("tapc", "tapd"),
-    "Rs4": ("tapd", "tape"), "Rs5": ("tape", "vss"),
+    "Rs1": ("vbvar", "tapb"), "Rs2": ("tapb", "tape"), "Rs3": ("tape", "tapc"),
+    "Rs4": ("tapc", "tapd"), "Rs5": ("tapd", "vss"),
     **{f"R{side}{section}": (GATE_BIAS[section], f"gate{side}{section}")
        for side in "pn" for section in "abcde"},
 }

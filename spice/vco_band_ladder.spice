@@ -28,8 +28,8 @@ XIdn na12 segd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * follow the core sinks' current only as far as the two thresholds agree
 XMnl pl vbn nl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMnl2 nl vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.4
 XMpoffl pl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdl taila taila vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
 XMoffl taila enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,10 +64,10 @@ XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 p
 * The sinks are series-parallel stacks of the tail finger, so they keep its density with more
 * area: four deep of two fingers under stack A, whose current sets most taps, and two deep of one
 * finger under stack B, whose node sits lowest and would lose its headroom to a deeper stack.
-XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-XMsa4 sa3 taila vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMsa4 sa3 taila vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMb1 b1 rb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb2 b2 rb b1 b1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb3 b3 rb b2 b2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
@@ -76,8 +76,8 @@ XMb5 b5 rb b4 b4 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd
 XMb6 b6 rb b5 b5 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb7 b7 rb b6 b6 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMb8 rb rb b7 b7 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMsb2 sb1 taila vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMsb1 rb taila sb1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMsb2 sb1 taila vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * STRING
 * Fifteen 10 kOhm steps from ra (lowest overdrive) to rb
@@ -103,7 +103,7 @@ XR15 t14 rb vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 Xs0 t7 t10 band0 b0n m0 vdd vss ladder_mux2
 Xs1 t7 t11 band0 b0n m1 vdd vss ladder_mux2
 Xs2 t3 t7 band0 b0n m2 vdd vss ladder_mux2
-Xs3 t3 t8 band0 b0n m3 vdd vss ladder_mux2
+Xs3 t3 t9 band0 b0n m3 vdd vss ladder_mux2
 Xs4 m0 m1 band1 b1n n0 vdd vss ladder_mux2
 Xs5 m2 m3 band1 b1n n1 vdd vss ladder_mux2
 Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2

@@ -18,7 +18,7 @@ ORDER = 3
 
 # the transistor run steps vfine through the fit levels with the check level in its place
 RUN_LEVELS = sorted(FIT_LEVELS + [CHECK_LEVEL])
-FIRST_NS = 80.0
+FIRST_NS = 100.0
 LEVEL_NS = 45.0
 WINDOW_NS = 15.0
 DRIFT_NS = 10.0
