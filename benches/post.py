@@ -28,8 +28,7 @@ VDD = float(setting("SIGNOFF_VDD"))
 TEMP = float(setting("SIGNOFF_TEMP"))
 OP_SHIFT_LIMIT_V = 1e-3
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
-LEVEL_NS = 45.0
-SETTLE_NS = 55.0
+LEVEL_END_NS = [100.0, 160.0, 205.0, 250.0, 295.0, 340.0]
 DRIFT_SPAN_S = 10e-9
 DRIFT_FIT_S = 20e-9
 
@@ -77,7 +76,7 @@ def function():
 # TUNING
 def level_window(index):
     """Last 15 ns of fine level `index`, in seconds."""
-    end = (SETTLE_NS + LEVEL_NS * (index + 1)) * 1e-9
+    end = LEVEL_END_NS[index] * 1e-9
     return end - 15e-9, end
 
 

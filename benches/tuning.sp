@@ -14,10 +14,11 @@ Vb1 b1s 0 0
 Rb1 b1s band1 1k
 Vb2 b2s 0 0
 Rb2 b2s band2 1k
-* levels 0.3 0.6 0.8 1.0 1.2 1.5 V with 0.5 ns ramps through 1 kOhm; the first holds 100 ns for the
-* start-up, the rest 45 ns, since a step pushes the varactors' charge into the tap network, whose
-* slowest mode is about 7 ns, and the bench reads the last 15 ns
-Vf vfs 0 pwl(0 0.3 100n 0.3 100.5n 0.6 145n 0.6 145.5n 0.8 190n 0.8 190.5n 1.0 235n 1.0 235.5n 1.2 280n 1.2 280.5n 1.5 325n 1.5)
+* levels 0.3 0.6 0.8 1.0 1.2 1.5 V with 0.5 ns ramps through 1 kOhm. The first holds 100 ns for the
+* start-up, 0.6 V holds 60 ns and the rest 45 ns, since a step pushes the varactors' charge into the
+* tap network, whose slowest mode is about 7 ns, and the 0.3 V step to 0.6 V lands where the gain
+* is highest; the bench reads the last 15 ns of each
+Vf vfs 0 pwl(0 0.3 100n 0.3 100.5n 0.6 160n 0.6 160.5n 0.8 205n 0.8 205.5n 1.0 250n 1.0 250.5n 1.2 295n 1.2 295.5n 1.5 340n 1.5)
 Rf vfs vfine 1k
 
 * KICK
@@ -95,7 +96,7 @@ foreach code 0 1 2 3 4 5 6 7
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   * at most 60 ps a step, 28 a period of the top band
-  tran 60p 325n
+  tran 60p 340n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   destroy all
   alter erepd gain = 1

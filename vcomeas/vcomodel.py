@@ -16,10 +16,11 @@ CHECK_LEVEL = 0.9
 VCENTER = 0.9
 ORDER = 3
 
-# the transistor run steps vfine through the fit levels with the check level in its place
+# the transistor run steps vfine through the fit levels with the check level in its place; the
+# first level holds the start-up, and 0.6 V, after the largest step where the gain is highest,
+# holds longer than the rest
 RUN_LEVELS = sorted(FIT_LEVELS + [CHECK_LEVEL])
-FIRST_NS = 100.0
-LEVEL_NS = 45.0
+HOLD_NS = [100.0, 60.0, 45.0, 45.0, 45.0, 45.0, 45.0]
 WINDOW_NS = 15.0
 DRIFT_NS = 10.0
 
@@ -119,7 +120,7 @@ def load(path):
 
 def level_window(index):
     """Last WINDOW_NS of run level `index`, in seconds."""
-    end = (FIRST_NS + LEVEL_NS * index) * 1e-9
+    end = sum(HOLD_NS[:index + 1]) * 1e-9
     return end - WINDOW_NS * 1e-9, end
 
 
@@ -127,9 +128,9 @@ def fine_pwl():
     """vfine steps through RUN_LEVELS with 0.5 ns ramps."""
     points = [(0.0, RUN_LEVELS[0])]
     for index, level in enumerate(RUN_LEVELS[1:]):
-        start = FIRST_NS + LEVEL_NS * index
+        start = sum(HOLD_NS[:index + 1])
         points += [(start, RUN_LEVELS[index]), (start + 0.5, level)]
-    points.append((FIRST_NS + LEVEL_NS * (len(RUN_LEVELS) - 1), RUN_LEVELS[-1]))
+    points.append((sum(HOLD_NS), RUN_LEVELS[-1]))
     return " ".join(f"{t:g}n {v:g}" for t, v in points)
 
 
@@ -151,7 +152,7 @@ def kit_cell(name, workdir):
 
 def transistor_deck(code, header, netlist, cells):
     bits = [(code >> bit) & 1 for bit in range(3)]
-    stop = FIRST_NS + LEVEL_NS * (len(RUN_LEVELS) - 1)
+    stop = sum(HOLD_NS)
     return f"""* model fit: band {code}, vfine stepped through {' '.join(f'{v:g}' for v in RUN_LEVELS)} V
 .include {header}
 .include {netlist}
@@ -168,7 +169,7 @@ Vb1 b1s 0 {{{bits[1]}*vdd}}
 Rb1 b1s band1 1k
 Vb2 b2s 0 {{{bits[2]}*vdd}}
 Rb2 b2s band2 1k
-* the first level holds {FIRST_NS:g} ns to cover start-up, the rest {LEVEL_NS:g} ns for the varactor gates
+* levels held {' '.join(f'{hold:g}' for hold in HOLD_NS)} ns, the first for the start-up
 Vf vfs 0 pwl({fine_pwl()})
 Rf vfs vfine 1k
 

@@ -23,9 +23,10 @@ then set in small-signal sweeps and transient runs of the whole circuit.
 | M7, M8 | nfet_01v8_lvt 48/0.3, 12 fingers | near weak inversion; one pair, since segments that grew with the tail doubled the tank capacitance |
 | Tail | 40, 15 and 35 fingers of nfet_01v8 12/0.5 at 10 uA on taila, tailb and tailc | 0.4, 0.55, 0.75 and 0.9 mA over the four width steps; the finger saturates near 60 mV at ss_cold, and 12 um is the widest that keeps the ladder's one-finger sink B in the same ratio |
 | Sinks | 45 fingers of 4/1 at 10 uA under 9 cascode fingers of 10/0.5 | the bias block's finger, the widest that keeps the core, the bias diode (10 fingers) and the ladder's copy (4) in exact ratio; 180 um rather than 140 um lifted the top band by about 4% in the same runs |
-| Varactors | five sections a side of cap_var_lvt 20/0.5 behind 8 x 8 um MIM caps, 100 kOhm bias resistors | taps 0.28 V apart from 1.29 V on a 10 uA string, section e on vdd, section d parked by band2 |
+| Varactors | five sections a side of cap_var_lvt 20/0.5 behind 5.5 x 5.5 um MIM caps, 18 kOhm bias resistors | taps on a diode stack and a 6 kOhm-a-step string, section e between taps b and c below band 4 and parked above |
+| Tap stack | nfet_01v8_lvt 40/0.5 over nfet_01v8 40/1, 4 fingers each, on 70 uA | the two V_GS put the top tap at 1.26 V at tt and 1.35 V at ss_cold, under the bias source's dropout at 1.62 V |
 | Replica stacks | eight units of 44/0.35 (A) and of 10/0.35 (B) in series, each unit in its own well | M5's own length; density ratio 4.4 sets the overdrive span |
-| Ladder sinks | four deep of two tail fingers and two deep of one | eight and two times the finger's area at its density |
+| Ladder sinks | four deep of two 12/1 fingers and two deep of one | the tail finger's width at twice its length, which halves their channel-length modulation and with it the control path's share of the supply pushing |
 
 ## Band control
 
@@ -47,11 +48,26 @@ the ladder makes from a copy of vbn into a wide diode (100 uA), so all of them s
 
 ## Varactors
 
-Each section's C-V step falls at vfine = tap - 0.27 V at tt (0.36 V at ss_cold, 0.13 V at
-ff_hot). The string taps at about 1.29, 1.0, 0.72 and 0.44 V put four steps 0.28 V apart, and
-section e, whose gate bias comes from vdd, puts a fifth near 1.26 V at ss_cold, above what the
-string's current source can reach at 1.62 V. band2 parks section d at vss, where its C-V is flat.
-Parking the centre section was tried first and flattened the upper bands (see Design failures).
+Each section's C-V step falls at vfine = tap - 0.25 V at tt (0.35 V at ss_cold, 0.15 V at ff_hot,
+from our own C-V sweep of a lone cap_var_lvt 20/0.5). The taps hang on a stack of two diodes in the
+varactor pair, XMv1 (LVT, 40/0.5) over XMv2 (40/1), fed with 70 uA from the bias block, and on a
+string from the stack's top to vss with its middle tied to the diodes' midpoint. They are therefore
+sums and ratios of two V_GS: 1.26, 1.05, 0.95, 0.84 and 0.64 V at tt for sections a, b, e, c and d.
+No section and no bias is referred to vdd, and the poly sheet resistance appears only in ratios.
+The taps' V_GS rise by about 7% at ss_cold and fall by about 7% at ff_hot, in the same direction as
+the varactors' own step, so the top step sits near 1.0 V at all three corners.
+
+- Section e steps between b and c in bands 0 to 3, where the fractional gain is lowest, and band2
+  parks it at vss in bands 4 to 7. With section e at the bottom of the string, bands 0 to 3 and
+  4 to 7 had the same fractional gain and the centre gain spread from 26.7 MHz/V (band 0, ss_hot)
+  to 60.5 MHz/V (band 7, ss_cold) over the five corners.
+- The network's slowest mode is the stack's few kOhm times the ten gates, about 7 ns, plus each
+  gate's own 18 kOhm times its 130 to 150 fF, about 2.5 ns. A 0.3 V step of vfine settles to 2 mV
+  at every gate within 29 ns (our own deck of the varactor pair and its source, tt and ss_cold).
+- The 18 kOhm resistors load each gate by 55 uS, which the MIM passes to the tank as 10 to 38 uS
+  a gate, 3 to 10% of the tank's differential loss of about 1 mS.
+- With no step above about 1.05 V, the upper part of the fine range rests on the steps' tails, so
+  the local gain falls above 1.1 V.
 
 ## Bias
 

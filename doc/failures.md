@@ -261,31 +261,75 @@ source stepping, and ngspice's transient fallback then overflowed the varactor m
 voided the run. Gmin stepping now goes ahead of source stepping in that deck, as in the model
 bench's transistor runs, and all five corners solve.
 
-## Start-up amplitude overshoot (open)
+## A net named gnd was ngspice's ground
 
-At ss_cold the tank amplitude overshot to 1.80 times its final value at 161 ns in band 0 at 0.3 V and 3.01 times at 159 ns in band 7 at 1.5 V, and was back within 3% of it by 250 ns. The overshoot is not limited to ss_cold, since tt gives 1.72 times at 126 ns and 2.52 times at 131 ns. The figures come from dev copies of the startup bench that save the bias lines, on the extracted core with the other blocks from the schematic.
+Section d's gate on the tn side was the net gnd in spice/varactor_pair.spice, and ngspice takes a
+net of that name as node 0. In every schematic run that section's MIM went from tn to ground, its
+varactor sat between ground and vfine, and its 100 kOhm gate resistor loaded the park line. LVS
+matched, since netgen keeps the name, and the extracted core calls the net xvar_gnd, so the
+sign-off runs on the extracted core were not affected. It showed as 23 uA that left a tap of the
+new string with nowhere to go. The gate nets are now gatepa to gatepe and gatena to gatene.
 
-The enable sequence at ss_cold runs as follows, with en rising at 20.05 ns:
+## A V_GS multiplier rang on the varactors' charge
 
-| Time | Event |
-|---|---|
-| 20 to 70 ns | p1 falls from 1.62 to 0.19 V (0.29 V final) and the reference diode peaks at 43.7 uA at 61 ns (19.9 uA final) |
-| 69 to 77 ns | vbn peaks at 0.92 V (0.75 V final) and vbc at 1.28 V (1.06 V final), the vbn replica sink carries 292 uA against 95 uA, idd peaks at 3.1 mA and the tank common mode drops to 0.38 V |
-| 100 ns | vbn and vbc are within 5 and 11 mV of their final values |
-| 100 to 130 ns | taila rises from 0.03 to 0.65 V without overshoot (0.67 V final), and the tail diode reaches 57 uA at 130 ns and 80 uA at 150 ns (88 uA final) |
-| 130 to 200 ns | vctrl falls from 1.17 to 0.27 V in band 0 and from 1.03 to 0.22 V in band 7 (0.27 and 0.19 V final) |
-| 150 to 400 ns | vbvar rises from 0.80 to 1.30 V and is still rising at the end of the record |
+The first cut of the new tap network held one tap at the V_GS of an NMOS whose drain fed the top
+of the string (a V_GS multiplier), which holds every tap above it to 3 to 5 kOhm. A 0.3 V step of
+vfine pushes about 150 fC of varactor charge into the ten gates at once, and the loop answered
+with vbvar 135 to 170 mV low, an overshoot and 40 to 50 ns of ringing (our own deck of the
+varactor pair and its source at tt and ss_cold), so the tuning bench read drifts of up to 0.12%
+over the last 10 ns of a 45 ns level. A compensating capacitor across the divider, a capacitor on
+either loop node and a smaller feedback device all settled slower. The taps now hang on a stack
+of two diodes, which has no loop, and settle with one real mode of about 7 ns.
 
-The oscillation starts only when taila comes up, about 30 ns after vbn and vbc have settled, so the bias overshoot at enable is over before there is an amplitude to disturb. The tail bias itself rises monotonically. The slow varactor bias is not the cause either, because vbvar rises by 0.23 to 0.27 V between 250 and 400 ns while the amplitude moves by 3% at most. The overshoot follows the ladder's control line instead. While en is low the ladder sinks are off and the replica nodes ra and rb float up towards the sensed common mode (1.38 V at ss_cold). They are pulled down only by the sinks on taila, which turns on the pair's tail at the same time. The pair therefore starts with vctrl 0.6 to 0.9 V above its final value, where the active inductor loses less, and the amplitude falls back as vctrl settles.
+## Supply pushing once the varactor bias left vdd (open)
 
-Two dev runs at ss_cold support this. With ra and rb started at 0.32 and 0.21 V by an initial condition (they floated back to 0.71 and 0.66 V before enable), vctrl at 130 ns was 0.75 and 0.66 V, and the overshoot fell to 1.60 and 1.87 times. vbvar at 150 ns was 0.80 V in both runs, so the difference is not the varactor bias. With an NMOS switch on each of ra and rb to vss while en is low, the overshoot was 1.56 and 1.79 times at ss_cold and 1.43 and 2.01 times at tt, since the replicas charge the nodes again between enable and the arrival of taila.
+The stretch row asks for 30 MHz/V. Three attempts, each run with the pushing bench at the five
+corners on the extracted core (signoff sim signoff/vco.toml pushing), all with section e still on
+the lowest tap:
 
-| Run | Corner | Overshoot, band 0 and 7 | t90_ns | clock_ns |
-|---|---|---|---|---|
-| as designed | ss_cold | 1.80, 3.01 | 112.6, 69.5 | 151.3, 153.8 |
-| as designed | tt | 1.72, 2.52 | 84.7, 42.6 | 114.5, 119.8 |
-| ra, rb initial condition | ss_cold | 1.60, 1.87 | 98.4, 115.2 | 134.7, 139.7 |
-| ra, rb parked at vss | ss_cold | 1.56, 1.79 | 99.9, 116.9 | 131.1, 140.1 |
-| ra, rb parked at vss | tt | 1.43, 2.01 | 90.1, 95.6 | 101.7, 108.3 |
+| Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Before, section e on vdd and vbvar a current through poly | 29.6 to 85.5 over the five corners | | | | |
+| 1. Taps on the diode stack, no section or bias on vdd (43d191e with 6 kOhm steps) | 56.6 to 62.9 | 116.4 to 127.3 | 66.8 to 75.1 | 54.2 to 58.2 | 38.0 to 41.7 |
+| 2. Bias and ladder PMOS mirrors on 8/2 and 8/4 fingers instead of 4/2 and 4/4 | 52.6 to 58.5 | 87.4 to 98.6 | 55.4 to 62.4 | 52.3 to 56.3 | 36.2 to 40.2 |
+| 3. As 2, with the ladder sinks on 12/1 fingers instead of 12/0.5 | 45.1 to 50.5 | 71.9 to 81.8 | 46.4 to 53.0 | 45.1 to 49.6 | 30.7 to 35.1 |
 
-No mend was made in the reference, vbn, vbc or low-density bias, because the trace puts the cause in the ladder's replica and tap nodes. The park switches were a dev experiment and are not in the ladder. A mend would hold ra and rb near their final levels until taila is up, or keep the pair's tail off until the ladder sinks have pulled the taps down, and it should be judged on t90 as well, which rose from 42.6 to 95.6 ns in band 7 at tt with the park switches.
+Taking the supply off the varactors made the pushing worse, since section e on vdd had been
+pulling the frequency down as the supply rose and hid part of the rest. Our own deck at ss_cold,
+band 0, with each block on a supply of its own, split the 118 MHz/V of attempt 1 into 58 from the
+core, 33 from the ladder, 31 from the bias and -6 from the buffer. The core's share is the control
+path. The tank common mode follows the supply (M3's V_SG is fixed by the sinks), the ladder's
+replicas follow the sensed common mode, but their sinks near the edge of saturation carry more
+current as their drains rise, so vctrl lagged the tank by 2.1 mV per 50 mV and M5's overdrive of
+about 105 mV grew by 2%. A small-signal run of the same point shifted the tank's resonance by
+78 MHz/V, so the pushing is linear and not the amplitude's. The ladder's and the bias block's
+shares came from their NMOS copies, which the PMOS diodes left at 0.32 V of drain at 1.62 V.
+Attempt 2 gave those copies about 0.1 V more, attempt 3 halved the sinks' channel-length
+modulation and the lag fell to 1.3 mV. Both are kept. A cascode on the ladder sinks has no room
+under the control path's 50 mV margin, and the remaining lag of the replica stacks is where the
+next attempt would go. The row stays printed as missed with the sign-off run's figure.
+
+## Start-up overshoot and the frequency after enable
+
+At ss_cold the tank amplitude overshot to 1.80 times its final value at 161 ns in band 0 at 0.3 V
+and 3.01 times at 159 ns in band 7 at 1.5 V, and tt gave 1.72 and 2.52 times (dev copies of the
+startup bench on d815ecf, saving the bias lines, extracted core). With en rising at 20 ns at
+ss_cold, p1 settles by 70 ns, vbn and vbc peak at 0.92 and 1.28 V near 70 ns (0.75 and 1.06 V
+final) and settle by 100 ns, taila rises monotonically from 100 to 130 ns, and vctrl falls from
+1.17 to 0.27 V between 130 and 200 ns. The oscillation starts only when taila comes up, after vbn
+and vbc have settled, so their overshoot is over before there is an amplitude to disturb. The
+overshoot follows the control line. While en is low the ladder sinks are off and the replica
+nodes ra and rb float up towards the sensed common mode (1.38 V at ss_cold), and they are pulled
+down only by the sinks on taila, which turns the pair's tail on at the same time. The pair
+therefore starts with vctrl 0.6 to 0.9 V above its final value, where the active inductor loses
+less. An initial condition on ra and rb cut the overshoot to 1.60 and 1.87 times, and vbvar was
+the same in both runs, so the old varactor bias was not the cause.
+
+On this revision the same control line sets how long the frequency takes after enable. It starts
+30 to 98% low and closes on its final value with a time constant near 17 ns once taila is up,
+the ladder string and the replica stacks' gate capacitance, and reaches 0.1% 194 to 287 ns after
+enable over the five corners (startup bench, freq_settle_ns). NMOS switches that hold ra and rb at
+vss while en is low were tried on this revision (a dev copy of the ladder): the frequency settled
+at the same times (224 to 244 ns at tt, 247 to 281 ns at ss_cold), and band 7's t90 at tt rose
+from 58 to 110 ns, so they were not kept. A faster ladder needs more current in its string and
+stacks, which the current budget does not have.
