@@ -30,7 +30,7 @@ SIZES = {
     "Mta": dict(w=480, l=0.5, nf=40), "Mtb": dict(w=180, l=0.5, nf=15),
     "Mtc": dict(w=420, l=0.5, nf=35),
     "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
-    "Tn": dict(w=16, l=0.15, nf=4), "Tp": dict(w=16, l=0.15, nf=4), "Td": dict(w=1, l=0.15, nf=1),
+    "Tn": dict(w=16, l=0.15, nf=1), "Tp": dict(w=16, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
     **{f"C{side}{section}": dict(w=5.5, l=5.5) for side in "pn" for section in "abcde"},
     **{f"V{side}{section}": dict(w=20, l=0.5) for side in "pn" for section in "abcde"},
     **{f"R{side}{section}": dict(l=16.5) for side in "pn" for section in "abcde"},
