@@ -21,15 +21,16 @@ XIdp na12 segd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XIdn na12 segd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOW-DENSITY BIAS
-* The ladder sinks, the tail and the gate-node pair's tail run at a fifth of the mirror's
-* density (12/0.5 fingers at 10 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode
-* charges the tail's gates within the start-up budget.
+* The tail and the gate-node pair's tail run at a fifth of the mirror's density (12/0.5 fingers at
+* 10 uA), so they saturate near 60 mV at ss_cold. 100 uA into the diode charges the tail's gates
+* within the start-up budget. The PMOS mirror is on 4/2 fingers, whose V_SG leaves the vbn copies
+* more drain at 1.62 V than 4/4 did, with half the gate area on pl.
 * Two series devices of vbn's own 4/1 finger, since a copy at another length would
 * follow the core sinks' current only as far as the two thresholds agree
 XMnl pl vbn nl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMnl2 nl vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.4
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMpm taila pl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XMpoffl pl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdl taila taila vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
 XMoffl taila enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,9 +62,10 @@ XMa5 a5 ra a4 a4 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 p
 XMa6 a6 ra a5 a5 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMa7 a7 ra a6 a6 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
 XMa8 ra ra a7 a7 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
-* The sinks are series-parallel stacks of the tail finger, so they keep its density with more
-* area: four deep of two fingers under stack A, whose current sets most taps, and two deep of one
-* finger under stack B, whose node sits lowest and would lose its headroom to a deeper stack.
+* The sinks are series-parallel stacks of a 12/1 finger, the tail finger's width at twice its
+* length: four deep of two fingers under stack A, whose current sets most taps, and two deep of one
+* under stack B, whose node sits lowest and would lose its headroom to a deeper stack. At L = 0.5
+* their current rose with the tank common mode, so vctrl lagged the tank as the supply moved.
 XMsa1 ra taila sa1 vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMsa2 sa1 taila sa2 vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMsa3 sa2 taila sa3 vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -103,7 +105,7 @@ XR15 t14 rb vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 Xs0 t7 t10 band0 b0n m0 vdd vss ladder_mux2
 Xs1 t7 t11 band0 b0n m1 vdd vss ladder_mux2
 Xs2 t3 t7 band0 b0n m2 vdd vss ladder_mux2
-Xs3 t3 t9 band0 b0n m3 vdd vss ladder_mux2
+Xs3 t5 t9 band0 b0n m3 vdd vss ladder_mux2
 Xs4 m0 m1 band1 b1n n0 vdd vss ladder_mux2
 Xs5 m2 m3 band1 b1n n1 vdd vss ladder_mux2
 Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2

@@ -18,14 +18,14 @@ XMoff vr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * finger, since its error is common to every sink and moves the frequency of every sample.
 * At 1.62 V and -10 C p1 leaves XMn1 only 0.32 V of drain, so every copy runs 4% low there.
 XMn1 p1 vr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; copy of the reference, 20 uA
-XMp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; four 8/2 fingers
+XMp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; four 4/2 fingers
 XMpoff p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN
 * 100 uA into 10 sink fingers under a replica of the core's cascode. The diode then sits at the
 * sinks' own drain voltage, so every 4/1 finger on vbn carries 10 uA, twice the reference finger.
 * vbc must lead vbn at enable, or vbn overshoots until the replica cascode turns on.
-XMpn vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.4 ; five times the reference
+XMpn vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 ; five times the reference
 XMcn vbn vbc xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 50 uA per 10/0.5 finger, as in the core
 XMdn xn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; the core's sink finger
 XMnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,13 +33,13 @@ XMnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * VBC
 * 20 uA into a diode at about ten times the cascodes' current per square, which holds the sinks'
 * drains 105 to 121 mV above their saturation voltage at tt, ss_cold and ff_hot
-XMpc vbc p1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; same as the reference, 20 uA
+XMpc vbc p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; same as the reference, 20 uA
 XMbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 27 uA per square
 XMcoff vbc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VARACTOR BIAS
 * 70 uA into the varactor pair's diode stack and string
-XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=2 nf=14 ad=16.24 as=18.56 pd=116.1 ps=132.6 ; 3.5 times the reference
+XMpv vbvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 3.5 times the reference
 
 * WIRE ESTIMATES
 Cwvbn vbn vss 20f

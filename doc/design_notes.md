@@ -72,8 +72,8 @@ the varactors' own step, so the top step sits near 1.0 V at all three corners.
 ## Bias
 
 vco_bias takes iref into four fingers of nfet_01v8 4/2 at 5 uA and copies it once into a PMOS
-mirror of the same finger. The mirror drives 100 uA into vbn, 20 uA into vbc and 10 uA into
-vbvar, so the sink gates on vbn (about 700 um at L = 1) charge in tens of ns rather than the
+mirror of the same finger. The mirror drives 100 uA into vbn, 20 uA into vbc and 70 uA into
+the varactor pair's tap stack (vbvar), so the sink gates on vbn (about 700 um at L = 1) charge in tens of ns rather than the
 160 ns they took on 20 uA. The vbn diode is 10 fingers of the core's 4/1 sink finger under a
 replica of the core's cascode (two 10/0.5 fingers at 50 uA), with the gate taken from the
 replica's drain. It therefore runs at the sinks' own drain voltage, and every cascoded finger on
@@ -91,7 +91,6 @@ finger now carries twice that current at the same density):
 | vbn, vbc (V) | 0.720, 1.046 | 0.750, 1.053 | 0.687, 1.039 |
 | Sink current per 2/1 finger (uA) | 4.88 | 4.70 | 5.03 |
 | Sink drain above its VDSAT (mV) | 113 | 106 | 118 |
-| vbvar (V) and its current (uA) | 1.402, 9.23 | 1.364, 8.29 | 1.388, 10.12 |
 
 Settling of the lines after enable, from our own decks of the whole circuit with the core at its
 provisional sizes, at bands 0 and 7:
@@ -100,7 +99,6 @@ provisional sizes, at bands 0 and 7:
 |---|---|---|---|
 | vbn (ns) | 23 to 25 | 53 | 22 to 24 |
 | vbc (ns) | 31 to 35 | 59 | 32 to 34 |
-| vbvar (ns) | 873 (band 7) | still moving at 380 | still moving at 380 |
 
 - At 1.62 V and -10 C the PMOS mirror leaves XMn1 only 0.32 V of drain, so every copy runs 4 to
   5% low and the sinks get 4.70 uA a finger.
@@ -110,12 +108,9 @@ provisional sizes, at bands 0 and 7:
   about 20 ns (3.4 to 8.3 mA from vdd at the peak), and the tank nodes fall to 0.2 to 0.7 V. The
   tank leaves that transient already oscillating, so the startup bench's t90 at tt and ff_hot is
   under 10 ns.
-- vbvar settles with the varactor string's own time constant (the string's resistance times the
-  MIM and varactor capacitance through the 100 kOhm gate resistors, about 170 ns), whatever its
-  current, and the tank's fall at enable first pulls it to -0.08 to -0.24 V through the MIM caps.
-- The varactor string needs 1.40 V at 10 uA at tt. At ss_cold the PMOS copy keeps only 0.26 V
-  across it and gives 8.3 uA. Once the tank oscillates vbvar settles 6% above its DC value (1.48 V
-  at tt), so either the string or its current must come down by 20 to 25%.
+- vbvar is the top of the tap stack, 1.26 V at tt and 1.35 V at ss_cold, which leaves the PMOS
+  source 0.27 V at 1.62 V. Its margin over that device's own saturation voltage is in the
+  headroom table below.
 
 ## Headroom at ss_cold
 

@@ -284,15 +284,16 @@ of two diodes, which has no loop, and settle with one real mode of about 7 ns.
 ## Supply pushing once the varactor bias left vdd (open)
 
 The stretch row asks for 30 MHz/V. Three attempts, each run with the pushing bench at the five
-corners on the extracted core (signoff sim signoff/vco.toml pushing), all with section e still on
-the lowest tap:
+corners on the extracted core (`signoff sim signoff/vco.toml pushing`), in MHz/V over bands 0, 4
+and 7:
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Before, section e on vdd and vbvar a current through poly | 29.6 to 85.5 over the five corners | | | | |
+| Before (d815ecf): section e on vdd, vbvar a current through poly | | 85.5 at most | | | 29.6 at least |
 | 1. Taps on the diode stack, no section or bias on vdd (43d191e with 6 kOhm steps) | 56.6 to 62.9 | 116.4 to 127.3 | 66.8 to 75.1 | 54.2 to 58.2 | 38.0 to 41.7 |
 | 2. Bias and ladder PMOS mirrors on 8/2 and 8/4 fingers instead of 4/2 and 4/4 | 52.6 to 58.5 | 87.4 to 98.6 | 55.4 to 62.4 | 52.3 to 56.3 | 36.2 to 40.2 |
 | 3. As 2, with the ladder sinks on 12/1 fingers instead of 12/0.5 | 45.1 to 50.5 | 71.9 to 81.8 | 46.4 to 53.0 | 45.1 to 49.6 | 30.7 to 35.1 |
+| Kept: the ladder's mirror on 4/2 fingers, the bias mirror as before, sinks on 12/1 | 47.2 to 52.9 | 76.3 to 89.2 | 49.7 to 58.1 | 46.2 to 52.8 | 31.8 to 37.1 |
 
 Taking the supply off the varactors made the pushing worse, since section e on vdd had been
 pulling the frequency down as the supply rose and hid part of the rest. Our own deck at ss_cold,
@@ -304,10 +305,24 @@ current as their drains rise, so vctrl lagged the tank by 2.1 mV per 50 mV and M
 about 105 mV grew by 2%. A small-signal run of the same point shifted the tank's resonance by
 78 MHz/V, so the pushing is linear and not the amplitude's. The ladder's and the bias block's
 shares came from their NMOS copies, which the PMOS diodes left at 0.32 V of drain at 1.62 V.
-Attempt 2 gave those copies about 0.1 V more, attempt 3 halved the sinks' channel-length
-modulation and the lag fell to 1.3 mV. Both are kept. A cascode on the ladder sinks has no room
-under the control path's 50 mV margin, and the remaining lag of the replica stacks is where the
-next attempt would go. The row stays printed as missed with the sign-off run's figure.
+
+Attempt 2 gave those copies about 0.1 V more, but doubled the gate area on p1 and on the ladder's
+pl, which charge from 20 uA at enable. In the sign-off run of that tree (88cdbf9 with later taps)
+t90 rose to 216 ns at tt and the envelope at ss_cold still moved by 28% over the last 100 ns of
+the startup bench, and the function bench's divider at ss_cold and ss_hot read 1.87 and 1.75.
+The bias mirror went back to 4/2 fingers, and the ladder's mirror took 4/2 fingers in place of
+4/4, which lowers its V_SG as the wider finger did with half the gate area of before. Attempt 3
+halved the ladder sinks' channel-length modulation and the lag fell to 1.3 mV, so it is kept. A
+cascode on the ladder sinks has no room under the control path's 50 mV margin, and the remaining
+lag of the replica stacks is where a next attempt would go. The row stays printed as missed.
+
+## A four-finger park switch failed LVS
+
+Drawn as four 4 um fingers, the park switch of section e came out with its source and drain on
+one net in LVS (tape and biase merged), while the four-finger diodes of the tap stack, whose
+drain and gate share a net, passed. The switch is drawn as one 16 um finger instead, as it was at
+1 um, and LVS matches. The layout script's drops for a short-channel multi-finger cell in the
+devices row were not traced further.
 
 ## Start-up overshoot and the frequency after enable
 
