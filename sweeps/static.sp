@@ -54,9 +54,9 @@ foreach code 0 4 7
     op
     destroy all
     save v(xdut.tp) v(xdut.tn) v(vfine)
-    * At most 60 ps a step, as in the tuning bench. The varactor gates shift with the amplitude
-    * through their bias resistors, a mode of about 200 ns, so the record runs 600 ns.
-    tran 60p 600n
+    * At most 60 ps a step, as in the tuning bench. The kicked envelope and the varactor gates
+    * settle within about 60 ns, and the drift fit needs the last 200 ns, so the record runs 300 ns.
+    tran 60p 300n
     wrdata static_{$code}_{$level}.txt v(xdut.tp) v(xdut.tn) v(vfine)
     destroy all
   end

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import static_table  # noqa: E402
 
 F_OSC = 433.0e6
-RECORD = 600e-9
+RECORD = 300e-9
 
 
 def uneven_time(stop, step=4e-12, seed=3):
@@ -71,7 +71,7 @@ def test_settled_point_refuses_a_drift():
 
 def test_settled_point_refuses_a_growing_envelope():
     t = uneven_time(RECORD)
-    growth = 0.6 * (1 + 0.03 * np.clip((t - 400e-9) / 200e-9, 0, 1))
+    growth = 0.6 * (1 + 0.03 * np.clip((t - 100e-9) / 200e-9, 0, 1))
     with pytest.raises(NotSettled, match="moves by"):
         settled_frequency(t, chirp(t, amplitude=growth), 0.0)
 
@@ -93,7 +93,7 @@ def test_settled_point_refuses_garbled_input():
 
 def write_run(folder, corner, drop=None):
     points = {str(code): {level: {"f_mhz": 400.0 + 10 * code + 40 * float(level), "drift_pct": 1e-4,
-                                  "amplitude_v": 0.4, "record_ns": 600.0}
+                                  "amplitude_v": 0.4, "record_ns": 300.0}
                           for level in static_table.LEVELS} for code in static_table.CODES}
     if drop:
         del points[drop[0]][drop[1]]
