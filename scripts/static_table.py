@@ -21,6 +21,7 @@ TUNING_BANDS = 8
 GAIN_BUDGET_PCT = 3.0
 FREQUENCY_BUDGET_PCT = 0.1
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+EXTRACTED_MARK = "vco_core, extracted by Magic"
 
 
 class TableError(Exception):
@@ -96,8 +97,16 @@ def bench_folder(folder, bench, corner):
     return path
 
 
+def bench_netlist(path):
+    try:
+        text = (path / "cells.spice").read_text(errors="replace")
+    except OSError as error:
+        raise TableError(f"cells of the run in {path}: {error}") from None
+    return "extracted core" if EXTRACTED_MARK in text else "schematic"
+
+
 def tuning_centre_gains(folder, corner):
-    """kvco_mhz_per_v of every band, in band order, from one corner's tuning bench logs."""
+    """kvco_mhz_per_v of every band, in band order, and the netlist, from one corner's tuning bench."""
     path = bench_folder(folder, "tuning", corner)
     logs = sorted(path.glob("*.log"))
     if not logs:
@@ -106,7 +115,7 @@ def tuning_centre_gains(folder, corner):
               if (m := FIGURE.match(line)) and m.group(1).split(".")[-1] == "kvco_mhz_per_v"]
     if len(values) != TUNING_BANDS:
         raise TableError(f"{path}: {len(values)} kvco_mhz_per_v figures, expected {TUNING_BANDS}")
-    return values
+    return values, bench_netlist(path)
 
 
 def model_check_points(folder, corner):
@@ -146,6 +155,16 @@ def verdict(value, budget):
     return "within" if abs(value) <= budget else "outside"
 
 
+def outcome(rows, what, unit):
+    """One sentence on the rows of a comparison table, naming every point outside its budget."""
+    misses = [row for row in rows if row[-1] == "outside"]
+    if not misses:
+        return f"Every {what} is within the budget."
+    points = [f"band {row[1]} at {row[0]} ({row[3]} against {row[2]} {unit}, {row[4]}%)" for row in misses]
+    count = "One" if len(misses) == 1 else f"{len(misses)} of {len(rows)}"
+    return f"{count} {what}{'' if len(misses) == 1 else 's'} {'is' if len(misses) == 1 else 'are'} outside the budget: {words(points)}."
+
+
 def comparison(runs, tuning, model):
     if tuning is None and model is None:
         return ["## Agreement with the benches", "",
@@ -153,17 +172,20 @@ def comparison(runs, tuning, model):
                 "either was given to it."]
     lines = ["## Agreement with the benches", ""]
     if tuning is not None:
-        rows = []
+        rows, netlists = [], set()
         for corner, record in runs.items():
-            gains = tuning_centre_gains(tuning, corner)
+            gains, netlist = tuning_centre_gains(tuning, corner)
+            netlists.add(netlist)
             for code in CODES:
                 static = centre_gain(record, code)
                 error = percent(gains[code], static, 2)
                 rows.append([corner, str(code), f"{static:.2f}", f"{gains[code]:.2f}", f"{error:+.2f}",
                              verdict(error, GAIN_BUDGET_PCT)])
-        lines += [f"The tuning bench's centre gain (0.8 to 1.0 V, read {tuning}) is held to the static "
+        lines += [f"The tuning bench's centre gain (0.8 to 1.0 V, read {tuning}, "
+                  f"{', '.join(sorted(netlists))}) is held to the static "
                   f"centre gain within {GAIN_BUDGET_PCT:g}%.", "",
-                  table(["Corner", "Band", "Static (MHz/V)", "Tuning bench (MHz/V)", "Difference (%)", "Budget"], rows), ""]
+                  table(["Corner", "Band", "Static (MHz/V)", "Tuning bench (MHz/V)", "Difference (%)", "Budget"], rows), "",
+                  outcome(rows, "centre gain", "MHz/V"), ""]
     if model is not None:
         rows, netlists = [], set()
         for corner, record in runs.items():
@@ -177,7 +199,8 @@ def comparison(runs, tuning, model):
         lines += [f"The model bench's transistor points at {CHECK_LEVEL} V (its check level, read {model}, "
                   f"{', '.join(sorted(netlists))}) are held to the static frequency at {CHECK_LEVEL} V "
                   f"within {FREQUENCY_BUDGET_PCT:g}%.", "",
-                  table(["Corner", "Band", "Static (MHz)", "Model bench (MHz)", "Difference (%)", "Budget"], rows), ""]
+                  table(["Corner", "Band", "Static (MHz)", "Model bench (MHz)", "Difference (%)", "Budget"], rows), "",
+                  outcome(rows, "check point", "MHz"), ""]
     return lines
 
 

@@ -134,6 +134,7 @@ def test_note_compares_the_benches(tmp_path):
     tuning.mkdir(parents=True)
     gains = [40.0, 0, 0, 0, 41.6, 0, 0, 38.0]
     (tuning / "run.log").write_text("".join(f"kvco_mhz_per_v = {gain}\nidd_ma = 2.5\n" for gain in gains))
+    (tuning / "cells.spice").write_text("* vco_core, extracted by Magic\n")
     model = tmp_path / "model" / "spec" / "model" / "tt"
     model.mkdir(parents=True)
     bands = [{"code": code, "check_hz": (436.0 + 10 * code) * 1e6 * (1.002 if code == 7 else 1.0)}
@@ -141,12 +142,26 @@ def test_note_compares_the_benches(tmp_path):
     (model / "model_fit.json").write_text(json.dumps({"netlist": "extracted core", "bands": bands}))
     runs = static_table.load_static(tmp_path / "static")
     text = static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), str(tmp_path / "model"))
+    assert "tuning, extracted core) is held" in text
     assert "| tt | 0 | 40.00 | 40.00 | +0.00 | within |" in text
     assert "| tt | 4 | 40.00 | 41.60 | +4.00 | outside |" in text
     assert "| tt | 7 | 40.00 | 38.00 | -5.00 | outside |" in text
     assert "| tt | 4 | 476.000 | 476.000 | +0.000 | within |" in text
     assert "| tt | 7 | 506.000 | 507.012 | +0.200 | outside |" in text
+    assert ("2 of 3 centre gains are outside the budget: band 4 at tt (41.60 against 40.00 MHz/V, +4.00%) "
+            "and band 7 at tt (38.00 against 40.00 MHz/V, -5.00%).") in text
+    assert "One check point is outside the budget: band 7 at tt (507.012 against 506.000 MHz, +0.200%)." in text
 
     (tuning / "run.log").write_text("kvco_mhz_per_v = 40.0\n")
     with pytest.raises(static_table.TableError, match="1 kvco_mhz_per_v"):
+        static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
+
+
+def test_note_refuses_a_tuning_run_without_its_cells(tmp_path):
+    write_run(tmp_path / "static", "tt")
+    tuning = tmp_path / "tuning" / "spec" / "tuning" / "tt"
+    tuning.mkdir(parents=True)
+    (tuning / "post.log").write_text("kvco_mhz_per_v = 40.0\n" * static_table.TUNING_BANDS)
+    runs = static_table.load_static(tmp_path / "static")
+    with pytest.raises(static_table.TableError, match="cells of the run"):
         static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
