@@ -186,6 +186,8 @@ def comparison(runs, tuning, model):
                   f"centre gain within {GAIN_BUDGET_PCT:g}%.", "",
                   table(["Corner", "Band", "Static (MHz/V)", "Tuning bench (MHz/V)", "Difference (%)", "Budget"], rows), "",
                   outcome(rows, "centre gain", "MHz/V"), ""]
+    else:
+        lines += ["The tuning bench was not compared in this note, since no run of it was given to it.", ""]
     if model is not None:
         rows, netlists = [], set()
         for corner, record in runs.items():
@@ -201,6 +203,8 @@ def comparison(runs, tuning, model):
                   f"within {FREQUENCY_BUDGET_PCT:g}%.", "",
                   table(["Corner", "Band", "Static (MHz)", "Model bench (MHz)", "Difference (%)", "Budget"], rows), "",
                   outcome(rows, "check point", "MHz"), ""]
+    else:
+        lines += ["The model bench was not compared in this note, since no run of it was given to it.", ""]
     return lines
 
 

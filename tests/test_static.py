@@ -152,6 +152,10 @@ def test_note_compares_the_benches(tmp_path):
             "and band 7 at tt (38.00 against 40.00 MHz/V, -5.00%).") in text
     assert "One check point is outside the budget: band 7 at tt (507.012 against 506.000 MHz, +0.200%)." in text
 
+    text = static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
+    assert "The model bench was not compared" in text
+    assert "The tuning bench was not compared" not in text
+
     (tuning / "run.log").write_text("kvco_mhz_per_v = 40.0\n")
     with pytest.raises(static_table.TableError, match="1 kvco_mhz_per_v"):
         static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
