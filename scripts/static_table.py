@@ -187,7 +187,7 @@ def comparison(runs, tuning, model):
                   table(["Corner", "Band", "Static (MHz/V)", "Tuning bench (MHz/V)", "Difference (%)", "Budget"], rows), "",
                   outcome(rows, "centre gain", "MHz/V"), ""]
     else:
-        lines += ["The tuning bench was not compared in this note, since no run of it was given to it.", ""]
+        lines += ["The tuning bench was not compared in this note, since no run of it was given.", ""]
     if model is not None:
         rows, netlists = [], set()
         for corner, record in runs.items():
@@ -204,7 +204,7 @@ def comparison(runs, tuning, model):
                   table(["Corner", "Band", "Static (MHz)", "Model bench (MHz)", "Difference (%)", "Budget"], rows), "",
                   outcome(rows, "check point", "MHz"), ""]
     else:
-        lines += ["The model bench was not compared in this note, since no run of it was given to it.", ""]
+        lines += ["The model bench was not compared in this note, since no run of it was given.", ""]
     return lines
 
 

@@ -71,4 +71,4 @@ The tuning bench's centre gain (0.8 to 1.0 V, read /work/main/build/signoff/vco,
 
 Every centre gain is within the budget.
 
-The model bench was not compared in this note, since no run of it was given to it.
+The model bench was not compared in this note, since no run of it was given.
