@@ -41,11 +41,112 @@ A 0.375 mA tail (M7 and M8 at 36/0.3) starts every band at every corner with 1.2
 
 ## Negative-gm margin under three times (open)
 
-The specification asks for about three times the tank loss at the weakest corner and band. The
-active inductor's Q is near 0.5, so three times would need about 0.6 mA of tail and a swing far
-over the control overdrive. The margin is printed by the tuning bench and the item stands in the
-pending list. On the extracted core of this revision the margin is 1.44 to 2.83 over
-the five corners, weakest at bands 1 and 7 at ss_cold and ss_hot.
+The specification asks for a small-signal margin of about three times the tank loss at the
+weakest band and corner. On the extracted core of commit 88cdbf9 the tuning bench gives 1.50 to
+2.60 at ss_cold (weakest at band 1), 1.76 to 3.02 at tt and 1.85 to 3.10 at ff_hot. Bands 0 to 3
+are the weak ones, because they run on 0.40 and 0.55 mA of tail with only 4 and 6 um of
+gate-node tail, while bands 4 to 7 get 20 um more from M12c. We made three attempts. Each was
+drawn with `python layout/vco_core.py`, passed `signoff run signoff/vco_core.toml --only lvs`,
+and was run on its extracted core with `signoff sim signoff/vco.toml BENCH --corner CORNER` for
+the benches and corners in the tables, from the tree of 88cdbf9 with only the changes below.
+The figures of 88cdbf9 come from the same commands on its own layout.
+
+- Attempt 1 moved tail fingers from group c to group a: XMta from 40 to 64 fingers and XMtc from
+  35 to 14 (group b stays at 15), drawn as eight cells of 8 and seven cells of 2 in the same
+  checkerboard. The tail becomes 0.64, 0.79, 0.78 and 0.93 mA over the four width steps instead
+  of 0.40, 0.55, 0.75 and 0.90 mA.
+- Attempt 2 moved gate-node tail from M12c to M12a: M12a from 4 to 12 um and M12c from 20 to
+  12 um (three 4 um fingers each), so gm1 grows at codes 0 to 3 and stays as it was at codes 4
+  to 7.
+- Attempt 3 is attempt 1 and attempt 2 together, with M12b from 2 to 8 um (two fingers) for
+  more gm1 at codes 2, 3, 6 and 7.
+
+| Band | Margin at ss_cold, 88cdbf9 | Attempt 1 | Attempt 2 | Attempt 3 | Swing across M5 (mV), 88cdbf9 | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1.605 | 2.113 | 1.733 | 2.272 | 127 | 210 | 129 | 219 |
+| 1 | 1.502 | 1.987 | 1.606 | 2.115 | 114 | 195 | 117 | 203 |
+| 2 | 1.831 | 2.225 | 1.958 | 2.495 | 162 | 235 | 172 | 245 |
+| 3 | 1.667 | 2.035 | 1.760 | 2.234 | 142 | 210 | 148 | 221 |
+| 4 | 2.597 | 2.646 | 2.564 | 2.613 | 238 | 246 | 234 | 243 |
+| 5 | 2.264 | 2.309 | 2.241 | 2.285 | 212 | 218 | 209 | 218 |
+| 6 | 2.400 | 2.436 | 2.375 | 2.523 | 229 | 234 | 227 | 236 |
+| 7 | 1.937 | 1.968 | 1.923 | 2.014 | 183 | 189 | 184 | 193 |
+
+| Figure | 88cdbf9 | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| Weakest margin, ss_cold | 1.502 (band 1) | 1.968 (band 7) | 1.606 (band 1) | 2.014 (band 7) |
+| Weakest margin, tt | 1.758 (band 1) | 2.280 (band 7) | not run | not run |
+| Weakest margin, ff_hot | 1.848 (band 1) | 2.423 (band 1) | not run | not run |
+| Swing across M5, tt and ff_hot (mV) | 151 to 296 and 173 to 330 | 249 to 305 and 284 to 340 | not run | not run |
+| Band 0 at 0.3 V, ss_cold (coverage_low at most 398 MHz) | 370.2 MHz | 383.5 MHz | 385.3 MHz | 398.7 MHz, missed |
+| Smallest band overlap, ff_hot (at least 15%) | 8.49%, missed | 7.58%, missed | not run | not run |
+| Supply current, ss_cold (mA) | 1.73 to 2.14 | 1.90 to 2.16 | 1.73 to 2.14 | 1.91 to 2.16 |
+| Supply current, tt and ff_hot (mA) | 2.05 to 2.50 and 2.43 to 2.91 | 2.23 to 2.53 and 2.62 to 2.93 | not run | not run |
+| Supply pushing at bands 0, 4 and 7, ss_cold (MHz/V) | 71.5, 81.0, 83.7 | 70.5, 81.0, 83.9 | 77.6, 80.3, 83.8 | 77.4, 81.5, 87.3 |
+| Supply pushing at bands 0, 4 and 7, tt (MHz/V) | 44.7, 49.6, 50.8 | 41.1, 48.7, 49.2 | 47.9, 49.6, 50.2 | 45.4, 48.7, 51.9 |
+| Start-up at ss_cold | no figure, the envelope moves by 27.9% over the last 100 ns | no figure, 29.8% | not run | not run |
+| Start-up at tt, band 0: t90 and clock_ns | 216.3 and 241.3 ns, band 7 no figure (16.5%) | 222.0 and 244.6 ns, band 7 no figure (16.3%) | not run | not run |
+
+The other rows of the tuning bench (coverage_high, reversals, fine_gain, duty) were met in
+every run listed. Attempt 2 and attempt 3 were not run at tt and ff_hot, since attempt 2 gains
+only 7% and attempt 3 already misses coverage_low at ss_cold.
+
+No attempt is kept. Attempt 3 misses coverage_low, because the larger swing across M5 raises the
+low bands (band 0 at 0.3 V by 3.6% in attempt 1 and 7.7% in attempt 3), and lowering them again
+means choosing the taps of bands 0 to 3 again. Attempt 1 meets every tuning row at ss_cold and
+tt, but at ff_hot the band 6 to 7 overlap falls from 8.49 to 7.58%, and the start-up rows do not
+hold at ss_cold. Note that both misses are already in 88cdbf9, so no attempt could be kept until
+they are mended.
+
+The start-up miss is not the pair's. We ran the startup deck once at ss_cold, band 0, with taila,
+vbn and the gate of the ladder's PMOS mirror (pl) saved (our own scratch copy of the deck, not
+kept in the project). vbn settles about 100 ns after enable, and pl then slews from 1.62 to
+0.36 V until about 240 ns, so taila, and with it the tail, reaches its level only at 240 to
+260 ns. The tank stays at the noise level until then in both runs of the two ss_cold records
+above, with a margin of 1.5 or of 2.0.
+
+Attempt 1 is the one to run again once the overlap and the start-up are mended, since it lifts
+the margin of bands 0 to 3 by 22 to 32% for 0.03 mA more at band 7.
+
+### What a margin of three costs
+
+In the current-limited regime the single-ended amplitude is about 4m/(π gm/ID) for a margin m.
+The bench's gm7 at ss_cold on the same 48/0.3 device gives gm/ID per device (at half the tail):
+
+| Tail (mA) | gm7 (mS) | gm/ID (1/V) | Run |
+|---|---|---|---|
+| 0.40 | 3.05 | 15.2 | 88cdbf9, bands 0 and 1 |
+| 0.55 | 3.81 | 13.8 | 88cdbf9, bands 2 and 3 |
+| 0.64 | 4.21 | 13.2 | attempt 1, bands 0 and 1 |
+| 0.75 | 4.68 | 12.5 | 88cdbf9, bands 4 and 5 |
+| 0.90 | 5.21 | 11.6 | 88cdbf9, bands 6 and 7 |
+
+So gm7 grows as about the 0.66th power of the tail, and M7 and M8 sit in moderate inversion, not
+near weak inversion (a margin of three for 130 mV needs about 29/V). The single-ended tank peak
+that we read from the bench's tp and tn waveforms is 0.85 to 0.9 of the formula (107 mV at band 1
+for 126 mV predicted, 175 mV in attempt 1 for 192 mV).
+
+- At band 1, ss_cold, G_tank is 1.01 to 1.06 mS, so three times needs gm7 of about 6.4 mS. On
+  the present pair that is 1.2 mA of tail at a gm/ID of 10.6, and 4·3/(π·10.6) = 360 mV of
+  single-ended amplitude.
+- At band 7, ss_cold, G_tank is 1.35 mS, so it needs 8.1 mS, about 1.73 mA of tail at a gm/ID of
+  9.3, and 410 mV. Band 7 at ff_hot would then draw about 3.7 mA against the budget of 3.0 mA
+  (2.91 mA now), and the tail would grow from 90 to about 173 fingers. V_GS7 would rise by about
+  40 mV (2/(gm/ID) from 0.17 to 0.21 V), which leaves the tail node about 50 mV of its 92 mV
+  margin at ss_cold.
+- M5's overdrive is 79 to 267 mV over the bands and corners (Design review, finding V4). The
+  swing across M5 at ss_cold is already 114 to 238 mV, and 360 to 410 mV would exceed the
+  overdrive at every band, with a frequency pull like the one that broke coverage_low in
+  attempt 3.
+- Holding gm/ID at 15 by growing M7 and M8 with the tail would need about 1.06 mA at band 7
+  but pairs 2.6 times as wide (about 127 um a side), on tank nodes where the device cells already
+  carry about 108 fF. That costs frequency and the band map (see "A wider pair finger cost band 0
+  its gain at ff_hot"), and the tuning bench's pair replica repeats the present size.
+
+Within the budget, band 7 at ff_hot has about 0.07 to 0.10 mA left, so its tail can grow by
+about 10% and its margin at ss_cold can reach about 2.05 unless its own loss falls. A margin of
+three at the weakest band and corner is therefore out of reach with this pair and this budget,
+and about two is the most that the current budget allows. The item stays pending.
 
 ## Slow amplitude modulation at ss_cold
 
