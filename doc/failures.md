@@ -43,8 +43,8 @@ A 0.375 mA tail (M7 and M8 at 36/0.3) starts every band at every corner with 1.2
 
 The specification asks for a small-signal margin of about three times the tank loss at the
 weakest band and corner. On the extracted core of commit 88cdbf9 the tuning bench gives 1.50 to
-2.60 at ss_cold (weakest at band 1), 1.76 to 3.02 at tt and 1.85 to 3.10 at ff_hot. Bands 0 to 3
-are the weak ones, because they run on 0.40 and 0.55 mA of tail with only 4 and 6 um of
+2.60 at ss_cold, 1.60 to 2.75 at ss_hot, 1.76 to 3.02 at tt, 1.94 to 3.38 at ff_cold and 1.85 to
+3.10 at ff_hot, weakest at band 1 at every corner. Bands 0 to 3 are the weak ones, because they run on 0.40 and 0.55 mA of tail with only 4 and 6 um of
 gate-node tail, while bands 4 to 7 get 20 um more from M12c. We made three attempts. Each was
 drawn with `python layout/vco_core.py`, passed `signoff run signoff/vco_core.toml --only lvs`,
 and was run on its extracted core with `signoff sim signoff/vco.toml BENCH --corner CORNER` for
@@ -75,11 +75,14 @@ The figures of 88cdbf9 come from the same commands on its own layout.
 | Figure | 88cdbf9 | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|
 | Weakest margin, ss_cold | 1.502 (band 1) | 1.968 (band 7) | 1.606 (band 1) | 2.014 (band 7) |
+| Weakest margin, ss_hot | 1.600 (band 1) | 2.106 (band 1) | not run | not run |
 | Weakest margin, tt | 1.758 (band 1) | 2.280 (band 7) | not run | not run |
+| Weakest margin, ff_cold | 1.943 (band 1) | 2.508 (band 7) | not run | not run |
 | Weakest margin, ff_hot | 1.848 (band 1) | 2.423 (band 1) | not run | not run |
 | Swing across M5, tt and ff_hot (mV) | 151 to 296 and 173 to 330 | 249 to 305 and 284 to 340 | not run | not run |
 | Band 0 at 0.3 V, ss_cold (coverage_low at most 398 MHz) | 370.2 MHz | 383.5 MHz | 385.3 MHz | 398.7 MHz, missed |
-| Smallest band overlap, ff_hot (at least 15%) | 8.49%, missed | 7.58%, missed | not run | not run |
+| Smallest band overlap, ss_hot and ff_hot (at least 15%) | 9.37% and 8.49%, missed | 9.07% and 7.58%, missed | not run | not run |
+| Largest fine gain, ff_cold (at most 70 MHz/V) | 65.86 MHz/V (band 3) | 69.88 MHz/V (band 3) | not run | not run |
 | Supply current, ss_cold (mA) | 1.73 to 2.14 | 1.90 to 2.16 | 1.73 to 2.14 | 1.91 to 2.16 |
 | Supply current, tt and ff_hot (mA) | 2.05 to 2.50 and 2.43 to 2.91 | 2.23 to 2.53 and 2.62 to 2.93 | not run | not run |
 | Supply pushing at bands 0, 4 and 7, ss_cold (MHz/V) | 71.5, 81.0, 83.7 | 70.5, 81.0, 83.9 | 77.6, 80.3, 83.8 | 77.4, 81.5, 87.3 |
@@ -88,15 +91,16 @@ The figures of 88cdbf9 come from the same commands on its own layout.
 | Start-up at tt, band 0: t90 and clock_ns | 216.3 and 241.3 ns, band 7 no figure (16.5%) | 222.0 and 244.6 ns, band 7 no figure (16.3%) | not run | not run |
 
 The other rows of the tuning bench (coverage_high, reversals, fine_gain, duty) were met in
-every run listed. Attempt 2 and attempt 3 were not run at tt and ff_hot, since attempt 2 gains
+every run listed. Attempt 2 and attempt 3 were not run at the other corners, since attempt 2 gains
 only 7% and attempt 3 already misses coverage_low at ss_cold.
 
 No attempt is kept. Attempt 3 misses coverage_low, because the larger swing across M5 raises the
 low bands (band 0 at 0.3 V by 3.6% in attempt 1 and 7.7% in attempt 3), and lowering them again
-means choosing the taps of bands 0 to 3 again. Attempt 1 meets every tuning row at ss_cold and
-tt, but at ff_hot the band 6 to 7 overlap falls from 8.49 to 7.58%, and the start-up rows do not
-hold at ss_cold. Note that both misses are already in 88cdbf9, so no attempt could be kept until
-they are mended.
+means choosing the taps of bands 0 to 3 again. Attempt 1 meets every tuning row at ss_cold,
+tt and ff_cold, but the band 6 to 7 overlap falls from 8.49 to 7.58% at ff_hot and from 9.37 to
+9.07% at ss_hot, band 3's fine gain at ff_cold comes to within 0.12 MHz/V of the row, and the
+start-up rows do not hold at ss_cold. Note that the overlap and start-up misses are already in
+88cdbf9, so no attempt could be kept until they are mended.
 
 The start-up miss is not the pair's. We ran the startup deck once at ss_cold, band 0, with taila,
 vbn and the gate of the ladder's PMOS mirror (pl) saved (our own scratch copy of the deck, not
