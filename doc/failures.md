@@ -44,8 +44,9 @@ A 0.375 mA tail (M7 and M8 at 36/0.3) starts every band at every corner with 1.2
 The specification asks for a small-signal margin of about three times the tank loss at the
 weakest band and corner. On the extracted core of commit 88cdbf9 the tuning bench gives 1.50 to
 2.60 at ss_cold, 1.60 to 2.75 at ss_hot, 1.76 to 3.02 at tt, 1.94 to 3.38 at ff_cold and 1.85 to
-3.10 at ff_hot, weakest at band 1 at every corner. Bands 0 to 3 are the weak ones, because they run on 0.40 and 0.55 mA of tail with only 4 and 6 um of
-gate-node tail, while bands 4 to 7 get 20 um more from M12c. We made three attempts. Each was
+3.10 at ff_hot, weakest at band 1 at every corner. Bands 0 to 3 are the weak ones, because they
+run on 0.40 and 0.55 mA of tail with only 4 and 6 um of gate-node tail, while bands 4 to 7 get
+20 um more from M12c. We made three attempts. Each was
 drawn with `python layout/vco_core.py`, passed `signoff run signoff/vco_core.toml --only lvs`,
 and was run on its extracted core with `signoff sim signoff/vco.toml BENCH --corner CORNER` for
 the benches and corners in the tables, from the tree of 88cdbf9 with only the changes below.
