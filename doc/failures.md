@@ -111,7 +111,12 @@ kept in the project). vbn settles about 100 ns after enable, and pl then slews f
 above, with a margin of 1.5 or of 2.0.
 
 Attempt 1 is the one to run again once the overlap and the start-up are mended, since it lifts
-the margin of bands 0 to 3 by 22 to 32% for 0.03 mA more at band 7.
+the margin of bands 0 to 3 by 22 to 32% for 0.03 mA more at band 7. Both were mended in the next
+revision (the ladder's PMOS mirror on 4/2 fingers and band 6 two taps up, see "Supply pushing
+once the varactor bias left vdd"), whose tuning bench gives 1.50 to 3.37 over the five corners.
+Attempt 1 was not run on it, since it would put band 0 at ff_cold past the 8 MHz of coverage to
+spare (382.0 MHz now, about 396 MHz with 3.6% more) and band 3's fine gain at ff_cold at about
+70 MHz/V, for a margin that still stays near two.
 
 ### What a margin of three costs
 

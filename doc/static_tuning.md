@@ -7,7 +7,7 @@ The frequency is read from v(xdut.tp) - v(xdut.tn) over the last 50 ns. The drif
 ## Run
 
 - Command: `signoff sim sweeps/static.toml static --corner tt,ss_cold,ff_hot -j 3 --out build/static`
-- Tree: 5b05279f0ca8b5373af39a4f1662ddd52e339ba6
+- Tree: 919a9af7bb15a0ebe4c613e2e27eee1df31523b4 with uncommitted changes
 - Corners: tt, ss_cold and ff_hot
 - Run folders: build/static/spec/static/CORNER
 
@@ -17,15 +17,15 @@ Frequencies are in MHz.
 
 | Corner | Band | 0.3 V | 0.8 V | 0.9 V | 1.0 V | 1.5 V |
 |---|---|---|---|---|---|---|
-| tt | 0 | 341.440 | 360.132 | 364.814 | 368.445 | 374.056 |
-| ss_cold | 0 | 370.200 | 394.036 | 398.698 | 402.414 | 407.692 |
-| ff_hot | 0 | 318.247 | 331.351 | 335.438 | 338.725 | 343.822 |
-| tt | 4 | 417.227 | 437.126 | 441.760 | 446.073 | 453.814 |
-| ss_cold | 4 | 454.349 | 478.463 | 483.510 | 488.179 | 495.441 |
-| ff_hot | 4 | 380.243 | 394.240 | 397.935 | 401.450 | 408.046 |
-| tt | 7 | 486.980 | 512.174 | 517.958 | 523.483 | 532.935 |
-| ss_cold | 7 | 535.691 | 565.761 | 572.003 | 577.779 | 586.545 |
-| ff_hot | 7 | 438.155 | 456.400 | 461.219 | 465.744 | 474.368 |
+| tt | 0 | 340.427 | 359.107 | 363.751 | 367.356 | 372.890 |
+| ss_cold | 0 | 368.424 | 392.226 | 396.823 | 400.507 | 405.613 |
+| ff_hot | 0 | 317.655 | 330.799 | 334.865 | 338.127 | 343.166 |
+| tt | 4 | 416.058 | 435.914 | 440.515 | 444.837 | 452.445 |
+| ss_cold | 4 | 452.394 | 476.481 | 481.486 | 486.131 | 493.150 |
+| ff_hot | 4 | 379.508 | 393.519 | 397.196 | 400.695 | 407.214 |
+| tt | 7 | 485.542 | 510.733 | 516.476 | 521.986 | 531.303 |
+| ss_cold | 7 | 533.322 | 563.372 | 569.567 | 575.303 | 583.843 |
+| ff_hot | 7 | 437.231 | 455.457 | 460.281 | 464.835 | 473.367 |
 
 ## Fine gain
 
@@ -33,42 +33,26 @@ The local gain is taken between adjacent levels and the centre gain from 0.8 to 
 
 | Corner | Band | 0.3 to 0.8 V | 0.8 to 0.9 V | 0.9 to 1.0 V | 1.0 to 1.5 V | Centre |
 |---|---|---|---|---|---|---|
-| tt | 0 | 37.38 | 46.82 | 36.32 | 11.22 | 41.57 |
-| ss_cold | 0 | 47.67 | 46.62 | 37.16 | 10.56 | 41.89 |
-| ff_hot | 0 | 26.21 | 40.87 | 32.88 | 10.19 | 36.87 |
-| tt | 4 | 39.80 | 46.34 | 43.13 | 15.48 | 44.73 |
-| ss_cold | 4 | 48.23 | 50.47 | 46.69 | 14.52 | 48.58 |
-| ff_hot | 4 | 27.99 | 36.95 | 35.15 | 13.19 | 36.05 |
-| tt | 7 | 50.39 | 57.84 | 55.26 | 18.90 | 56.55 |
-| ss_cold | 7 | 60.14 | 62.41 | 57.76 | 17.53 | 60.09 |
-| ff_hot | 7 | 36.49 | 48.19 | 45.25 | 17.25 | 46.72 |
+| tt | 0 | 37.36 | 46.44 | 36.05 | 11.07 | 41.25 |
+| ss_cold | 0 | 47.61 | 45.96 | 36.85 | 10.21 | 41.40 |
+| ff_hot | 0 | 26.29 | 40.66 | 32.62 | 10.08 | 36.64 |
+| tt | 4 | 39.71 | 46.00 | 43.23 | 15.22 | 44.61 |
+| ss_cold | 4 | 48.17 | 50.05 | 46.45 | 14.04 | 48.25 |
+| ff_hot | 4 | 28.02 | 36.77 | 34.99 | 13.04 | 35.88 |
+| tt | 7 | 50.38 | 57.43 | 55.10 | 18.64 | 56.27 |
+| ss_cold | 7 | 60.10 | 61.94 | 57.37 | 17.08 | 59.66 |
+| ff_hot | 7 | 36.45 | 48.24 | 45.54 | 17.06 | 46.89 |
 
 ## Settling
 
-The largest drift is +0.00053% per 10 ns (band 7 at 0.8 V, ff_hot). The largest drift at each corner is listed below.
+The largest drift is +0.00063% per 10 ns (band 7 at 1.5 V, ff_hot). The largest drift at each corner is listed below.
 
 | Corner | Largest drift (% per 10 ns) | Where | Differential amplitude (V) |
 |---|---|---|---|
-| tt | +0.00033 | band 7 at 1.5 V | 0.296 to 0.510 |
-| ss_cold | -0.00025 | band 4 at 0.3 V | 0.224 to 0.414 |
-| ff_hot | +0.00053 | band 7 at 0.8 V | 0.330 to 0.557 |
+| tt | +0.00063 | band 7 at 1.0 V | 0.295 to 0.509 |
+| ss_cold | -0.00026 | band 4 at 1.5 V | 0.223 to 0.412 |
+| ff_hot | +0.00063 | band 7 at 1.5 V | 0.329 to 0.556 |
 
 ## Agreement with the benches
 
-The tuning bench's centre gain (0.8 to 1.0 V, read /work/main/build/signoff/vco, extracted core) is held to the static centre gain within 3%.
-
-| Corner | Band | Static (MHz/V) | Tuning bench (MHz/V) | Difference (%) | Budget |
-|---|---|---|---|---|---|
-| tt | 0 | 41.57 | 41.60 | +0.08 | within |
-| tt | 4 | 44.73 | 44.57 | -0.37 | within |
-| tt | 7 | 56.55 | 56.21 | -0.60 | within |
-| ss_cold | 0 | 41.89 | 41.91 | +0.05 | within |
-| ss_cold | 4 | 48.58 | 48.78 | +0.42 | within |
-| ss_cold | 7 | 60.09 | 60.12 | +0.05 | within |
-| ff_hot | 0 | 36.87 | 36.89 | +0.05 | within |
-| ff_hot | 4 | 36.05 | 35.90 | -0.41 | within |
-| ff_hot | 7 | 46.72 | 46.89 | +0.37 | within |
-
-Every centre gain is within the budget.
-
-The model bench was not compared in this note, since no run of it was given.
+The tuning and model benches were not compared in this note, since no run of either was given to it.
