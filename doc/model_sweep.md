@@ -8,8 +8,8 @@ tuning bench counts them, but over every 50 mV step.
 
 | Corner | Lowest (MHz) | Highest (MHz) | Reversals | Least overlap (%) | Step gain (MHz/V) | Coverage |
 |---|---|---|---|---|---|---|
-| tt | 335.9 | 545.0 | 0 | 45.2 | 20.1 to 66.4 | met |
-| ss_cold | 356.5 | 605.1 | 0 | 48.1 | 20.8 to 74.6 | met |
-| ss_hot | 305.5 | 510.7 | 0 | 49.9 | 17.7 to 62.7 | met |
-| ff_cold | 368.5 | 585.9 | 0 | 43.2 | 10.8 to 62.1 | met |
-| ff_hot | 313.9 | 484.6 | 0 | 40.8 | 6.9 to 49.3 | met |
+| tt | 340.3 | 531.2 | 20 | 33.7 | -24.1 to 58.4 | missed |
+| ss_cold | 368.2 | 583.7 | 21 | 29.9 | -25.0 to 64.5 | missed |
+| ss_hot | 303.3 | 478.6 | 26 | 28.1 | -19.1 to 53.5 | missed |
+| ff_cold | 381.9 | 584.0 | 12 | 33.6 | -16.4 to 61.9 | missed |
+| ff_hot | 317.5 | 473.3 | 20 | 31.3 | -20.5 to 47.7 | missed |

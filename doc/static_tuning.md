@@ -55,4 +55,34 @@ The largest drift is +0.00063% per 10 ns (band 7 at 1.5 V, ff_hot). The largest 
 
 ## Agreement with the benches
 
-The tuning and model benches were not compared in this note, since no run of either was given to it.
+The tuning bench's centre gain (0.8 to 1.0 V, read build/signoff/vco, extracted core) is held to the static centre gain within 3%.
+
+| Corner | Band | Static (MHz/V) | Tuning bench (MHz/V) | Difference (%) | Budget |
+|---|---|---|---|---|---|
+| tt | 0 | 41.25 | 41.45 | +0.49 | within |
+| tt | 4 | 44.61 | 44.86 | +0.55 | within |
+| tt | 7 | 56.27 | 56.03 | -0.42 | within |
+| ss_cold | 0 | 41.40 | 41.43 | +0.06 | within |
+| ss_cold | 4 | 48.25 | 48.05 | -0.42 | within |
+| ss_cold | 7 | 59.66 | 59.43 | -0.38 | within |
+| ff_hot | 0 | 36.64 | 36.92 | +0.77 | within |
+| ff_hot | 4 | 35.88 | 35.63 | -0.70 | within |
+| ff_hot | 7 | 46.89 | 46.87 | -0.05 | within |
+
+Every centre gain is within the budget.
+
+The model bench's transistor points at 0.9 V (its check level, read build/signoff/vco, extracted core) are held to the static frequency at 0.9 V within 0.1%.
+
+| Corner | Band | Static (MHz) | Model bench (MHz) | Difference (%) | Budget |
+|---|---|---|---|---|---|
+| tt | 0 | 363.751 | 363.760 | +0.002 | within |
+| tt | 4 | 440.515 | 440.521 | +0.001 | within |
+| tt | 7 | 516.476 | 516.393 | -0.016 | within |
+| ss_cold | 0 | 396.823 | 396.851 | +0.007 | within |
+| ss_cold | 4 | 481.486 | 481.487 | +0.000 | within |
+| ss_cold | 7 | 569.567 | 569.544 | -0.004 | within |
+| ff_hot | 0 | 334.865 | 334.858 | -0.002 | within |
+| ff_hot | 4 | 397.196 | 397.195 | +0.000 | within |
+| ff_hot | 7 | 460.281 | 460.282 | +0.000 | within |
+
+Every check point is within the budget.
