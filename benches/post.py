@@ -206,8 +206,9 @@ ENABLE_S = 20.15e-9
 
 
 def startup():
-    """t90 and clock settling are the rows. The frequency settling is printed only, and a run whose
-    record cannot decide it says why instead of giving a number, so the rows are still judged."""
+    """t90, the clock and the frequency settling are rows. A run whose record cannot decide the
+    frequency settling says why instead of giving a number, so that row has no figure for it and
+    fails, while t90 and the clock are still judged."""
     for run in (0, 1):
         data = load(f"startup_{run}.txt")
         t = data["time"]

@@ -1,4 +1,4 @@
-* tuning: every band, vfine stepped 0.3 to 1.5 V, 45 ns a level
+* tuning: every band, vfine stepped 0.3 to 1.5 V, each level held until it settles
 .include spice/vco.spice
 .include benches/fixture.spice
 .include benches/replicas.spice

@@ -5,8 +5,9 @@ The plan was reviewed twice by readers who had no part in it and got only the re
 the plan. The first review (R1 to R10) worked concrete cases through the plan and was merged into
 it before any design work. The second (S1 to S3) was read against the plan and the specification
 after the first review, with nothing simulated. Each finding below has the case that fails, the fix,
-and the bench, row or run that shows it. "Run" says whether that run has been made on the first
-cut; figures are from the schematic.
+and the bench, row or run that shows it. "Run" in the last column of every table is the
+clean-clone `make check` of the current revision, whose core is extracted, unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -23,42 +24,42 @@ cut; figures are from the schematic.
        pushing equalled the gain.
      - serious
      - Gates AC-coupled through MIM caps and biased from vbvar in three sections 0.4 V apart.
-     - tuning.kvco_mhz_per_v and fine_gain row at five corners (run: 26 to 55 MHz/V); pushing
-       bench (run: 3 to 38 MHz/V except ss_cold, see R2).
+     - run: fine_gain at five corners, 29.1 to 65.6 MHz/V; pushing 31.8 to 89.2 MHz/V (stretch, see
+       D3).
    * - R2
      - No headroom in the control path at ss_cold and 1.62 V, so the upper codes could not be set.
      - serious
      - LVT M5 and M6 in wells on their own tank nodes, a second segment switched by band2, small
        overdrives, and a one-device ladder sink. The margin at ss_cold is still small (16 to 28 mV
        above the sink's compliance), and at 1.57 V the pushing bench shows it run out.
-     - tuning.ctrl_margin_mv (run: 0.6 mV at ss_cold); coverage_high at ss_cold (run, met); pushing
-       at ss_cold (run, 270 to 370 MHz/V, a stretch row).
+     - run: tuning.ctrl_margin_mv, 114 mV at ss_cold; coverage_high at ss_cold (583.8 MHz, met).
    * - R3
      - A small scaled replica of M3 put 2.8 to 5.7% of frequency spread in common to both halves.
      - serious
      - No M3 replica. The ladder hangs from the sensed tank common mode less two stacks of M5's own
        device, 88 and 55 um2.
-     - mismatch bench, spread row, 30 samples (run: 0.89%).
+     - run: spread row, 1.04% over 30 samples.
    * - R4
      - 7% steps with an 8% fine range overlap by 11.7%, under 15%.
      - serious
      - Steps of about 5% with a fine range near 9 to 10%.
-     - band_overlap row at five corners (run, met).
+     - run: band_overlap at five corners, 25.6% at least.
    * - R5
      - A shared 1.1 mA tail gives a swing of a few hundred mV across M5, which rectifies and makes
        the band map depend on amplitude.
      - serious
      - Split currents: cascoded sinks under M3 and M4, and the pair on its own 0.375 mA tail. The
        swing across M5 is still 105 to 210 mV peak against 100 to 150 mV of overdrive (see S2).
-     - tuning.tank_cm_v and tuning.swing_m5_mv (run).
+     - run: tuning.tank_cm_v 0.85 to 1.51 V and tuning.swing_m5_mv 109 to 326 mV (swing_m5 in the
+       pending list).
    * - R6
      - vctrl recovering from vdd on a few uA could take 250 ns, and a start-up run ending while it
        moves could pass by accident.
      - serious
      - vctrl is never parked at vdd; the startup post takes the amplitude from the last 100 ns and
        gives no figure if the envelope moves by more than 2% there.
-     - startup bench (run: 142 to 186 ns at four corners; no figure at ss_cold, where the envelope
-       still moves by 4.5%).
+     - run: startup rows at five corners, t90 at most 98.5 ns; the post's envelope check held at
+       every corner.
    * - R7
      - A symmetric circuit started from an initial condition at t = 0 loses the kick before the
        bias settles, so the function bench could fail on a good design.
@@ -66,22 +67,22 @@ cut; figures are from the schematic.
      - function and startup start from a seeded noise current of 0.9 uA rms, sized from the
        .noise run of the phase_noise bench; the other benches solve the operating point with en
        high and take a 1 ns current kick.
-     - function bench, clock_typical row (run: 2.00 at tt).
+     - run: clock_typical 1.9998 at tt, clock_all 1.9997 to 2.0003.
    * - R8
      - A cubic through four fit points misses the band centre by up to 2.6%.
      - serious
      - Fit at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V, check at 0.9 V.
-     - model bench (not built yet; model_agreement stands in the pending list).
+     - run: model_agreement, 0.28% at most over 40 band centres.
    * - R9
      - The frequency extremes may fall at supply crossings outside the CI corners.
      - minor
      - Crossing runs once before the corners close, with failing cases kept as rows or listed.
-     - crossing runs of the tuning bench, recorded in the design notes.
+     - make crossings, run once on this revision (design notes, Crossings).
    * - R10
      - CI time, and a plan that quoted the wrong limit.
      - minor
      - 25 ns levels, one transient a band, and a measured wall time.
-     - wall time of the whole signoff run, in the design notes (run).
+     - run: wall and CPU time of the clean-clone check (design notes, Simulation cost).
    * - S1
      - The overdrive was a mirrored current times res_high_po, so frequency followed the absolute
        poly sheet resistance; ff with high poly would move band 0 up past 398 MHz.
@@ -89,7 +90,7 @@ cut; figures are from the schematic.
      - Fixed. The overdrive of M5 and M6 comes from two diode stacks of M5's own device at two
        current densities; the string only divides between them, and a PMOS feed returns the
        stacks' current so the sense resistors carry only the mirror error.
-     - crossing runs of tuning with ff and high poly, ss and low poly (recorded in the design notes).
+     - make crossings on this revision, with ff and high poly and ss and low poly (design notes).
    * - S2
      - A pair sized for three times the loss settles at about 3.7 n kT/q, over the overdrive of
        M5, and a tail cut to hold the swing loses the margin unseen.
@@ -97,22 +98,22 @@ cut; figures are from the schematic.
      - Still open. The margin is printed for every band and corner; at 0.375 mA it is 1.2 to 2.0,
        and 0.5 mA broke coverage (see Design failures). Scaling the tail with the band code is the
        next step. Listed in the pending list.
-     - tuning.gm_margin (run).
+     - run: tuning.gm_margin, 1.50 to 3.37; see D6.
    * - S3
      - A counter timed at 460 MHz / 2 can miss carries at code 7, which reaches 290 to 333 MHz
        after division, and still show positive slack.
      - serious
      - Not built yet. The divided-clock domain is to be constrained to the fastest band and corner
        at the calibration fine voltage with margin (about 2.8 ns), recorded beside the slack. Listed in the pending list.
-     - calibration rows (listed in the pending list).
+     - run: calibration_setup at the 2.93 ns that band 7 at ss_cold sets (569.5 MHz), and the
+       calibration rows.
 
 Review of the first cut and of the revised plan
 -----------------------------------------------
 
 The first cut was read as a design review with its netlists, its waveforms and single-factor and
 crossing runs (C1 to C7), and the plan revised after it was read again against the specification
-and the first cut's figures (P1 to P5). "Run" names the run that shows the repair on the redesigned
-schematic; the extracted core's figures are in the design notes.
+and the first cut's figures (P1 to P5).
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,7 @@ schematic; the extracted core's figures are in the design notes.
        542 MHz at tt), with M5 at L = 0.35, a larger gate-node pair tail and 90 sink fingers lifting
        the top band. M3 at L = 0.4 and the gate-node pair cut the drift of one code from tt to any
        corner to about -10% and +10%.
-     - coverage rows at five corners (run); crossing runs (run).
+     - run: coverage rows at five corners (382.0 and 473.4 MHz); make crossings.
    * - C2
      - The control path and the tail had no headroom at ss_cold, and the printed margin compared
        the string bottom with 4 kT/q.
@@ -139,21 +140,22 @@ schematic; the extracted core's figures are in the design notes.
      - Span from switched width (four thermometer segments) with a narrow overdrive range; the
        ladder sinks and the tail run from a low-density line (taila); no cascode on the tail;
        tuning prints ctrl_margin_mv and tail_margin_mv from each device's own saturation voltage.
-     - tuning at ss_cold and the ss_cold crossing with low passives (run, see the headroom table).
+     - run: tuning at ss_cold, control margin 114 mV and tail margin 93 mV; headroom table in the
+       design notes.
    * - C3
      - The pair gave 1.19 to 2.02 times the tank loss.
      - serious
      - A stronger gate-node pair (gm1 near a quarter of g_ds5) raises the inductor's Q, and the
        tail scales with the code. On the extracted core the margin is 1.44 to 2.83 over bands and
        corners; the weakest band stays under three and is listed.
-     - tuning.gm_margin (run); negative_gm_margin in the pending list.
+     - run: tuning.gm_margin 1.50 to 3.37; negative_gm_margin in the pending list.
    * - C4
      - The varactor biases moved with the poly corner, so the centre gain fell to 17.7 MHz/V at ff,
        70 C, 1.98 V with high poly.
      - serious
      - Taps 0.28 V apart from 1.29 V down, and section e on vdd, whose step reaches the top of the
        fine range at ss_cold; band2 parks section d.
-     - fine_gain at five corners and the crossings (run).
+     - run: fine_gain at five corners; the taps are now sums and ratios of two V_GS (see D1, E1).
    * - C5
      - The poly resistors were thought silent in .noise.
      - minor
@@ -161,50 +163,50 @@ schematic; the extracted core's figures are in the design notes.
        probe gave the computed noise to 0.03%), so adding the compensating network would count it
        twice. phase_noise prints the estimate with and without the poly resistors' share and fails
        if that share is zero.
-     - phase_noise (run).
+     - run: phase_noise, poly share printed at every corner.
    * - C6
      - The pushing bench stepped the supply outside 1.62 to 1.98 V.
      - minor
      - Steps 50 mV inward from the corner's supply; the post fails if either supply lies outside
        the range.
-     - pushing (run).
+     - run: pushing, supplies inside 1.62 to 1.98 V at every corner.
    * - C7
      - .ac and .noise rested on ngspice's transient fallback.
      - minor
      - Those analyses run with the fallback off, so a point that does not converge stops the run;
        the post prints op_shift_mv from the first converged point and fails above 1 mV.
-     - tuning, phase_noise, buffer_loop, core_margin (run).
+     - run: tuning, phase_noise, buffer_loop, op_shift_mv at most 0.23 mV.
    * - P1
      - The single-factor shifts multiply, so the crossings reach +20.9%.
      - serious
      - Map at tt from at most 325 to at least 580 MHz (319.5 to 586.4 MHz on the schematic). The
        crossings were run once.
-     - crossing runs (run); the extraction allowance is in the design notes.
+     - make crossings on this revision; the extraction allowance is in the pending list.
    * - P2
      - One fractional gain cannot hold 25 to 70 MHz/V over a 2.3 to 1 frequency span.
      - serious
      - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 25.3 MHz/V and
        band 7 at ss_cold at 61.9 MHz/V on the extracted core. Parking a centre section was tried and cut the upper bands'
        gain to 10 MHz/V (see Design failures).
-     - fine_gain at five corners (run).
+     - run: fine_gain 29.1 to 65.6 MHz/V; section e now sets the windows (see E8).
    * - P3
      - A margin of three in the current-limited regime gives a swing far above M5's overdrive.
      - serious
      - Not fixed. M7 and M8 run near weak inversion, but the swing across M5 is 115 to 277 mV
        peak on the extracted core, above its overdrive, and the measured map includes the pull
        that follows.
-     - tuning.swing_m5_mv (run).
+     - run: tuning.swing_m5_mv 109 to 326 mV.
    * - P4
      - A larger tail puts more gate area on slow bias lines.
      - serious
      - vbn and vbc are driven from 100 and 20 uA copies of iref; the tail takes its own 100 uA
        low-density line.
-     - startup at five corners (run).
+     - run: startup at five corners, clock_ns at most 144.2 ns.
    * - P5
      - A cascoded tail is short of headroom at ss_cold.
      - serious
      - No cascode; low-density tail units that saturate near 60 mV.
-     - tuning.tail_margin_mv at ss_cold (run).
+     - run: tuning.tail_margin_mv at ss_cold, 93 mV; core_tail_headroom row 93.3 mV.
 
 Review of the redesigned core
 -----------------------------
@@ -227,40 +229,40 @@ part in it, with its own operating-point, transient and mismatch runs of the rev
      - With the centre section parked, bands 4 to 7 had 10 to 17 MHz/V at tt and the fast corners.
      - serious
      - Section d, at the bottom of the fine range, is parked instead.
-     - fine_gain at five corners (run).
+     - run: fine_gain at five corners; section e is parked in bands 4 to 7.
    * - V2
      - Band 4 to 5 left a gap at ff_hot for the same reason.
      - serious
      - Same fix; the taps were set again from level runs.
-     - band_overlap at five corners (run).
+     - run: band_overlap at five corners, 25.6% at least.
    * - V3
      - The spread at band 4 was 2.04% over 28 samples, and two samples stopped on the varactor
        model's cosh.
      - serious
      - Replica stacks of 176 and 40 um2, ladder sinks as stacks of the tail unit, bias mirrors at
        four times the unit's area; source stepping with rshunt for transient operating points.
-     - mismatch, spread row (run; see the pending list for the figure).
+     - run: spread row, 1.04%, no sample lost.
    * - V4
      - The swing across M5 is far above its overdrive (263 to 437 mV against 79 to 267 mV), so M5
        rectifies.
      - serious
      - Not fixed, as P3.
-     - tuning.swing_m5_mv (run).
+     - run: tuning.swing_m5_mv 109 to 326 mV.
    * - V5
      - Supply pushing is 47 to 111 MHz/V, partly through section e on vdd.
      - minor (stretch)
      - None yet; the stretch row is printed.
-     - pushing (run).
+     - run: pushing 31.8 to 89.2 MHz/V (see D3).
    * - V6
      - 25 ns fine levels are shorter than the varactor bias settles, so gains read 10 to 30% low.
      - minor
      - Levels now hold 45 ns (the first 80 ns) and are read 30 to 45 ns after each step.
-     - tuning (run).
+     - run: tuning_level_drift row, 0.045% at most (see D1).
    * - V7
      - The control margin still compared with 4 kT/q.
      - minor
      - Fixed with C2.
-     - tuning (run).
+     - run: tuning.ctrl_margin_mv from each device's own saturation voltage.
 
 Review of the signed-off revision: sign-off cost
 ------------------------------------------------
@@ -268,9 +270,8 @@ Review of the signed-off revision: sign-off cost
 The first revision that ended SIGNOFF PASS was read as a design review with its netlists, its
 clean-clone sign-off run and runs made apart from it, and the plan was read again after that
 review. The rows below are the findings on the sign-off's cost and on the licon.16 row (D4, D5)
-and the plan's budget for them (E3, E4). "Run" is the clean-clone `make check` of this revision.
-D1 to D3, D6 to D9 and the other findings of the plan's review (E1, E2, E5 to E8) are not repaired
-in this revision.
+and the plan's budget for them (E3, E4). "Run" is the clean-clone `make check` of the revision
+that repaired them; the revision after it repairs the rest (next section).
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +317,106 @@ in this revision.
      - 180 CPU minutes after the instance cut; faults on short benches; the core's row a DC bench.
      - run: 170 CPU minutes; an earlier check of the same circuit took 183 in a slower hour of
        the machine.
+
+Review of the signed-off revision: settled tuning
+-------------------------------------------------
+
+The rest of that review's findings (D1 to D3, D6 to D9) and of the review of the plan for settled
+tuning and the macro (E1, E2, E5 to E8). "Run" is the clean-clone `make check` of this revision
+unless another run is named. E5 and E7 concern the macro, which is not drawn in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The tuning and model benches read each level 45 ns after a step while the varactor bias
+       (100 kOhm gate resistors on a string fed by 10 uA, a mode near 170 ns) still moved; run from
+       its own operating point, band 0 at ff_hot gave 35.2 MHz/V where the bench printed 25.3.
+     - serious
+     - Taps on a diode stack fed with 70 uA and a 6 kOhm-a-step string, 18 kOhm gate resistors,
+       slowest mode about 7 ns; both benches print each level's drift, fitted over its last 20 ns,
+       and the first level holds 100 ns and the 0.6 V level 60 ns.
+     - run: tuning_level_drift and model_level_drift rows, at most 0.045% against 0.05%; `make
+       static` (static tuning note): centre gains within 0.8% of the tuning bench and 0.9 V points
+       within 0.02% of the model bench at tt, ss_cold and ff_hot.
+   * - D2
+     - The frequency reached 0.1% of its final value 579 to 709 ns after enable.
+     - serious
+     - Same network; the startup bench prints the time to 0.1% (freq_settle_ns), and a row holds
+       it to 300 ns. The rest of it is the ladder's control line at enable (see D7).
+     - run: frequency_settling row, 175 to 244 ns over the five corners; the datasheet gives the
+       counter's earliest start.
+   * - D3
+     - Supply pushing was 30 to 85 MHz/V, with section e and vbvar on vdd.
+     - serious (stretch)
+     - No section or bias on vdd. That alone raised it to 38 to 127 MHz/V, since section e had
+       hidden the control path's own pushing; three recorded attempts (Design failures), of which
+       the ladder's 4/2 mirror and 12/1 sinks are kept.
+     - run: supply_pushing, 31.8 to 89.2 MHz/V, missed (stretch row, printed).
+   * - D6
+     - The pair gives 1.44 to 2.83 times the loss and no attempt was recorded.
+     - serious
+     - Three recorded attempts (more tail at the low codes, more gate-node tail, both) reached
+       about two; the analysis shows three out of reach within the current budget and M5's
+       overdrive (Design failures). Stays pending.
+     - run: tuning.gm_margin, 1.50 to 3.37; negative_gm_margin in the pending list.
+   * - D7
+     - The start-up amplitude overshot 1.7 to 2.7 times near 150 ns at ss_cold, cause untraced.
+     - minor
+     - Traced to the ladder's replica nodes, which float up while en is low, so the pair starts
+       with vctrl 0.6 to 0.9 V high. Switches that hold them at vss while en is low did not
+       shorten the settling and doubled band 7's t90 at tt, so none is kept (Design failures).
+     - dev copies of the startup bench at ss_cold and tt (Design failures); run: startup rows.
+   * - D8
+     - The review tables named the first cut's runs.
+     - minor
+     - The "Covered by" columns above name this revision's runs and figures.
+     - this file.
+   * - D9
+     - The datasheet gave only the centre gain.
+     - minor
+     - The datasheet plots the settled gain against vfine for bands 0, 4 and 7 at tt, ss_cold and
+       ff_hot from `make static`.
+     - static run (static tuning note); datasheet, Fine gain.
+   * - E1
+     - The top taps could not be both free of the supply and high enough at ss_cold.
+     - serious
+     - Taps as sums and ratios of two V_GS, top tap 1.35 V at ss_cold with high poly, no step
+       above about 1.0 V there; the source's margin is printed.
+     - run: tuning.varactor_bias_margin_mv, 54.1 mV at ss_cold with high poly (low poly in the
+       crossing runs, design notes).
+   * - E2
+     - A current-fed string needs 150 to 300 uA for a 10 ns mode.
+     - serious
+     - The stack's diodes hold the taps (70 uA in all), and the current stays within budget.
+     - run: tuning.idd_ma, 2.49 mA at tt and 2.90 mA at ff_hot, band 7; drift rows.
+   * - E5
+     - The macro cannot pass LVS while spice/vco.spice holds ideal capacitors.
+     - serious
+     - Not repaired in this revision, since the macro is not drawn yet.
+     - none in this revision; the macro is the next revision's work.
+   * - E6
+     - The tap drivers' noise reaches the frequency through the varactors.
+     - minor
+     - phase_noise adds each gate's noise at 1 MHz times its section's gain, split from the
+       band's small-signal gain by replica sections, summed as fully correlated.
+     - run: pn_taps_1mhz_dbc_hz -118.2 to -119.3 dBc/Hz; pn_1mhz_dbc_hz at most -99.1.
+   * - E7
+     - The macro's flat DRC will meet licon.16 on every cap_var_lvt.
+     - minor
+     - Not repaired in this revision, since the macro is not drawn yet; the core's configuration
+       keeps its 'tool:' row.
+     - signoff/pending.
+   * - E8
+     - The fractional-gain windows rested on lagging figures.
+     - minor
+     - Set again from settled figures: section e steps between taps b and c in bands 0 to 3 and
+       parks in bands 4 to 7, so the upper bands have the lower fractional gain. The plan's 30 to
+       62 MHz/V is still missed at both ends and stands in the pending list.
+     - run: fine_gain, 29.1 to 65.6 MHz/V; static run.

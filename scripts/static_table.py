@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vcomeas import tuning as tune
+from vcomeas.vcomodel import netlist_kind
 from vcomeas.wave import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -21,7 +22,6 @@ TUNING_BANDS = 8
 GAIN_BUDGET_PCT = 3.0
 FREQUENCY_BUDGET_PCT = 0.1
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-EXTRACTED_MARK = "vco_core, extracted by Magic"
 
 
 class TableError(Exception):
@@ -99,10 +99,9 @@ def bench_folder(folder, bench, corner):
 
 def bench_netlist(path):
     try:
-        text = (path / "cells.spice").read_text(errors="replace")
-    except OSError as error:
-        raise TableError(f"cells of the run in {path}: {error}") from None
-    return "extracted core" if EXTRACTED_MARK in text else "schematic"
+        return netlist_kind(path / "cells.spice")
+    except MeasureError as error:
+        raise TableError(f"{path}: {error}") from None
 
 
 def tuning_centre_gains(folder, corner):

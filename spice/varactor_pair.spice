@@ -2,10 +2,11 @@
 
 * GATE BIAS TAPS
 * The taps hang on a stack of two diodes, XMv1 over XMv2, fed with about 70 uA from the bias
-* block, so they are sums and ratios of two V_GS (1.26, 1.05, 0.95, 0.84 and 0.64 V at tt) and
-* follow neither the supply nor the poly sheet. A vfine step pushes the varactors' charge into
-* every gate at once, and the stack's few kOhm times all ten gates is the network's slowest mode
-* (about 7 ns); a single V_GS multiplier holds the taps stiffer but rang for 50 ns on that charge.
+* block, so they are sums and ratios of two V_GS (sections a, b, e, c and d at 1.26, 1.05, 0.95,
+* 0.84 and 0.64 V at tt) and follow neither the supply nor the poly sheet. A vfine step pushes
+* the varactors' charge into every gate at once, and the stack's few kOhm times all ten gates is
+* the network's slowest mode (about 7 ns); a single V_GS multiplier holds the taps stiffer but
+* rang for 50 ns on that charge.
 XMv1 vbvar vbvar tapd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMv2 tapd tapd vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRs1 vbvar tapb vss sky130_fd_pr__res_high_po w=0.35 l=5.5

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vcomeas import tuning as tune
+from vcomeas.vcomodel import netlist_kind
 from vcomeas.wave import MeasureError, average, column, read_wrdata, settled_frequency
 
 CODES = (0, 4, 7)
@@ -20,7 +21,6 @@ DRIFT_SPAN_S = 200e-9
 DRIFT_LIMIT_PCT = 0.002
 ENVELOPE_TOLERANCE = 0.01
 VFINE_TOLERANCE_V = 2e-3
-EXTRACTED_MARK = "vco_core, extracted by Magic"
 
 
 def setting(name):
@@ -34,14 +34,6 @@ def git(*words):
     if result.returncode != 0:
         raise MeasureError(f"git {' '.join(words)} failed: {result.stderr.strip()}")
     return result.stdout.strip()
-
-
-def netlist_kind(run):
-    try:
-        text = (run / "cells.spice").read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"cells of the run: {error}") from None
-    return "extracted core" if EXTRACTED_MARK in text else "schematic"
 
 
 def read_point(run, code, level):
@@ -65,7 +57,7 @@ def main():
     run = Path(setting("SIGNOFF_DIR"))
     corner = setting("SIGNOFF_CORNER")
     try:
-        kind = netlist_kind(run)
+        kind = netlist_kind(run / "cells.spice")
         points = {code: {level: read_point(run, code, level) for level in LEVELS} for code in CODES}
         revision = git("rev-parse", "HEAD")
         changed = git("status", "--porcelain", "--untracked-files=no")

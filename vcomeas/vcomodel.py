@@ -294,8 +294,11 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
 
 
 def netlist_kind(netlist):
-    """Which netlist the core came from, as the cells file says."""
-    text = Path(netlist).read_text(errors="replace")
+    """Which netlist the core came from, as the cells file says; an unreadable file raises."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cells of the run: {error}") from None
     if "extracted by Magic" in text:
         return "extracted core"
     return "schematic"

@@ -29,47 +29,61 @@ corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) fro
 
 | Row | Limit | Worst | Netlist, bench | Status |
 |---|---|---|---|---|
-| Coverage, lowest band edge | at most 398 MHz | 368.5 MHz (ff_cold) | extracted, tuning | met |
-| Coverage, highest band edge | at least 460 MHz | 483.8 MHz (ff_hot) | extracted, tuning | met |
+| Coverage, lowest band edge | at most 398 MHz | 382.0 MHz (ff_cold) | extracted, tuning | met |
+| Coverage, highest band edge | at least 460 MHz | 473.4 MHz (ff_hot) | extracted, tuning | met |
 | Fine-tune reversals | 0 | 0 | extracted, tuning | met |
-| Band overlap | at least 15% | 39.9% (ff_hot) | extracted, tuning | met |
-| Fine-tune gain at band centre | 25 to 70 MHz/V | 25.5 to 63.3 MHz/V | extracted, tuning | met |
-| Duty cycle at band edges | 47 to 53% | 48.9 to 50.3% | extracted, tuning | met |
-| Supply current at tt | at most 3.5 mA | 2.45 mA | extracted, tuning | met |
-| Start-up, enable to 90% amplitude | at most 250 ns | 112.6 ns (ss_cold) | extracted, startup | met |
-| Buffer start-up | at most 250 ns | 153.8 ns (ss_cold) | extracted, startup | met |
-| Frequency spread at band 4 | sigma at most 1.5% | 0.91% (30 samples) | extracted, mismatch | met |
-| Duty cycle under mismatch | 47 to 53% | 49.3 to 50.4% | extracted, mismatch | met |
-| Divide-by-two clock | 1.99 to 2.01 | 1.99956 to 2.00019 | extracted, function | met |
+| Band overlap | at least 15% | 25.6% (ss_hot) | extracted, tuning | met |
+| Fine-tune gain at band centre, settled levels | 25 to 70 MHz/V | 29.1 to 65.6 MHz/V | extracted, tuning | met |
+| Duty cycle at band edges | 47 to 53% | 48.8 to 50.1% | extracted, tuning | met |
+| Supply current at tt | at most 3.5 mA | 2.49 mA | extracted, tuning | met |
+| Start-up, enable to 90% amplitude | at most 250 ns | 98.5 ns (ss_cold) | extracted, startup | met |
+| Buffer start-up | at most 250 ns | 144.2 ns (ss_cold) | extracted, startup | met |
+| Frequency within 0.1% of its final value after enable (plan) | at most 300 ns | 243.9 ns (ss_cold) | extracted, startup | met |
+| Drift of a tuning bench level over its last 10 ns (plan) | at most 0.05% | 0.045% (ss_cold) | extracted, tuning | met |
+| Drift of a model bench level over its last 10 ns (plan) | at most 0.05% | 0.045% (ss_cold) | extracted, model | met |
+| Frequency spread at band 4 | sigma at most 1.5% | 1.04% (30 samples) | extracted, mismatch | met |
+| Duty cycle under mismatch | 47 to 53% | 48.8 to 49.7% | extracted, mismatch | met |
+| Divide-by-two clock | 1.99 to 2.01 | 1.9997 to 2.0003 | extracted, function | met |
 | Output swing | at least 90% of vdd | 101.3% | extracted, function | met |
 | Buffer loop phase margin | at least 60 deg | 74.6 deg (ss_cold) | schematic buffer, buffer_loop | met |
-| Model against transistors at band centres (0.9 V) | at most 2% | 0.133% (ff_cold) | extracted, model | met |
+| Model against transistors at band centres (0.9 V) | at most 2% | 0.28% (ss_hot) | extracted, model | met |
 | Calibration bench, failed checks | 0 | 0 (five targets) | model and transistors, calibration_sim | met |
 | Calibration counter, unknown outputs after reset | 0 | 0 | RTL, calibration_reset | met |
-| Counter setup slack, slow corner, 5% derate | at least 0 | 0.355 ns at 2.966 ns | routed, calibration_flow | met |
+| Counter setup slack, slow corner, 5% derate | at least 0 | 0.316 ns at 2.93 ns | routed, calibration_flow | met |
 | Counter hold slack, fast corner, 5% derate | at least 0 | 0.148 ns | routed, calibration_flow | met |
 | Counter routing violations | 0 | 0 | routed, calibration_flow | met |
 | Counter bench around a clock model, failed checks | 0 | 0 (nine targets) | RTL, calibration_logic | met |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.2 dBc/Hz (ss_cold) | extracted, phase_noise | met |
-| Supply pushing (stretch) | at most 30 MHz/V | 85.5 MHz/V (ss_cold) | extracted, pushing | missed |
+| Phase noise at 1 MHz, Leeson estimate with the taps' FM (stretch) | at most -95 dBc/Hz | -99.1 dBc/Hz (ss_cold) | extracted, phase_noise | met |
+| Supply pushing (stretch) | at most 30 MHz/V | 89.2 MHz/V (ss_cold) | extracted, pushing | missed |
 
-The five once-only crossings of supply, temperature and poly (`make crossings`, run once on this
-revision) meet every tuning and start-up row as well (see the design notes). The drawn core's own
-row (its configuration, signoff/vco_core.toml) is the pair's tail node over
-its tail unit's saturation voltage at every band, 92.7 mV at ss_cold against the plan's 50 mV. The
-pair's small-signal margin is 1.42 to 2.78, under the three that the sizing rule asks, and stands
-in the pending list with the other open items. The drawn core still costs 15 to 20% of frequency
-against the schematic, far over the plan's 3% allowance, so the map was set on the extracted
-netlist.
+The varactors' gate bias hangs on a diode stack fed with 70 uA, so no section or bias follows the
+supply and each fine level settles within the benches' 45 ns (60 ns after the 0.3 V step to
+0.6 V). A once-only run from each level's own operating point (`make static`, the static tuning
+note) agrees with the tuning bench's centre gains within 0.8% and with the model bench's
+transistor points within 0.02%. Of the five once-only crossings of supply, temperature and poly
+(`make crossings`, run once on this revision), four miss a row: band overlap and the lowest edge at
+ss, -10 C with low poly, the highest edge at ff, 70 C, 1.62 V with low poly, and the level drift at
+ff, 70 C, 1.98 V with high poly (design notes, Crossings). The drawn core's own row
+(its configuration, signoff/vco_core.toml) is the pair's tail node over its tail unit's
+saturation voltage at every band, 93.3 mV at ss_cold against the plan's 50 mV.
 
-The clean-clone `make check` of this revision (empty HOME, 24.5 minutes and 170 CPU minutes on 8
-cores) passed all 22 rows of the main configuration and caught its three planted faults there, so
-it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical), band0 and band1 crossed at
-the ladder make the codes kept for 398 and 460 MHz select the neighbouring band on the transistors
-(calibration_bench, two failed checks), and the counter that keeps its last code fails seven of
-the nine checks of its Icarus bench (calibration_logic). The core's configuration ended SIGNOFF
-OPEN: LVS, extraction, its headroom row and its layout fault (a well on the wrong tank node, caught
-by LVS) pass, and licon.16 stands in the pending list as a fault of the kit's Magic rules.
+Open items stand in the pending list with their figures: the pair's small-signal margin (1.50 to
+3.37, under the three that the sizing rule asks, with three recorded attempts and the analysis of
+why three is out of reach), the drawn core's cost in frequency (15 to 20% against the plan's 3%),
+the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (29.1 to 65.6 MHz/V) and
+fine-range budget of 10% (7.1 to 10.6%), the four crossing misses, the model's fine curve above
+1.2 V and the kit's licon.16 rule. Supply pushing, a stretch row, has
+three recorded attempts in the design failures note.
+
+The clean-clone `make check` of this revision (empty HOME, 21.8 minutes and 152 CPU minutes on 8
+cores) passed all 25 rows of the main configuration, the 22 locked ones and the project's rows
+for the calibration logic, the frequency after enable and the level drift, and caught its three
+planted faults there, so it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical),
+band0 and band1 crossed at the ladder make the codes kept for 398 and 460 MHz select the
+neighbouring band on the transistors (calibration_bench), and the counter that keeps its last
+code fails its Icarus bench (calibration_logic). The core's configuration ended SIGNOFF OPEN:
+LVS, extraction, its headroom row and its layout fault (a well on the wrong tank node, caught by
+LVS) pass, and licon.16 stands in the pending list as a fault of the kit's Magic rules.
 signoff's own values table (build/signoff/vco/spec/values.csv) labels the runs "schematic", since
 the bias, ladder and buffer in them are schematic; the core in them is the extracted one.
 
@@ -88,6 +102,8 @@ only its last line SIGNOFF PASS is signed off. Two commands do all the set-up on
 `make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, `make layout` draws the core
 into build/layout/vco_core.gds (`make layout-plot` renders doc/vco_core_layout.png from it), and
 `make crossings` runs the once-only supply and passive crossings of sweeps/crossings.toml.
+`make static` runs bands 0, 4 and 7 at five fine levels, each from its own operating point, at
+tt, ss_cold and ff_hot, and writes doc/static_tuning.md and doc/plots/static_gain.png.
 `make model` compiles the Verilog-A model into build/model/vco.osdi and `make flow` runs the
 counter through the stock flow. `make datasheet-runs` runs the model and tuning benches at the
 five corners and the mismatch bench, after which `make model-sweep`, `make calibration-sweep`
@@ -98,14 +114,14 @@ installs what is missing and calls `make check`.
 |---|---|
 | spice/ | one subcircuit a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair, vco_buffer |
 | benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads), post.py, which prints their figures, the model bench, the calibration bench and its wrapper, the counter's reset test, its Icarus bench around a clock model and its flow script |
-| vcomeas/ | the measurement module: frequency, duty cycle, envelope, start-up, tuning figures, tank Q, the Leeson estimate and the model fit |
+| vcomeas/ | the measurement module: frequency, drift, duty cycle, envelope, start-up and frequency settling, tuning figures, tank Q, the Leeson estimate, the varactor taps' FM and the model fit |
 | model/ | the VCO's Verilog-A model for OpenVAF |
 | rtl/ | the band-calibration counter |
 | flow/ | the counter's stock-flow configuration, constraints and final timing script |
-| sweeps/ | once-only crossings and the long model and calibration sweeps |
-| scripts/ | the datasheet plot generator and the run cost table of the design notes |
+| sweeps/ | once-only crossings, the static tuning run and the long model and calibration sweeps |
+| scripts/ | the datasheet plot generator, the static tuning note and plot, and the run cost table of the design notes |
 | sizing/ | gm/ID table generator and lookup, junction-area check |
 | layout/ | the core's layout script and its plot script |
 | signoff/ | the main configuration, the drawn core's configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet and its plots, design notes, band calibration, model and calibration sweeps, design review, design failures, core layout, gm/ID tables, buffer notes |
+| doc/ | datasheet and its plots, design notes, static tuning, band calibration, model and calibration sweeps, design review, design failures, core layout, gm/ID tables, buffer notes |

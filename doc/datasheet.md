@@ -7,9 +7,12 @@ from the drawn core extracted with its capacitance, or from the Verilog-A model.
 transistor run the core is the extracted one and the bias, ladder and buffer are schematic.
 
 The sign-off run is the clean-clone `make check` of this revision. The plots, the model sweep note
-and the calibration sweep note were made from that run's own folders (build/signoff/vco/spec) by
-sweeps/model_sweep.py, sweeps/calibration_sweep.py and scripts/datasheet_plots.py, the scripts
-behind `make model-sweep`, `make calibration-sweep` and `make plots`.
+and the calibration sweep note were made from the folders (build/signoff/vco/spec) of a
+`signoff run signoff/vco.toml` of the same circuits in the working tree, whose values table
+matches the clean-clone check's in every row that both have, but the counter's setup slack, which
+only the check took at the 2.93 ns clock, by sweeps/model_sweep.py,
+sweeps/calibration_sweep.py and scripts/datasheet_plots.py, the scripts behind
+`make model-sweep`, `make calibration-sweep` and `make plots`.
 
 ## Ports
 
@@ -44,80 +47,125 @@ against the transistor points at tt, and the spread of the five corners' fits.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 352.1 | 373.1 | 392.7 | 413.0 | 433.6 | 460.1 | 483.6 | 509.0 |
-| ss, 1.62 V, -10 C | 377.1 | 401.9 | 424.4 | 448.5 | 470.1 | 500.8 | 529.9 | 561.9 |
-| ss, 1.62 V, 70 C | 323.1 | 343.3 | 362.2 | 381.8 | 399.8 | 425.4 | 448.7 | 474.4 |
-| ff, 1.98 V, -10 C | 387.5 | 409.4 | 430.0 | 451.1 | 474.9 | 502.2 | 526.0 | 551.8 |
-| ff, 1.98 V, 70 C | 329.1 | 345.4 | 361.3 | 377.4 | 396.3 | 418.2 | 436.7 | 456.8 |
+| tt, 1.80 V, 27 C | 363.8 | 381.9 | 398.7 | 422.8 | 440.5 | 464.5 | 492.5 | 516.4 |
+| ss, 1.62 V, -10 C | 396.9 | 418.0 | 436.7 | 464.5 | 481.5 | 509.1 | 542.3 | 569.5 |
+| ss, 1.62 V, 70 C | 326.9 | 344.3 | 360.2 | 383.2 | 397.5 | 420.6 | 447.5 | 470.6 |
+| ff, 1.98 V, -10 C | 401.5 | 420.1 | 437.6 | 462.3 | 485.2 | 509.9 | 538.3 | 562.5 |
+| ff, 1.98 V, 70 C | 334.9 | 349.0 | 362.3 | 381.7 | 397.2 | 417.6 | 439.4 | 460.3 |
 
-The ends of the code range at the ends of the fine range, tuning bench (levels held 45 ns) on the
-extracted core, sign-off run:
+The ends of the code range at the ends of the fine range, tuning bench on the extracted core,
+sign-off run:
 
 | Corner | Band 0 at 0.3 V | Band 0 at 1.5 V | Band 7 at 0.3 V | Band 7 at 1.5 V |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 336.0 | 375.4 | 486.0 | 544.9 |
-| ss, 1.62 V, -10 C | 356.4 | 404.5 | 529.8 | 605.0 |
-| ss, 1.62 V, 70 C | 305.4 | 346.5 | 447.4 | 510.5 |
-| ff, 1.98 V, -10 C | 368.5 | 409.6 | 527.3 | 585.5 |
-| ff, 1.98 V, 70 C | 313.9 | 347.3 | 438.6 | 483.8 |
+| tt, 1.80 V, 27 C | 340.4 | 372.9 | 485.4 | 531.3 |
+| ss, 1.62 V, -10 C | 368.4 | 405.6 | 533.3 | 583.8 |
+| ss, 1.62 V, 70 C | 303.5 | 331.7 | 439.6 | 478.8 |
+| ff, 1.98 V, -10 C | 382.0 | 415.7 | 535.5 | 583.9 |
+| ff, 1.98 V, 70 C | 317.7 | 343.2 | 437.1 | 473.4 |
 
-Every band overlaps the next by at least 39.9% of the wider fine range, and no fine step reverses
-(tuning bench, sign-off run). The model's fine-tune curves in 50 mV steps at every corner keep
-that order and coverage (model sweep note). The five crossings of supply, temperature and poly in
-the design notes stay within 300.5 and 620.2 MHz with at least 23.7% of overlap.
+Every band overlaps the next by at least 25.6% of the wider fine range, and no fine step reverses
+(tuning bench, sign-off run). Each band's fine range is 7.1 to 10.6% of its frequency. The
+model's fine-tune curves in 50 mV steps keep the band order, but each band's cubic turns back
+above about 1.2 V, where the transistors' curve flattens (model sweep note), so the model is for
+frequencies near the band centre. The crossings of supply, temperature and poly are in the
+design notes.
 
 ## Fine gain
 
 ![Fine gain](plots/fine_gain.png)
 
-The gain between 0.8 and 1.0 V is 25.5 to 63.3 MHz/V over every band and corner (tuning bench,
-extracted core, sign-off run), lowest at band 0 at ff_hot and highest at band 7 at ss_cold.
+The gain between 0.8 and 1.0 V is 29.1 to 65.6 MHz/V over every band and corner (tuning bench,
+extracted core, sign-off run), lowest at band 0 at ss_hot and highest at band 3 at ff_cold.
+Bands 0 to 3 have section e's step near 0.7 V and bands 4 to 7 have it parked, so the lower bands
+have the higher fractional gain (8.9 to 14.2%/V against 9.0 to 10.9%/V over the five corners, tuning bench).
+
+![Settled gain against vfine](plots/static_gain.png)
+
+The local gain between adjacent levels, each level run from its own operating point (`make
+static`, static tuning note, extracted core), at bands 0, 4 and 7:
+
+| Band, corner | 0.3 to 0.8 V | 0.8 to 0.9 V | 0.9 to 1.0 V | 1.0 to 1.5 V |
+|---|---|---|---|---|
+| 0, tt | 37.4 | 46.4 | 36.1 | 11.1 |
+| 0, ss_cold | 47.6 | 46.0 | 36.9 | 10.2 |
+| 0, ff_hot | 26.3 | 40.7 | 32.6 | 10.1 |
+| 4, tt | 39.7 | 46.0 | 43.2 | 15.2 |
+| 4, ss_cold | 48.2 | 50.1 | 46.5 | 14.0 |
+| 4, ff_hot | 28.0 | 36.8 | 35.0 | 13.0 |
+| 7, tt | 50.4 | 57.4 | 55.1 | 18.6 |
+| 7, ss_cold | 60.1 | 61.9 | 57.4 | 17.1 |
+| 7, ff_hot | 36.5 | 48.2 | 45.5 | 17.1 |
+
+Above 1.0 V the gain falls to 10 to 19 MHz/V, since no varactor step lies above about 1.05 V (the
+top tap must fit under 1.62 V at ss_cold), so a loop that tunes the VCO should keep vfine under
+1.0 V in normal operation and treat 1.0 to 1.5 V as reserve. The settled static figures agree with
+the tuning bench's centre gains within 0.8%.
 
 ## Supply current
 
 ![Supply current](plots/supply_current.png)
 
-| Corner | Supply current, bands 0 to 7 (mA) |
-|---|---|
-| tt | 1.98 to 2.45 |
-| ss_cold | 1.65 to 2.06 |
-| ss_hot | 1.73 to 2.16 |
-| ff_cold | 2.35 to 2.85 |
-| ff_hot | 2.37 to 2.87 |
+| Corner | Supply current, bands 0 to 7 (mA) | With en low (uA) |
+|---|---|---|
+| tt | 2.04 to 2.49 | 0.021 |
+| ss_cold | 1.72 to 2.12 | 0.003 |
+| ss_hot | 1.79 to 2.21 | 0.019 |
+| ff_cold | 2.40 to 2.89 | 0.038 |
+| ff_hot | 2.43 to 2.90 | 1.10 |
 
 Tuning bench on the extracted core (sign-off run), averaged over the fine sweep. It includes
-the buffer and excludes the divider flip-flops, which have their own supply.
+the buffer and excludes the divider flip-flops, which have their own supply. The current with en
+low is the standby bench at band 4 and 0.9 V, read from a transient once the operating point is
+solved (extracted core, `signoff sim signoff/vco.toml standby` at the five corners on this
+revision), with the bench's 20 uA reference source taken off; both outputs stay under 1 mV.
+
+## Frequency after enable
+
+Bands 0 and 7 at the ends of the fine range, from enable (startup bench, extracted core,
+sign-off run):
+
+| Corner | Enable to 90% amplitude (ns) | Buffer start-up (ns) | Frequency within 0.1% of final (ns) |
+|---|---|---|---|
+| tt | 49.9 to 71.0 | 92.7 to 102.0 | 175.8 to 196.1 |
+| ss_cold | 72.3 to 98.5 | 123.7 to 144.2 | 179.7 to 243.9 |
+| ss_hot | 64.7 to 88.2 | 116.5 to 126.9 | 176.8 to 235.2 |
+| ff_cold | 37.8 to 58.9 | 76.9 to 82.4 | 175.2 to 181.3 |
+| ff_hot | 39.8 to 49.0 | 68.4 to 73.8 | 175.6 to 179.0 |
+
+The frequency settles last, with the ladder's control line, which starts high while the pair's
+tail comes up. The calibration counter must therefore start no earlier than 300 ns after en rises,
+so that its first code is counted on a settled frequency.
 
 ## Temperature drift at a fixed code
 
 From the model bench's transistor points at 0.9 V (sign-off run), the frequency at a fixed code
-falls by 0.18 to 0.20 %/K at 1.62 V (ss, -10 to 70 C) and by 0.19 to 0.22 %/K at 1.98 V (ff, -10
-to 70 C), more at the upper bands. Over the 80 K range a fixed code therefore moves by 14 to 17%,
-more than one band's fine range (34.0 to 75.1 MHz over the bands and corners, model bench's
-transistor points).
-At about 0.8 MHz/K the narrowest band's fine range spans about 40 K, so a code calibrated at one
-temperature with vfine near the centre holds over roughly 20 K either way, and a larger change
-needs a new calibration.
+falls by 0.24 %/K at 1.62 V (ss, -10 to 70 C) and by 0.23 to 0.25 %/K at 1.98 V (ff, -10 to
+70 C), 0.8 to 1.3 MHz/K over the bands. Over the 80 K range a fixed code therefore moves by 18 to
+20%, more than one band's fine range (25.5 to 50.5 MHz over the bands and corners, tuning bench).
+At about 0.85 MHz/K the narrowest band's fine range spans about 30 K, so a code calibrated at one
+temperature with vfine near the centre holds over roughly 15 K either way, and a larger change
+needs a new calibration. The taps follow the diodes' V_GS, which is why the drift is larger than
+in the revision with a current through poly (0.18 to 0.22 %/K).
 
 ## Frequency spread
 
 ![Frequency spread](plots/spread.png)
 
-At band 4 and 0.9 V, 30 fixed-seed mismatch samples at tt give 431.5 to 445.8 MHz with a sigma
-of 0.91% of the mean (mismatch bench, extracted core, sign-off run).
+At band 4 and 0.9 V, 30 fixed-seed mismatch samples at tt give 431.2 to 448.7 MHz with a sigma
+of 1.04% of the mean (mismatch bench, extracted core, sign-off run).
 
 ## Other figures
 
 | Figure | Value | Netlist, bench and run |
 |---|---|---|
-| Duty cycle | 48.9 to 50.3% | extracted core, tuning bench at band edges, five corners, sign-off run |
-| Duty cycle under mismatch | 49.3 to 50.4% | extracted core, mismatch bench at band 7 and 1.5 V, 30 samples, tt, sign-off run |
-| Start-up, enable to 90% amplitude | 35.6 to 112.6 ns | extracted core, startup bench, bands 0 and 7, five corners, sign-off run |
-| Buffer start-up | 86.2 to 153.8 ns | extracted core, startup bench, bands 0 and 7, five corners, sign-off run |
-| Divide-by-two ratio | 1.99956 to 2.00019 | extracted core, function bench, five corners, sign-off run |
+| Duty cycle | 48.8 to 50.1% | extracted core, tuning bench at band edges, five corners, sign-off run |
+| Duty cycle under mismatch | 48.8 to 49.7% | extracted core, mismatch bench at band 7 and 1.5 V, 30 samples, tt, sign-off run |
+| Drift of a fine level over its last 10 ns | at most 0.045% | extracted core, tuning and model benches, five corners, sign-off run |
+| Divide-by-two ratio | 1.9997 to 2.0003 | extracted core, function bench, five corners, sign-off run |
 | Buffer loop phase margin | 74.6 to 87.9 deg | schematic buffer, buffer_loop bench, five corners, sign-off run |
-| Phase noise at 1 MHz | -99.2 to -100.9 dBc/Hz | Leeson estimate from the .ac tank Q and the .noise current of the active inductor, band 4, 0.9 V, extracted core, five corners, sign-off run |
-| Supply pushing | 29.6 to 85.5 MHz/V | extracted core, pushing bench, bands 0, 4 and 7, supply stepped 50 mV inward, five corners, sign-off run |
+| Phase noise at 1 MHz | -99.1 to -101.0 dBc/Hz | Leeson estimate from the .ac tank Q and the .noise current of the whole IP, plus the varactor taps' FM (-118.2 to -119.3 dBc/Hz alone), band 4, 0.9 V, extracted core, five corners, sign-off run |
+| Supply pushing | 31.8 to 89.2 MHz/V | extracted core, pushing bench, bands 0, 4 and 7, supply stepped 50 mV inward, five corners, sign-off run |
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate from .noise and the
 tank Q, not a simulation of the running oscillator. The pushing misses the 30 MHz/V stretch
@@ -129,27 +177,28 @@ The Verilog-A model (model/vco.va, compiled by OpenVAF) gives each band a cubic 
 0.9 V and a differential sine of the tank's fitted amplitude about vdd/2. The model bench fits
 it at each corner to the transistors at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V and runs the compiled
 model at 0.9 V, which is never a fit point. At the 40 band centres of the five corners the model
-is within 0.0025 to 0.133% of the transistors (largest at ff_cold), against the specification's
-2% (model bench on the extracted core, sign-off run). Between the fit points the cubic's slope in
-50 mV steps runs from 6.9 to 74.6 MHz/V, so the model is meant for frequency and band order, not
-for local gain at the ends of the fine range.
+is within 0.0005 to 0.28% of the transistors (largest at ss_hot, in bands 0 to 3), against the
+specification's 2% (model bench on the extracted core, sign-off run). Between the fit points the
+cubic turns back above about 1.2 V in 50 mV steps (model sweep note), so the model is meant for
+frequency and band order near the band centre, not for local gain at the ends of the fine range.
 
 ## Calibration
 
 The counter counts the divided VCO clock over 32 cycles of the 16 MHz reference (one count per
 MHz of VCO frequency) for each code in turn and keeps the code closest to the target. It is done
-20.3 us after reset. Around the model fitted at tt it chose the closest code at all five targets
-of the calibration bench (398, 412, 427, 443 and 460 MHz, sign-off run) and at all 32 targets
-from 398 to 460 MHz in 2 MHz steps (calibration sweep note), both times on the model and on
-the transistors at 0.9 V. The reset test finds no unknown output, and the counter's Icarus bench
-around a clock model of the band map keeps the closest code at all nine of its targets.
+20.3 us after reset, which must come at least 300 ns after en rises. Around the model fitted at
+tt it chose the closest code at all five targets of the calibration bench (398, 412, 427, 443 and
+460 MHz, sign-off run) and at all 32 targets from 398 to 460 MHz in 2 MHz steps (calibration
+sweep note), both times on the model and on the transistors at 0.9 V. The reset test finds no
+unknown output, and the counter's Icarus bench around a clock model of the band map keeps the
+closest code at all nine of its targets.
 
 Through the stock OpenROAD flow on sky130hd (calibration_flow, sign-off run), with the divided
-clock at 2.966 ns (band 7 at ss_cold, 561.9 MHz at 0.9 V, divided by two, with 20% margin):
+clock at 2.93 ns (band 7 at ss_cold, 569.5 MHz at 0.9 V, divided by two, with 20% margin):
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow corner, 5% derate | 0.355 ns |
+| Worst setup slack, slow corner, 5% derate | 0.316 ns |
 | Worst hold slack, fast corner, 5% derate | 0.148 ns |
 | Detailed-routing violations | 0 |
 | Cells besides taps | 367 |
@@ -159,5 +208,5 @@ clock at 2.966 ns (band 7 at ss_cold, 561.9 MHz at 0.9 V, divided by two, with 2
 
 ![Core layout](vco_core_layout.png)
 
-The drawn core is 135.4 by 346.7 um with 355 extracted devices; its layout note has the
-floorplan and matching.
+The drawn core is 115.2 by 312.1 um with 360 extracted devices (315 MOS); its layout note has
+the floorplan and matching.

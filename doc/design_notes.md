@@ -32,9 +32,9 @@ then set in small-signal sweeps and transient runs of the whole circuit.
 
 The code switches segments b, c and d in as a thermometer (b from code 2, c from code 4, d from
 code 6). Within each pair of codes band0 picks one of two taps of a 15-step string between the
-replica stacks A (lowest overdrive, ra) and B (highest, rb). The taps (t7, t11, t9, t13, t6, t11,
-t9 and rb for codes 0 to 7) were set on the extracted core so that the map steps by 5 to 6.5% at
-the slow, cold crossing with low poly, whose fine range is the narrowest. The taps are ratios of
+replica stacks A (lowest overdrive, ra) and B (highest, rb). The taps (t7, t10, t7, t11, t3, t7,
+t5 and t9 for codes 0 to 7) were set on the extracted core with the settled tap network, so that
+the map steps by 4 to 7% and keeps 8 MHz of coverage to spare at both ends of the five corners. The taps are ratios of
 two replica voltages, so they follow neither the supply nor the poly sheet resistance. An off
 segment parks its gate on the sensed common mode.
 
@@ -117,98 +117,117 @@ provisional sizes, at bands 0 and 7:
 Margins are each node's voltage less its own device's saturation voltage, both from the operating
 point of the tuning bench at ss (1.62 V, -10 C) on the extracted core, for every band. The control
 path is the top device of each ladder sink stack, the tail is the pair's tail node against a tail
-unit. High poly is the ss_cold corner of the sign-off run of this revision, low poly its crossing run.
+unit. High poly is the ss_cold corner of the sign-off run of this revision, low poly its crossing
+run (`make crossings`).
 
 | Band | Control, high poly (mV) | Tail, high poly (mV) | Control, low poly (mV) | Tail, low poly (mV) |
 |---|---|---|---|---|
-| 0 | 149.0 | 156.7 | 154.1 | 156.8 |
-| 1 | 148.3 | 156.2 | 153.5 | 156.2 |
-| 2 | 139.5 | 133.5 | 144.7 | 133.5 |
-| 3 | 138.9 | 132.9 | 144.0 | 133.0 |
-| 4 | 138.3 | 116.7 | 143.6 | 116.9 |
-| 5 | 134.6 | 113.4 | 139.9 | 113.7 |
-| 6 | 124.7 | 94.8 | 129.9 | 95.0 |
-| 7 | 122.3 | 92.7 | 127.5 | 92.9 |
+| 0 | 138.8 | 155.4 | 143.5 | 155.5 |
+| 1 | 138.2 | 154.9 | 143.0 | 155.0 |
+| 2 | 129.5 | 132.4 | 134.2 | 132.4 |
+| 3 | 128.6 | 131.7 | 133.4 | 131.7 |
+| 4 | 132.2 | 119.0 | 136.7 | 118.8 |
+| 5 | 127.4 | 114.8 | 132.2 | 114.9 |
+| 6 | 116.8 | 95.7 | 121.4 | 95.7 |
+| 7 | 114.0 | 93.2 | 118.8 | 93.4 |
 
-Every margin is above 50 mV. M5 and the ladder replicas at L = 0.35 have a lower threshold than
-at L = 0.5, which lifted the ladder by about 80 mV against the tank common mode.
+The varactor bias source (XMpv, whose drain is the top of the tap stack) has 54.1 mV over its own
+saturation voltage with high poly and 89.0 mV with low poly, the same at every band. Every margin
+is above 50 mV. M5 and the ladder replicas at L = 0.35 have a lower threshold than at L = 0.5,
+which lifted the ladder by about 80 mV against the tank common mode.
 
 ## Band map
 
-Tuning bench on the extracted core, clean-clone `make check` of this revision (the sign-off run
-below). Frequencies are in MHz at the ends of the fine range, levels held 45 ns, 60 ps steps. The
-overlap is the least of the seven pairs, the margin is the pair's small-signal gm over the tank
-loss.
+Tuning bench on the extracted core, clean-clone `make check` of this revision (the sign-off run).
+Frequencies are in MHz at the ends of the fine range, the first level held 100 ns, 0.6 V 60 ns and
+the rest 45 ns, 60 ps steps. The overlap is the least of the seven pairs, the margin is the pair's
+small-signal gm over the tank loss, and the drift is the largest change of frequency over the last
+10 ns of a level.
 
-| Corner | Band 0, 0.3 V | Band 7, 0.3 V | Band 7, 1.5 V | Overlap (%) | Fine gain (MHz/V) | Duty (%) | Idd max (mA) | Pair margin | Control margin (mV) | Tail margin (mV) | Swing across M5 (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 336.0 | 486.0 | 544.9 | 44.8 | 32.3 to 50.2 | 48.9 to 49.9 | 2.45 | 1.58 to 2.47 | 546 | 376 | 136 to 260 |
-| ss_cold | 356.4 | 529.8 | 605.0 | 48.1 | 39.8 to 63.3 | 49.1 to 50.0 | 2.06 | 1.42 to 2.26 | 122 | 93 | 108 to 220 |
-| ss_hot | 305.4 | 447.4 | 510.5 | 50.0 | 34.0 to 53.6 | 49.4 to 50.3 | 2.16 | 1.45 to 2.25 | 313 | 182 | 133 to 265 |
-| ff_cold | 368.5 | 527.3 | 585.5 | 42.6 | 35.0 to 54.0 | 49.0 to 49.7 | 2.85 | 1.75 to 2.78 | 795 | 580 | 142 to 258 |
-| ff_hot | 313.9 | 438.6 | 483.8 | 39.9 | 25.5 to 39.5 | 49.4 to 50.1 | 2.87 | 1.61 to 2.50 | 985 | 671 | 148 to 275 |
+| Corner | Band 0, 0.3 V | Band 7, 0.3 V | Band 7, 1.5 V | Overlap (%) | Fine gain (MHz/V) | Drift (%) | Duty (%) | Idd max (mA) | Pair margin | Swing across M5 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 340.4 | 485.4 | 531.3 | 32.4 | 41.5 to 56.0 | 0.031 | 48.9 to 49.8 | 2.49 | 1.75 to 3.01 | 153 to 295 |
+| ss_cold | 368.4 | 533.3 | 583.8 | 28.2 | 41.4 to 59.4 | 0.045 | 49.0 to 50.0 | 2.12 | 1.50 to 2.59 | 109 to 236 |
+| ss_hot | 303.5 | 439.6 | 478.8 | 25.6 | 29.1 to 45.2 | 0.031 | 49.3 to 50.1 | 2.21 | 1.60 to 2.74 | 151 to 297 |
+| ff_cold | 382.0 | 535.5 | 583.9 | 33.3 | 47.4 to 65.6 | 0.032 | 48.8 to 49.7 | 2.89 | 1.94 to 3.37 | 161 to 302 |
+| ff_hot | 317.7 | 437.1 | 473.4 | 29.6 | 35.6 to 48.0 | 0.039 | 49.2 to 50.0 | 2.90 | 1.85 to 3.10 | 177 to 326 |
 
-A fixed code moves by about -10% to +10% about tt over the corners. The binding figures are the
-top band at ff_hot (483.8 MHz against 460) and the centre gain of band 0 at ff_hot (25.5 MHz/V
-against 25), which sits in the dip between the C-V steps of sections b and a. The wider sink,
-cascode and tail fingers took 10.8 fF off tp and 5.3 fF off tn and moved the band edges up by
-0.2 to 1.8% against the revision with 2 um fingers and 40 ps steps, with the same taps. The pair's margin stays under three at
-every band (see the pending list).
+A fixed code moves by about -10% to +10% about tt over the corners (model bench's transistor
+points at 0.9 V). The binding figures are the top band
+at ff_hot (473.4 MHz against 460, and 468 with the plan's 8 MHz to spare), band 0 at ff_cold
+(382.0 MHz against 398, and 390), and the centre gain of band 0 at ss_hot (29.1 MHz/V, under the
+plan's 30) and of band 3 at ff_cold (65.6 MHz/V, over the plan's 62), both inside the
+specification's 25 to 70 MHz/V. The pair's margin stays under three at every band (see the
+pending list).
 
 ## Crossings
 
 `make crossings` runs the tuning and startup benches on the extracted core at five crossings of
 the supply, temperature and passive ranges that the CI corners leave out. It was run once on this
-revision, with the same taps as before the finger change (9.8 minutes wall, 61 CPU minutes on 8
-cores).
+revision.
 
-| Crossing | Lowest edge (MHz) | Highest edge (MHz) | Least overlap (%) | Fine gain (MHz/V) | t90 (ns) | Clock (ns) |
-|---|---|---|---|---|---|---|
-| ss, -10 C, 1.62 V, low poly | 368.1 | 608.8 | 38.1 | 38.4 to 61.0 | 70.2 to 113.6 | 147.8 to 151.9 |
-| ss, -10 C, 1.98 V, low poly | 392.2 | 626.1 | 25.3 | 37.6 to 59.4 | 35.2 to 78.5 | 107.2 to 113.1 |
-| ss, -10 C, 1.98 V, high poly | 379.0 | 615.9 | 37.2 | 35.0 to 53.8 | 34.1 to 78.4 | 110.4 to 114.9 |
-| ff, 70 C, 1.62 V, low poly | 301.7 | 478.8 | 50.9 | 31.9 to 48.5 | 86.6 to 91.6 | 107.1 to 116.4 |
-| ff, 70 C, 1.98 V, high poly | 304.6 | 464.2 | 27.4 | 31.2 to 43.4 | 68.1 to 72.5 | 89.8 to 94.3 |
+| Crossing | Lowest edge (MHz) | Highest edge (MHz) | Least overlap (%) | Fine gain (MHz/V) | Largest drift (%) | t90 (ns) | Clock (ns) | Frequency to 0.1% (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss, -10 C, 1.62 V, low poly | 378.5 | 587.3 | 1.9 | 27.6 to 46.5 | 0.033 | 72.3 to 98.1 | 120.1 to 136.6 | 170.6 to 226.2 |
+| ss, -10 C, 1.98 V, low poly | 400.0 | 616.2 | 14.0 | 31.6 to 51.1 | 0.029 | 42.4 to 65.7 | 82.7 to 93.5 | 169.7 to 173.4 |
+| ss, -10 C, 1.98 V, high poly | 389.2 | 612.4 | 36.8 | 46.5 to 64.2 | 0.038 | 43.6 to 66.2 | 83.9 to 97.4 | 176.0 to 195.4 |
+| ff, 70 C, 1.62 V, low poly | 305.8 | 457.5 | 26.3 | 33.6 to 44.5 | 0.040 | 68.4 to 72.5 | 89.4 to 96.3 | 176.4 to 224.1 |
+| ff, 70 C, 1.98 V, high poly | 306.9 | 470.4 | 45.1 | 48.4 to 67.1 | 0.067 | 39.7 to 49.0 | 70.3 to 76.8 | 168.3 to 197.8 |
 
-Every crossing meets every tuning and start-up row. The slow, cold crossing at 1.98 V with low
-poly sets the bottom (392.2 MHz against 398) and the narrowest fine range, because section e sits
-on vdd and its step leaves the fine range at 1.98 V. The fast, hot crossing at 1.98 V with high
-poly sets the top (464.2 MHz against 460). Duty cycle stays within 48.0 to 50.6% and the supply
-current under 2.9 mA.
+Four crossings miss a row, and the misses are listed in the pending list (see Design failures):
+
+- ss at -10 C with low poly misses band_overlap at 1.62 V (1.9% between bands 5 and 6) and at
+  1.98 V (14.0%), and coverage_low at 1.98 V (400.0 MHz against 398).
+- ff at 70 C and 1.62 V with low poly misses coverage_high (457.5 MHz against 460).
+- ff at 70 C and 1.98 V with high poly drifts by 0.067% over the last 10 ns of a level, over the
+  0.05% of the level-drift row.
+
+Low poly here also means low MIM and varactor capacitance, which narrows every band's fine range
+(6.4 to 7.0% at the low-poly ss crossing) while the map's steps stay near 6%. The supply moves a
+fixed code by 5 to 6% over 1.62 to 1.98 V at ss and -10 C, which the pushing figures show.
+The revision with a current through poly met every row at these crossings, with a wider fine range
+and section e's supply term pulling the other way.
 
 ## Frequency spread at band 4
 
 The mismatch bench (30 fixed-seed samples at tt on the extracted core, band 4 at 0.9 V for the
-frequency, then band 7 at 1.5 V for the duty cycle) gave 431.5 to 445.8 MHz with a sigma of
-0.91% of the 438.0 MHz mean in the sign-off run, and duty cycles of 49.3 to 50.4%. The sinks,
-cascodes and tail now have a fifth to a half as many fingers of the same total area, so their
-Pelgrom sigma is unchanged, and the spread moved from 0.95% with 2 um fingers. The largest part
-was the bias chain's error, which moves every sink and the tail together, so the bias and ladder
-mirrors were given four times the unit's area (see Design failures for the steps from 2.04%).
+frequency, then band 7 at 1.5 V for the duty cycle) gave 431.2 to 448.7 MHz with a sigma of
+1.04% of the 440.7 MHz mean in the sign-off run, and duty cycles of 48.8 to 49.7%. The spread
+rose from 0.91% in the revision with a current through poly, over the plan's 1.0% and inside the
+specification's 1.5%. The taps now follow the tap stack's V_GS and the ladder sinks' current
+follows their own 12/1 fingers, so both add a mismatch term that the mirror's area does not
+cover. The largest part is still the bias chain's error, which moves every sink and the tail
+together (see Design failures for the steps from 2.04%).
 
 ## Start-up
 
 The startup bench on the extracted core, bands 0 and 7 at the vfine extremes, from enable, in the
-sign-off run: t90 is 42.6 to 84.7 ns at tt and 69.5 to 112.6 ns at ss_cold, and the buffer's
-outputs keep their duty cycle from 86.2 to 153.8 ns, against 250 ns at every corner. The start-up
-noise is a seeded sequence with the spectral density of the phase_noise bench's .noise run, now
-held for 0.2 ns a sample instead of 0.1 ns, so the same design gives other t90 figures with another
-sequence (34.2 to 109.5 ns and 77.6 to 140.6 ns with 0.1 ns samples and 2 um fingers). In the
-ss_cold runs of the previous revision the amplitude rose to 1.7 (band 0) and 2.7 (band 7) times its
-final value near 150 ns and fell to it by 200 ns. Its cause was not traced, and t90 counts the
-first rise. The bias lines settle within 60 ns because vbn, vbc and taila are driven from 100, 20
-and 100 uA copies of iref.
+sign-off run: t90 is 49.9 to 71.0 ns at tt and 72.3 to 98.5 ns at ss_cold, and the buffer's
+outputs keep their duty cycle from 68.4 to 144.2 ns over the five corners, against 250 ns at every
+corner and the plan's 150 ns. The frequency comes within 0.1% of its final value 175.2 to
+243.9 ns after enable, against the plan's 300 ns. It settles last because the ladder's control
+line starts high: its replica nodes float up while en is low, and the pair's tail comes up with
+the ladder sinks that pull them down (see Design failures). The start-up noise is a seeded sequence with the spectral
+density of the phase_noise bench's .noise run, held for 0.2 ns a sample, so other sequences give
+other t90 figures.
 
 ## Phase noise and pushing
 
 The phase_noise bench's Leeson estimate (from .ac tank Q, .noise of the whole IP and a short
-transient) is -99.2 dBc/Hz at 1 MHz at ss_cold and -100.9 dBc/Hz at ff_cold and ff_hot on the
-extracted core (sign-off run). The poly resistors change it by under 0.1 dB. ngspice has no
-periodic noise analysis, so these are estimates. Supply pushing at bands 0, 4 and 7 is 29.6 to
-85.5 MHz/V, above the stretch goal of 30 MHz/V except at band 0 at ff_hot, and largest at ss_cold,
-partly through section e on vdd. Each pushing run now solves its operating point with gmin stepping
-ahead of source stepping, since at ss_cold, band 4 and 1.67 V source stepping alone failed and
-the transient fallback overflowed the varactor model.
+transient) is -99.2 dBc/Hz at 1 MHz at ss_cold and -100.2 to -101.0 dBc/Hz at the other corners
+on the extracted core (sign-off run). The bench also adds the varactor taps' noise as FM: each of
+the ten gates' noise at 1 MHz (its tap, the tap stack and its own 18 kOhm resistor, 15 to 69
+nV/rtHz) times its section's gain, summed as fully correlated. Each section's gain is the band's
+small-signal gain split by the sections' own capacitance steps, measured on replica sections
+outside the IP at the IP's own node voltages, and the split is held to add up within 3%. That
+term is -118.2 to -119.3 dBc/Hz, so the total is -99.1 to -101.0 dBc/Hz. ngspice has no periodic
+noise analysis, so these are estimates.
+
+Supply pushing at bands 0, 4 and 7 is 31.8 to 89.2 MHz/V (sign-off run), largest at ss_cold,
+against the stretch goal of 30 MHz/V. Taking section e and vbvar off the supply raised it at
+first, since section e had hidden the control path's own pushing: vctrl lags the tank common
+mode, which follows the supply, by about 1.3 mV per 50 mV, on M5's overdrive of about 105 mV at
+ss_cold. The three attempts and the split between the blocks are in Design failures.
 
 ## Model
 
@@ -222,7 +241,8 @@ TMAX of a twentieth to a fortieth of the shortest period.
 
 The model bench runs the transistor VCO at each corner, one ngspice run a band, the runs started
 side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.8, 0.9, 1.0,
-1.2 and 1.5 V (80 ns for the first level, 45 ns for the rest, as in the tuning bench). It fits
+1.2 and 1.5 V (100 ns for the first level, 60 ns for 0.6 V and 45 ns for the rest, as in the
+tuning bench), and prints each level's drift over its last 10 ns. It fits
 each band's cubic by least squares to the six fit levels and then runs the compiled model at
 0.9 V. The fit refuses fewer than five distinct levels and a band whose frequency does not rise at
 every step. The model takes the bands in the documented order, frequency rising with the code,
@@ -233,18 +253,20 @@ therefore fails there: with band0 and band1 crossed at the ladder (the planted f
 band_bits_crossed), the codes kept for 398 and 460 MHz select the neighbouring band on the
 transistors, and the bench counts two failed checks.
 
-On the extracted core the model agrees with the transistors at 0.9 V within 0.0025 to 0.133% over
-the 40 band centres of the five corners (sign-off run). The fastest band at 0.9 V is band 7 at
-ss_cold, 561.9 MHz, which sets the divided clock of the counter's flow (2.966 ns with 20% margin).
-The transistor frequencies at 0.9 V are:
+On the extracted core the model agrees with the transistors at 0.9 V within 0.0005 to 0.28% over
+the 40 band centres of the five corners (sign-off run), least well in bands 0 to 3, whose curve
+has section e's step near 0.7 V. Above about 1.2 V the curve of every band flattens and the cubic
+turns back, which the model sweep shows as reversals (see the pending list). The fastest band at
+0.9 V is band 7 at ss_cold, 569.5 MHz, which sets the divided clock of the counter's flow (2.93 ns
+with 20% margin). The transistor frequencies at 0.9 V are:
 
-| Corner | Band 0 | Band 7 | Largest model error (%) |
-|---|---|---|---|
-| tt | 352.1 | 509.0 | 0.077 |
-| ss_cold | 377.1 | 561.9 | 0.048 |
-| ss_hot | 323.1 | 474.4 | 0.063 |
-| ff_cold | 387.5 | 551.8 | 0.133 |
-| ff_hot | 329.1 | 456.8 | 0.081 |
+| Corner | Band 0 | Band 7 | Largest model error (%) | Largest drift (%) |
+|---|---|---|---|---|
+| tt | 363.8 | 516.4 | 0.270 | 0.034 |
+| ss_cold | 396.9 | 569.5 | 0.256 | 0.045 |
+| ss_hot | 326.9 | 470.6 | 0.282 | 0.031 |
+| ff_cold | 401.5 | 562.5 | 0.096 | 0.036 |
+| ff_hot | 334.9 | 460.3 | 0.221 | 0.028 |
 
 The calibration bench runs the counter's RTL around the model fitted at tt. The counter, its
 Icarus bench and the flow are described in the band calibration note.
@@ -258,25 +280,27 @@ across the core, the bias block and the ladder (sink 4/1, cascode 10/0.5, tail 1
 row's dummies are single fingers. The counts and times below come from the run folders, through
 scripts/run_cost.py, which flattens each deck's netlist and times each deck from its folder.
 
-| Netlist | 2 um fingers (51f4b13) | This revision |
-|---|---|---|
-| Extracted core, devices (MOS) | 742 (698) | 355 (311) |
-| Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) |
+| Netlist | 2 um fingers (51f4b13) | d815ecf | This revision |
+|---|---|---|---|
+| Extracted core, devices (MOS) | 742 (698) | 355 (311) | 360 (315) |
+| Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) | 522 (588) |
 
 CPU minutes of each bench. The 51f4b13 figures come from one `signoff sim` of its benches at tt in
-a clean clone (the whole tt set took 139.7 CPU minutes), this revision's from the sign-off run.
+a clean clone, d815ecf's from its sign-off run, and this revision's from its first clean-clone
+check (below). This revision's levels hold 100, 60 and then 45 ns (340 ns a tuning band and 385 ns
+a model band against 305 and 350 ns), and the phase_noise bench adds ten gate noise runs.
 
-| Bench | 51f4b13, tt | This revision, tt | This revision, each corner | This revision, all runs |
+| Bench | 51f4b13, tt | d815ecf, all runs | This revision, each corner | This revision, all runs |
 |---|---|---|---|---|
-| tuning | 15.1 | 8.1 | 7.3 to 8.9 | 39.9 |
-| model | 20.9 | 9.2 | 8.7 to 9.8 | 45.9 |
-| mismatch, 30 samples | 65.0 | 26.8 | | 26.8 |
-| startup | 8.7 | 3.9 | 2.9 to 4.0 | 17.9 |
-| pushing | 4.4 | 1.9 | 1.8 to 2.5 | 10.3 |
-| function | 4.8 | 1.5 | 1.5 to 1.9 | 8.3 |
-| calibration_sim, tt only | 20.4 | 9.2 | | 9.2 |
-| phase_noise | 0.9 | 0.7 | 0.5 to 0.7 | 3.0 |
-| buffer_loop | 0.0 | 0.0 | 0.0 | 0.1 |
+| tuning | 15.1 | 39.9 | 6.3 to 8.2 | 35.9 |
+| model | 20.9 | 45.9 | 7.8 to 10.0 | 42.8 |
+| mismatch, 30 samples | 65.0 | 26.8 | | 23.9 |
+| startup | 8.7 | 17.9 | 2.6 to 3.2 | 14.4 |
+| pushing | 4.4 | 10.3 | 1.5 to 1.9 | 8.5 |
+| function | 4.8 | 8.3 | 1.3 to 1.7 | 7.2 |
+| calibration_sim, tt only | 20.4 | 9.2 | | 8.4 |
+| phase_noise | 0.9 | 3.0 | 0.5 to 0.7 | 2.9 |
+| buffer_loop | 0.0 | 0.1 | 0.0 | 0.1 |
 
 The planted faults now run on the shortest bench that judges them. The crossed band bits rerun the
 calibration bench at tt (8.3 minutes) instead of the model bench at five corners, the buffer's
@@ -296,11 +320,13 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | Clean-clone `make check`, 8 cores | Wall | CPU (user and system) |
 |---|---|---|
 | 51f4b13, 2 um fingers | 76.4 minutes | 575 minutes |
-| This revision | 24.5 minutes | 169.8 minutes |
-| This revision, after a tidy of the layout script with the same geometry | 22.8 minutes | 157.5 minutes |
+| d815ecf | 19.6 to 24.5 minutes | 135.4 to 169.8 minutes |
+| This revision (1b4396f, the same circuits and benches as the final tree) | 21.8 minutes | 152.4 minutes |
 
-The machine's speed moves these figures. The same 350 ns band deck took 58.7 s of CPU at one hour
-and 74.4 s at another, each time alone on the machine. An earlier clean-clone check of the same
-tree but for the logic bench's band map and docs took 26.4 minutes and 183.3 CPU minutes in a
-slower hour, with the same figures in every row. On a two-core machine 170 CPU minutes need at
-least 85 minutes of CI's 120.
+The machine's speed moves these figures by about a fifth from one hour to the next (the same
+350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
+machine), and the first check of this revision shared the machine with the crossing runs for its
+first minutes. The plan's 150 CPU minutes for settled levels are therefore met or missed by a few
+minutes depending on the hour; the levels could not be shorter than now without a faster tap
+network, since the largest drift is already 0.045% against 0.05%. On a two-core machine
+155 CPU minutes need at least 78 minutes of CI's 120.

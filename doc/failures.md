@@ -451,11 +451,29 @@ therefore starts with vctrl 0.6 to 0.9 V above its final value, where the active
 less. An initial condition on ra and rb cut the overshoot to 1.60 and 1.87 times, and vbvar was
 the same in both runs, so the old varactor bias was not the cause.
 
-On this revision the same control line sets how long the frequency takes after enable. It starts
-30 to 98% low and closes on its final value with a time constant near 17 ns once taila is up,
-the ladder string and the replica stacks' gate capacitance, and reaches 0.1% 194 to 287 ns after
-enable over the five corners (startup bench, freq_settle_ns). NMOS switches that hold ra and rb at
-vss while en is low were tried on this revision (a dev copy of the ladder): the frequency settled
-at the same times (224 to 244 ns at tt, 247 to 281 ns at ss_cold), and band 7's t90 at tt rose
-from 58 to 110 ns, so they were not kept. A faster ladder needs more current in its string and
-stacks, which the current budget does not have.
+With the new tap network the same control line sets how long the frequency takes after enable.
+It starts 30 to 98% low and closes on its final value with a time constant near 17 ns once taila
+is up (the ladder string and the replica stacks' gate capacitance), and reaches 0.1% 175 to
+244 ns after enable over the five corners in the sign-off run (startup bench, freq_settle_ns).
+NMOS switches that hold ra and rb at vss while en is low were tried on an earlier state of this
+revision (43d191e with the faster string, a dev copy of the ladder): the frequency settled at the
+same times (224 to 244 ns at tt, 247 to 281 ns at ss_cold, against 215 to 244 and 242 to 287 ns
+without them), and band 7's t90 at tt rose from 58 to 110 ns, so they were not kept. A faster
+ladder needs more current in its string and stacks, which the current budget does not have.
+
+## The low-poly crossings lost overlap and coverage (open)
+
+`make crossings` on this revision missed rows at four of its five crossings, where the revision
+with a current through poly met them all: band_overlap at ss, -10 C, low poly (1.9% between bands 5
+and 6 at 1.62 V, 14.0% at 1.98 V), coverage_low there at 1.98 V (400.0 MHz), coverage_high at ff,
+70 C, 1.62 V, low poly (457.5 MHz), and the level drift at ff, 70 C, 1.98 V, high poly (0.067%).
+The low-poly crossings have low MIM and varactor capacitance too, and each band's fine range is
+only 6.4 to 7.0% of its frequency there, against map steps near 6%. The fine range came down with
+the MIMs (8 to 5.5 um) that hold the upper bands' centre gain near the plan's 62 MHz/V, and the
+supply term that section e on vdd had added against the control path's pushing is gone, so the
+supply now moves a fixed code by about 5 to 6% over 1.62 to 1.98 V at ss and -10 C. Respacing the
+map by ladder taps alone does not close it: lowering band 6 to mend the 5 to 6 overlap and raising
+band 7 for coverage_high would open a gap between 6 and 7 at the same crossing. A wider fine range
+needs more varactor coupling, which lifts band 3 at ff_cold past 70 MHz/V unless section e's
+boost of bands 0 to 3 is cut with it, and a lower supply pushing needs the control path to track
+the tank better. Neither was done in this revision, and the four cases stand in the pending list.

@@ -11,13 +11,13 @@ The rows run from top to bottom as follows:
 - the tail groups Mta, Mtb and Mtc (5-finger cells of 12/0.5 fingers), then the sinks Ms3 and Ms4 (5-finger cells of 4/1 fingers), each array two rows of nine cells
 - the cascodes Mc3 and Mc4, two rows of 3-finger cells of 10/0.5 fingers in a checkerboard
 - the pair M7 and M8, then M1 and M2 with the tail devices M12a to M12c, then the transconductors M3 and M4
-- the control segments, two rows, then the MIM caps, the varactor sections with the park switch, and the bias resistors
+- the control segments, two rows, then the MIM caps, the varactor sections with the park switch and the tap stack, and the bias resistors with the tap string
 
 The sink, cascode and tail fingers are the widest that keep the bias mirror's ratios exact across the core, the bias block and the ladder (see the design notes), so every extracted finger is one model instance fewer in each transient. They leave every one of those devices an odd number of cells, which no array of two rows can centre exactly. Each array is therefore a checkerboard whose centroids coincide along the rows and lie a fraction of a row apart across them: a ninth of a row between Ms3 and Ms4, a third between Mc3 and Mc4. The tail groups share one node and only set the tail current of each band, and Mtc and Mtb lie 0.07 and 0.17 of a row from Mta's centroid.
 
 The large tail and sink arrays sit at the top, away from the tank. Their drains stop at s7, c3 and c4, and only the cascodes reach tp and tn, so the tank rows form one stack from the cascodes down to the MIM caps.
 
-M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a, b and d are drawn as ABBA rows. Every row with dummies has a single-finger dummy of its end device's finger at each end, all terminals on vss (NMOS rows) or vdd (PMOS rows). Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segment c has 3 fingers, which do not split into two equal cells. It is therefore a mirrored pair of single cells about the axis, M5c on the tp side and M6c on the tn side, inside the quad of segment d. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 107 um bias resistor is drawn as two halves in series.
+M3 and M4 (two 4-finger cells each), M7 and M8 (two 6-finger cells each) and segments a, b and d are drawn as ABBA rows. Every row with dummies has a single-finger dummy of its end device's finger at each end, all terminals on vss (NMOS rows) or vdd (PMOS rows). Every control segment keeps its own n-well, strapped through the cell's guard ring to the segment's own tank node (tp for M5x, tn for M6x). Segment c has 3 fingers, which do not split into two equal cells. It is therefore a mirrored pair of single cells about the axis, M5c on the tp side and M6c on the tn side, inside the quad of segment d. M1 and M2 are single fingers and sit as a mirrored pair about M12b. The MIM caps, varactor sections and bias resistors of the tn half are the mirror images of those of the tp half, and each 16.5 um bias resistor is drawn as two halves in series.
 
 ## Wiring
 
@@ -31,14 +31,14 @@ The sizes sit in one table at the top of the script, in the schematic's terms (t
 
 ## Results
 
-Figures from the layout as built at this revision. The wiring capacitance of a net is the sum of every extracted capacitor on it (to vss and to every other net) in the netlist that `signoff extract` writes.
+Figures from the layout as built at this revision, with the 5.5 um MIMs, the tap stack and the 16 um park switch of the settled varactor bias. The wiring capacitance of a net is the sum of every extracted capacitor on it (to vss and to every other net) in the netlist that `signoff extract` writes.
 
 | Figure | Value |
 |---|---|
-| Area | 135.4 x 346.7 um (46,943 um2) |
-| Extracted devices | 355 (311 MOS, 10 varactors, 10 MIM caps, 24 resistor halves) |
-| Wiring capacitance on tp, tn | 157.0 fF, 159.0 fF |
-| Wiring capacitance on gp, gn | 49.4 fF, 52.1 fF |
+| Area | 115.2 x 312.1 um (35,954 um2) |
+| Extracted devices | 360 (315 MOS, 10 varactors, 10 MIM caps, 25 resistors and resistor halves) |
+| Wiring capacitance on tp, tn | 145.8 fF, 142.3 fF |
+| Wiring capacitance on gp, gn | 49.5 fF, 47.0 fF |
 
 With 2 um sink, cascode and tail fingers the core was 135.4 x 366.2 um with 742 devices and 167.8,
 164.3, 49.8 and 46.8 fF on tp, tn, gp and gn.
