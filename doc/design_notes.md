@@ -34,9 +34,9 @@ The code switches segments b, c and d in as a thermometer (b from code 2, c from
 code 6). Within each pair of codes band0 picks one of two taps of a 15-step string between the
 replica stacks A (lowest overdrive, ra) and B (highest, rb). The taps (t7, t10, t7, t11, t3, t7,
 t5 and t9 for codes 0 to 7) were set on the extracted core with the settled tap network, so that
-the map steps by 4 to 7% and keeps 8 MHz of coverage to spare at both ends of the five corners. The taps are ratios of
-two replica voltages, so they follow neither the supply nor the poly sheet resistance. An off
-segment parks its gate on the sensed common mode.
+the map steps by 4 to 7% and keeps 8 MHz of coverage to spare at both ends over the five corners.
+The taps are ratios of two replica voltages, so they follow neither the supply nor the poly sheet
+resistance. An off segment parks its gate on the sensed common mode.
 
 At the top bands the inductor's series loss, (g_ds5 - gm1)/(gm3 g_ds5), pulls the resonance down
 about as fast as a wider M5 pushes it up, so the top band is set by gm3, by gm1 and by g_ds5 per
@@ -57,13 +57,15 @@ No section and no bias is referred to vdd, and the poly sheet resistance appears
 The taps' V_GS rise by about 7% at ss_cold and fall by about 7% at ff_hot, in the same direction as
 the varactors' own step, so the top step sits near 1.0 V at all three corners.
 
-- Section e steps between b and c in bands 0 to 3, where the fractional gain is lowest, and band2
+- Section e steps between b and c in bands 0 to 3, which had the lower fractional gain, and band2
   parks it at vss in bands 4 to 7. With section e at the bottom of the string, bands 0 to 3 and
   4 to 7 had the same fractional gain and the centre gain spread from 26.7 MHz/V (band 0, ss_hot)
   to 60.5 MHz/V (band 7, ss_cold) over the five corners.
 - The network's slowest mode is the stack's few kOhm times the ten gates, about 7 ns, plus each
   gate's own 18 kOhm times its 130 to 150 fF, about 2.5 ns. A 0.3 V step of vfine settles to 2 mV
-  at every gate within 29 ns (our own deck of the varactor pair and its source, tt and ss_cold).
+  at every gate within 29 ns with section e parked and 38 ns with it on (our own deck of the
+  varactor pair and its source, tt and ss_cold), since section e reaches its tap through the park
+  switch.
 - The 18 kOhm resistors load each gate by 55 uS, which the MIM passes to the tank as 10 to 38 uS
   a gate, 3 to 10% of the tank's differential loss of about 1 mS.
 - With no step above about 1.05 V, the upper part of the fine range rests on the steps' tails, so
@@ -72,9 +74,9 @@ the varactors' own step, so the top step sits near 1.0 V at all three corners.
 ## Bias
 
 vco_bias takes iref into four fingers of nfet_01v8 4/2 at 5 uA and copies it once into a PMOS
-mirror of the same finger. The mirror drives 100 uA into vbn, 20 uA into vbc and 70 uA into
-the varactor pair's tap stack (vbvar), so the sink gates on vbn (about 700 um at L = 1) charge in tens of ns rather than the
-160 ns they took on 20 uA. The vbn diode is 10 fingers of the core's 4/1 sink finger under a
+mirror of the same finger. The mirror drives 100 uA into vbn, 20 uA into vbc and 70 uA into the
+varactor pair's tap stack (vbvar). With 100 uA the sink gates on vbn (about 700 um at L = 1)
+charge in tens of ns rather than the 160 ns they took on 20 uA. The vbn diode is 10 fingers of the core's 4/1 sink finger under a
 replica of the core's cascode (two 10/0.5 fingers at 50 uA), with the gate taken from the
 replica's drain. It therefore runs at the sinks' own drain voltage, and every cascoded finger on
 vbn carries what a finger of the diode carries. vbc comes from a single diode at about ten times

@@ -401,10 +401,10 @@ and 7:
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Before (d815ecf): section e on vdd, vbvar a current through poly | | 85.5 at most | | | 29.6 at least |
-| 1. Taps on the diode stack, no section or bias on vdd (43d191e with 6 kOhm steps) | 56.6 to 62.9 | 116.4 to 127.3 | 66.8 to 75.1 | 54.2 to 58.2 | 38.0 to 41.7 |
-| 2. Bias and ladder PMOS mirrors on 8/2 and 8/4 fingers instead of 4/2 and 4/4 | 52.6 to 58.5 | 87.4 to 98.6 | 55.4 to 62.4 | 52.3 to 56.3 | 36.2 to 40.2 |
-| 3. As 2, with the ladder sinks on 12/1 fingers instead of 12/0.5 | 45.1 to 50.5 | 71.9 to 81.8 | 46.4 to 53.0 | 45.1 to 49.6 | 30.7 to 35.1 |
-| Kept: the ladder's mirror on 4/2 fingers, the bias mirror as before, sinks on 12/1 | 47.2 to 52.9 | 76.3 to 89.2 | 49.7 to 58.1 | 46.2 to 52.8 | 31.8 to 37.1 |
+| 1. Taps on the diode stack, no section or bias on vdd (96fde34) | 56.6 to 62.9 | 116.4 to 127.3 | 66.8 to 75.1 | 54.2 to 58.2 | 38.0 to 41.7 |
+| 2. As 1, with the bias and ladder PMOS mirrors on 8/2 and 8/4 fingers instead of 4/2 and 4/4 | 52.6 to 58.5 | 87.4 to 98.6 | 55.4 to 62.4 | 52.3 to 56.3 | 36.2 to 40.2 |
+| 3. As 2, with the ladder sinks on 12/1 fingers instead of 12/0.5 (the circuits of 88cdbf9 but section e's tap) | 45.1 to 50.5 | 71.9 to 81.8 | 46.4 to 53.0 | 45.1 to 49.6 | 30.7 to 35.1 |
+| Kept (f660c2b): the ladder's mirror on 4/2 fingers, the bias mirror as before, sinks on 12/1 | 47.2 to 52.9 | 76.3 to 89.2 | 49.7 to 58.1 | 46.2 to 52.8 | 31.8 to 37.1 |
 
 Taking the supply off the varactors made the pushing worse, since section e on vdd had been
 pulling the frequency down as the supply rose and hid part of the rest. Our own deck at ss_cold,
@@ -418,12 +418,13 @@ about 105 mV grew by 2%. A small-signal run of the same point shifted the tank's
 shares came from their NMOS copies, which the PMOS diodes left at 0.32 V of drain at 1.62 V.
 
 Attempt 2 gave those copies about 0.1 V more, but doubled the gate area on p1 and on the ladder's
-pl, which charge from 20 uA at enable. In the sign-off run of that tree (88cdbf9 with later taps)
+pl, which charge from 20 uA at enable. In the sign-off run of c4c270f, which still had them,
 t90 rose to 216 ns at tt and the envelope at ss_cold still moved by 28% over the last 100 ns of
 the startup bench, and the function bench's divider at ss_cold and ss_hot read 1.87 and 1.75.
 The bias mirror went back to 4/2 fingers, and the ladder's mirror took 4/2 fingers in place of
 4/4, which lowers its V_SG as the wider finger did with half the gate area of before. Attempt 3
-halved the ladder sinks' channel-length modulation and the lag fell to 1.3 mV, so it is kept. A
+halved the ladder sinks' channel-length modulation and the lag fell to 1.3 mV in the same
+small-signal run, so it is kept. A
 cascode on the ladder sinks has no room under the control path's 50 mV margin, and the remaining
 lag of the replica stacks is where a next attempt would go. The row stays printed as missed.
 
@@ -456,7 +457,7 @@ It starts 30 to 98% low and closes on its final value with a time constant near 
 is up (the ladder string and the replica stacks' gate capacitance), and reaches 0.1% 175 to
 244 ns after enable over the five corners in the sign-off run (startup bench, freq_settle_ns).
 NMOS switches that hold ra and rb at vss while en is low were tried on an earlier state of this
-revision (43d191e with the faster string, a dev copy of the ladder): the frequency settled at the
+revision (96fde34, a dev copy of the ladder): the frequency settled at the
 same times (224 to 244 ns at tt, 247 to 281 ns at ss_cold, against 215 to 244 and 242 to 287 ns
 without them), and band 7's t90 at tt rose from 58 to 110 ns, so they were not kept. A faster
 ladder needs more current in its string and stacks, which the current budget does not have.
