@@ -54,7 +54,7 @@ Figures from the calibration_flow run of the clean-clone check of this revision:
 | Cells (tap cells aside) | 367 |
 | Cell area (tap cells aside) | 3611 um2 |
 
-The worst setup path ran from the second stage of the div_clk reset synchroniser to the counter's upper bits in an earlier run of the flow, whose path report this run did not print again. The flow takes about two minutes (126 s in this run).
+The flow takes about two minutes (126 s in this run).
 
 ## Verification
 
