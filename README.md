@@ -75,8 +75,8 @@ fine-range budget of 10% (7.1 to 10.6%), the four crossing misses, the model's f
 1.2 V and the kit's licon.16 rule. Supply pushing, a stretch row, has
 three recorded attempts in the design failures note.
 
-The clean-clone `make check` of this revision (empty HOME, 21.8 minutes and 152 CPU minutes on 8
-cores) passed all 25 rows of the main configuration, the 22 locked ones and the project's rows
+The clean-clone `make check` of this revision (08f8e46, empty HOME, 19.4 minutes and 135 CPU
+minutes on 8 cores) passed all 25 rows of the main configuration, the 22 locked ones and the project's rows
 for the calibration logic, the frequency after enable and the level drift, and caught its three
 planted faults there, so it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical),
 band0 and band1 crossed at the ladder make the codes kept for 398 and 460 MHz select the

@@ -323,12 +323,14 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 |---|---|---|
 | 51f4b13, 2 um fingers | 76.4 minutes | 575 minutes |
 | d815ecf | 19.6 to 24.5 minutes | 135.4 to 169.8 minutes |
-| This revision (1b4396f, the same circuits and benches as the final tree) | 21.8 minutes | 152.4 minutes |
+| This revision, first check (1b4396f, the same circuits and benches) | 21.8 minutes | 152.4 minutes |
+| This revision (08f8e46) | 19.4 minutes | 135.0 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
 machine), and the first check of this revision shared the machine with the crossing runs for its
-first minutes. The plan's 150 CPU minutes for settled levels are therefore met or missed by a few
-minutes depending on the hour; the levels could not be shorter than now without a faster tap
-network, since the largest drift is already 0.045% against 0.05%. On a two-core machine
-155 CPU minutes need at least 78 minutes of CI's 120.
+first minutes. The second check, alone on the machine, took 135 CPU minutes, inside the plan's
+150 for settled levels; the first shows how little margin an hour's slower machine leaves. The
+levels could not be shorter than now without a faster tap network, since the largest drift is
+already 0.045% against 0.05%. On a two-core machine 155 CPU minutes need at least 78 minutes of
+CI's 120.
