@@ -11,9 +11,9 @@ import numpy as np
 
 from vcomeas import bias, fm, tank
 from vcomeas import tuning as tune
-from vcomeas.wave import (MeasureError, average, clock_settle, column, duty_cycle, edge_ratio,
-                          envelope, freq_settle, frequency, frequency_ratio, frequency_slope,
-                          read_wrdata, swing_pct, t90, window)
+from vcomeas.wave import (LEVEL_DRIFT_PER_S, MeasureError, average, clock_settle, column,
+                          duty_cycle, edge_ratio, envelope, freq_settle, frequency,
+                          frequency_ratio, level_drift, read_wrdata, swing_pct, t90, window)
 
 
 def setting(name):
@@ -28,9 +28,7 @@ VDD = float(setting("SIGNOFF_VDD"))
 TEMP = float(setting("SIGNOFF_TEMP"))
 OP_SHIFT_LIMIT_V = 1e-3
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
-LEVEL_END_NS = [100.0, 160.0, 205.0, 250.0, 295.0, 340.0]
-DRIFT_SPAN_S = 10e-9
-DRIFT_FIT_S = 20e-9
+LEVEL_END_NS = [100.0, 160.0, 220.0, 265.0, 310.0, 355.0]
 
 
 def figure(name, value, digits=4):
@@ -142,7 +140,7 @@ def tuning():
         for index, level in enumerate(FINE_LEVELS):
             start, stop = level_window(index)
             freqs.append(frequency(t, tp - tn, 0.0, start, stop) / 1e6)
-            drifts.append(frequency_slope(t, tp - tn, 0.0, DRIFT_FIT_S, DRIFT_SPAN_S, stop))
+            drifts.append(level_drift(t, tp - tn, stop))
             if level in (FINE_LEVELS[0], FINE_LEVELS[-1]):
                 duties += [duty_cycle(t, out, VDD / 2, start, stop) for out in (outp, outn)]
         sweep_start = level_window(0)[0]
@@ -181,7 +179,7 @@ def tuning():
     for code, band in enumerate(bands):
         print(f"band {code}: " + " ".join(f"{f:.1f}" for f in band["freqs"]) + " MHz")
     for code, band in enumerate(bands):
-        print(f"band {code} drift over the last 10 ns of each level: "
+        print(f"band {code} drift over the last {LEVEL_DRIFT_PER_S * 1e9:g} ns of each level: "
               + " ".join(f"{d:+.3f}" for d in band["drifts"]) + " %")
     for band in bands:
         figure("drift_max_pct", max(abs(d) for d in band["drifts"]))

@@ -18,7 +18,7 @@ Rb2 b2s band2 1k
 * start-up, 0.6 V holds 60 ns and the rest 45 ns, since a step pushes the varactors' charge into the
 * tap network, whose slowest mode is about 7 ns, and the 0.3 V step to 0.6 V lands where the gain
 * is highest; the bench reads the last 15 ns of each
-Vf vfs 0 pwl(0 0.3 100n 0.3 100.5n 0.6 160n 0.6 160.5n 0.8 205n 0.8 205.5n 1.0 250n 1.0 250.5n 1.2 295n 1.2 295.5n 1.5 340n 1.5)
+Vf vfs 0 pwl(0 0.3 100n 0.3 100.5n 0.6 160n 0.6 160.5n 0.8 220n 0.8 220.5n 1.0 265n 1.0 265.5n 1.2 310n 1.2 310.5n 1.5 355n 1.5)
 Rf vfs vfine 1k
 
 * KICK
@@ -96,7 +96,7 @@ foreach code 0 1 2 3 4 5 6 7
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   * at most 60 ps a step, 28 a period of the top band
-  tran 60p 340n
+  tran 60p 355n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   destroy all
   alter erepd gain = 1

@@ -20,6 +20,7 @@ from vcomeas.wave import (
     frequency,
     frequency_ratio,
     frequency_slope,
+    level_drift,
     read_wrdata,
     settled_amplitude,
     swing_pct,
@@ -230,6 +231,18 @@ def test_frequency_slope_before_a_stop():
     assert frequency_slope(t, v, 0.0, 20e-9, 20e-9, stop=50e-9) == pytest.approx(0.04, rel=0.05)
     with pytest.raises(MeasureError, match="rising crossing"):
         frequency_slope(t, v, 0.0, 5e-9, 10e-9, stop=50e-9)
+
+
+@pytest.mark.parametrize("seed", range(1, 21))
+def test_level_drift_of_a_steady_tank_at_coarse_steps(seed):
+    # A settled 550 MHz tank with a 5% third harmonic at ngspice's 60 ps steps: the cubic
+    # crossings read under 0.0015% per 10 ns, where straight lines read up to 0.0033%
+    rng = np.random.default_rng(seed)
+    t = np.concatenate(([0.0], np.cumsum(60e-12 * rng.uniform(0.5, 1.0, 4000))))
+    t = t[t <= 120e-9]
+    phase = 2 * math.pi * 550e6 * t
+    v = np.sin(phase) + 0.05 * np.sin(3 * phase + 0.7)
+    assert abs(level_drift(t, v, 100e-9)) < 1.5e-3
 
 
 def test_average():

@@ -12,6 +12,7 @@ from .wave import (
     frequency,
     frequency_ratio,
     frequency_slope,
+    level_drift,
     read_wrdata,
     settled_amplitude,
     settled_frequency,

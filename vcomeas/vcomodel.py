@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wave import MeasureError, column, envelope, frequency, frequency_slope, read_wrdata
+from .wave import LEVEL_DRIFT_PER_S, MeasureError, column, envelope, frequency, level_drift, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -22,7 +22,6 @@ ORDER = 3
 RUN_LEVELS = sorted(FIT_LEVELS + [CHECK_LEVEL])
 HOLD_NS = [100.0, 60.0, 45.0, 45.0, 45.0, 45.0, 45.0]
 WINDOW_NS = 15.0
-DRIFT_NS = 10.0
 
 # settings the kit's models need in ngspice, as signoff gives its own decks
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
@@ -236,7 +235,7 @@ def idle_cpus():
 
 
 def band_points(data):
-    """Frequency and drift (percent per DRIFT_NS, fitted over the last twice that) at every run
+    """Frequency and drift (wave.level_drift, in percent) at every run
     level, and the tank's mean differential amplitude over the fit levels."""
     t = data["time"]
     tank = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
@@ -244,7 +243,7 @@ def band_points(data):
     for index, level in enumerate(RUN_LEVELS):
         start, stop = level_window(index)
         freqs[level] = frequency(t, tank, 0.0, start, stop)
-        drifts[level] = frequency_slope(t, tank, 0.0, 2 * DRIFT_NS * 1e-9, DRIFT_NS * 1e-9, stop)
+        drifts[level] = level_drift(t, tank, stop)
         if level in FIT_LEVELS:
             amps.append(float(np.mean(envelope(t, tank, start, stop)[1])))
     return freqs, drifts, float(np.mean(amps))
@@ -288,7 +287,7 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
         freqs[CHECK_LEVEL] = points[code]["check_hz"]
         report(f"band {code}: " + " ".join(f"{freqs[v] / 1e6:.2f}" for v in RUN_LEVELS)
                + f" MHz at {' '.join(f'{v:g}' for v in RUN_LEVELS)} V, amplitude {points[code]['amp_v']:.3f} V")
-        report(f"band {code} drift over the last {DRIFT_NS:g} ns of each level: "
+        report(f"band {code} drift over the last {LEVEL_DRIFT_PER_S * 1e9:g} ns of each level: "
                + " ".join(f"{d:+.3f}" for d in points[code]["drift_pct"]) + " %")
     return points
 

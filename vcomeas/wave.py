@@ -314,17 +314,38 @@ def frequency_slope(t, v, level=None, span=200e-9, per=10e-9, stop=None):
     cycle-by-cycle frequencies over the span that ends at stop (the record's end by default).
 
     A fit over many periods is used because single periods of a transient carry the time
-    step's jitter, which hides a slow drift when two short windows are compared.
+    step's jitter, which hides a slow drift when two short windows are compared. The periods
+    run between rising crossings found by the cubic of _fine_crossings: straight-line crossings
+    at 60 ps steps gave a 20 ns fit up to 0.06% per 10 ns on a level that had settled.
     """
     t, v = _pair(t, v)
     if not (span > 0 and per > 0):
         raise MeasureError(f"drift span {span} s and interval {per} s must be positive")
     stop = t[-1] if stop is None else stop
-    cycles = _cycles(t, v, level, stop - span, stop, minimum=4)
-    periods = np.diff(cycles.rises)
-    t_mid = 0.5 * (cycles.rises[1:] + cycles.rises[:-1])
+    t, v = window(t, v, stop - span, stop)
+    if level is None:
+        level = 0.5 * (v.min() + v.max())
+    times, rising = _fine_crossings(t, v, level)
+    rises = times[rising]
+    if len(rises) < 4:
+        raise MeasureError(
+            f"{_describe(stop - span, stop)} holds {len(rises)} rising crossing(s) of {level:.6g}, "
+            f"at least 4 (3 whole periods) are needed")
+    periods = np.diff(rises)
+    t_mid = 0.5 * (rises[1:] + rises[:-1])
     slope, mean = np.polyfit(t_mid - t_mid.mean(), 1.0 / periods, 1)
     return 100.0 * slope * per / mean
+
+
+# The drift of a held fine level, as the tuning and model benches print it: the change of
+# frequency over its last 10 ns, from the line fitted over its last 20 ns
+LEVEL_DRIFT_PER_S = 10e-9
+LEVEL_DRIFT_FIT_S = 20e-9
+
+
+def level_drift(t, v, stop, level=0.0):
+    """Drift in percent of the fine level that ends at stop (see LEVEL_DRIFT_PER_S)."""
+    return frequency_slope(t, v, level, LEVEL_DRIFT_FIT_S, LEVEL_DRIFT_PER_S, stop)
 
 
 @dataclass
