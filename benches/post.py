@@ -28,7 +28,7 @@ VDD = float(setting("SIGNOFF_VDD"))
 TEMP = float(setting("SIGNOFF_TEMP"))
 OP_SHIFT_LIMIT_V = 1e-3
 FINE_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
-LEVEL_END_NS = [100.0, 160.0, 220.0, 265.0, 310.0, 355.0]
+LEVEL_END_NS = [120.0, 180.0, 240.0, 285.0, 330.0, 375.0]
 
 
 def figure(name, value, digits=4):

@@ -14,11 +14,13 @@ Vb1 b1s 0 0
 Rb1 b1s band1 1k
 Vb2 b2s 0 0
 Rb2 b2s band2 1k
-* levels 0.3 0.6 0.8 1.0 1.2 1.5 V with 0.5 ns ramps through 1 kOhm. The first holds 100 ns for the
-* start-up, 0.6 V holds 60 ns and the rest 45 ns, since a step pushes the varactors' charge into the
-* tap network, whose slowest mode is about 7 ns, and the 0.3 V step to 0.6 V lands where the gain
-* is highest; the bench reads the last 15 ns of each
-Vf vfs 0 pwl(0 0.3 100n 0.3 100.5n 0.6 160n 0.6 160.5n 0.8 220n 0.8 220.5n 1.0 265n 1.0 265.5n 1.2 310n 1.2 310.5n 1.5 355n 1.5)
+* levels 0.3 0.6 0.8 1.0 1.2 1.5 V with 0.5 ns ramps through 1 kOhm. The first holds 120 ns for the
+* start-up (100 ns left bands 6 and 7 drifting 0.05% at ff, 70 C, 1.62 V), 0.6 V and 0.8 V hold
+* 60 ns and the rest 45 ns. A step pushes the varactors' charge into the tap network, whose
+* slowest mode is about 7 ns, and the steps to 0.6 and 0.8 V land where the gain is highest; at
+* 45 ns the 0.8 V level of bands 0 to 3 still drifted 0.05 to 0.07% over its last 10 ns at ff,
+* 70 C, 1.98 V with high poly. The bench reads the last 15 ns of each level
+Vf vfs 0 pwl(0 0.3 120n 0.3 120.5n 0.6 180n 0.6 180.5n 0.8 240n 0.8 240.5n 1.0 285n 1.0 285.5n 1.2 330n 1.2 330.5n 1.5 375n 1.5)
 Rf vfs vfine 1k
 
 * KICK
@@ -96,7 +98,7 @@ foreach code 0 1 2 3 4 5 6 7
   delete all
   save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   * at most 60 ps a step, 28 a period of the top band
-  tran 60p 355n
+  tran 60p 375n
   wrdata tuning_{$code}.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.xind_gp) v(vfine) i(vdd)
   destroy all
   alter erepd gain = 1

@@ -31,8 +31,8 @@ SIZES = {
     "Mtc": dict(w=420, l=0.5, nf=35),
     "Ip": dict(w=1, l=0.15, nf=1), "In": dict(w=0.5, l=0.15, nf=1),
     "Tn": dict(w=16, l=0.15, nf=1), "Tp": dict(w=16, l=0.15, nf=1), "Td": dict(w=1, l=0.15, nf=1),
-    **{f"C{side}{section}": dict(w=6.0, l=6.0) for side in "pn" for section in "abcd"},
-    **{f"C{side}e": dict(w=4.5, l=4.5) for side in "pn"},
+    **{f"C{side}{section}": dict(w=size, l=size) for side in "pn"
+       for section, size in (("a", 5.5), ("b", 5.5), ("c", 6.5), ("d", 6.5), ("e", 5.0))},
     **{f"V{side}{section}": dict(w=20, l=0.5) for side in "pn" for section in "abcde"},
     **{f"R{side}{section}": dict(l=16.5) for side in "pn" for section in "abcde"},
     "Rs1": dict(l=5.5), "Rs2": dict(l=2.25), "Rs3": dict(l=2.25), "Rs4": dict(l=5.5),

@@ -26,12 +26,15 @@ XTp tape park biase vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 XTd biase park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TP SIDE
-* MIM top plate on the tank, bottom plate (the one with substrate parasitics) on the varactor
-XCpa tp gatepa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCpb tp gatepb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCpc tp gatepc sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCpd tp gatepd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCpe tp gatepe sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* MIM top plate on the tank, bottom plate (the one with substrate parasitics) on the varactor.
+* Each section steps near vfine = tap - 0.25 V, so a and b make the centre gain and c and d the low
+* end of the fine range: c and d take 6.5 um MIMs for the range that the low-poly, low-cap
+* corners need, a and b keep 5.5 um, and e 5 um, which holds band 3 at ff_cold under 70 MHz/V.
+XCpa tp gatepa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCpb tp gatepb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCpc tp gatepc sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCpd tp gatepd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCpe tp gatepe sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XVpa gatepa vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVpb gatepb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVpc gatepc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
@@ -45,11 +48,11 @@ XRpd tapd gatepd vss sky130_fd_pr__res_high_po w=0.35 l=16.5
 XRpe biase gatepe vss sky130_fd_pr__res_high_po w=0.35 l=16.5
 
 * TN SIDE
-XCna tn gatena sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCnb tn gatenb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCnc tn gatenc sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCnd tn gatend sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCne tn gatene sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCna tn gatena sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCnb tn gatenb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCnc tn gatenc sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCnd tn gatend sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCne tn gatene sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XVna gatena vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVnb gatenb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
 XVnc gatenc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5

@@ -102,10 +102,10 @@ XR15 t14 rb vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 * TAP SELECT
 * An 8:1 tree of transmission gates, band0 first. Each code has its own tap, chosen with its
 * segments from the tuning runs, so the map steps evenly although the width steps do not.
-Xs0 t6 t9 band0 b0n m0 vdd vss ladder_mux2
-Xs1 t7 t11 band0 b0n m1 vdd vss ladder_mux2
-Xs2 t4 t8 band0 b0n m2 vdd vss ladder_mux2
-Xs3 t5 t10 band0 b0n m3 vdd vss ladder_mux2
+Xs0 t7 t10 band0 b0n m0 vdd vss ladder_mux2
+Xs1 t8 t12 band0 b0n m1 vdd vss ladder_mux2
+Xs2 t5 t9 band0 b0n m2 vdd vss ladder_mux2
+Xs3 t6 t11 band0 b0n m3 vdd vss ladder_mux2
 Xs4 m0 m1 band1 b1n n0 vdd vss ladder_mux2
 Xs5 m2 m3 band1 b1n n1 vdd vss ladder_mux2
 Xs6 n0 n1 band2 b2n vctrl vdd vss ladder_mux2

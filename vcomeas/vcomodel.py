@@ -17,10 +17,10 @@ VCENTER = 0.9
 ORDER = 3
 
 # the transistor run steps vfine through the fit levels with the check level in its place; the
-# first level holds the start-up, and 0.6 V, after the largest step where the gain is highest,
-# holds longer than the rest
+# first level holds the start-up, and 0.6 V and 0.8 V, after the two 0.2 to 0.3 V steps where the
+# gain is highest, hold longer than the rest, as in the tuning bench
 RUN_LEVELS = sorted(FIT_LEVELS + [CHECK_LEVEL])
-HOLD_NS = [100.0, 60.0, 45.0, 45.0, 45.0, 45.0, 45.0]
+HOLD_NS = [120.0, 60.0, 60.0, 45.0, 45.0, 45.0, 45.0]
 WINDOW_NS = 15.0
 
 # settings the kit's models need in ngspice, as signoff gives its own decks
