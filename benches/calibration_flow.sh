@@ -3,7 +3,7 @@ set -euo pipefail
 
 # Fastest VCO frequency at the calibration fine voltage of 0.9 V: band 7 at ss_cold on the
 # extracted core, from the model bench's transistor runs (design notes, section Model)
-VCO_MAX_MHZ=569.5
+VCO_MAX_MHZ=581.1
 CLOCK_MARGIN=1.2
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -19,14 +19,14 @@ module calibration_logic_tb;
     // Band centres at 0.9 V from the calibration bench's transistor points at tt
     function automatic real band_mhz(logic [2:0] code);
         case (code)
-            3'd0: return 363.8;
-            3'd1: return 381.9;
-            3'd2: return 398.7;
-            3'd3: return 422.8;
-            3'd4: return 440.5;
-            3'd5: return 464.5;
-            3'd6: return 492.5;
-            default: return 516.4;
+            3'd0: return 362.8;
+            3'd1: return 380.9;
+            3'd2: return 403.8;
+            3'd3: return 427.5;
+            3'd4: return 451.2;
+            3'd5: return 475.0;
+            3'd6: return 497.3;
+            default: return 526.3;
         endcase
     endfunction
 

@@ -24,7 +24,7 @@ named.
        pushing equalled the gain.
      - serious
      - Gates AC-coupled through MIM caps and biased from vbvar in three sections 0.4 V apart.
-     - run: fine_gain at five corners, 29.1 to 65.6 MHz/V; pushing 31.8 to 89.2 MHz/V (stretch, see
+     - run: fine_gain at five corners, 28.7 to 67.8 MHz/V; pushing 31.9 to 92.2 MHz/V (stretch, see
        D3).
    * - R2
      - No headroom in the control path at ss_cold and 1.62 V, so the upper codes could not be set.
@@ -32,25 +32,25 @@ named.
      - LVT M5 and M6 in wells on their own tank nodes, a second segment switched by band2, small
        overdrives, and a one-device ladder sink. The margin at ss_cold is still small (16 to 28 mV
        above the sink's compliance), and at 1.57 V the pushing bench shows it run out.
-     - run: tuning.ctrl_margin_mv, 114 mV at ss_cold; coverage_high at ss_cold (583.8 MHz, met).
+     - run: tuning.ctrl_margin_mv, 113 mV at ss_cold; coverage_high at ss_cold (595.6 MHz, met).
    * - R3
      - A small scaled replica of M3 put 2.8 to 5.7% of frequency spread in common to both halves.
      - serious
      - No M3 replica. The ladder hangs from the sensed tank common mode less two stacks of M5's own
        device, 88 and 55 um2.
-     - run: spread row, 1.04% over 30 samples.
+     - run: spread row, 0.99% over 30 samples.
    * - R4
      - 7% steps with an 8% fine range overlap by 11.7%, under 15%.
      - serious
      - Steps of about 5% with a fine range near 9 to 10%.
-     - run: band_overlap at five corners, 25.6% at least.
+     - run: band_overlap at five corners, 33.7% at least.
    * - R5
      - A shared 1.1 mA tail gives a swing of a few hundred mV across M5, which rectifies and makes
        the band map depend on amplitude.
      - serious
      - Split currents: cascoded sinks under M3 and M4, and the pair on its own 0.375 mA tail. The
        swing across M5 is still 105 to 210 mV peak against 100 to 150 mV of overdrive (see S2).
-     - run: tuning.tank_cm_v 0.85 to 1.51 V and tuning.swing_m5_mv 109 to 326 mV (swing_m5 in the
+     - run: tuning.tank_cm_v 0.85 to 1.51 V and tuning.swing_m5_mv 112 to 311 mV (swing_m5 in the
        pending list).
    * - R6
      - vctrl recovering from vdd on a few uA could take 250 ns, and a start-up run ending while it
@@ -58,7 +58,7 @@ named.
      - serious
      - vctrl is never parked at vdd; the startup post takes the amplitude from the last 100 ns and
        gives no figure if the envelope moves by more than 2% there.
-     - run: startup rows at five corners, t90 at most 98.5 ns; the post's envelope check held at
+     - run: startup rows at five corners, t90 at most 98.6 ns; the post's envelope check held at
        every corner.
    * - R7
      - A symmetric circuit started from an initial condition at t = 0 loses the kick before the
@@ -67,12 +67,12 @@ named.
      - function and startup start from a seeded noise current of 0.9 uA rms, sized from the
        .noise run of the phase_noise bench; the other benches solve the operating point with en
        high and take a 1 ns current kick.
-     - run: clock_typical 1.9998 at tt, clock_all 1.9997 to 2.0003.
+     - run: clock_typical 1.9999 at tt, clock_all 1.9998 to 2.0002.
    * - R8
      - A cubic through four fit points misses the band centre by up to 2.6%.
      - serious
      - Fit at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V, check at 0.9 V.
-     - run: model_agreement, 0.28% at most over 40 band centres.
+     - run: model_agreement, 0.26% at most over 40 band centres.
    * - R9
      - The frequency extremes may fall at supply crossings outside the CI corners.
      - minor
@@ -98,14 +98,14 @@ named.
      - Still open. The margin is printed for every band and corner; at 0.375 mA it is 1.2 to 2.0,
        and 0.5 mA broke coverage (see Design failures). Scaling the tail with the band code is the
        next step. Listed in the pending list.
-     - run: tuning.gm_margin, 1.50 to 3.37; see D6.
+     - run: tuning.gm_margin, 1.49 to 3.12; see D6.
    * - S3
      - A counter timed at 460 MHz / 2 can miss carries at code 7, which reaches 290 to 333 MHz
        after division, and still show positive slack.
      - serious
      - Not built yet. The divided-clock domain is to be constrained to the fastest band and corner
        at the calibration fine voltage with margin (about 2.8 ns), recorded beside the slack. Listed in the pending list.
-     - run: calibration_setup at the 2.93 ns that band 7 at ss_cold sets (569.5 MHz), and the
+     - run: calibration_setup at the 2.87 ns that band 7 at ss_cold sets (581.1 MHz), and the
        calibration rows.
 
 Review of the first cut and of the revised plan
@@ -132,7 +132,8 @@ and the first cut's figures (P1 to P5).
        542 MHz at tt), with M5 at L = 0.35, a larger gate-node pair tail and 90 sink fingers lifting
        the top band. M3 at L = 0.4 and the gate-node pair cut the drift of one code from tt to any
        corner to about -10% and +10%.
-     - run: coverage rows at five corners (382.0 and 473.4 MHz); make crossings.
+     - run: coverage rows at five corners (377.3 and 482.3 MHz); make crossings, every row met at
+       its five crossings.
    * - C2
      - The control path and the tail had no headroom at ss_cold, and the printed margin compared
        the string bottom with 4 kT/q.
@@ -140,7 +141,7 @@ and the first cut's figures (P1 to P5).
      - Span from switched width (four thermometer segments) with a narrow overdrive range; the
        ladder sinks and the tail run from a low-density line (taila); no cascode on the tail;
        tuning prints ctrl_margin_mv and tail_margin_mv from each device's own saturation voltage.
-     - run: tuning at ss_cold, control margin 114 mV and tail margin 93 mV; headroom table in the
+     - run: tuning at ss_cold, control margin 113 mV and tail margin 92 mV; headroom table in the
        design notes.
    * - C3
      - The pair gave 1.19 to 2.02 times the tank loss.
@@ -148,7 +149,7 @@ and the first cut's figures (P1 to P5).
      - A stronger gate-node pair (gm1 near a quarter of g_ds5) raises the inductor's Q, and the
        tail scales with the code. On the extracted core the margin is 1.44 to 2.83 over bands and
        corners; the weakest band stays under three and is listed.
-     - run: tuning.gm_margin 1.50 to 3.37; negative_gm_margin in the pending list.
+     - run: tuning.gm_margin 1.49 to 3.12; negative_gm_margin in the pending list.
    * - C4
      - The varactor biases moved with the poly corner, so the centre gain fell to 17.7 MHz/V at ff,
        70 C, 1.98 V with high poly.
@@ -175,7 +176,7 @@ and the first cut's figures (P1 to P5).
      - minor
      - Those analyses run with the fallback off, so a point that does not converge stops the run;
        the post prints op_shift_mv from the first converged point and fails above 1 mV.
-     - run: tuning, phase_noise, buffer_loop, op_shift_mv at most 0.23 mV.
+     - run: tuning, phase_noise, buffer_loop, op_shift_mv at most 0.26 mV.
    * - P1
      - The single-factor shifts multiply, so the crossings reach +20.9%.
      - serious
@@ -188,25 +189,25 @@ and the first cut's figures (P1 to P5).
      - band2 parks one section, and the sections' sizes put band 0 at ff_hot at 25.3 MHz/V and
        band 7 at ss_cold at 61.9 MHz/V on the extracted core. Parking a centre section was tried and cut the upper bands'
        gain to 10 MHz/V (see Design failures).
-     - run: fine_gain 29.1 to 65.6 MHz/V; section e now sets the windows (see E8).
+     - run: fine_gain 28.7 to 67.8 MHz/V; section e now sets the windows (see E8).
    * - P3
      - A margin of three in the current-limited regime gives a swing far above M5's overdrive.
      - serious
      - Not fixed. M7 and M8 run near weak inversion, but the swing across M5 is 115 to 277 mV
        peak on the extracted core, above its overdrive, and the measured map includes the pull
        that follows.
-     - run: tuning.swing_m5_mv 109 to 326 mV.
+     - run: tuning.swing_m5_mv 112 to 311 mV.
    * - P4
      - A larger tail puts more gate area on slow bias lines.
      - serious
      - vbn and vbc are driven from 100 and 20 uA copies of iref; the tail takes its own 100 uA
        low-density line.
-     - run: startup at five corners, clock_ns at most 144.2 ns.
+     - run: startup at five corners, clock_ns at most 137.7 ns.
    * - P5
      - A cascoded tail is short of headroom at ss_cold.
      - serious
      - No cascode; low-density tail units that saturate near 60 mV.
-     - run: tuning.tail_margin_mv at ss_cold, 93 mV; core_tail_headroom row 93.3 mV.
+     - run: tuning.tail_margin_mv at ss_cold, 92 mV; core_tail_headroom row 92.4 mV.
 
 Review of the redesigned core
 -----------------------------
@@ -234,30 +235,30 @@ part in it, with its own operating-point, transient and mismatch runs of the rev
      - Band 4 to 5 left a gap at ff_hot for the same reason.
      - serious
      - Same fix; the taps were set again from level runs.
-     - run: band_overlap at five corners, 25.6% at least.
+     - run: band_overlap at five corners, 33.7% at least.
    * - V3
      - The spread at band 4 was 2.04% over 28 samples, and two samples stopped on the varactor
        model's cosh.
      - serious
      - Replica stacks of 176 and 40 um2, ladder sinks as stacks of the tail unit, bias mirrors at
        four times the unit's area; source stepping with rshunt for transient operating points.
-     - run: spread row, 1.04%, no sample lost.
+     - run: spread row, 0.99%, no sample lost.
    * - V4
      - The swing across M5 is far above its overdrive (263 to 437 mV against 79 to 267 mV), so M5
        rectifies.
      - serious
      - Not fixed, as P3.
-     - run: tuning.swing_m5_mv 109 to 326 mV.
+     - run: tuning.swing_m5_mv 112 to 311 mV.
    * - V5
      - Supply pushing is 47 to 111 MHz/V, partly through section e on vdd.
      - minor (stretch)
      - None yet; the stretch row is printed.
-     - run: pushing 31.8 to 89.2 MHz/V (see D3).
+     - run: pushing 31.9 to 92.2 MHz/V (see D3).
    * - V6
      - 25 ns fine levels are shorter than the varactor bias settles, so gains read 10 to 30% low.
      - minor
      - Levels now hold 45 ns (the first 80 ns) and are read 30 to 45 ns after each step.
-     - run: tuning_level_drift row, 0.045% at most (see D1).
+     - run: tuning_level_drift row, 0.020% at most (see D1).
    * - V7
      - The control margin still compared with 4 kT/q.
      - minor
@@ -342,7 +343,7 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
      - Taps on a diode stack fed with 70 uA and a 6 kOhm-a-step string, 18 kOhm gate resistors,
        slowest mode about 7 ns; both benches print each level's drift, fitted over its last 20 ns,
        and the first level holds 100 ns and the 0.6 V level 60 ns.
-     - run: tuning_level_drift and model_level_drift rows, at most 0.045% against 0.05%; `make
+     - run: tuning_level_drift and model_level_drift rows, at most 0.020% against 0.05%; `make
        static` (static tuning note): centre gains within 0.8% of the tuning bench and 0.9 V points
        within 0.02% of the model bench at tt, ss_cold and ff_hot.
    * - D2
@@ -350,7 +351,7 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
      - serious
      - Same network; the startup bench prints the time to 0.1% (freq_settle_ns), and a row holds
        it to 300 ns. The rest of it is the ladder's control line at enable (see D7).
-     - run: frequency_settling row, 175 to 244 ns over the five corners; the datasheet gives the
+     - run: frequency_settling row, 171 to 238 ns over the five corners; the datasheet gives the
        counter's earliest start.
    * - D3
      - Supply pushing was 30 to 85 MHz/V, with section e and vbvar on vdd.
@@ -358,14 +359,14 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
      - No section or bias on vdd. That alone raised it to 38 to 127 MHz/V, since section e had
        hidden the control path's own pushing; three recorded attempts (Design failures), of which
        the ladder's 4/2 mirror and 12/1 sinks are kept.
-     - run: supply_pushing, 31.8 to 89.2 MHz/V, missed (stretch row, printed).
+     - run: supply_pushing, 31.9 to 92.2 MHz/V, missed (stretch row, printed).
    * - D6
      - The pair gives 1.44 to 2.83 times the loss and no attempt was recorded.
      - serious
      - Three recorded attempts (more tail at the low codes, more gate-node tail, both) reached
        about two; the analysis shows three out of reach within the current budget and M5's
        overdrive (Design failures). Stays pending.
-     - run: tuning.gm_margin, 1.50 to 3.37; negative_gm_margin in the pending list.
+     - run: tuning.gm_margin, 1.49 to 3.12; negative_gm_margin in the pending list.
    * - D7
      - The start-up amplitude overshot 1.7 to 2.7 times near 150 ns at ss_cold, cause untraced.
      - minor
@@ -395,7 +396,7 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
      - A current-fed string needs 150 to 300 uA for a 10 ns mode.
      - serious
      - The stack's diodes hold the taps (70 uA in all), and the current stays within budget.
-     - run: tuning.idd_ma, 2.49 mA at tt and 2.90 mA at ff_hot, band 7; drift rows.
+     - run: tuning.idd_ma, 2.50 mA at tt and 2.90 mA at ff_hot, band 7; drift rows.
    * - E5
      - The macro cannot pass LVS while spice/vco.spice holds ideal capacitors.
      - serious
@@ -406,7 +407,7 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
      - minor
      - phase_noise adds each gate's noise at 1 MHz times its section's gain, split from the
        band's small-signal gain by replica sections, summed as fully correlated.
-     - run: pn_taps_1mhz_dbc_hz -118.2 to -119.3 dBc/Hz; pn_1mhz_dbc_hz at most -99.1.
+     - run: pn_taps_1mhz_dbc_hz -117.3 to -118.8 dBc/Hz; pn_1mhz_dbc_hz at most -98.8.
    * - E7
      - The macro's flat DRC will meet licon.16 on every cap_var_lvt.
      - minor
@@ -419,4 +420,4 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
      - Set again from settled figures: section e steps between taps b and c in bands 0 to 3 and
        parks in bands 4 to 7, so the upper bands have the lower fractional gain. The plan's 30 to
        62 MHz/V is still missed at both ends and stands in the pending list.
-     - run: fine_gain, 29.1 to 65.6 MHz/V; static run.
+     - run: fine_gain, 28.7 to 67.8 MHz/V; static run.

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .wave import LEVEL_DRIFT_PER_S, MeasureError, column, envelope, frequency, level_drift, read_wrdata
+from .wave import (LEVEL_DRIFT_PER_S, MeasureError, column, envelope, frequency, level_drift,
+                   read_wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -235,8 +236,8 @@ def idle_cpus():
 
 
 def band_points(data):
-    """Frequency and drift (wave.level_drift, in percent) at every run
-    level, and the tank's mean differential amplitude over the fit levels."""
+    """Frequency and drift (wave.level_drift, in percent) at every run level, and the tank's mean
+    differential amplitude over the fit levels."""
     t = data["time"]
     tank = column(data, "v(xdut.tp)") - column(data, "v(xdut.tn)")
     freqs, drifts, amps = {}, {}, []

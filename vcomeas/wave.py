@@ -158,6 +158,44 @@ def crossings(t, v, level, edge="rise"):
     return times[rising] if edge == "rise" else times[~rising]
 
 
+def _fine_crossings(t, v, level):
+    """Crossings of level from a cubic through the two samples either side, with rising flags.
+
+    A straight line between samples left 0.07% of cycle-to-cycle spread at 60 ps steps on a
+    550 MHz tank, close to the settling tolerance, and the cubic cuts it to under 0.02%. A
+    crossing next to either end of the record, or one whose cubic root leaves its interval,
+    keeps the straight-line time.
+    """
+    times, index, rising = _transitions(t, v, level)
+    inner = (index >= 1) & (index + 2 < len(t))
+    i = index[inner]
+    if len(i) == 0:
+        return times, rising
+
+    step = t[i + 1] - t[i]
+    x = np.stack([(t[i + k] - t[i]) / step for k in (-1, 0, 1, 2)], axis=1)
+    y = np.stack([v[i + k] - level for k in (-1, 0, 1, 2)], axis=1)
+    try:
+        coefficients = np.linalg.solve(x[:, :, None] ** np.arange(4), y[..., None])[..., 0]
+    except np.linalg.LinAlgError:
+        return times, rising
+
+    # Newton from the straight-line time
+    slope = coefficients[:, 1:] * np.arange(1, 4)
+    root = (times[inner] - t[i]) / step
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        for _ in range(6):
+            value = np.sum(coefficients * root[:, None] ** np.arange(4), axis=1)
+            gradient = np.sum(slope * root[:, None] ** np.arange(3), axis=1)
+            root = root - value / gradient
+    good = np.isfinite(root) & (root >= 0) & (root <= 1)
+    refined = times[inner]
+    refined[good] = t[i][good] + root[good] * step[good]
+    times = times.copy()
+    times[inner] = refined
+    return times, rising
+
+
 @dataclass
 class _Cycles:
     t: np.ndarray
@@ -386,44 +424,6 @@ def swing_pct(t, v, vdd, start=None, stop=None):
 
 
 # FREQUENCY SETTLING
-
-
-def _fine_crossings(t, v, level):
-    """Crossings of level from a cubic through the two samples either side, with rising flags.
-
-    A straight line between samples left 0.07% of cycle-to-cycle spread at 60 ps steps on a
-    550 MHz tank, close to the settling tolerance, and the cubic cuts it to under 0.02%. A
-    crossing next to either end of the record, or one whose cubic root leaves its interval,
-    keeps the straight-line time.
-    """
-    times, index, rising = _transitions(t, v, level)
-    inner = (index >= 1) & (index + 2 < len(t))
-    i = index[inner]
-    if len(i) == 0:
-        return times, rising
-
-    step = t[i + 1] - t[i]
-    x = np.stack([(t[i + k] - t[i]) / step for k in (-1, 0, 1, 2)], axis=1)
-    y = np.stack([v[i + k] - level for k in (-1, 0, 1, 2)], axis=1)
-    try:
-        coefficients = np.linalg.solve(x[:, :, None] ** np.arange(4), y[..., None])[..., 0]
-    except np.linalg.LinAlgError:
-        return times, rising
-
-    # Newton from the straight-line time
-    slope = coefficients[:, 1:] * np.arange(1, 4)
-    root = (times[inner] - t[i]) / step
-    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        for _ in range(6):
-            value = np.sum(coefficients * root[:, None] ** np.arange(4), axis=1)
-            gradient = np.sum(slope * root[:, None] ** np.arange(3), axis=1)
-            root = root - value / gradient
-    good = np.isfinite(root) & (root >= 0) & (root <= 1)
-    refined = times[inner]
-    refined[good] = t[i][good] + root[good] * step[good]
-    times = times.copy()
-    times[inner] = refined
-    return times, rising
 
 
 def cycle_frequencies(t, v, level=0.0):

@@ -29,51 +29,52 @@ corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) fro
 
 | Row | Limit | Worst | Netlist, bench | Status |
 |---|---|---|---|---|
-| Coverage, lowest band edge | at most 398 MHz | 382.0 MHz (ff_cold) | extracted, tuning | met |
-| Coverage, highest band edge | at least 460 MHz | 473.4 MHz (ff_hot) | extracted, tuning | met |
+| Coverage, lowest band edge | at most 398 MHz | 377.3 MHz (ff_cold) | extracted, tuning | met |
+| Coverage, highest band edge | at least 460 MHz | 482.3 MHz (ff_hot) | extracted, tuning | met |
 | Fine-tune reversals | 0 | 0 | extracted, tuning | met |
-| Band overlap | at least 15% | 25.6% (ss_hot) | extracted, tuning | met |
-| Fine-tune gain at band centre, settled levels | 25 to 70 MHz/V | 29.1 to 65.6 MHz/V | extracted, tuning | met |
-| Duty cycle at band edges | 47 to 53% | 48.8 to 50.1% | extracted, tuning | met |
-| Supply current at tt | at most 3.5 mA | 2.49 mA | extracted, tuning | met |
-| Start-up, enable to 90% amplitude | at most 250 ns | 98.5 ns (ss_cold) | extracted, startup | met |
-| Buffer start-up | at most 250 ns | 144.2 ns (ss_cold) | extracted, startup | met |
-| Frequency within 0.1% of its final value after enable (plan) | at most 300 ns | 243.9 ns (ss_cold) | extracted, startup | met |
-| Drift of a tuning bench level over its last 10 ns (plan) | at most 0.05% | 0.045% (ss_cold) | extracted, tuning | met |
-| Drift of a model bench level over its last 10 ns (plan) | at most 0.05% | 0.045% (ss_cold) | extracted, model | met |
-| Frequency spread at band 4 | sigma at most 1.5% | 1.04% (30 samples) | extracted, mismatch | met |
-| Duty cycle under mismatch | 47 to 53% | 48.8 to 49.7% | extracted, mismatch | met |
-| Divide-by-two clock | 1.99 to 2.01 | 1.9997 to 2.0003 | extracted, function | met |
+| Band overlap | at least 15% | 33.7% (ss_hot) | extracted, tuning | met |
+| Fine-tune gain at band centre, settled levels | 25 to 70 MHz/V | 28.7 to 67.8 MHz/V | extracted, tuning | met |
+| Duty cycle at band edges | 47 to 53% | 49.0 to 50.1% | extracted, tuning | met |
+| Supply current at tt | at most 3.5 mA | 2.50 mA | extracted, tuning | met |
+| Start-up, enable to 90% amplitude | at most 250 ns | 98.6 ns (ss_cold) | extracted, startup | met |
+| Buffer start-up | at most 250 ns | 137.7 ns (ss_cold) | extracted, startup | met |
+| Frequency within 0.1% of its final value after enable (plan) | at most 300 ns | 238.3 ns (ss_cold) | extracted, startup | met |
+| Drift of a tuning bench level over its last 10 ns (plan) | at most 0.05% | 0.020% (tt) | extracted, tuning | met |
+| Drift of a model bench level over its last 10 ns (plan) | at most 0.05% | 0.020% (tt) | extracted, model | met |
+| Frequency spread at band 4 | sigma at most 1.5% | 0.99% (30 samples) | extracted, mismatch | met |
+| Duty cycle under mismatch | 47 to 53% | 49.0 to 49.9% | extracted, mismatch | met |
+| Divide-by-two clock | 1.99 to 2.01 | 1.9998 to 2.0002 | extracted, function | met |
 | Output swing | at least 90% of vdd | 101.3% | extracted, function | met |
 | Buffer loop phase margin | at least 60 deg | 74.6 deg (ss_cold) | schematic buffer, buffer_loop | met |
-| Model against transistors at band centres (0.9 V) | at most 2% | 0.28% (ss_hot) | extracted, model | met |
+| Model against transistors at band centres (0.9 V) | at most 2% | 0.26% (tt) | extracted, model | met |
 | Calibration bench, failed checks | 0 | 0 (five targets) | model and transistors, calibration_sim | met |
 | Calibration counter, unknown outputs after reset | 0 | 0 | RTL, calibration_reset | met |
-| Counter setup slack, slow corner, 5% derate | at least 0 | 0.316 ns at 2.93 ns | routed, calibration_flow | met |
+| Counter setup slack, slow corner, 5% derate | at least 0 | 0.380 ns at 2.87 ns | routed, calibration_flow | met |
 | Counter hold slack, fast corner, 5% derate | at least 0 | 0.148 ns | routed, calibration_flow | met |
 | Counter routing violations | 0 | 0 | routed, calibration_flow | met |
 | Counter bench around a clock model, failed checks | 0 | 0 (nine targets) | RTL, calibration_logic | met |
-| Phase noise at 1 MHz, Leeson estimate with the taps' FM (stretch) | at most -95 dBc/Hz | -99.1 dBc/Hz (ss_cold) | extracted, phase_noise | met |
-| Supply pushing (stretch) | at most 30 MHz/V | 89.2 MHz/V (ss_cold) | extracted, pushing | missed |
+| Phase noise at 1 MHz, Leeson estimate with the taps' FM (stretch) | at most -95 dBc/Hz | -98.8 dBc/Hz (ss_cold) | extracted, phase_noise | met |
+| Supply pushing (stretch) | at most 30 MHz/V | 92.2 MHz/V (ss_cold) | extracted, pushing | missed |
 
 The varactors' gate bias hangs on a diode stack fed with 70 uA, so no section or bias follows the
-supply and each fine level settles within the benches' 45 ns (60 ns after the 0.3 V step to
-0.6 V). A once-only run from each level's own operating point (`make static`, the static tuning
-note) agrees with the tuning bench's centre gains within 0.8% and with the model bench's
-transistor points within 0.02%. Of the five once-only crossings of supply, temperature and poly
-(`make crossings`, run once on this revision), four miss a row: band overlap and the lowest edge at
-ss, -10 C with low poly, the highest edge at ff, 70 C, 1.62 V with low poly, and the level drift at
-ff, 70 C, 1.98 V with high poly (design notes, Crossings). The drawn core's own row
-(its configuration, signoff/vco_core.toml) is the pair's tail node over its tail unit's
-saturation voltage at every band, 93.3 mV at ss_cold against the plan's 50 mV.
+supply, and each fine level is read once it has settled (120 ns for the first, 60 ns after the
+steps to 0.6 and 0.8 V, 45 ns for the rest). A once-only run from each level's own operating point
+(`make static`, the static tuning note) agrees with the tuning bench's centre gains within 0.8%
+and with the model bench's transistor points within 0.02%. All five once-only crossings of supply,
+temperature and poly (`make crossings`, run once on this revision) meet every tuning and startup
+row; the tightest are the lowest edge at ss, -10 C, 1.98 V with low poly (396.8 MHz against 398)
+and the highest at ff, 70 C, 1.62 V with low poly (465.9 MHz against 460) (design notes,
+Crossings). The drawn core's own row (its configuration, signoff/vco_core.toml) is the pair's tail
+node over its tail unit's saturation voltage at every band, 92.4 mV at ss_cold against the plan's
+50 mV.
 
-Open items stand in the pending list with their figures: the pair's small-signal margin (1.50 to
-3.37, under the three that the sizing rule asks, with three recorded attempts and the analysis of
+Open items stand in the pending list with their figures: the pair's small-signal margin (1.49 to
+3.12, under the three that the sizing rule asks, with three recorded attempts and the analysis of
 why three is out of reach), the drawn core's cost in frequency (15 to 20% against the plan's 3%),
-the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (29.1 to 65.6 MHz/V) and
-fine-range budget of 10% (7.1 to 10.6%), the four crossing misses, the model's fine curve above
-1.2 V and the kit's licon.16 rule. Supply pushing, a stretch row, has
-three recorded attempts in the design failures note.
+the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (28.7 to 67.8 MHz/V) and
+fine-range budget of 10% (8.7 to 11.7%), the model's fine curve above 1.2 V and the kit's
+licon.16 rule. Supply pushing, a stretch row, has three recorded attempts in the design failures
+note.
 
 The clean-clone `make check` of this revision (08f8e46, empty HOME, 19.4 minutes and 135 CPU
 minutes on 8 cores) passed all 25 rows of the main configuration, the 22 locked ones and the project's rows

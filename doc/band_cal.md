@@ -41,18 +41,18 @@ If div_clk is dead, the div_clk side stays in reset, the count stays at zero and
 
 ## Implementation
 
-The stock OpenROAD flow runs on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell corners and a hold repair margin of 0.1 ns. The routed block is then timed once at each corner with a 5% derate on early and late delays. ref_clk is constrained at 62.5 ns. div_clk's period is set from the fastest band and corner at the calibration fine voltage of 0.9 V, band 7 at ss_cold at 569.5 MHz on the extracted core (model bench's transistor runs, design notes, section Model), halved and with 20% margin. The two clocks are asynchronous. rst_n and target are false paths, since rst_n reaches only the reset synchronisers and target is static during calibration.
+The stock OpenROAD flow runs on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell corners and a hold repair margin of 0.1 ns. The routed block is then timed once at each corner with a 5% derate on early and late delays. ref_clk is constrained at 62.5 ns. div_clk's period is set from the fastest band and corner at the calibration fine voltage of 0.9 V, band 7 at ss_cold at 581.1 MHz on the extracted core (model bench's transistor runs, design notes, section Model), halved and with 20% margin. The two clocks are asynchronous. rst_n and target are false paths, since rst_n reaches only the reset synchronisers and target is static during calibration.
 
 Figures from the calibration_flow run of the clean-clone check of this revision:
 
 | Figure | Value |
 |---|---|
-| div_clk period | 2.927 ns |
-| Worst setup slack, slow corner | 0.316 ns |
+| div_clk period | 2.868 ns |
+| Worst setup slack, slow corner | 0.380 ns |
 | Worst hold slack, fast corner | 0.148 ns |
 | Detailed-routing violations | 0 |
-| Cells (tap cells aside) | 367 |
-| Cell area (tap cells aside) | 3611 um2 |
+| Cells (tap cells aside) | 368 |
+| Cell area (tap cells aside) | 3618 um2 |
 
 The flow takes about two minutes (126 s in this run).
 
@@ -60,6 +60,6 @@ The flow takes about two minutes (126 s in this run).
 
 The reset test (calibration_reset) runs two instances of the counter in Icarus on one ref_clk and rst_n, one with div_clk at 200 MHz and one with div_clk stopped. It counts every bit of band and done that is X or Z inside reset, for 100 reference cycles after release and inside a second reset, and prints unknown_outputs.
 
-The logic bench (calibration_logic) runs the counter in Icarus around a clock whose period follows the band pins, with the band map at 0.9 V of the model bench's transistor runs at tt (363.8 to 516.4 MHz). For nine targets from 300 to 600 MHz, inside the map and past both ends, it checks that done rises and that the kept code is the closest band, or the second closest where the two lie within 2 MHz of each other, and it prints the failed checks. It takes under a second. The planted fault keep_last_code, which leaves band at code 7 when the sweep ends, fails eight of the nine targets there.
+The logic bench (calibration_logic) runs the counter in Icarus around a clock whose period follows the band pins, with the band map at 0.9 V of the model bench's transistor runs at tt (362.8 to 526.3 MHz). For nine targets from 300 to 600 MHz, inside the map and past both ends, it checks that done rises and that the kept code is the closest band, or the second closest where the two lie within 2 MHz of each other, and it prints the failed checks. It takes under a second. The planted fault keep_last_code, which leaves band at code 7 when the sweep ends, fails eight of the nine targets there.
 
 The calibration bench (calibration_sim) fits the model to the transistor VCO at tt, compiles this RTL with Icarus and runs it around the compiled model in ngspice through d_cosim, with vfine at 0.9 V, a 16 MHz reference through 50 Ohm and the band outputs through 1 kOhm and 100 fF into the model's band pins. The model takes the bands in the documented order, as the model bench does. For each of five targets (398, 412, 427, 443 and 460 MHz) it checks that done is high at the end and that the kept code is the closest both by its model frequency at 0.9 V and by the transistors' frequency at 0.9 V at the same code, and it counts the failed checks. A circuit that decodes its band pins out of order therefore fails there: with band0 and band1 crossed at the ladder (the planted fault band_bits_crossed), the codes kept for 398 and 460 MHz select the neighbouring band on the transistors. `make calibration-sweep` runs the same bench at 32 targets (results in the calibration sweep note).

@@ -47,25 +47,25 @@ against the transistor points at tt, and the spread of the five corners' fits.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 363.8 | 381.9 | 398.7 | 422.8 | 440.5 | 464.5 | 492.5 | 516.4 |
-| ss, 1.62 V, -10 C | 396.9 | 418.0 | 436.7 | 464.5 | 481.5 | 509.1 | 542.3 | 569.5 |
-| ss, 1.62 V, 70 C | 326.9 | 344.3 | 360.2 | 383.2 | 397.5 | 420.6 | 447.5 | 470.6 |
-| ff, 1.98 V, -10 C | 401.5 | 420.1 | 437.6 | 462.3 | 485.2 | 509.9 | 538.3 | 562.5 |
-| ff, 1.98 V, 70 C | 334.9 | 349.0 | 362.3 | 381.7 | 397.2 | 417.6 | 439.4 | 460.3 |
+| tt, 1.80 V, 27 C | 362.8 | 380.9 | 403.8 | 427.5 | 451.2 | 475.0 | 497.3 | 526.3 |
+| ss, 1.62 V, -10 C | 396.0 | 417.1 | 442.8 | 470.2 | 494.1 | 521.5 | 547.9 | 581.1 |
+| ss, 1.62 V, 70 C | 326.2 | 343.5 | 365.3 | 388.0 | 408.2 | 431.0 | 452.4 | 480.6 |
+| ff, 1.98 V, -10 C | 400.2 | 418.7 | 442.5 | 466.6 | 495.4 | 519.9 | 542.4 | 571.7 |
+| ff, 1.98 V, 70 C | 333.8 | 347.9 | 366.1 | 385.2 | 406.0 | 426.1 | 443.3 | 468.5 |
 
 The ends of the code range at the ends of the fine range, tuning bench on the extracted core,
 sign-off run:
 
 | Corner | Band 0 at 0.3 V | Band 0 at 1.5 V | Band 7 at 0.3 V | Band 7 at 1.5 V |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 340.4 | 372.9 | 485.4 | 531.3 |
-| ss, 1.62 V, -10 C | 368.4 | 405.6 | 533.3 | 583.8 |
-| ss, 1.62 V, 70 C | 303.5 | 331.7 | 439.6 | 478.8 |
-| ff, 1.98 V, -10 C | 382.0 | 415.7 | 535.5 | 583.9 |
-| ff, 1.98 V, 70 C | 317.7 | 343.2 | 437.1 | 473.4 |
+| tt, 1.80 V, 27 C | 337.1 | 371.9 | 489.7 | 541.5 |
+| ss, 1.62 V, -10 C | 365.8 | 404.7 | 539.9 | 595.6 |
+| ss, 1.62 V, 70 C | 301.5 | 331.0 | 445.9 | 488.9 |
+| ff, 1.98 V, -10 C | 377.3 | 414.3 | 537.7 | 594.0 |
+| ff, 1.98 V, 70 C | 313.8 | 342.0 | 439.7 | 482.3 |
 
-Every band overlaps the next by at least 25.6% of the wider fine range, and no fine step reverses
-(tuning bench, sign-off run). Each band's fine range is 7.1 to 10.6% of its frequency. The
+Every band overlaps the next by at least 33.7% of the wider fine range, and no fine step reverses
+(tuning bench, sign-off run). Each band's fine range is 8.7 to 11.7% of its frequency. The
 model's fine-tune curves in 50 mV steps keep the band order, but each band's cubic turns back
 above about 1.2 V, where the transistors' curve flattens (model sweep note), so the model is for
 frequencies near the band centre. The crossings of supply, temperature and poly are in the
@@ -75,10 +75,10 @@ design notes.
 
 ![Fine gain](plots/fine_gain.png)
 
-The gain between 0.8 and 1.0 V is 29.1 to 65.6 MHz/V over every band and corner (tuning bench,
+The gain between 0.8 and 1.0 V is 28.7 to 67.8 MHz/V over every band and corner (tuning bench,
 extracted core, sign-off run), lowest at band 0 at ss_hot and highest at band 3 at ff_cold.
 Bands 0 to 3 have section e's step near 0.7 V and bands 4 to 7 have it parked, so the lower bands
-have the higher fractional gain (8.9 to 14.2%/V against 9.0 to 10.9%/V over the five corners, tuning bench).
+have the higher fractional gain (8.8 to 14.6%/V against 9.2 to 11.8%/V over the five corners, tuning bench).
 
 ![Settled gain against vfine](plots/static_gain.png)
 
@@ -87,15 +87,15 @@ static`, static tuning note, extracted core), at bands 0, 4 and 7:
 
 | Band, corner | 0.3 to 0.8 V | 0.8 to 0.9 V | 0.9 to 1.0 V | 1.0 to 1.5 V |
 |---|---|---|---|---|
-| 0, tt | 37.4 | 46.4 | 36.1 | 11.1 |
-| 0, ss_cold | 47.6 | 46.0 | 36.9 | 10.2 |
-| 0, ff_hot | 26.3 | 40.7 | 32.6 | 10.1 |
-| 4, tt | 39.7 | 46.0 | 43.2 | 15.2 |
-| 4, ss_cold | 48.2 | 50.1 | 46.5 | 14.0 |
-| 4, ff_hot | 28.0 | 36.8 | 35.0 | 13.0 |
-| 7, tt | 50.4 | 57.4 | 55.1 | 18.6 |
-| 7, ss_cold | 60.1 | 61.9 | 57.4 | 17.1 |
-| 7, ff_hot | 36.5 | 48.2 | 45.5 | 17.1 |
+| 0, tt | 42.3 | 46.0 | 35.7 | 10.9 |
+| 0, ss_cold | 51.3 | 45.3 | 36.5 | 10.1 |
+| 0, ff_hot | 31.6 | 41.3 | 32.5 | 10.0 |
+| 4, tt | 49.2 | 50.2 | 45.5 | 15.7 |
+| 4, ss_cold | 56.7 | 52.7 | 47.7 | 14.4 |
+| 4, ff_hot | 37.0 | 42.8 | 38.3 | 13.8 |
+| 7, tt | 60.8 | 62.2 | 55.9 | 19.1 |
+| 7, ss_cold | 69.4 | 64.3 | 58.3 | 17.1 |
+| 7, ff_hot | 46.8 | 54.0 | 48.7 | 17.7 |
 
 Above 1.0 V the gain falls to 10 to 19 MHz/V, since no varactor step lies above about 1.05 V (the
 top tap must fit under 1.62 V at ss_cold), so a loop that tunes the VCO should keep vfine under
@@ -108,10 +108,10 @@ the tuning bench's centre gains within 0.8%.
 
 | Corner | Supply current, bands 0 to 7 (mA) | With en low (uA) |
 |---|---|---|
-| tt | 2.04 to 2.49 | 0.021 |
+| tt | 2.04 to 2.50 | 0.021 |
 | ss_cold | 1.72 to 2.12 | 0.003 |
 | ss_hot | 1.79 to 2.21 | 0.019 |
-| ff_cold | 2.40 to 2.89 | 0.038 |
+| ff_cold | 2.41 to 2.90 | 0.038 |
 | ff_hot | 2.43 to 2.90 | 1.10 |
 
 Tuning bench on the extracted core (sign-off run), averaged over the fine sweep. It includes
@@ -127,11 +127,11 @@ sign-off run):
 
 | Corner | Enable to 90% amplitude (ns) | Buffer start-up (ns) | Frequency within 0.1% of final (ns) |
 |---|---|---|---|
-| tt | 49.9 to 71.0 | 92.7 to 102.0 | 175.8 to 196.1 |
-| ss_cold | 72.3 to 98.5 | 123.7 to 144.2 | 179.7 to 243.9 |
-| ss_hot | 64.7 to 88.2 | 116.5 to 126.9 | 176.8 to 235.2 |
-| ff_cold | 37.8 to 58.9 | 76.9 to 82.4 | 175.2 to 181.3 |
-| ff_hot | 39.8 to 49.0 | 68.4 to 73.8 | 175.6 to 179.0 |
+| tt | 45.5 to 71.1 | 92.9 to 101.2 | 175.2 to 195.5 |
+| ss_cold | 70.7 to 98.6 | 124.0 to 137.7 | 178.8 to 238.3 |
+| ss_hot | 64.2 to 88.3 | 116.8 to 126.0 | 171.2 to 225.9 |
+| ff_cold | 39.9 to 59.0 | 77.1 to 81.8 | 175.3 to 184.8 |
+| ff_hot | 39.1 to 48.7 | 68.6 to 73.2 | 174.1 to 174.6 |
 
 The frequency settles last, with the ladder's control line, which starts high while the pair's
 tail comes up. The calibration counter must therefore start no earlier than 300 ns after en rises,
@@ -142,9 +142,9 @@ so that its first code is counted on a settled frequency.
 From the model bench's transistor points at 0.9 V (sign-off run), the frequency at a fixed code
 falls by 0.24 %/K at 1.62 V (ss, -10 to 70 C) and by 0.23 to 0.25 %/K at 1.98 V (ff, -10 to
 70 C), 0.8 to 1.3 MHz/K over the bands. Over the 80 K range a fixed code therefore moves by 18 to
-20%, more than one band's fine range (25.5 to 50.5 MHz over the bands and corners, tuning bench).
-At about 0.85 MHz/K the narrowest band's fine range spans about 30 K, so a code calibrated at one
-temperature with vfine near the centre holds over roughly 15 K either way, and a larger change
+20%, more than one band's fine range (28.2 to 56.3 MHz over the bands and corners, tuning bench).
+At about 0.85 MHz/K the narrowest band's fine range spans about 33 K, so a code calibrated at one
+temperature with vfine near the centre holds over roughly 16 K either way, and a larger change
 needs a new calibration. The taps follow the diodes' V_GS, which is why the drift is larger than
 in the revision with a current through poly (0.18 to 0.22 %/K).
 
@@ -152,20 +152,20 @@ in the revision with a current through poly (0.18 to 0.22 %/K).
 
 ![Frequency spread](plots/spread.png)
 
-At band 4 and 0.9 V, 30 fixed-seed mismatch samples at tt give 431.2 to 448.7 MHz with a sigma
-of 1.04% of the mean (mismatch bench, extracted core, sign-off run).
+At band 4 and 0.9 V, 30 fixed-seed mismatch samples at tt give 442.8 to 461.0 MHz with a sigma
+of 0.99% of the mean (mismatch bench, extracted core, sign-off run).
 
 ## Other figures
 
 | Figure | Value | Netlist, bench and run |
 |---|---|---|
-| Duty cycle | 48.8 to 50.1% | extracted core, tuning bench at band edges, five corners, sign-off run |
-| Duty cycle under mismatch | 48.8 to 49.7% | extracted core, mismatch bench at band 7 and 1.5 V, 30 samples, tt, sign-off run |
-| Drift of a fine level over its last 10 ns | at most 0.045% | extracted core, tuning and model benches, five corners, sign-off run |
-| Divide-by-two ratio | 1.9997 to 2.0003 | extracted core, function bench, five corners, sign-off run |
+| Duty cycle | 49.0 to 50.1% | extracted core, tuning bench at band edges, five corners, sign-off run |
+| Duty cycle under mismatch | 49.0 to 49.9% | extracted core, mismatch bench at band 7 and 1.5 V, 30 samples, tt, sign-off run |
+| Drift of a fine level over its last 10 ns | at most 0.020% | extracted core, tuning and model benches, five corners, sign-off run |
+| Divide-by-two ratio | 1.9998 to 2.0002 | extracted core, function bench, five corners, sign-off run |
 | Buffer loop phase margin | 74.6 to 87.9 deg | schematic buffer, buffer_loop bench, five corners, sign-off run |
-| Phase noise at 1 MHz | -99.1 to -101.0 dBc/Hz | Leeson estimate from the .ac tank Q and the .noise current of the whole IP, plus the varactor taps' FM (-118.2 to -119.3 dBc/Hz alone), band 4, 0.9 V, extracted core, five corners, sign-off run |
-| Supply pushing | 31.8 to 89.2 MHz/V | extracted core, pushing bench, bands 0, 4 and 7, supply stepped 50 mV inward, five corners, sign-off run |
+| Phase noise at 1 MHz | -98.8 to -100.7 dBc/Hz | Leeson estimate from the .ac tank Q and the .noise current of the whole IP, plus the varactor taps' FM (-117.3 to -118.8 dBc/Hz alone), band 4, 0.9 V, extracted core, five corners, sign-off run |
+| Supply pushing | 31.9 to 92.2 MHz/V | extracted core, pushing bench, bands 0, 4 and 7, supply stepped 50 mV inward, five corners, sign-off run |
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate from .noise and the
 tank Q, not a simulation of the running oscillator. The pushing misses the 30 MHz/V stretch
@@ -177,7 +177,7 @@ The Verilog-A model (model/vco.va, compiled by OpenVAF) gives each band a cubic 
 0.9 V and a differential sine of the tank's fitted amplitude about vdd/2. The model bench fits
 it at each corner to the transistors at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V and runs the compiled
 model at 0.9 V, which is never a fit point. At the 40 band centres of the five corners the model
-is within 0.0005 to 0.28% of the transistors (largest at ss_hot, in bands 0 to 3), against the
+is within 0.014 to 0.26% of the transistors (largest at tt, in bands 0 to 3), against the
 specification's 2% (model bench on the extracted core, sign-off run). Between the fit points the
 cubic turns back above about 1.2 V in 50 mV steps (model sweep note), so the model is meant for
 frequency and band order near the band centre, not for local gain at the ends of the fine range.
@@ -194,19 +194,19 @@ unknown output, and the counter's Icarus bench around a clock model of the band 
 closest code at all nine of its targets.
 
 Through the stock OpenROAD flow on sky130hd (calibration_flow, sign-off run), with the divided
-clock at 2.93 ns (band 7 at ss_cold, 569.5 MHz at 0.9 V, divided by two, with 20% margin):
+clock at 2.87 ns (band 7 at ss_cold, 581.1 MHz at 0.9 V, divided by two, with 20% margin):
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow corner, 5% derate | 0.316 ns |
+| Worst setup slack, slow corner, 5% derate | 0.380 ns |
 | Worst hold slack, fast corner, 5% derate | 0.148 ns |
 | Detailed-routing violations | 0 |
-| Cells besides taps | 367 |
-| Cell area | 3611 um2 |
+| Cells besides taps | 368 |
+| Cell area | 3618 um2 |
 
 ## Layout
 
 ![Core layout](vco_core_layout.png)
 
-The drawn core is 115.2 by 312.1 um with 360 extracted devices (315 MOS); its layout note has
+The drawn core is 118.2 by 313.1 um with 364 extracted devices (319 MOS); its layout note has
 the floorplan and matching.

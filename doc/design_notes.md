@@ -23,7 +23,7 @@ then set in small-signal sweeps and transient runs of the whole circuit.
 | M7, M8 | nfet_01v8_lvt 48/0.3, 12 fingers | near weak inversion; one pair, since segments that grew with the tail doubled the tank capacitance |
 | Tail | 40, 15 and 35 fingers of nfet_01v8 12/0.5 at 10 uA on taila, tailb and tailc | 0.4, 0.55, 0.75 and 0.9 mA over the four width steps; the finger saturates near 60 mV at ss_cold, and 12 um is the widest that keeps the ladder's one-finger sink B in the same ratio |
 | Sinks | 45 fingers of 4/1 at 10 uA under 9 cascode fingers of 10/0.5 | the bias block's finger, the widest that keeps the core, the bias diode (10 fingers) and the ladder's copy (4) in exact ratio; 180 um rather than 140 um lifted the top band by about 4% in the same runs |
-| Varactors | five sections a side of cap_var_lvt 20/0.5 behind 5.5 x 5.5 um MIM caps, 18 kOhm bias resistors | taps on a diode stack and a 6 kOhm-a-step string, section e between taps b and c below band 4 and parked above |
+| Varactors | five sections a side of cap_var_lvt 20/0.5 behind MIM caps of 5.5 um (a, b), 6.5 um (c, d) and 5 um (e), 18 kOhm bias resistors | taps on a diode stack and a 6 kOhm-a-step string, section e between taps b and c below band 4 and parked above; c and d, whose steps lie at the low end of the fine range, take the larger MIMs for the range that the low-poly crossings need, and a and b, which make the centre gain, keep 5.5 um |
 | Tap stack | nfet_01v8_lvt 40/0.5 over nfet_01v8 40/1, 4 fingers each, on 70 uA | the two V_GS put the top tap at 1.26 V at tt and 1.35 V at ss_cold, under the bias source's dropout at 1.62 V |
 | Replica stacks | eight units of 44/0.35 (A) and of 10/0.35 (B) in series, each unit in its own well | M5's own length; density ratio 4.4 sets the overdrive span |
 | Ladder sinks | four deep of two 12/1 fingers and two deep of one | the tail finger's width at twice its length, which halves their channel-length modulation and with it the control path's share of the supply pushing |
@@ -32,9 +32,10 @@ then set in small-signal sweeps and transient runs of the whole circuit.
 
 The code switches segments b, c and d in as a thermometer (b from code 2, c from code 4, d from
 code 6). Within each pair of codes band0 picks one of two taps of a 15-step string between the
-replica stacks A (lowest overdrive, ra) and B (highest, rb). The taps (t7, t10, t7, t11, t3, t7,
-t5 and t9 for codes 0 to 7) were set on the extracted core with the settled tap network, so that
-the map steps by 4 to 7% and keeps 8 MHz of coverage to spare at both ends over the five corners.
+replica stacks A (lowest overdrive, ra) and B (highest, rb). The taps (t7, t10, t8, t12, t5, t9,
+t6 and t11 for codes 0 to 7) were set on the extracted core with the settled tap network and the
+MIMs above, so that every row holds at the five corners and at the five crossings (see Design
+failures for the steps that led there).
 The taps are ratios of two replica voltages, so they follow neither the supply nor the poly sheet
 resistance. An off segment parks its gate on the sensed common mode.
 
@@ -126,12 +127,12 @@ run (`make crossings`).
 |---|---|---|---|---|
 | 0 | 138.8 | 155.4 | 143.5 | 155.5 |
 | 1 | 138.2 | 154.9 | 143.0 | 155.0 |
-| 2 | 129.5 | 132.4 | 134.2 | 132.4 |
-| 3 | 128.6 | 131.7 | 133.4 | 131.7 |
-| 4 | 132.2 | 119.0 | 136.7 | 118.8 |
-| 5 | 127.4 | 114.8 | 132.2 | 114.9 |
-| 6 | 116.8 | 95.7 | 121.4 | 95.7 |
-| 7 | 114.0 | 93.2 | 118.8 | 93.4 |
+| 2 | 129.3 | 132.2 | 134.0 | 132.2 |
+| 3 | 128.5 | 131.5 | 133.2 | 131.6 |
+| 4 | 129.5 | 116.6 | 134.2 | 116.7 |
+| 5 | 125.6 | 113.3 | 130.5 | 113.5 |
+| 6 | 116.0 | 95.0 | 120.7 | 95.0 |
+| 7 | 112.9 | 92.4 | 117.7 | 92.5 |
 
 The varactor bias source (XMpv, whose drain is the top of the tap stack) has 54.1 mV over its own
 saturation voltage with high poly and 89.0 mV with low poly, the same at every band. Every margin
@@ -140,63 +141,58 @@ which lifted the ladder by about 80 mV against the tank common mode.
 
 ## Band map
 
-Tuning bench on the extracted core, clean-clone `make check` of this revision (the sign-off run).
-Frequencies are in MHz at the ends of the fine range, the first level held 100 ns, 0.6 V 60 ns and
-the rest 45 ns, 60 ps steps. The overlap is the least of the seven pairs, the margin is the pair's
-small-signal gm over the tank loss, and the drift is the largest change of frequency over the last
-10 ns of a level.
+Tuning bench on the extracted core, sign-off run of this revision (`make signoff`; see Simulation
+cost for the clean-clone check). Frequencies are in MHz at the ends of the fine range, the first
+level held 120 ns, 0.6 and 0.8 V 60 ns and the rest 45 ns, 60 ps steps. The overlap is the least
+of the seven pairs, the margin is the pair's small-signal gm over the tank loss, and the drift is
+the largest change of frequency over the last 10 ns of a level.
 
 | Corner | Band 0, 0.3 V | Band 7, 0.3 V | Band 7, 1.5 V | Overlap (%) | Fine gain (MHz/V) | Drift (%) | Duty (%) | Idd max (mA) | Pair margin | Swing across M5 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 340.4 | 485.4 | 531.3 | 32.4 | 41.5 to 56.0 | 0.031 | 48.9 to 49.8 | 2.49 | 1.75 to 3.01 | 153 to 295 |
-| ss_cold | 368.4 | 533.3 | 583.8 | 28.2 | 41.4 to 59.4 | 0.045 | 49.0 to 50.0 | 2.12 | 1.50 to 2.59 | 109 to 236 |
-| ss_hot | 303.5 | 439.6 | 478.8 | 25.6 | 29.1 to 45.2 | 0.031 | 49.3 to 50.1 | 2.21 | 1.60 to 2.74 | 151 to 297 |
-| ff_cold | 382.0 | 535.5 | 583.9 | 33.3 | 47.4 to 65.6 | 0.032 | 48.8 to 49.7 | 2.89 | 1.94 to 3.37 | 161 to 302 |
-| ff_hot | 317.7 | 437.1 | 473.4 | 29.6 | 35.6 to 48.0 | 0.039 | 49.2 to 50.0 | 2.90 | 1.85 to 3.10 | 177 to 326 |
+| tt | 337.1 | 489.7 | 541.5 | 39.3 | 40.8 to 58.8 | 0.020 | 49.1 to 49.7 | 2.50 | 1.74 to 2.79 | 152 to 280 |
+| ss_cold | 365.8 | 539.9 | 595.6 | 39.3 | 40.8 to 61.1 | 0.017 | 49.1 to 50.0 | 2.12 | 1.49 to 2.40 | 112 to 222 |
+| ss_hot | 301.5 | 445.9 | 488.9 | 33.7 | 28.7 to 45.9 | 0.018 | 49.5 to 50.1 | 2.21 | 1.59 to 2.55 | 146 to 279 |
+| ff_cold | 377.3 | 537.7 | 594.0 | 36.8 | 51.4 to 67.8 | 0.015 | 49.0 to 49.8 | 2.90 | 1.92 to 3.12 | 156 to 283 |
+| ff_hot | 313.8 | 439.7 | 482.3 | 35.5 | 37.0 to 51.8 | 0.011 | 49.1 to 50.1 | 2.90 | 1.83 to 2.90 | 172 to 311 |
 
 A fixed code moves by about -10% to +10% about tt over the corners (model bench's transistor
-points at 0.9 V). The binding figures are the top band
-at ff_hot (473.4 MHz against 460, and 468 with the plan's 8 MHz to spare), band 0 at ff_cold
-(382.0 MHz against 398, and 390), and the centre gain of band 0 at ss_hot (29.1 MHz/V, under the
-plan's 30) and of band 3 at ff_cold (65.6 MHz/V, over the plan's 62), both inside the
-specification's 25 to 70 MHz/V. The pair's margin stays under three at every band (see the
-pending list).
+points at 0.9 V). At the five CI corners the top band at ff_hot (482.3 MHz against 460) and band 0
+at ff_cold (377.3 MHz against 398) leave more than the plan's 8 MHz to spare, and the crossings
+bind instead (below). The centre gain of band 0 at ss_hot (28.7 MHz/V, under the plan's 30) and
+of band 3 at ff_cold (67.8 MHz/V, over the plan's 62) are inside the specification's 25 to
+70 MHz/V. The pair's margin stays under three at every band (see the pending list).
 
 ## Crossings
 
 `make crossings` runs the tuning and startup benches on the extracted core at five crossings of
 the supply, temperature and passive ranges that the CI corners leave out. It was run once on this
-revision.
+revision, and every row holds at all five.
 
 | Crossing | Lowest edge (MHz) | Highest edge (MHz) | Least overlap (%) | Fine gain (MHz/V) | Largest drift (%) | t90 (ns) | Clock (ns) | Frequency to 0.1% (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss, -10 C, 1.62 V, low poly | 378.5 | 587.3 | 1.9 | 27.6 to 46.5 | 0.033 | 72.3 to 98.1 | 120.1 to 136.6 | 170.6 to 226.2 |
-| ss, -10 C, 1.98 V, low poly | 400.0 | 616.2 | 14.0 | 31.6 to 51.1 | 0.029 | 42.4 to 65.7 | 82.7 to 93.5 | 169.7 to 173.4 |
-| ss, -10 C, 1.98 V, high poly | 389.2 | 612.4 | 36.8 | 46.5 to 64.2 | 0.038 | 43.6 to 66.2 | 83.9 to 97.4 | 176.0 to 195.4 |
-| ff, 70 C, 1.62 V, low poly | 305.8 | 457.5 | 26.3 | 33.6 to 44.5 | 0.040 | 68.4 to 72.5 | 89.4 to 96.3 | 176.4 to 224.1 |
-| ff, 70 C, 1.98 V, high poly | 306.9 | 470.4 | 45.1 | 48.4 to 67.1 | 0.067 | 39.7 to 49.0 | 70.3 to 76.8 | 168.3 to 197.8 |
+| ss, -10 C, 1.62 V, low poly | 375.5 | 598.3 | 17.9 | 27.3 to 48.1 | 0.013 | 71.5 to 98.2 | 120.3 to 133.0 | 176.0 to 222.2 |
+| ss, -10 C, 1.98 V, low poly | 396.8 | 627.8 | 22.9 | 31.4 to 52.7 | 0.015 | 43.1 to 65.9 | 82.9 to 93.0 | 162.5 to 179.1 |
+| ss, -10 C, 1.98 V, high poly | 386.4 | 624.5 | 41.4 | 45.9 to 66.4 | 0.017 | 43.1 to 66.3 | 84.1 to 95.1 | 162.0 to 183.7 |
+| ff, 70 C, 1.62 V, low poly | 302.1 | 465.9 | 33.8 | 33.8 to 48.7 | 0.030 | 68.4 to 72.6 | 89.7 to 95.8 | 175.4 to 220.1 |
+| ff, 70 C, 1.98 V, high poly | 303.5 | 479.7 | 48.4 | 53.1 to 67.5 | 0.027 | 41.4 to 49.1 | 70.5 to 76.0 | 175.7 to 191.7 |
 
-Four crossings miss a row, and the misses are listed in the pending list (see Design failures):
-
-- ss at -10 C with low poly misses band_overlap at 1.62 V (1.9% between bands 5 and 6) and at
-  1.98 V (14.0%), and coverage_low at 1.98 V (400.0 MHz against 398).
-- ff at 70 C and 1.62 V with low poly misses coverage_high (457.5 MHz against 460).
-- ff at 70 C and 1.98 V with high poly drifts by 0.067% over the last 10 ns of a level, over the
-  0.05% of the level-drift row.
-
-Low poly here also means low MIM and varactor capacitance, which narrows every band's fine range
-(6.4 to 7.0% at the low-poly ss crossing) while the map's steps stay near 6%. The supply moves a
-fixed code by 5 to 6% over 1.62 to 1.98 V at ss and -10 C, which the pushing figures show.
-The revision with a current through poly met every row at these crossings, with a wider fine range
-and section e's supply term pulling the other way.
+The binding crossings are ss at -10 C with low poly: at 1.98 V for the lowest edge (396.8 MHz
+against 398) and at 1.62 V for the overlap (17.9% between bands 1 and 2) and the least gain
+(27.3 MHz/V, band 0), and ff at 70 C, 1.62 V with low poly for the highest edge (465.9 MHz
+against 460). Low poly here also means low MIM and varactor capacitance, which narrows each band's
+fine range to 7.5 to 9.1% at ss and -10 C, while the supply moves a fixed code there by about 5.7%
+over 1.62 to 1.98 V. The first settled revision (a8e5ac3) missed four of these crossings; the larger
+MIMs on sections c and d, the taps set again and the 0.8 V level held 60 ns mended them (see Design
+failures, The low-poly crossings lost overlap and coverage), with margins of 1.2 MHz, 5.9 MHz and
+2.9 points.
 
 ## Frequency spread at band 4
 
 The mismatch bench (30 fixed-seed samples at tt on the extracted core, band 4 at 0.9 V for the
-frequency, then band 7 at 1.5 V for the duty cycle) gave 431.2 to 448.7 MHz with a sigma of
-1.04% of the 440.7 MHz mean in the sign-off run, and duty cycles of 48.8 to 49.7%. The spread
-rose from 0.91% in the revision with a current through poly, over the plan's 1.0% and inside the
-specification's 1.5%. The taps now follow the tap stack's V_GS and the ladder sinks' current
+frequency, then band 7 at 1.5 V for the duty cycle) gave 442.8 to 461.0 MHz with a sigma of
+0.99% of the 451.9 MHz mean in the sign-off run, and duty cycles of 49.0 to 49.9%, inside the
+plan's 1.0% and the specification's 1.5%. It was 1.04% in the first settled revision, with 5.5 um
+MIMs on every section, and 0.91% in the revision with a current through poly. The taps now follow the tap stack's V_GS and the ladder sinks' current
 follows their own 12/1 fingers, so both add a mismatch term that the mirror's area does not
 cover. The largest part is still the bias chain's error, which moves every sink and the tail
 together (see Design failures for the steps from 2.04%).
@@ -204,10 +200,10 @@ together (see Design failures for the steps from 2.04%).
 ## Start-up
 
 The startup bench on the extracted core, bands 0 and 7 at the vfine extremes, from enable, in the
-sign-off run: t90 is 49.9 to 71.0 ns at tt and 72.3 to 98.5 ns at ss_cold, and the buffer's
-outputs keep their duty cycle from 68.4 to 144.2 ns over the five corners, against 250 ns at every
-corner and the plan's 150 ns. The frequency comes within 0.1% of its final value 175.2 to
-243.9 ns after enable, against the plan's 300 ns. It settles last because the ladder's control
+sign-off run: t90 is 45.5 to 71.1 ns at tt and 70.7 to 98.6 ns at ss_cold, and the buffer's
+outputs keep their duty cycle from 68.6 to 137.7 ns over the five corners, against 250 ns at every
+corner and the plan's 150 ns. The frequency comes within 0.1% of its final value 171.2 to
+238.3 ns after enable, against the plan's 300 ns. It settles last because the ladder's control
 line starts high: its replica nodes float up while en is low, and the pair's tail comes up with
 the ladder sinks that pull them down (see Design failures). The start-up noise is a seeded sequence with the spectral
 density of the phase_noise bench's .noise run, held for 0.2 ns a sample, so other sequences give
@@ -216,16 +212,16 @@ other t90 figures.
 ## Phase noise and pushing
 
 The phase_noise bench's Leeson estimate (from .ac tank Q, .noise of the whole IP and a short
-transient) is -99.2 dBc/Hz at 1 MHz at ss_cold and -100.2 to -101.0 dBc/Hz at the other corners
-on the extracted core (sign-off run). The bench also adds the varactor taps' noise as FM: each of
+transient), with the taps' term below, is -98.8 dBc/Hz at 1 MHz at ss_cold and -99.8 to
+-100.7 dBc/Hz at the other corners on the extracted core (sign-off run). The bench also adds the varactor taps' noise as FM: each of
 the ten gates' noise at 1 MHz (its tap, the tap stack and its own 18 kOhm resistor, 15 to 69
 nV/rtHz) times its section's gain, summed as fully correlated. Each section's gain is the band's
 small-signal gain split by the sections' own capacitance steps, measured on replica sections
 outside the IP at the IP's own node voltages, and the split is held to add up within 3%. That
-term is -118.2 to -119.3 dBc/Hz, so the total is -99.1 to -101.0 dBc/Hz. ngspice has no periodic
+term is -117.3 to -118.8 dBc/Hz over the five corners. ngspice has no periodic
 noise analysis, so these are estimates.
 
-Supply pushing at bands 0, 4 and 7 is 31.8 to 89.2 MHz/V (sign-off run), largest at ss_cold,
+Supply pushing at bands 0, 4 and 7 is 31.9 to 92.2 MHz/V (sign-off run), largest at ss_cold,
 against the stretch goal of 30 MHz/V. Taking section e and vbvar off the supply raised it at
 first, since section e had hidden the control path's own pushing: vctrl lags the tank common
 mode, which follows the supply, by about 1.3 mV per 50 mV, on M5's overdrive of about 105 mV at
@@ -243,8 +239,8 @@ TMAX of a twentieth to a fortieth of the shortest period.
 
 The model bench runs the transistor VCO at each corner, one ngspice run a band, the runs started
 side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.8, 0.9, 1.0,
-1.2 and 1.5 V (100 ns for the first level, 60 ns for 0.6 V and 45 ns for the rest, as in the
-tuning bench), and prints each level's drift over its last 10 ns. It fits
+1.2 and 1.5 V (120 ns for the first level, 60 ns for 0.6 and 0.8 V and 45 ns for the rest, as in
+the tuning bench), and prints each level's drift over its last 10 ns. It fits
 each band's cubic by least squares to the six fit levels and then runs the compiled model at
 0.9 V. The fit refuses fewer than five distinct levels and a band whose frequency does not rise at
 every step. The model takes the bands in the documented order, frequency rising with the code,
@@ -255,20 +251,20 @@ therefore fails there: with band0 and band1 crossed at the ladder (the planted f
 band_bits_crossed), the codes kept for 398 and 460 MHz select the neighbouring band on the
 transistors, and the bench counts two failed checks.
 
-On the extracted core the model agrees with the transistors at 0.9 V within 0.0005 to 0.28% over
+On the extracted core the model agrees with the transistors at 0.9 V within 0.014 to 0.26% over
 the 40 band centres of the five corners (sign-off run), least well in bands 0 to 3, whose curve
 has section e's step near 0.7 V. Above about 1.2 V the curve of every band flattens and the cubic
 turns back, which the model sweep shows as reversals (see the pending list). The fastest band at
-0.9 V is band 7 at ss_cold, 569.5 MHz, which sets the divided clock of the counter's flow (2.93 ns
+0.9 V is band 7 at ss_cold, 581.1 MHz, which sets the divided clock of the counter's flow (2.87 ns
 with 20% margin). The transistor frequencies at 0.9 V are:
 
 | Corner | Band 0 | Band 7 | Largest model error (%) | Largest drift (%) |
 |---|---|---|---|---|
-| tt | 363.8 | 516.4 | 0.270 | 0.034 |
-| ss_cold | 396.9 | 569.5 | 0.256 | 0.045 |
-| ss_hot | 326.9 | 470.6 | 0.282 | 0.031 |
-| ff_cold | 401.5 | 562.5 | 0.096 | 0.036 |
-| ff_hot | 334.9 | 460.3 | 0.221 | 0.028 |
+| tt | 362.8 | 526.3 | 0.262 | 0.020 |
+| ss_cold | 396.0 | 581.1 | 0.223 | 0.017 |
+| ss_hot | 326.2 | 480.6 | 0.258 | 0.018 |
+| ff_cold | 400.2 | 571.7 | 0.140 | 0.013 |
+| ff_hot | 333.8 | 468.5 | 0.245 | 0.012 |
 
 The calibration bench runs the counter's RTL around the model fitted at tt. The counter, its
 Icarus bench and the flow are described in the band calibration note.

@@ -427,6 +427,9 @@ halved the ladder sinks' channel-length modulation and the lag fell to 1.3 mV in
 small-signal run, so it is kept. A
 cascode on the ladder sinks has no room under the control path's 50 mV margin, and the remaining
 lag of the replica stacks is where a next attempt would go. The row stays printed as missed.
+The LVT mirrors tried against the crossings (next section) cut our split deck's figure at ss_cold
+from 77.1 to 65.8 MHz/V but were not kept. With the MIMs and taps set for the crossings, the
+sign-off run of this revision gives 31.9 to 92.2 MHz/V.
 
 ## A four-finger park switch failed LVS
 
@@ -462,19 +465,55 @@ same times (224 to 244 ns at tt, 247 to 281 ns at ss_cold, against 215 to 244 an
 without them), and band 7's t90 at tt rose from 58 to 110 ns, so they were not kept. A faster
 ladder needs more current in its string and stacks, which the current budget does not have.
 
-## The low-poly crossings lost overlap and coverage (open)
+## The low-poly crossings lost overlap and coverage
 
-`make crossings` on this revision missed rows at four of its five crossings, where the revision
-with a current through poly met them all: band_overlap at ss, -10 C, low poly (1.9% between bands 5
-and 6 at 1.62 V, 14.0% at 1.98 V), coverage_low there at 1.98 V (400.0 MHz), coverage_high at ff,
-70 C, 1.62 V, low poly (457.5 MHz), and the level drift at ff, 70 C, 1.98 V, high poly (0.067%).
-The low-poly crossings have low MIM and varactor capacitance too, and each band's fine range is
-only 6.4 to 7.0% of its frequency there, against map steps near 6%. The fine range came down with
-the MIMs (8 to 5.5 um) that hold the upper bands' centre gain near the plan's 62 MHz/V, and the
-supply term that section e on vdd had added against the control path's pushing is gone, so the
-supply now moves a fixed code by about 5 to 6% over 1.62 to 1.98 V at ss and -10 C. Respacing the
-map by ladder taps alone does not close it: lowering band 6 to mend the 5 to 6 overlap and raising
-band 7 for coverage_high would open a gap between 6 and 7 at the same crossing. A wider fine range
-needs more varactor coupling, which lifts band 3 at ff_cold past 70 MHz/V unless section e's
-boost of bands 0 to 3 is cut with it, and a lower supply pushing needs the control path to track
-the tank better. Neither was done in this revision, and the four cases stand in the pending list.
+`make crossings` on the first settled revision (a8e5ac3) missed rows at four of its five
+crossings: band_overlap at ss, -10 C, low poly (1.9% between bands 5 and 6 at 1.62 V, 14.0% at
+1.98 V), coverage_low there at 1.98 V (400.0 MHz), coverage_high at ff, 70 C, 1.62 V, low poly
+(457.5 MHz), and the level drift at ff, 70 C, 1.98 V, high poly (0.067%). The low-poly crossings
+have low MIM and varactor capacitance too, so each band's fine range was only 6.4 to 7.0% of its
+frequency there against map steps near 6%, and the supply moves a fixed code by 5 to 6% over 1.62
+to 1.98 V at ss and -10 C. Fixed codes span 1.31 to 1 between the fastest crossing and the slowest,
+so the map must reach 1.51 to 1 from band 0 at 0.3 V to band 7 at 1.5 V; a8e5ac3 reached 1.50 at
+ff, 70 C, 1.62 V. One tap of the ladder string moves a band by 1.2 to 1.6%, about 15 points of
+overlap, so the taps alone could not close it.
+
+Three attempts, each run with the tuning bench on the extracted core (`signoff sim
+sweeps/crossings.toml tuning` at the crossings and `signoff sim signoff/vco.toml tuning` at the CI
+corners, in working trees of this revision that differ from a8e5ac3 only as said):
+
+1. The level drift. Read with straight-line crossings, a settled level gave up to 0.06% per 10 ns
+   (band 4 at 0.8 V read 0.002% at 45 ns and 0.062% at 60 ns, where cubic crossings give 0.025% and
+   0.009%). With cubic crossings (vcomeas.wave.level_drift), bands 0 to 3 at 0.8 V still drifted
+   0.048 to 0.067% at 45 ns and 0.007 to 0.014% at 60 ns at that crossing, so the 0.8 V level now
+   holds 60 ns in the tuning and model benches. Kept.
+2. Supply pushing, with the bias and ladder PMOS mirrors (XMp1, XMpn, XMpc, XMpv, XMpl, XMpm) on
+   pfet_01v8_lvt, which gives their NMOS copies about 0.3 V more drain at 1.62 V. Our own split
+   deck (each block on its own supply, schematic core, ss_cold, band 0 at 0.9 V) went from 77.1 to
+   65.8 MHz/V (bias 30.3 to 22.7, ladder 4.9 to -2.2, core 47.6 to 51.7). At the crossings the
+   supply still moved band 0 at 0.3 V by 5.56% at ss and -10 C with low poly (5.68% before), while
+   the whole map rose by 4.4 to 4.9%, since the copies no longer ran 4 to 5% low: coverage_low
+   became 417.4 MHz there and 401.5 MHz at ff_cold, the overlap 6.4%, and the supply current at
+   ff_cold 3.06 mA against the plan's 3.0. Not kept.
+3. The fine range, with larger MIMs and the taps set again, in seven steps:
+
+| Step | MIM a, b, c, d, e (um) | Taps, codes 0 to 7 | What missed |
+|---|---|---|---|
+| 3a | 6, 6, 6, 6, 4.5 | as a8e5ac3 | overlap 14.1% (ss, -10 C, 1.62 V, low poly), coverage_high 456.7 MHz |
+| 3b | 6, 6, 6, 6, 4.5 | t6 t9 t7 t11 t4 t8 t5 t10 | fine gain 71.3 MHz/V at ss, -10 C, 1.98 V, high poly, band 7 |
+| 3c | 6.5, 5.5, 5.5, 6.5, 4.5 | as 3b | overlap 13.9% |
+| 3d | 6.5, 5.5, 5.5, 6.5, 5.5 | as 3b | fine gain 71.2 MHz/V there, band 7; level drift 0.051%; coverage_high 460.0 MHz |
+| 3e | 5.5, 5.5, 6.5, 6.5, 5.5 | as 3b | coverage_high 460.5 MHz, no margin |
+| 3f | as 3e, every tap one step up, first level 120 ns | t7 t10 t8 t12 t5 t9 t6 t11 | fine gain 70.9 MHz/V at ff_cold, band 3 |
+| 3g | 5.5, 5.5, 6.5, 6.5, 4.5 | as 3f | coverage_low 398.5 MHz at ss, -10 C, 1.98 V, low poly |
+| kept | 5.5, 5.5, 6.5, 6.5, 5 | as 3f | none at the four crossings and ff_cold that bound it |
+
+Each section's C-V step falls near vfine = tap - 0.25 V (see Design notes), so sections a and b
+make the centre gain and c and d the low end of the range; 3c and 3d showed that larger a and d
+MIMs raise the centre gain at the cold, high-cap corners, and 3e that c and d widen the range
+without it. Lowering codes 0 and 1 together by a tap (tried on 3g) opened a 5.0% gap between bands
+1 and 2. The kept set gave coverage_low 396.8 MHz at ss, -10 C, 1.98 V, low poly, coverage_high
+465.9 MHz at ff, 70 C, 1.62 V, low poly, an overlap of 17.9% at least and a fine gain of 27.3 to
+67.8 MHz/V at the crossings and ff_cold. The margins are 1.2 MHz, 5.9 MHz, 2.9 points and 2.2 MHz/V;
+the figures of the sign-off and crossing runs of this revision are in the design notes.
+

@@ -8,8 +8,8 @@ tuning bench counts them, but over every 50 mV step.
 
 | Corner | Lowest (MHz) | Highest (MHz) | Reversals | Least overlap (%) | Step gain (MHz/V) | Coverage |
 |---|---|---|---|---|---|---|
-| tt | 340.3 | 531.2 | 20 | 33.7 | -24.1 to 58.4 | missed |
-| ss_cold | 368.2 | 583.7 | 21 | 29.9 | -25.0 to 64.5 | missed |
-| ss_hot | 303.3 | 478.6 | 26 | 28.1 | -19.1 to 53.5 | missed |
-| ff_cold | 381.9 | 584.0 | 12 | 33.6 | -16.4 to 61.9 | missed |
-| ff_hot | 317.5 | 473.3 | 20 | 31.3 | -20.5 to 47.7 | missed |
+| tt | 336.9 | 541.4 | 20 | 41.4 | -23.0 to 65.1 | missed |
+| ss_cold | 365.6 | 595.5 | 21 | 40.6 | -23.3 to 71.7 | missed |
+| ss_hot | 301.3 | 488.6 | 24 | 36.0 | -18.0 to 63.3 | missed |
+| ff_cold | 377.2 | 593.9 | 12 | 38.2 | -18.3 to 70.6 | missed |
+| ff_hot | 313.7 | 482.2 | 20 | 38.1 | -20.9 to 55.0 | missed |

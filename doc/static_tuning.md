@@ -7,7 +7,7 @@ The frequency is read from v(xdut.tp) - v(xdut.tn) over the last 50 ns. The drif
 ## Run
 
 - Command: `signoff sim sweeps/static.toml static --corner tt,ss_cold,ff_hot -j 3 --out build/static`
-- Tree: 919a9af7bb15a0ebe4c613e2e27eee1df31523b4 with uncommitted changes
+- Tree: d2cc36427e9bceffc3ae11a20de6fc3b455ed037 with uncommitted changes
 - Corners: tt, ss_cold and ff_hot
 - Run folders: build/static/spec/static/CORNER
 
@@ -17,15 +17,15 @@ Frequencies are in MHz.
 
 | Corner | Band | 0.3 V | 0.8 V | 0.9 V | 1.0 V | 1.5 V |
 |---|---|---|---|---|---|---|
-| tt | 0 | 340.427 | 359.107 | 363.751 | 367.356 | 372.890 |
-| ss_cold | 0 | 368.424 | 392.226 | 396.823 | 400.507 | 405.613 |
-| ff_hot | 0 | 317.655 | 330.799 | 334.865 | 338.127 | 343.166 |
-| tt | 4 | 416.058 | 435.914 | 440.515 | 444.837 | 452.445 |
-| ss_cold | 4 | 452.394 | 476.481 | 481.486 | 486.131 | 493.150 |
-| ff_hot | 4 | 379.508 | 393.519 | 397.196 | 400.695 | 407.214 |
-| tt | 7 | 485.542 | 510.733 | 516.476 | 521.986 | 531.303 |
-| ss_cold | 7 | 533.322 | 563.372 | 569.567 | 575.303 | 583.843 |
-| ff_hot | 7 | 437.231 | 455.457 | 460.281 | 464.835 | 473.367 |
+| tt | 0 | 337.060 | 358.222 | 362.825 | 366.395 | 371.851 |
+| ss_cold | 0 | 365.819 | 391.469 | 396.000 | 399.645 | 404.689 |
+| ff_hot | 0 | 313.846 | 329.646 | 333.779 | 337.028 | 342.024 |
+| tt | 4 | 421.673 | 446.255 | 451.274 | 455.822 | 463.679 |
+| ss_cold | 4 | 460.560 | 488.895 | 494.162 | 498.935 | 506.119 |
+| ff_hot | 4 | 383.313 | 401.794 | 406.075 | 409.905 | 416.808 |
+| tt | 7 | 489.717 | 520.123 | 526.339 | 531.927 | 541.480 |
+| ss_cold | 7 | 539.944 | 574.648 | 581.076 | 586.901 | 595.468 |
+| ff_hot | 7 | 439.732 | 463.152 | 468.554 | 473.428 | 482.266 |
 
 ## Fine gain
 
@@ -33,25 +33,25 @@ The local gain is taken between adjacent levels and the centre gain from 0.8 to 
 
 | Corner | Band | 0.3 to 0.8 V | 0.8 to 0.9 V | 0.9 to 1.0 V | 1.0 to 1.5 V | Centre |
 |---|---|---|---|---|---|---|
-| tt | 0 | 37.36 | 46.44 | 36.05 | 11.07 | 41.25 |
-| ss_cold | 0 | 47.61 | 45.96 | 36.85 | 10.21 | 41.40 |
-| ff_hot | 0 | 26.29 | 40.66 | 32.62 | 10.08 | 36.64 |
-| tt | 4 | 39.71 | 46.00 | 43.23 | 15.22 | 44.61 |
-| ss_cold | 4 | 48.17 | 50.05 | 46.45 | 14.04 | 48.25 |
-| ff_hot | 4 | 28.02 | 36.77 | 34.99 | 13.04 | 35.88 |
-| tt | 7 | 50.38 | 57.43 | 55.10 | 18.64 | 56.27 |
-| ss_cold | 7 | 60.10 | 61.94 | 57.37 | 17.08 | 59.66 |
-| ff_hot | 7 | 36.45 | 48.24 | 45.54 | 17.06 | 46.89 |
+| tt | 0 | 42.32 | 46.03 | 35.70 | 10.91 | 40.86 |
+| ss_cold | 0 | 51.30 | 45.31 | 36.45 | 10.09 | 40.88 |
+| ff_hot | 0 | 31.60 | 41.33 | 32.50 | 9.99 | 36.91 |
+| tt | 4 | 49.16 | 50.19 | 45.49 | 15.71 | 47.84 |
+| ss_cold | 4 | 56.67 | 52.67 | 47.73 | 14.37 | 50.20 |
+| ff_hot | 4 | 36.96 | 42.81 | 38.30 | 13.81 | 40.56 |
+| tt | 7 | 60.81 | 62.16 | 55.89 | 19.11 | 59.02 |
+| ss_cold | 7 | 69.41 | 64.28 | 58.25 | 17.14 | 61.26 |
+| ff_hot | 7 | 46.84 | 54.02 | 48.74 | 17.67 | 51.38 |
 
 ## Settling
 
-The largest drift is +0.00063% per 10 ns (band 7 at 1.5 V, ff_hot). The largest drift at each corner is listed below.
+The largest drift is +0.00185% per 10 ns (band 7 at 0.8 V, ff_hot). The largest drift at each corner is listed below.
 
 | Corner | Largest drift (% per 10 ns) | Where | Differential amplitude (V) |
 |---|---|---|---|
-| tt | +0.00063 | band 7 at 1.0 V | 0.295 to 0.509 |
-| ss_cold | -0.00026 | band 4 at 1.5 V | 0.223 to 0.412 |
-| ff_hot | +0.00063 | band 7 at 1.5 V | 0.329 to 0.556 |
+| tt | +0.00029 | band 4 at 1.5 V | 0.291 to 0.488 |
+| ss_cold | -0.00052 | band 7 at 1.5 V | 0.221 to 0.393 |
+| ff_hot | +0.00185 | band 7 at 0.8 V | 0.327 to 0.535 |
 
 ## Agreement with the benches
 
@@ -59,15 +59,15 @@ The tuning bench's centre gain (0.8 to 1.0 V, read build/signoff/vco, extracted 
 
 | Corner | Band | Static (MHz/V) | Tuning bench (MHz/V) | Difference (%) | Budget |
 |---|---|---|---|---|---|
-| tt | 0 | 41.25 | 41.45 | +0.49 | within |
-| tt | 4 | 44.61 | 44.86 | +0.55 | within |
-| tt | 7 | 56.27 | 56.03 | -0.42 | within |
-| ss_cold | 0 | 41.40 | 41.43 | +0.06 | within |
-| ss_cold | 4 | 48.25 | 48.05 | -0.42 | within |
-| ss_cold | 7 | 59.66 | 59.43 | -0.38 | within |
-| ff_hot | 0 | 36.64 | 36.92 | +0.77 | within |
-| ff_hot | 4 | 35.88 | 35.63 | -0.70 | within |
-| ff_hot | 7 | 46.89 | 46.87 | -0.05 | within |
+| tt | 0 | 40.86 | 40.80 | -0.15 | within |
+| tt | 4 | 47.84 | 47.92 | +0.17 | within |
+| tt | 7 | 59.02 | 58.84 | -0.31 | within |
+| ss_cold | 0 | 40.88 | 40.81 | -0.18 | within |
+| ss_cold | 4 | 50.20 | 50.10 | -0.20 | within |
+| ss_cold | 7 | 61.26 | 61.11 | -0.25 | within |
+| ff_hot | 0 | 36.91 | 37.03 | +0.32 | within |
+| ff_hot | 4 | 40.56 | 40.51 | -0.12 | within |
+| ff_hot | 7 | 51.38 | 51.78 | +0.77 | within |
 
 Every centre gain is within the budget.
 
@@ -75,14 +75,14 @@ The model bench's transistor points at 0.9 V (its check level, read build/signof
 
 | Corner | Band | Static (MHz) | Model bench (MHz) | Difference (%) | Budget |
 |---|---|---|---|---|---|
-| tt | 0 | 363.751 | 363.760 | +0.002 | within |
-| tt | 4 | 440.515 | 440.521 | +0.001 | within |
-| tt | 7 | 516.476 | 516.393 | -0.016 | within |
-| ss_cold | 0 | 396.823 | 396.851 | +0.007 | within |
-| ss_cold | 4 | 481.486 | 481.487 | +0.000 | within |
-| ss_cold | 7 | 569.567 | 569.544 | -0.004 | within |
-| ff_hot | 0 | 334.865 | 334.858 | -0.002 | within |
-| ff_hot | 4 | 397.196 | 397.195 | +0.000 | within |
-| ff_hot | 7 | 460.281 | 460.282 | +0.000 | within |
+| tt | 0 | 362.825 | 362.805 | -0.005 | within |
+| tt | 4 | 451.274 | 451.217 | -0.012 | within |
+| tt | 7 | 526.339 | 526.313 | -0.005 | within |
+| ss_cold | 0 | 396.000 | 396.010 | +0.003 | within |
+| ss_cold | 4 | 494.162 | 494.144 | -0.004 | within |
+| ss_cold | 7 | 581.076 | 581.091 | +0.003 | within |
+| ff_hot | 0 | 333.779 | 333.789 | +0.003 | within |
+| ff_hot | 4 | 406.075 | 406.028 | -0.012 | within |
+| ff_hot | 7 | 468.554 | 468.530 | -0.005 | within |
 
 Every check point is within the budget.

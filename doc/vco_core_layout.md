@@ -31,13 +31,13 @@ The sizes sit in one table at the top of the script, in the schematic's terms (t
 
 ## Results
 
-Figures from the layout as built at this revision, with the 5.5 um MIMs, the tap stack and the 16 um park switch of the settled varactor bias. The wiring capacitance of a net is the sum of every extracted capacitor on it (to vss and to every other net) in the netlist that `signoff extract` writes.
+Figures from the layout as built at this revision, with MIMs of 5.5 um on sections a and b, 6.5 um on c and d and 5 um on e, the tap stack and the 16 um park switch of the settled varactor bias, from the netlist that `signoff run signoff/vco.toml` extracted for its sign-off run. The wiring capacitance of a net is the sum of every extracted capacitor on it (to vss and to every other net) in the netlist that `signoff extract` writes.
 
 | Figure | Value |
 |---|---|
-| Area | 115.2 x 312.1 um (35,954 um2) |
-| Extracted devices | 360 (315 MOS, 10 varactors, 10 MIM caps, 25 resistors and resistor halves) |
-| Wiring capacitance on tp, tn | 145.8 fF, 142.3 fF |
+| Area | 118.2 x 313.1 um (37,008 um2) |
+| Extracted devices | 364 (319 MOS, 10 varactors, 10 MIM caps, 25 resistors and resistor halves) |
+| Wiring capacitance on tp, tn | 141.6 fF, 138.1 fF |
 | Wiring capacitance on gp, gn | 49.5 fF, 47.0 fF |
 
 With 2 um sink, cascode and tail fingers the core was 135.4 x 366.2 um with 742 devices and 167.8,
@@ -61,7 +61,7 @@ The MIM figure needs care. Magic extracts the plates' perimeter as a separate ca
 
 ## Frequency cost
 
-On the previous revision the tuning bench ran at tt once with the schematic core and once with the extracted core, both with the top level's estimated wire loads. The frequencies are those of the transient, at the ends of the fine range.
+On an earlier revision (M5 at L = 0.5, before the settled varactor bias) the tuning bench ran at tt once with the schematic core and once with the extracted core, both with the top level's estimated wire loads. The frequencies are those of the transient, at the ends of the fine range.
 
 | Band | Schematic, vfine 0.3 V | Extracted | Change | Schematic, vfine 1.5 V | Extracted | Change |
 |---|---|---|---|---|---|---|
@@ -86,14 +86,14 @@ row on the extracted core is judged in the main configuration.
 
 | Corner | Tail margin over the eight bands (mV) |
 |---|---|
-| tt | 375.8 to 453.5 |
-| ss_cold | 92.7 to 156.7 |
-| ss_hot | 182.1 to 261.4 |
-| ff_cold | 579.7 to 655.8 |
-| ff_hot | 671.3 to 761.1 |
+| tt | 377.7 to 453.4 |
+| ss_cold | 92.4 to 155.4 |
+| ss_hot | 183.6 to 260.9 |
+| ff_cold | 581.3 to 655.6 |
+| ff_hot | 674.1 to 761.2 |
 
-These come from the whole `signoff run` of the core's configuration in the clean-clone `make check`
-of this revision; the plan asks for 50 mV.
+These come from the whole `signoff run` of the core's configuration (`make signoff` in the working
+tree of this revision, the sign-off run of the design notes); the plan asks for 50 mV.
 
 ## Open items
 
