@@ -293,7 +293,7 @@ that repaired them; the revision after it repairs the rest (next section).
        mirror ratio exact, and single-finger dummies (355 extracted devices); the crossed-band
        fault on the calibration bench at tt, the kept-code fault on the counter's Icarus bench, the
        core's row on a DC headroom bench; transients at 60 ps steps.
-     - run: 24.5 minutes wall and 170 CPU minutes on 8 cores, 3 of 3 faults caught; per-bench
+     - run: 19.4 minutes wall and 134 CPU minutes on 8 cores, 3 of 3 faults caught; per-bench
        figures in the design notes (Simulation cost).
    * - D5
      - The licon.16 row did not say that it is a fault of the kit's Magic rules: the generator's own
@@ -316,8 +316,8 @@ that repaired them; the revision after it repairs the rest (next section).
        configurations add simulation while CI may run on 2 cores.
      - serious
      - 180 CPU minutes after the instance cut; faults on short benches; the core's row a DC bench.
-     - run: 170 CPU minutes; an earlier check of the same circuit took 183 in a slower hour of
-       the machine.
+     - run: 134 CPU minutes; a check of the first settled revision took 152 while it shared the
+       machine with the crossing runs.
 
 Review of the signed-off revision: settled tuning
 -------------------------------------------------

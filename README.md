@@ -76,7 +76,7 @@ fine-range budget of 10% (8.7 to 11.7%), the model's fine curve above 1.2 V and 
 licon.16 rule. Supply pushing, a stretch row, has three recorded attempts in the design failures
 note.
 
-The clean-clone `make check` of this revision (08f8e46, empty HOME, 19.4 minutes and 135 CPU
+The clean-clone `make check` of this revision (2507b92, empty HOME, 19.4 minutes and 134 CPU
 minutes on 8 cores) passed all 25 rows of the main configuration, the 22 locked ones and the project's rows
 for the calibration logic, the frequency after enable and the level drift, and caught its three
 planted faults there, so it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical),

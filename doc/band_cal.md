@@ -54,7 +54,7 @@ Figures from the calibration_flow run of the clean-clone check of this revision:
 | Cells (tap cells aside) | 368 |
 | Cell area (tap cells aside) | 3618 um2 |
 
-The flow takes about two minutes (126 s in this run).
+The flow takes about two minutes (105 s in this run).
 
 ## Verification
 

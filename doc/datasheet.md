@@ -6,13 +6,13 @@ run made it and whether it comes from the schematic (junction areas and estimate
 from the drawn core extracted with its capacitance, or from the Verilog-A model. In every
 transistor run the core is the extracted one and the bias, ladder and buffer are schematic.
 
-The sign-off run is the clean-clone `make check` of this revision. The plots, the model sweep note
-and the calibration sweep note were made from the folders (build/signoff/vco/spec) of a
-`signoff run signoff/vco.toml` of the same circuits in the working tree, whose values table
-matches the clean-clone check's in every row that both have, but the counter's setup slack, which
-only the check took at the 2.93 ns clock, by sweeps/model_sweep.py,
-sweeps/calibration_sweep.py and scripts/datasheet_plots.py, the scripts behind
-`make model-sweep`, `make calibration-sweep` and `make plots`.
+The sign-off run is the clean-clone `make check` of this revision (2507b92). The plots, the model
+sweep note and the calibration sweep note were made from the folders (build/signoff/vco/spec) of a
+`make signoff` of the same circuits and benches in the working tree (d2cc364), whose values table
+matches the clean-clone check's in every row but the counter's setup and hold slack, which the
+check took after the counter's clock was set to 2.87 ns, by sweeps/model_sweep.py,
+sweeps/calibration_sweep.py and scripts/datasheet_plots.py, the scripts behind `make model-sweep`,
+`make calibration-sweep` and `make plots`.
 
 ## Ports
 

@@ -141,9 +141,10 @@ which lifted the ladder by about 80 mV against the tank common mode.
 
 ## Band map
 
-Tuning bench on the extracted core, sign-off run of this revision (`make signoff`; see Simulation
-cost for the clean-clone check). Frequencies are in MHz at the ends of the fine range, the first
-level held 120 ns, 0.6 and 0.8 V 60 ns and the rest 45 ns, 60 ps steps. The overlap is the least
+Tuning bench on the extracted core, clean-clone `make check` of this revision (2507b92, the sign-off
+run; a `make signoff` of the same circuits in the working tree gave the same values). Frequencies
+are in MHz at the ends of the fine range, the first level held 120 ns, 0.6 and 0.8 V 60 ns and the
+rest 45 ns, 60 ps steps. The overlap is the least
 of the seven pairs, the margin is the pair's small-signal gm over the tank loss, and the drift is
 the largest change of frequency over the last 10 ns of a level.
 
@@ -280,29 +281,30 @@ scripts/run_cost.py, which flattens each deck's netlist and times each deck from
 
 | Netlist | 2 um fingers (51f4b13) | d815ecf | This revision |
 |---|---|---|---|
-| Extracted core, devices (MOS) | 742 (698) | 355 (311) | 360 (315) |
-| Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) | 522 (588) |
+| Extracted core, devices (MOS) | 742 (698) | 355 (311) | 364 (319) |
+| Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) | 522 to 524 (588 to 590) |
 
 CPU minutes of each bench. The 51f4b13 figures come from one `signoff sim` of its benches at tt in
-a clean clone, d815ecf's from its sign-off run, and this revision's from its first clean-clone
-check (below). This revision's levels hold 100, 60 and then 45 ns (340 ns a tuning band and 385 ns
-a model band against 305 and 350 ns), and the phase_noise bench adds ten gate noise runs.
+a clean clone, d815ecf's from its sign-off run, and this revision's from its clean-clone check
+(below). This revision's levels hold 120, 60, 60 and then 45 ns (375 ns a tuning band and 420 ns a
+model band against 305 and 350 ns), and the phase_noise bench adds ten gate noise runs.
 
 | Bench | 51f4b13, tt | d815ecf, all runs | This revision, each corner | This revision, all runs |
 |---|---|---|---|---|
-| tuning | 15.1 | 39.9 | 6.3 to 8.2 | 35.9 |
-| model | 20.9 | 45.9 | 7.8 to 10.0 | 42.8 |
-| mismatch, 30 samples | 65.0 | 26.8 | | 23.9 |
-| startup | 8.7 | 17.9 | 2.6 to 3.2 | 14.4 |
-| pushing | 4.4 | 10.3 | 1.5 to 1.9 | 8.5 |
-| function | 4.8 | 8.3 | 1.3 to 1.7 | 7.2 |
-| calibration_sim, tt only | 20.4 | 9.2 | | 8.4 |
-| phase_noise | 0.9 | 3.0 | 0.5 to 0.7 | 2.9 |
-| buffer_loop | 0.0 | 0.1 | 0.0 | 0.1 |
+| tuning | 15.1 | 39.9 | 6.1 to 7.5 | 33.2 |
+| model | 20.9 | 45.9 | 6.8 to 8.4 | 36.9 |
+| mismatch, 30 samples | 65.0 | 26.8 | | 18.9 |
+| startup | 8.7 | 17.9 | 2.3 to 2.8 | 13.2 |
+| pushing | 4.4 | 10.3 | 1.2 to 1.5 | 6.9 |
+| function | 4.8 | 8.3 | 1.2 to 1.4 | 6.2 |
+| calibration_sim, tt only | 20.4 | 9.2 | | 7.3 |
+| phase_noise | 0.9 | 3.0 | 0.4 to 0.6 | 2.5 |
+| buffer_loop | 0.0 | 0.1 | 0.0 | 0.0 |
 
 The planted faults now run on the shortest bench that judges them. The crossed band bits rerun the
-calibration bench at tt (8.3 minutes) instead of the model bench at five corners, the buffer's
-enable fault reruns the function bench at tt (1.1 minutes), and the counter that keeps its last
+calibration bench at tt (7.3 CPU minutes as a bench of its own in this revision's check) instead of
+the model bench at five corners, the buffer's enable fault reruns the function bench at tt (1.4
+minutes as a bench), and the counter that keeps its last
 code fails the counter's own Icarus bench (under a second) instead of the calibration bench. The
 core's configuration holds one row from eight operating points of the drawn core (0.5 minutes over
 five corners) instead of the start-up bench at five corners.
@@ -319,14 +321,18 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 |---|---|---|
 | 51f4b13, 2 um fingers | 76.4 minutes | 575 minutes |
 | d815ecf | 19.6 to 24.5 minutes | 135.4 to 169.8 minutes |
-| This revision, first check (1b4396f, the same circuits and benches) | 21.8 minutes | 152.4 minutes |
-| This revision (08f8e46) | 19.4 minutes | 135.0 minutes |
+| First settled revision, first check (1b4396f) | 21.8 minutes | 152.4 minutes |
+| First settled revision (08f8e46) | 19.4 minutes | 135.0 minutes |
+| First settled revision (a8e5ac3) | 18.3 minutes | 124.6 minutes |
+| This revision (2507b92) | 19.4 minutes | 133.8 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
-machine), and the first check of this revision shared the machine with the crossing runs for its
-first minutes. The second check, alone on the machine, took 135 CPU minutes, inside the plan's
-150 for settled levels; the first shows how little margin an hour's slower machine leaves. The
-levels could not be shorter than now without a faster tap network, since the largest drift is
-already 0.045% against 0.05%. On a two-core machine 155 CPU minutes need at least 78 minutes of
-CI's 120.
+machine), and the first check of the first settled revision shared the machine with the crossing
+runs for its first minutes. This revision's check, alone on the machine, took 133.8 CPU minutes,
+inside the plan's 150 for settled levels, with the 0.8 V level held 60 ns and the first 120 ns
+(35 ns more a tuning band and a model band than the first settled revision). The largest drift is
+0.020% against 0.05%, so the levels are held longer than they need at the CI corners; the first
+level's 120 ns and the 0.8 V level's 60 ns are set by the crossings (0.045 to 0.051% and 0.048 to
+0.067% at 100 and 45 ns, see Design failures). On a two-core machine 134 CPU minutes need at least
+67 minutes of CI's 120.
