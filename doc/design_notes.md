@@ -144,9 +144,9 @@ which lifted the ladder by about 80 mV against the tank common mode.
 Tuning bench on the extracted core, clean-clone `make check` of this revision (2507b92, the sign-off
 run; a `make signoff` of the same circuits in the working tree gave the same values). Frequencies
 are in MHz at the ends of the fine range, the first level held 120 ns, 0.6 and 0.8 V 60 ns and the
-rest 45 ns, 60 ps steps. The overlap is the least
-of the seven pairs, the margin is the pair's small-signal gm over the tank loss, and the drift is
-the largest change of frequency over the last 10 ns of a level.
+rest 45 ns, 60 ps steps. The overlap is the least of the seven pairs, the margin is the pair's
+small-signal gm over the tank loss, and the drift is the largest change of frequency over the last
+10 ns of a level.
 
 | Corner | Band 0, 0.3 V | Band 7, 0.3 V | Band 7, 1.5 V | Overlap (%) | Fine gain (MHz/V) | Drift (%) | Duty (%) | Idd max (mA) | Pair margin | Swing across M5 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -190,13 +190,13 @@ failures, The low-poly crossings lost overlap and coverage), with margins of 1.2
 ## Frequency spread at band 4
 
 The mismatch bench (30 fixed-seed samples at tt on the extracted core, band 4 at 0.9 V for the
-frequency, then band 7 at 1.5 V for the duty cycle) gave 442.8 to 461.0 MHz with a sigma of
-0.99% of the 451.9 MHz mean in the sign-off run, and duty cycles of 49.0 to 49.9%, inside the
-plan's 1.0% and the specification's 1.5%. It was 1.04% in the first settled revision, with 5.5 um
-MIMs on every section, and 0.91% in the revision with a current through poly. The taps now follow the tap stack's V_GS and the ladder sinks' current
-follows their own 12/1 fingers, so both add a mismatch term that the mirror's area does not
-cover. The largest part is still the bias chain's error, which moves every sink and the tail
-together (see Design failures for the steps from 2.04%).
+frequency, then band 7 at 1.5 V for the duty cycle) gave 442.8 to 461.0 MHz with a sigma of 0.99% of
+the 451.9 MHz mean in the sign-off run, and duty cycles of 49.0 to 49.9%, inside the plan's 1.0% and
+the specification's 1.5%. It was 1.04% in the first settled revision, with 5.5 um MIMs on every
+section, and 0.91% in the revision with a current through poly. The taps now follow the tap stack's
+V_GS and the ladder sinks' current follows their own 12/1 fingers, so both add a mismatch term that
+the mirror's area does not cover. The largest part is still the bias chain's error, which moves
+every sink and the tail together (see Design failures for the steps from 2.04%).
 
 ## Start-up
 
@@ -213,14 +213,14 @@ other t90 figures.
 ## Phase noise and pushing
 
 The phase_noise bench's Leeson estimate (from .ac tank Q, .noise of the whole IP and a short
-transient), with the taps' term below, is -98.8 dBc/Hz at 1 MHz at ss_cold and -99.8 to
--100.7 dBc/Hz at the other corners on the extracted core (sign-off run). The bench also adds the varactor taps' noise as FM: each of
-the ten gates' noise at 1 MHz (its tap, the tap stack and its own 18 kOhm resistor, 15 to 69
-nV/rtHz) times its section's gain, summed as fully correlated. Each section's gain is the band's
-small-signal gain split by the sections' own capacitance steps, measured on replica sections
-outside the IP at the IP's own node voltages, and the split is held to add up within 3%. That
-term is -117.3 to -118.8 dBc/Hz over the five corners. ngspice has no periodic
-noise analysis, so these are estimates.
+transient), with the taps' term below, is -98.8 dBc/Hz at 1 MHz at ss_cold and -99.8 to -100.7
+dBc/Hz at the other corners on the extracted core (sign-off run). The bench also adds the varactor
+taps' noise as FM: each of the ten gates' noise at 1 MHz (its tap, the tap stack and its own 18 kOhm
+resistor, 15 to 69 nV/rtHz) times its section's gain, summed as fully correlated. Each section's
+gain is the band's small-signal gain split by the sections' own capacitance steps, measured on
+replica sections outside the IP at the IP's own node voltages, and the split is held to add up
+within 3%. That term is -117.3 to -118.8 dBc/Hz over the five corners. ngspice has no periodic noise
+analysis, so these are estimates.
 
 Supply pushing at bands 0, 4 and 7 is 31.9 to 92.2 MHz/V (sign-off run), largest at ss_cold,
 against the stretch goal of 30 MHz/V. Taking section e and vbvar off the supply raised it at

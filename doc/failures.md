@@ -488,7 +488,7 @@ corners, in working trees of this revision that differ from a8e5ac3 only as said
    0.048 to 0.067% at 45 ns and 0.007 to 0.014% at 60 ns at that crossing, so the 0.8 V level now
    holds 60 ns in the tuning and model benches. Kept.
 2. Supply pushing, with the bias and ladder PMOS mirrors (XMp1, XMpn, XMpc, XMpv, XMpl, XMpm) on
-   pfet_01v8_lvt, which gives their NMOS copies about 0.3 V more drain at 1.62 V. Our own split
+   pfet_01v8_lvt, whose lower V_SG gives their NMOS copies more drain at 1.62 V. Our own split
    deck (each block on its own supply, schematic core, ss_cold, band 0 at 0.9 V) went from 77.1 to
    65.8 MHz/V (bias 30.3 to 22.7, ladder 4.9 to -2.2, core 47.6 to 51.7). At the crossings the
    supply still moved band 0 at 0.3 V by 5.56% at ss and -10 C with low poly (5.68% before), while
@@ -509,9 +509,9 @@ corners, in working trees of this revision that differ from a8e5ac3 only as said
 | kept | 5.5, 5.5, 6.5, 6.5, 5 | as 3f | none at the four crossings and ff_cold that bound it |
 
 Each section's C-V step falls near vfine = tap - 0.25 V (see Design notes), so sections a and b
-make the centre gain and c and d the low end of the range; 3c and 3d showed that larger a and d
-MIMs raise the centre gain at the cold, high-cap corners, and 3e that c and d widen the range
-without it. Lowering codes 0 and 1 together by a tap (tried on 3g) opened a 5.0% gap between bands
+make the centre gain and c and d the low end of the range. 3d and 3e differ only in whether a or
+c has the larger MIM: with a the centre gain at ss, -10 C, 1.98 V, high poly reached 71.2 MHz/V,
+with c 64.7 MHz/V, and c widened the range as much. Lowering codes 0 and 1 together by a tap (tried on 3g) opened a 5.0% gap between bands
 1 and 2. The kept set gave coverage_low 396.8 MHz at ss, -10 C, 1.98 V, low poly, coverage_high
 465.9 MHz at ff, 70 C, 1.62 V, low poly, an overlap of 17.9% at least and a fine gain of 27.3 to
 67.8 MHz/V at the crossings and ff_cold. The margins are 1.2 MHz, 5.9 MHz, 2.9 points and 2.2 MHz/V;
