@@ -235,8 +235,8 @@ def test_frequency_slope_before_a_stop():
 
 @pytest.mark.parametrize("seed", range(1, 21))
 def test_level_drift_of_a_steady_tank_at_coarse_steps(seed):
-    # A settled 550 MHz tank with a 5% third harmonic at ngspice's 60 ps steps: the cubic
-    # crossings read under 0.0015% per 10 ns, where straight lines read up to 0.0033%
+    # A settled 550 MHz tank with a 5% third harmonic at ngspice's 60 ps steps: over these 20
+    # seeds the cubic crossings read at most 0.0008% per 10 ns, straight lines up to 0.0038%
     rng = np.random.default_rng(seed)
     t = np.concatenate(([0.0], np.cumsum(60e-12 * rng.uniform(0.5, 1.0, 4000))))
     t = t[t <= 120e-9]

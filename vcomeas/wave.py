@@ -162,9 +162,10 @@ def _fine_crossings(t, v, level):
     """Crossings of level from a cubic through the two samples either side, with rising flags.
 
     A straight line between samples left 0.07% of cycle-to-cycle spread at 60 ps steps on a
-    550 MHz tank, close to the settling tolerance, and the cubic cuts it to under 0.02%. A
-    crossing next to either end of the record, or one whose cubic root leaves its interval,
-    keeps the straight-line time.
+    550 MHz tank, close to freq_settle's 0.1% tolerance and enough to reach the level drift's
+    0.05% in a 20 ns fit (frequency_slope), and the cubic cuts it to under 0.02%. A crossing next
+    to either end of the record, or one whose cubic root leaves its interval, keeps the
+    straight-line time.
     """
     times, index, rising = _transitions(t, v, level)
     inner = (index >= 1) & (index + 2 < len(t))
