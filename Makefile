@@ -34,7 +34,8 @@ build/model/vco.osdi: model/vco.va
 	openvaf $< -o $@
 
 # WHOLE VCO AT TYPICAL
-sim: venv
+# The main configuration lists the drawn core, so the run needs its layout.
+sim: venv layout
 	$(RUN) signoff sim signoff/vco.toml function --corner tt
 
 # CORE LAYOUT

@@ -47,15 +47,25 @@ def setting(name):
     return os.environ[name]
 
 
-def run_tool(command, workdir, log):
+def run_tool(command, workdir, log, refuse=()):
+    """Run a tool in workdir with its output in log; a line of the log that holds one of the
+    refuse strings stops the tool at once and fails the bench."""
     with open(log, "w") as stream:
         try:
-            result = subprocess.run(command, cwd=workdir, stdout=stream, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "SPICE_USERINIT_DIR": str(workdir)})
+            process = subprocess.Popen(command, cwd=workdir, stdout=stream, stderr=subprocess.STDOUT,
+                                       env={**os.environ, "SPICE_USERINIT_DIR": str(workdir)})
         except OSError as error:
             raise BenchError(f"{command[0]} cannot be run ({error})") from None
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
+        while process.poll() is None:
+            time.sleep(0.2)
+            text = Path(log).read_text(errors="replace")
+            found = [line.strip() for line in text.splitlines() if any(word in line for word in refuse)]
+            if found:
+                process.kill()
+                process.wait()
+                raise BenchError(f"{command[0]} stopped: {found[0]} (see {log})")
+    if process.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {process.returncode}, see {log}")
 
 
 # BAND MAP
@@ -78,28 +88,32 @@ def load_fit(workdir):
 
 def check_fit(fit):
     try:
-        vcenter = float(fit["vcenter"])
+        centres = [float(value) for value in fit["steps_v"]]
+        width = float(fit["width_v"])
         bands = sorted(fit["bands"], key=lambda band: band["code"])
         codes = [band["code"] for band in bands]
-        coeffs = [[float(value) for value in band["coeffs"]] for band in bands]
+        bases = [float(band["base_hz"]) for band in bands]
+        heights = [[float(value) for value in band["heights_hz"]] for band in bands]
         amps = [float(band["amp_v"]) for band in bands]
         circuit = [float(band["check_hz"]) / 1e6 for band in bands]
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the fit is malformed ({error!r})") from None
     if codes != list(range(8)):
         raise BenchError(f"the fit holds codes {codes}, not 0 to 7")
-    for code, (values, amp) in enumerate(zip(coeffs, amps)):
-        if len(values) != 4 or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"band {code} has coefficients {values}, not four finite numbers")
+    if len(centres) != 6 or not all(math.isfinite(value) for value in centres):
+        raise BenchError(f"the fit's step centres are {centres}, not six finite voltages")
+    if not (math.isfinite(width) and width > 0):
+        raise BenchError(f"the fit's step width is {width} V")
+    for code, (base, values, amp) in enumerate(zip(bases, heights, amps)):
+        if not (math.isfinite(base) and base > 0):
+            raise BenchError(f"band {code} has a base frequency of {base} Hz")
+        if len(values) != len(centres) or not all(math.isfinite(value) and value >= 0 for value in values):
+            raise BenchError(f"band {code} has step heights {values}, not six finite heights of at least 0")
         if not (math.isfinite(amp) and amp > 0):
             raise BenchError(f"band {code} has amplitude {amp} V")
-        if not values[0] > 0:
-            raise BenchError(f"band {code} runs at {values[0]} Hz at {vcenter} V")
         if not (math.isfinite(circuit[code]) and circuit[code] > 0):
             raise BenchError(f"band {code} has a transistor frequency of {circuit[code]} MHz")
-    if not math.isfinite(vcenter):
-        raise BenchError(f"the fit's centre voltage is {vcenter}")
-    return vcenter, coeffs, amps, circuit
+    return [vcomodel.fit_frequency(fit, code, VFINE) / 1e6 for code in range(8)], circuit
 
 
 def expected_codes(frequencies_mhz, target):
@@ -111,6 +125,12 @@ def expected_codes(frequencies_mhz, target):
 
 
 # BUILD
+# ngspice lowercases sim_args, so the compiled logic is named by a lower-case path relative to the
+# run folder, where ngspice runs. A co-simulation that loads nothing reports its port counts as
+# n/0 and then waits on a lock for ever, so those lines stop the run.
+COSIM_FAILED = ("mismatched XSPICE/co-simulator", "Unable to open input file")
+
+
 def compile_logic(workdir):
     if not LOGIC.is_file():
         raise BenchError(f"no calibration RTL at {LOGIC}")
@@ -163,7 +183,7 @@ apins [ref_pin rst_pin] [ref_clk rst_n] slicer_pin
 
 * CALIBRATION LOGIC
 adut [rst_n ref_clk vco_clk {target_bits}] [done_d band2_d band1_d band0_d] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=50p
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=50p
 
 * BAND DRIVERS
 adac [done_d band2_d band1_d band0_d] [done band2_out band1_out band0_out] driver
@@ -200,7 +220,7 @@ def simulate(workdir, target, osdi, vvp, card, step_max):
     path = workdir / f"calibration_{target}.sp"
     log = workdir / f"calibration_{target}.log"
     path.write_text(deck(target, osdi, vvp, card, step_max))
-    run_tool(["ngspice", "-b", str(path)], workdir, log)
+    run_tool(["ngspice", "-b", str(path)], workdir, log, refuse=COSIM_FAILED)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")
               and "done_at" not in line]
@@ -234,8 +254,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unset")
 
     fit, source = load_fit(workdir)
-    vcenter, coeffs, _, circuit = check_fit(fit)
-    frequencies = [vcomodel.band_frequency(values, VFINE, vcenter) / 1e6 for values in coeffs]
+    frequencies, circuit = check_fit(fit)
     card = vcomodel.model_card(fit)
     step_max = 1 / (max(frequencies) * 1e6 * STEPS_PER_PERIOD)
     band_list = ", ".join(f"{frequency:.1f}" for frequency in frequencies)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: fit the Verilog-A model to the transistor VCO at one corner, then hold the
-compiled model to the transistors at the check level, which is never a fit point."""
+compiled model to the transistors at every level of the run, the check level among them, which
+is never a fit point."""
 import os
 import sys
 from pathlib import Path
@@ -20,19 +21,25 @@ def main():
         fit = vcomodel.fit_corner(run / "transistors", in_band_order=True)
         vcomodel.save(fit, run / "model_fit.json")
         print(f"fit at {fit['corner']} from the {fit['netlist']}, levels "
-              f"{' '.join(f'{v:g}' for v in vcomodel.FIT_LEVELS)} V; checked at "
-              f"{vcomodel.CHECK_LEVEL:g} V against the compiled model")
-        model = vcomodel.run_model(fit, run / "model", vcomodel.CHECK_LEVEL, vdd)
+              f"{' '.join(f'{v:g}' for v in vcomodel.FIT_LEVELS)} V, steps at "
+              f"{' '.join(f'{v:g}' for v in fit['steps_v'])} V, {fit['width_v']:g} V wide; "
+              f"the compiled model runs at every level, {vcomodel.CHECK_LEVEL:g} V never fitted")
+        osdi = vcomodel.compile_model(run / "model")
+        model = {level: vcomodel.run_model(fit, run / "model" / f"v{level:g}", level, vdd, osdi=osdi)
+                 for level in fit["run_levels"]}
     except (MeasureError, OSError) as error:
         sys.exit(f"model: {error}")
 
     for band in fit["bands"]:
         code = band["code"]
-        f_model, amp = model[code]
-        error_pct = 100.0 * abs(f_model - band["check_hz"]) / band["check_hz"]
-        print(f"band {code}: transistors {band['check_hz'] / 1e6:.3f} MHz, model {f_model / 1e6:.3f} MHz, "
-              f"model amplitude {amp:.3f} V against {band['amp_v']:.3f} V fitted")
-        print(f"error_pct = {error_pct:.4g}")
+        errors = [100.0 * (model[level][code][0] - f) / f for level, f in zip(fit["run_levels"], band["run_hz"])]
+        f_model, amp = model[vcomodel.CHECK_LEVEL][code]
+        print(f"band {code}: model against transistors at {' '.join(f'{v:g}' for v in fit['run_levels'])} V: "
+              + " ".join(f"{e:+.3f}" for e in errors) + " %")
+        print(f"band {code}: transistors {band['check_hz'] / 1e6:.3f} MHz, model {f_model / 1e6:.3f} MHz "
+              f"at {vcomodel.CHECK_LEVEL:g} V, model amplitude {amp:.3f} V against {band['amp_v']:.3f} V fitted")
+        print(f"error_pct = {100.0 * abs(f_model - band['check_hz']) / band['check_hz']:.4g}")
+        print(f"level_error_pct = {max(abs(e) for e in errors):.4g}")
     for band in fit["bands"]:
         print(f"drift_max_pct = {max(abs(d) for d in band['drift_pct']):.4g}")
 

@@ -2,6 +2,7 @@
 .include spice/vco.spice
 .include benches/fixture.spice
 .include benches/replicas.spice
+.include spice/varactor_sections.spice
 
 * CONTROLS
 Ven ens 0 {vdd}
@@ -21,8 +22,8 @@ Iprobe xdut.tp xdut.tn dc 0 ac 1
 Ikick xdut.tp xdut.tn pulse(0 20u 0.2n 0.1n 0.1n 1n 1)
 
 * VARACTOR SECTION REPLICAS
-* The extracted core's section capacitances can't be read by name, so each tp section is copied
-* here (MIM, varactor and gate resistor) at the IP's own DC voltages of tp, its gate node and vfine.
+* The extracted core's section capacitances can't be read by name, so the tp side's sections are
+* copied here from the IP's own subcircuit, at the IP's DC voltages of tp, each gate node and vfine.
 * The copies go through a 1e6 s filter, which keeps the probe's ac and the tank swing off the
 * replicas, and each replica is excited alone by its own source, whose current gives its admittance.
 .subckt dc_copy in out
@@ -43,21 +44,8 @@ Vrepb repmimb reptp dc 0 ac 1
 Vrepc repmimc reptp dc 0 ac 1
 Vrepd repmimd reptp dc 0 ac 1
 Vrepe repmime reptp dc 0 ac 1
-XrepCa repmima repgatea sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XrepCb repmimb repgateb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XrepCc repmimc repgatec sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XrepCd repmimd repgated sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XrepCe repmime repgatee sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XrepVa repgatea repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XrepVb repgateb repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XrepVc repgatec repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XrepVd repgated repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XrepVe repgatee repvf 0 sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XrepRa repbiasa repgatea 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
-XrepRb repbiasb repgateb 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
-XrepRc repbiasc repgatec 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
-XrepRd repbiasd repgated 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
-XrepRe repbiase repgatee 0 sky130_fd_pr__res_high_po w=0.35 l=16.5
+Xrepsections repmima repmimb repmimc repmimd repmime repgatea repgateb repgatec repgated repgatee
++ repbiasa repbiasb repbiasc repbiasd repbiase repvf 0 varactor_sections
 
 
 .control

@@ -7,39 +7,42 @@ module vco_model(outp, outn, vfine, band0, band1, band2, vdd, vss);
     electrical outp, outn, vfine, band0, band1, band2, vdd, vss;
     electrical phase;  // cycles
 
-    // PER-BAND CUBIC IN VFINE - VCENTER (HZ)
-    parameter real c0_0 = 352e6;
-    parameter real c1_0 = 32e6;
-    parameter real c2_0 = 0;
-    parameter real c3_0 = 0;
-    parameter real c0_1 = 375e6;
-    parameter real c1_1 = 35e6;
-    parameter real c2_1 = 0;
-    parameter real c3_1 = 0;
-    parameter real c0_2 = 398e6;
-    parameter real c1_2 = 37e6;
-    parameter real c2_2 = 0;
-    parameter real c3_2 = 0;
-    parameter real c0_3 = 421e6;
-    parameter real c1_3 = 39e6;
-    parameter real c2_3 = 0;
-    parameter real c3_3 = 0;
-    parameter real c0_4 = 444e6;
-    parameter real c1_4 = 41e6;
-    parameter real c2_4 = 0;
-    parameter real c3_4 = 0;
-    parameter real c0_5 = 467e6;
-    parameter real c1_5 = 44e6;
-    parameter real c2_5 = 0;
-    parameter real c3_5 = 0;
-    parameter real c0_6 = 490e6;
-    parameter real c1_6 = 46e6;
-    parameter real c2_6 = 0;
-    parameter real c3_6 = 0;
-    parameter real c0_7 = 513e6;
-    parameter real c1_7 = 48e6;
-    parameter real c2_7 = 0;
-    parameter real c3_7 = 0;
+    // C-V STEPS (V)
+    // Every band shares the step centres and width; only the heights are fitted, and none may be
+    // negative, so each band's frequency rises with vfine everywhere, beyond 0.3 to 1.5 V too.
+    parameter real vstep1 = 0.3;
+    parameter real vstep2 = 0.5;
+    parameter real vstep3 = 0.7;
+    parameter real vstep4 = 0.9;
+    parameter real vstep5 = 1.1;
+    parameter real vstep6 = 1.3;
+    parameter real vwidth = 0.15 from (0:inf);
+
+    // PER-BAND BASE FREQUENCY AND STEP HEIGHTS (HZ)
+    parameter real f0_0 = 330e6;
+    parameter real h1_0 = 6e6 from [0:inf), h2_0 = 6e6 from [0:inf), h3_0 = 6e6 from [0:inf),
+                   h4_0 = 6e6 from [0:inf), h5_0 = 0 from [0:inf), h6_0 = 0 from [0:inf);
+    parameter real f0_1 = 353e6;
+    parameter real h1_1 = 6e6 from [0:inf), h2_1 = 6e6 from [0:inf), h3_1 = 6e6 from [0:inf),
+                   h4_1 = 6e6 from [0:inf), h5_1 = 0 from [0:inf), h6_1 = 0 from [0:inf);
+    parameter real f0_2 = 376e6;
+    parameter real h1_2 = 6e6 from [0:inf), h2_2 = 6e6 from [0:inf), h3_2 = 6e6 from [0:inf),
+                   h4_2 = 6e6 from [0:inf), h5_2 = 0 from [0:inf), h6_2 = 0 from [0:inf);
+    parameter real f0_3 = 399e6;
+    parameter real h1_3 = 6e6 from [0:inf), h2_3 = 6e6 from [0:inf), h3_3 = 6e6 from [0:inf),
+                   h4_3 = 6e6 from [0:inf), h5_3 = 0 from [0:inf), h6_3 = 0 from [0:inf);
+    parameter real f0_4 = 422e6;
+    parameter real h1_4 = 6e6 from [0:inf), h2_4 = 6e6 from [0:inf), h3_4 = 6e6 from [0:inf),
+                   h4_4 = 6e6 from [0:inf), h5_4 = 0 from [0:inf), h6_4 = 0 from [0:inf);
+    parameter real f0_5 = 445e6;
+    parameter real h1_5 = 6e6 from [0:inf), h2_5 = 6e6 from [0:inf), h3_5 = 6e6 from [0:inf),
+                   h4_5 = 6e6 from [0:inf), h5_5 = 0 from [0:inf), h6_5 = 0 from [0:inf);
+    parameter real f0_6 = 468e6;
+    parameter real h1_6 = 6e6 from [0:inf), h2_6 = 6e6 from [0:inf), h3_6 = 6e6 from [0:inf),
+                   h4_6 = 6e6 from [0:inf), h5_6 = 0 from [0:inf), h6_6 = 0 from [0:inf);
+    parameter real f0_7 = 491e6;
+    parameter real h1_7 = 6e6 from [0:inf), h2_7 = 6e6 from [0:inf), h3_7 = 6e6 from [0:inf),
+                   h4_7 = 6e6 from [0:inf), h5_7 = 0 from [0:inf), h6_7 = 0 from [0:inf);
 
     // DIFFERENTIAL PEAK AMPLITUDE PER BAND (V)
     parameter real amp_0 = 0.25;
@@ -51,17 +54,17 @@ module vco_model(outp, outn, vfine, band0, band1, band2, vdd, vss);
     parameter real amp_6 = 0.25;
     parameter real amp_7 = 0.25;
 
-    parameter real vcenter = 0.9;
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real x, vhalf, bit0, bit1, bit2;
+    real vf, vhalf, bit0, bit1, bit2;
     real w0, w1, w2, w3, w4, w5, w6, w7;
+    real f0, h1, h2, h3, h4, h5, h6;
     real freq, amp;
 
-    analog function real cubic;
-        input a0, a1, a2, a3, u;
-        real a0, a1, a2, a3, u;
-        cubic = a0 + u * (a1 + u * (a2 + u * a3));
+    analog function real step;
+        input v, centre, width;
+        real v, centre, width;
+        step = 0.5 * (1 + tanh((v - centre) / width));
     endfunction
 
     analog begin
@@ -81,18 +84,29 @@ module vco_model(outp, outn, vfine, band0, band1, band2, vdd, vss);
         w6 = bit2 * bit1 * (1 - bit0);
         w7 = bit2 * bit1 * bit0;
 
-        // Frequency and amplitude
-        x = V(vfine, vss) - vcenter;
-        freq = w0 * cubic(c0_0, c1_0, c2_0, c3_0, x)
-             + w1 * cubic(c0_1, c1_1, c2_1, c3_1, x)
-             + w2 * cubic(c0_2, c1_2, c2_2, c3_2, x)
-             + w3 * cubic(c0_3, c1_3, c2_3, c3_3, x)
-             + w4 * cubic(c0_4, c1_4, c2_4, c3_4, x)
-             + w5 * cubic(c0_5, c1_5, c2_5, c3_5, x)
-             + w6 * cubic(c0_6, c1_6, c2_6, c3_6, x)
-             + w7 * cubic(c0_7, c1_7, c2_7, c3_7, x);
+        // Selected band
+        f0 = w0 * f0_0 + w1 * f0_1 + w2 * f0_2 + w3 * f0_3
+            + w4 * f0_4 + w5 * f0_5 + w6 * f0_6 + w7 * f0_7;
+        h1 = w0 * h1_0 + w1 * h1_1 + w2 * h1_2 + w3 * h1_3
+            + w4 * h1_4 + w5 * h1_5 + w6 * h1_6 + w7 * h1_7;
+        h2 = w0 * h2_0 + w1 * h2_1 + w2 * h2_2 + w3 * h2_3
+            + w4 * h2_4 + w5 * h2_5 + w6 * h2_6 + w7 * h2_7;
+        h3 = w0 * h3_0 + w1 * h3_1 + w2 * h3_2 + w3 * h3_3
+            + w4 * h3_4 + w5 * h3_5 + w6 * h3_6 + w7 * h3_7;
+        h4 = w0 * h4_0 + w1 * h4_1 + w2 * h4_2 + w3 * h4_3
+            + w4 * h4_4 + w5 * h4_5 + w6 * h4_6 + w7 * h4_7;
+        h5 = w0 * h5_0 + w1 * h5_1 + w2 * h5_2 + w3 * h5_3
+            + w4 * h5_4 + w5 * h5_5 + w6 * h5_6 + w7 * h5_7;
+        h6 = w0 * h6_0 + w1 * h6_1 + w2 * h6_2 + w3 * h6_3
+            + w4 * h6_4 + w5 * h6_5 + w6 * h6_6 + w7 * h6_7;
         amp = w0 * amp_0 + w1 * amp_1 + w2 * amp_2 + w3 * amp_3
             + w4 * amp_4 + w5 * amp_5 + w6 * amp_6 + w7 * amp_7;
+
+        // Frequency: base plus the C-V steps
+        vf = V(vfine, vss);
+        freq = f0 + h1 * step(vf, vstep1, vwidth) + h2 * step(vf, vstep2, vwidth)
+             + h3 * step(vf, vstep3, vwidth) + h4 * step(vf, vstep4, vwidth)
+             + h5 * step(vf, vstep5, vwidth) + h6 * step(vf, vstep6, vwidth);
 
         // Phase in cycles
         // The frequency is held at zero while $abstime is zero, so every operating point has a

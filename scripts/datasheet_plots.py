@@ -67,8 +67,7 @@ def band_map(model_runs, out):
     curves = {}
     for corner in CORNERS:
         fit = vcomodel.load(Path(model_runs) / "model" / corner / "model_fit.json")
-        curves[corner] = [vcomodel.band_frequency(b["coeffs"], levels, fit["vcenter"]) / 1e6
-                          for b in fit["bands"]]
+        curves[corner] = [vcomodel.fit_frequency(fit, code, levels) / 1e6 for code in vcomodel.CODES]
     netlist = fit["netlist"]
     points = band_points(Path(model_runs) / "model" / "tt")
 

@@ -25,43 +25,9 @@ XTn tape parkn biase vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 XTp tape park biase vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTd biase park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* TP SIDE
-* MIM top plate on the tank, bottom plate (the one with substrate parasitics) on the varactor.
-* Each section steps near vfine = tap - 0.25 V, so a and b make the centre gain and c and d the low
-* end of the fine range: c and d take 6.5 um MIMs for the range that the low-poly, low-cap
-* corners need, a and b keep 5.5 um, and e 5 um, which holds band 3 at ff_cold under 70 MHz/V.
-XCpa tp gatepa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XCpb tp gatepb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XCpc tp gatepc sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCpd tp gatepd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCpe tp gatepe sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XVpa gatepa vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpb gatepb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpc gatepc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpd gatepd vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVpe gatepe vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-* 18 kOhm keeps each gate's own time constant near 2.5 ns and its loss across the MIM under 40 uS
-XRpa vbvar gatepa vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRpb tapb gatepb vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRpc tapc gatepc vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRpd tapd gatepd vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRpe biase gatepe vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-
-* TN SIDE
-XCna tn gatena sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XCnb tn gatenb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XCnc tn gatenc sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCnd tn gatend sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCne tn gatene sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XVna gatena vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVnb gatenb vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVnc gatenc vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVnd gatend vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XVne gatene vfine vss sky130_fd_pr__cap_var_lvt w=20 l=0.5
-XRna vbvar gatena vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRnb tapb gatenb vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRnc tapc gatenc vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRnd tapd gatend vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRne biase gatene vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+* SECTIONS
+* Gates a to e on vbvar, tapb, tapc, tapd and the park switch's output, on both sides
+Xsidep tp tp tp tp tp gatepa gatepb gatepc gatepd gatepe vbvar tapb tapc tapd biase vfine vss varactor_sections
+Xsiden tn tn tn tn tn gatena gatenb gatenc gatend gatene vbvar tapb tapc tapd biase vfine vss varactor_sections
 
 .ends varactor_pair

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -11,27 +12,30 @@ from vcomeas.wave import average, column, crossings, frequency, read_wrdata, win
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "vco.va"
 VDD = 1.8
-VCENTER = 0.9
 STOP = 200e-9
 SETTLE = 20e-9
+CENTRES = [0.25, 0.45, 0.7, 0.9, 1.15, 1.3]
+WIDTH = 0.12
 
-# Every band gets its own coefficients, so a wrong code shows as a wrong frequency
-COEFFS = {code: (350e6 + 23e6 * code, 30e6 + 2.5e6 * code, 4e6 - 1e6 * code, -3e6 + 0.7e6 * code)
-          for code in range(8)}
+# Every band gets its own base and heights, so a wrong code shows as a wrong frequency
+BASES = {code: 330e6 + 23e6 * code for code in range(8)}
+HEIGHTS = {code: [3e6 + 0.5e6 * code, 9e6, 7e6 - 0.4e6 * code, 5e6, 2e6 + 0.3e6 * code, 0.1e6 * code]
+           for code in range(8)}
 AMPS = {code: 0.2 + 0.05 * code for code in range(8)}
 
 
 def model_card():
-    values = []
+    values = [f"vwidth={WIDTH:g}"] + [f"vstep{index}={v:g}" for index, v in enumerate(CENTRES, start=1)]
     for code in range(8):
-        values += [f"c{order}_{code}={value:.6g}" for order, value in enumerate(COEFFS[code])]
+        values.append(f"f0_{code}={BASES[code]:.6g}")
+        values += [f"h{index}_{code}={h:.6g}" for index, h in enumerate(HEIGHTS[code], start=1)]
         values.append(f"amp_{code}={AMPS[code]:g}")
     return ".model vcomod vco_model\n" + "\n".join(f"+ {value}" for value in values)
 
 
 def expected_frequency(code, vfine):
-    x = vfine - VCENTER
-    return sum(value * x ** order for order, value in enumerate(COEFFS[code]))
+    steps = [0.5 * (1 + math.tanh((vfine - centre) / WIDTH)) for centre in CENTRES]
+    return BASES[code] + sum(h * s for h, s in zip(HEIGHTS[code], steps))
 
 
 @pytest.fixture(scope="module")
@@ -78,8 +82,8 @@ wrdata {tmp_path}/model.dat v(outp) v(outn) i(vdd) i(vfine) i(vband0) i(vband1) 
 
 
 @pytest.mark.parametrize("code", [3, 6])
-@pytest.mark.parametrize("vfine", [0.3, 1.5])
-def test_frequency_and_amplitude_follow_the_band_polynomial(osdi, tmp_path, code, vfine):
+@pytest.mark.parametrize("vfine", [0.3, 0.9, 1.5])
+def test_frequency_and_amplitude_follow_the_band_steps(osdi, tmp_path, code, vfine):
     data = simulate(osdi, tmp_path, code, vfine)
     t = column(data, "time")
     outp = column(data, "v(outp)")
@@ -103,3 +107,26 @@ def test_inputs_draw_no_current(osdi, tmp_path):
     data = simulate(osdi, tmp_path, 5, 0.9)
     for name in ("i(vdd)", "i(vfine)", "i(vband0)", "i(vband1)", "i(vband2)"):
         assert np.max(np.abs(column(data, name))) < 1e-15, name
+
+
+def test_negative_step_height_is_refused(osdi, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "negative.sp"
+    deck.write_text(f"""* vco_model with a negative step height
+vdd vdd 0 {VDD}
+vfine vfine 0 0.9
+vband b0 0 0
+Nvco outp outn vfine b0 b0 b0 vdd 0 vcomod
+.model vcomod vco_model h2_0=-5e6
+.control
+pre_osdi {osdi}
+tran 1n 20n
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    log = run.stdout + run.stderr
+    assert "h2_0 is out of bounds" in log, log[-2000:]
+    assert "simulation(s) aborted" in log, log[-2000:]

@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import nnls
 
 from .wave import (LEVEL_DRIFT_PER_S, MeasureError, column, envelope, frequency, level_drift,
                    read_wrdata)
@@ -14,8 +15,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
 FIT_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
 CHECK_LEVEL = 0.9
-VCENTER = 0.9
-ORDER = 3
+
+# Each band is a base frequency plus tanh steps of one width at fixed centres, 0.2 V apart from
+# the bottom of the fine range to past the top varactor section's step, with heights that may not
+# be negative, so no band can turn back. Over the five corners of the extracted core these centres
+# held every fit level within 0.03% and the check level within 0.05%.
+STEP_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3]
+STEP_WIDTH = 0.15
+MIN_LEVELS = 5
+
+# Six levels leave the base and six heights one unknown short, and a plain fit put all of the
+# rise from 0.3 to 0.6 V into one step, 0.47% off a 0.1 V transistor sweep at 0.4 V (band 7,
+# ss_cold). A small penalty on the difference of neighbouring heights, in percent of the band's
+# mean frequency, picks the smoothest gain among the fits: 0.07% off the same sweep.
+SMOOTHING = 1e-3
 
 # the transistor run steps vfine through the fit levels with the check level in its place; the
 # first level holds the start-up, and 0.6 V and 0.8 V, after the two 0.2 to 0.3 V steps where the
@@ -35,11 +48,16 @@ class FitError(MeasureError):
 # FIT
 
 
-def fit_band(levels, freqs_hz, order=ORDER, vcenter=VCENTER):
-    """Coefficients c0..c_order in Hz of f(x), x = vfine - vcenter, by least squares.
+def steps(vfine, centres=STEP_LEVELS, width=STEP_WIDTH):
+    """0-to-1 tanh steps, one column a centre, one row a fine voltage."""
+    v = np.atleast_1d(np.asarray(vfine, dtype=float))
+    return 0.5 * (1.0 + np.tanh((v[:, None] - np.asarray(centres, dtype=float)[None, :]) / width))
 
-    A band needs two points more than the polynomial has coefficients, so that every fit leaves
-    a residual, and its frequency must rise at every step, or the band map is not a VCO's.
+
+def fit_band(levels, freqs_hz, centres=STEP_LEVELS, width=STEP_WIDTH, smoothing=SMOOTHING):
+    """Base frequency and step heights in Hz, by non-negative least squares.
+
+    The frequency must rise at every level, or the band map is not a VCO's.
     """
     levels = np.asarray(levels, dtype=float)
     freqs = np.asarray(freqs_hz, dtype=float)
@@ -48,30 +66,45 @@ def fit_band(levels, freqs_hz, order=ORDER, vcenter=VCENTER):
     if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freqs))):
         raise FitError("fit: a level or frequency is not finite")
     distinct = np.unique(levels)
-    if len(distinct) < order + 2:
-        raise FitError(f"fit: {len(distinct)} distinct levels, a cubic needs at least {order + 2}")
+    if len(distinct) < MIN_LEVELS:
+        raise FitError(f"fit: {len(distinct)} distinct levels, the step model needs at least {MIN_LEVELS}")
     if len(distinct) != len(levels):
         raise FitError("fit: a level appears twice")
     ordered = np.argsort(levels)
-    steps = np.diff(freqs[ordered])
-    if np.any(steps <= 0):
-        at = levels[ordered][1:][steps <= 0]
+    rises = np.diff(freqs[ordered])
+    if np.any(rises <= 0):
+        at = levels[ordered][1:][rises <= 0]
         raise FitError(f"fit: frequency does not rise at {', '.join(f'{v:g} V' for v in at)}")
-    x = levels - vcenter
-    basis = np.vander(x, order + 1, increasing=True)
-    coeffs, *_ = np.linalg.lstsq(basis, freqs, rcond=None)
-    return [float(c) for c in coeffs]
+
+    # solved in percent of the band's mean frequency, so the penalty weighs every band alike
+    unit = float(np.mean(freqs)) / 100.0
+    count = len(centres)
+    basis = np.hstack([np.ones((levels.size, 1)), steps(levels, centres, width)])
+    penalty = np.zeros((count - 1, count + 1))
+    for index in range(count - 1):
+        penalty[index, index + 1:index + 3] = [-1.0, 1.0]
+    system = np.vstack([basis, np.sqrt(smoothing) * penalty])
+    target = np.concatenate([freqs / unit, np.zeros(count - 1)])
+    solution, _ = nnls(system, target)
+    return {"base_hz": float(solution[0] * unit), "heights_hz": [float(h * unit) for h in solution[1:]]}
 
 
-def band_frequency(coeffs, vfine, vcenter=VCENTER):
-    x = np.asarray(vfine, dtype=float) - vcenter
-    return sum(c * x ** power for power, c in enumerate(coeffs))
+def band_frequency(band, vfine, centres=STEP_LEVELS, width=STEP_WIDTH):
+    """Frequency in Hz of one fitted band, a scalar or an array as vfine is."""
+    f = band["base_hz"] + steps(vfine, centres, width) @ np.asarray(band["heights_hz"], dtype=float)
+    return f if np.ndim(vfine) else float(f[0])
+
+
+def fit_frequency(fit, code, vfine):
+    """Frequency in Hz of code `code` of a whole fit, at the fit's own step centres and width."""
+    band = next(band for band in fit["bands"] if band["code"] == code)
+    return band_frequency(band, vfine, fit["steps_v"], fit["width_v"])
 
 
 def fit_bands(points, netlist, corner):
     """Model fit of every band from {code: {"levels", "freqs_hz", "amp_v"}}.
 
-    The codes must be 0 to 7, and the bands must rise with the code at the centre level: a band
+    The codes must be 0 to 7, and the bands must rise with the code at the check level: a band
     map out of order is a fault of the circuit, not something to fit.
     """
     if sorted(points) != list(CODES):
@@ -82,10 +115,10 @@ def fit_bands(points, netlist, corner):
         amp = float(point["amp_v"])
         if not (np.isfinite(amp) and amp > 0):
             raise FitError(f"fit: band {code} amplitude {amp} V")
-        bands.append({"code": code, "coeffs": fit_band(point["levels"], point["freqs_hz"]),
-                      "amp_v": amp})
-    check_order([band["coeffs"][0] for band in bands])
-    return {"netlist": netlist, "corner": corner, "vcenter": VCENTER, "bands": bands}
+        bands.append({"code": code, **fit_band(point["levels"], point["freqs_hz"]), "amp_v": amp})
+    check_order([band_frequency(band, CHECK_LEVEL) for band in bands])
+    return {"netlist": netlist, "corner": corner, "steps_v": list(STEP_LEVELS), "width_v": STEP_WIDTH,
+            "bands": bands}
 
 
 def check_order(centres_hz, first_code=0):
@@ -99,10 +132,12 @@ def check_order(centres_hz, first_code=0):
 
 def model_card(fit, name="vcomod"):
     """The .model line of vco_model with the fitted parameters."""
-    words = [f".model {name} vco_model vcenter={fit['vcenter']:.6g}"]
+    words = [f".model {name} vco_model vwidth={fit['width_v']:.6g}"]
+    words += [f"vstep{index}={v:.6g}" for index, v in enumerate(fit["steps_v"], start=1)]
     for band in fit["bands"]:
         code = band["code"]
-        words += [f"c{power}_{code}={c:.10g}" for power, c in enumerate(band["coeffs"])]
+        words.append(f"f0_{code}={band['base_hz']:.10g}")
+        words += [f"h{index}_{code}={h:.10g}" for index, h in enumerate(band["heights_hz"], start=1)]
         words.append(f"amp_{code}={band['amp_v']:.6g}")
     return "\n+ ".join(words)
 
@@ -273,6 +308,7 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
                 freqs, drifts, amp = band_points(read_wrdata(Path(workdir) / f"band_{code}.txt"))
                 points[code] = {"levels": FIT_LEVELS, "freqs_hz": [freqs[v] for v in FIT_LEVELS],
                                 "amp_v": amp, "check_hz": freqs[CHECK_LEVEL],
+                                "run_hz": [freqs[v] for v in RUN_LEVELS],
                                 "drift_pct": [drifts[v] for v in RUN_LEVELS]}
             overdue = [code for code, run in running.items() if time.monotonic() - run["started"] > timeout_s]
             if overdue:
@@ -328,9 +364,10 @@ def fit_corner(workdir, report=print, in_band_order=False):
                + " ".join(map(str, order)) + "; the model keeps the documented order")
     fit = fit_bands({code: points[source] for code, source in enumerate(order)},
                     netlist_kind(netlist), os.environ["SIGNOFF_CORNER"])
+    fit["run_levels"] = RUN_LEVELS
     for band in fit["bands"]:
-        band["check_hz"] = points[band["code"]]["check_hz"]
-        band["drift_pct"] = points[band["code"]]["drift_pct"]
+        for key in ("check_hz", "run_hz", "drift_pct"):
+            band[key] = points[band["code"]][key]
     return fit
 
 
@@ -360,7 +397,7 @@ def model_deck(fit, osdi, vfine, vdd, codes=CODES, stop_ns=100.0):
             lines.append(f"Vb{bit}_{code} b{bit}_{code} 0 {level:g}")
         lines.append(f"Nvco{code} outp{code} outn{code} vfine b0_{code} b1_{code} b2_{code} vdd 0 vcomod")
     lines.append(model_card(fit))
-    fastest = max(band_frequency(b["coeffs"], vfine, fit["vcenter"]) for b in fit["bands"])
+    fastest = max(fit_frequency(fit, code, vfine) for code in CODES)
     step = 1.0 / (40.0 * fastest)
     saved = " ".join(f"v(outp{c}) v(outn{c})" for c in codes)
     lines += [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames",
@@ -369,9 +406,13 @@ def model_deck(fit, osdi, vfine, vdd, codes=CODES, stop_ns=100.0):
     return "\n".join(lines) + "\n"
 
 
-def run_model(fit, workdir, vfine=CHECK_LEVEL, vdd=1.8, codes=CODES, stop_ns=100.0):
-    """Frequency and differential amplitude of the compiled model at one fine voltage, by code."""
-    osdi = compile_model(workdir)
+def run_model(fit, workdir, vfine=CHECK_LEVEL, vdd=1.8, codes=CODES, stop_ns=100.0, osdi=None):
+    """Frequency and differential amplitude of the compiled model at one fine voltage, by code.
+
+    The model is compiled into workdir unless a compiled one is given.
+    """
+    if osdi is None:
+        osdi = compile_model(workdir)
     run_ngspice(model_deck(fit, osdi, vfine, vdd, codes, stop_ns), workdir, "model")
     data = read_wrdata(Path(workdir) / "model.txt")
     t = data["time"]
