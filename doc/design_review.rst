@@ -71,8 +71,9 @@ named.
    * - R8
      - A cubic through four fit points misses the band centre by up to 2.6%.
      - serious
-     - Fit at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V, check at 0.9 V.
-     - run: model_agreement, 0.26% at most over 40 band centres.
+     - Fit at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V, check at 0.9 V. The cubic itself gave way to
+       C-V steps of non-negative height (F4).
+     - run: model_agreement, 0.041% at most over 40 band centres.
    * - R9
      - The frequency extremes may fall at supply crossings outside the CI corners.
      - minor
@@ -421,3 +422,54 @@ unless another run is named. E5 and E7 concern the macro, which is not drawn in 
        parks in bands 4 to 7, so the upper bands have the lower fractional gain. The plan's 30 to
        62 MHz/V is still missed at both ends and stands in the pending list.
      - run: fine_gain, 28.7 to 67.8 MHz/V; static run.
+
+Review of the settled revision
+------------------------------
+
+The settled revision (1100f77) was read as a design review with its netlists and benches, the
+waveforms of a clean-clone check, and runs made apart from it on the same records. Four of its
+findings are repaired in this revision. F3 (the calibration voltage and the lock margin), F5
+(the differential state at start-up) and F6 (the gain against vfine) are not repaired in this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The phase-noise bench copied each varactor section with 5.5 um MIMs, while the IP has
+       6.5 um on sections c and d and 5 um on e.
+     - minor
+     - One side's five sections are one subcircuit (varactor_sections), placed twice by
+       varactor_pair and once by the bench as its replicas. The gain split scales each replica
+       by the IP's own gate-to-tank ratio, which had absorbed the MIM size: at tt the gains a
+       gate and the taps' term are unchanged.
+     - run: phase_noise at five corners (split_sum_pct, pn_taps_1mhz_dbc_hz).
+   * - F2
+     - In a clone under a folder named with capitals the calibration bench could not load the
+       counter, since ngspice lowercases d_cosim's sim_args, and then waited on a lock until
+       signoff's time-out.
+     - serious
+     - The compiled logic is named relative to the run folder, and the bench stops ngspice and
+       fails as soon as its log reports a file it cannot open or port counts of n/0.
+     - calibration_sim at tt in a clone of 4bd273f under /tmp/Capitals/MapleGyrator, 0 failed
+       checks (Design failures); run: calibration_bench.
+   * - F4
+     - The model's cubic turned back above about 1.2 V, so its 50 mV sweep had 12 to 24
+       reversals at each corner and no continuous coverage.
+     - serious
+     - Each band is a base plus six tanh C-V steps at fixed centres with heights of at least
+       zero, fitted by non-negative least squares with a small smoothing penalty, so it cannot
+       turn back. The model bench runs the compiled model at every transistor level and prints
+       the largest error.
+     - run: model_level_error and model_centre_budget rows at five corners; model sweep note.
+   * - F7
+     - `make sim` in a fresh clone stopped for want of the core's layout, and CI never ran it.
+     - serious
+     - The sim target draws the layout, and .ci/run runs `make sim` before `make check`.
+     - every clean-clone CI run.

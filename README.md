@@ -46,7 +46,9 @@ corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) fro
 | Divide-by-two clock | 1.99 to 2.01 | 1.9998 to 2.0002 | extracted, function | met |
 | Output swing | at least 90% of vdd | 101.3% | extracted, function | met |
 | Buffer loop phase margin | at least 60 deg | 74.6 deg (ss_cold) | schematic buffer, buffer_loop | met |
-| Model against transistors at band centres (0.9 V) | at most 2% | 0.26% (tt) | extracted, model | met |
+| Model against transistors at band centres (0.9 V) | at most 2% | 0.041% (ff_hot) | extracted, model | met |
+| Model against transistors at 0.9 V (plan) | at most 0.3% | 0.041% (ff_hot) | extracted, model | met |
+| Model against transistors at every level, 0.3 to 1.5 V (plan) | at most 0.5% | 0.041% (ff_hot) | extracted, model | met |
 | Calibration bench, failed checks | 0 | 0 (five targets) | model and transistors, calibration_sim | met |
 | Calibration counter, unknown outputs after reset | 0 | 0 | RTL, calibration_reset | met |
 | Counter setup slack, slow corner, 5% derate | at least 0 | 0.380 ns at 2.87 ns | routed, calibration_flow | met |
@@ -72,8 +74,7 @@ Open items stand in the pending list with their figures: the pair's small-signal
 3.12, under the three that the sizing rule asks, with three recorded attempts and the analysis of
 why three is out of reach), the drawn core's cost in frequency (15 to 20% against the plan's 3%),
 the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (28.7 to 67.8 MHz/V) and
-fine-range budget of 10% (8.7 to 11.7%), the model's fine curve above 1.2 V and the kit's
-licon.16 rule. Supply pushing, a stretch row, has three recorded attempts in the design failures
+fine-range budget of 10% (8.7 to 11.7%) and the kit's licon.16 rule. Supply pushing, a stretch row, has three recorded attempts in the design failures
 note.
 
 The clean-clone `make check` of this revision (2507b92, empty HOME, 19.4 minutes and 134 CPU
@@ -97,7 +98,7 @@ only its last line SIGNOFF PASS is signed off. Two commands do all the set-up on
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the Python environment and runs the whole VCO at typical (the function bench through `signoff sim`) |
+| `make sim` | builds the Python environment, draws the core and runs the whole VCO at typical (the function bench through `signoff sim`) |
 | `make check` | runs the tests, then `signoff run` whole on both configurations in signoff/, one after the other, then prints the pending list |
 
 `make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, `make layout` draws the core
@@ -109,11 +110,12 @@ tt, ss_cold and ff_hot, and writes doc/static_tuning.md and doc/plots/static_gai
 counter through the stock flow. `make datasheet-runs` runs the model and tuning benches at the
 five corners and the mismatch bench, after which `make model-sweep`, `make calibration-sweep`
 and `make plots` write doc/model_sweep.md, doc/calibration_sweep.md and doc/plots/. `.ci/run`
-installs what is missing and calls `make check`.
+installs what is missing and calls `make sim` and then `make check`, so both set-up commands run
+on every clean clone.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair, vco_buffer |
+| spice/ | one block a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair (whose sections, varactor_sections, the phase-noise bench also places), vco_buffer |
 | benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads), post.py, which prints their figures, the model bench, the calibration bench and its wrapper, the counter's reset test, its Icarus bench around a clock model and its flow script |
 | vcomeas/ | the measurement module: frequency, drift, duty cycle, envelope, start-up and frequency settling, tuning figures, tank Q, the Leeson estimate, the varactor taps' FM and the model fit |
 | model/ | the VCO's Verilog-A model for OpenVAF |

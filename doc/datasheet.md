@@ -66,9 +66,8 @@ sign-off run:
 
 Every band overlaps the next by at least 33.7% of the wider fine range, and no fine step reverses
 (tuning bench, sign-off run). Each band's fine range is 8.7 to 11.7% of its frequency. The
-model's fine-tune curves in 50 mV steps keep the band order, but each band's cubic turns back
-above about 1.2 V, where the transistors' curve flattens (model sweep note), so the model is for
-frequencies near the band centre. The crossings of supply, temperature and poly are in the
+model's fine-tune curves in 50 mV steps keep the band order and rise at every step at every
+corner, flat top included (model sweep note). The crossings of supply, temperature and poly are in the
 design notes.
 
 ## Fine gain
@@ -173,14 +172,25 @@ goal.
 
 ## Model
 
-The Verilog-A model (model/vco.va, compiled by OpenVAF) gives each band a cubic in vfine about
-0.9 V and a differential sine of the tank's fitted amplitude about vdd/2. The model bench fits
-it at each corner to the transistors at 0.3, 0.6, 0.8, 1.0, 1.2 and 1.5 V and runs the compiled
-model at 0.9 V, which is never a fit point. At the 40 band centres of the five corners the model
-is within 0.014 to 0.26% of the transistors (largest at tt, in bands 0 to 3), against the
-specification's 2% (model bench on the extracted core, sign-off run). Between the fit points the
-cubic turns back above about 1.2 V in 50 mV steps (model sweep note), so the model is meant for
-frequency and band order near the band centre, not for local gain at the ends of the fine range.
+The Verilog-A model (model/vco.va, compiled by OpenVAF) gives each band a base frequency plus six
+tanh steps in vfine, 0.15 V wide at 0.3 to 1.3 V in 0.2 V steps, with heights of at least zero,
+and a differential sine of the tank's fitted amplitude about vdd/2. Every band's frequency
+therefore rises with vfine over the whole fine range and flattens beyond it, as the transistors'
+does. The model bench fits it at each corner to the transistors at 0.3, 0.6, 0.8, 1.0, 1.2 and
+1.5 V and runs the compiled model at those levels and at 0.9 V, which is never a fit point.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Error at 0.9 V, 40 band centres of the five corners | 0.001 to 0.041% | 2% (specification), 0.3% (plan) |
+| Largest error at any of the seven levels | 0.041% (ff_hot) | 0.5% (plan) |
+| Reversals in 50 mV steps, five corners | 0 | 0 |
+| Coverage of the swept model, five corners | 301.5 to 595.6 MHz, overlap at least 33.8% | 398 to 460 MHz |
+
+The first two rows come from the model bench on the extracted core and the last two from the
+model sweep of its fits (sign-off run of 4bd273f in the working tree, model sweep note). The
+model's gain between levels was compared once with a 0.1 V transistor sweep of bands 0 and 7 at
+ss_cold (design notes, Model): it follows the transistors' gain within 3.8 MHz/V, flat top
+included, so it serves a loop simulation over the whole fine range.
 
 ## Calibration
 

@@ -231,41 +231,57 @@ ss_cold. The three attempts and the split between the blocks are in Design failu
 ## Model
 
 The Verilog-A model is a frequency integrated into phase, with no events, since OpenVAF compiles
-cross, timer, transition, idtmod and absdelay but gets them wrong. Each band is a cubic in
-vfine - 0.9 V, and the band pins select it through smooth 0-to-1 steps of 20 mV width about
-vdd/2, so a static code gives exactly its own polynomial. The phase node is a unit capacitor fed
-by the frequency, and the outputs are a differential sine of the band's fitted tank amplitude
-about vdd/2. Nothing in the model limits ngspice's time step, so every deck that runs it sets a
-TMAX of a twentieth to a fortieth of the shortest period.
+cross, timer, transition, idtmod and absdelay but gets them wrong. Each band is a base frequency
+plus six tanh steps, 0.15 V wide, at vfine of 0.3, 0.5, 0.7, 0.9, 1.1 and 1.3 V:
+
+f(vfine) = f0 + sum over k of h_k (1 + tanh((vfine - vstep_k) / 0.15 V)) / 2, with every h_k >= 0
+
+The steps stand for the varactor sections' C-V steps seen through their MIMs, so a band's
+frequency cannot turn back at any vfine and saturates beyond both ends of the fine range, as the
+transistors' does above about 1.3 V. The band pins select a band's base and heights through smooth
+0-to-1 steps of 20 mV width about vdd/2, so a static code gives exactly its own curve. The phase
+node is a unit capacitor fed by the frequency, and the outputs are a differential sine of the
+band's fitted tank amplitude about vdd/2. Nothing in the model limits ngspice's time step, so
+every deck that runs it sets a TMAX of a twentieth to a fortieth of the shortest period.
 
 The model bench runs the transistor VCO at each corner, one ngspice run a band, the runs started
 side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.8, 0.9, 1.0,
 1.2 and 1.5 V (120 ns for the first level, 60 ns for 0.6 and 0.8 V and 45 ns for the rest, as in
-the tuning bench), and prints each level's drift over its last 10 ns. It fits
-each band's cubic by least squares to the six fit levels and then runs the compiled model at
-0.9 V. The fit refuses fewer than five distinct levels and a band whose frequency does not rise at
-every step. The model takes the bands in the documented order, frequency rising with the code,
-so code k of the model is the k-th band at 0.9 V, and the transistors at code k are held to it.
-The calibration bench fits the same way at tt and holds each code that the counter keeps to the
-transistors at 0.9 V as well as to the model. A circuit that decodes its band pins out of order
-therefore fails there: with band0 and band1 crossed at the ladder (the planted fault
-band_bits_crossed), the codes kept for 398 and 460 MHz select the neighbouring band on the
-transistors, and the bench counts two failed checks.
+the tuning bench), and prints each level's drift over its last 10 ns. It fits each band's base and
+heights by non-negative least squares to the six fit levels, with a penalty of 1e-3 on the
+squared difference of neighbouring heights in percent of the band's mean frequency. Six levels
+leave one unknown free, and the penalty picks the smoothest gain among the fits that pass them
+(see Design failures). The bench then runs the compiled model at all seven levels and prints its
+error at 0.9 V, which is never a fit point, and its largest error at any level. The fit refuses
+fewer than five distinct levels and a band whose frequency does not rise at every step. The model
+takes the bands in the documented order, frequency rising with the code, so code k of the model
+is the k-th band at 0.9 V, and the transistors at code k are held to it. The calibration bench
+fits the same way at tt and holds each code that the counter keeps to the transistors at 0.9 V as
+well as to the model. A circuit that decodes its band pins out of order therefore fails there:
+with band0 and band1 crossed at the ladder (the planted fault band_bits_crossed), the codes kept
+for 398 and 460 MHz select the neighbouring band on the transistors, and the bench counts two
+failed checks.
 
-On the extracted core the model agrees with the transistors at 0.9 V within 0.014 to 0.26% over
-the 40 band centres of the five corners (sign-off run), least well in bands 0 to 3, whose curve
-has section e's step near 0.7 V. Above about 1.2 V the curve of every band flattens and the cubic
-turns back, which the model sweep shows as reversals (see the pending list). The fastest band at
-0.9 V is band 7 at ss_cold, 581.1 MHz, which sets the divided clock of the counter's flow (2.87 ns
-with 20% margin). The transistor frequencies at 0.9 V are:
+On the extracted core the compiled model is within 0.041% of the transistors at every level of
+every band at the five corners, and within 0.001 to 0.041% at 0.9 V (sign-off run, `make check`
+of 4bd273f in the working tree). The cubic that it replaced missed 0.9 V by up to 0.26% and
+turned back above 1.2 V. Swept in 50 mV steps (model sweep note, from the same run) the model has
+no reversal at any corner, covers 301.5 to 595.6 MHz with every pair of neighbouring bands
+overlapping by at least 33.8%, and lies within 0.041% of the transistor levels. Against a dev
+copy of the static deck with 0.1 V levels (bands 0 and 7 at ss_cold, each level from its own
+operating point) the fit of the same transistor levels is within 0.065% at all 26 levels, and its
+0.1 V gains within 3.8 MHz/V of the transistors', including the flat top (0.7 MHz/V from 1.4 to
+1.5 V in both). The fastest band at 0.9 V is band 7 at ss_cold, 581.1 MHz, which sets the
+divided clock of the counter's flow (2.87 ns with 20% margin). The transistor frequencies at
+0.9 V are:
 
-| Corner | Band 0 | Band 7 | Largest model error (%) | Largest drift (%) |
-|---|---|---|---|---|
-| tt | 362.8 | 526.3 | 0.262 | 0.020 |
-| ss_cold | 396.0 | 581.1 | 0.223 | 0.017 |
-| ss_hot | 326.2 | 480.6 | 0.258 | 0.018 |
-| ff_cold | 400.2 | 571.7 | 0.140 | 0.013 |
-| ff_hot | 333.8 | 468.5 | 0.245 | 0.012 |
+| Corner | Band 0 | Band 7 | Largest model error at 0.9 V (%) | Largest model error at any level (%) | Largest drift (%) |
+|---|---|---|---|---|---|
+| tt | 362.8 | 526.3 | 0.036 | 0.036 | 0.020 |
+| ss_cold | 396.0 | 581.1 | 0.035 | 0.035 | 0.017 |
+| ss_hot | 326.3 | 480.6 | 0.040 | 0.040 | 0.018 |
+| ff_cold | 400.2 | 571.7 | 0.030 | 0.030 | 0.013 |
+| ff_hot | 333.8 | 468.5 | 0.041 | 0.041 | 0.012 |
 
 The calibration bench runs the counter's RTL around the model fitted at tt. The counter, its
 Icarus bench and the flow are described in the band calibration note.

@@ -517,3 +517,58 @@ with c 64.7 MHz/V, and c widened the range as much. Lowering codes 0 and 1 toget
 67.8 MHz/V at the crossings and ff_cold. The margins are 1.2 MHz, 5.9 MHz, 2.9 points and 2.2 MHz/V;
 the figures of the sign-off and crossing runs of this revision are in the design notes.
 
+
+## The model's cubic turned back above 1.2 V
+
+Each band of the model was a cubic in vfine - 0.9 V, fitted by least squares to the six fit
+levels. No C-V step lies above about 1.05 V, so every band flattens above about 1.2 V, and the
+cubic rose past the flat top and turned back: the compiled model's 50 mV sweep had 12 to 24
+reversals at each corner, no continuous coverage and steps of down to -23 MHz/V (model sweep of
+1100f77), and the cubic missed the check level by up to 0.26%. Each band is now a base frequency
+plus six tanh steps, 0.15 V wide at 0.3, 0.5, 0.7, 0.9, 1.1 and 1.3 V, whose heights are fitted by
+non-negative least squares, so no band can turn back at any vfine. The compiled model refuses a
+negative height through its parameter range. The centres and width were chosen from a grid of
+four to seven steps and 0.08 to 0.25 V widths on the model bench's transistor levels at the five
+corners (a `signoff sim` of the model bench on this revision's circuit, which is 1100f77's).
+
+A plain non-negative fit left the rise from 0.3 to 0.6 V to a single step. Six levels leave the
+base and six heights one unknown short, and the fit put none of the rise into the step at 0.3 V.
+Against a dev copy of the static deck with 0.1 V levels from 0.3 to 1.5 V (bands 0 and 7 at
+ss_cold, each level from its own operating point, 160 ns records) that model was 0.47% low at
+0.4 V in band 7, and its gain from 0.3 to 0.4 V was 38 MHz/V against the transistors' 63. The fit
+now adds a penalty of 1e-3 on the squared difference of neighbouring heights, in percent of the
+band's mean frequency, which picks the smoothest gain among the fits that pass the levels. Against
+the same sweep the model is then within 0.065% at all 26 levels, and its 0.1 V gains are within
+3.8 MHz/V of the transistors'.
+
+## The calibration bench could not load the counter under a folder with capitals
+
+ngspice lowercases d_cosim's sim_args, quoted or not. The bench named the compiled counter by its
+absolute path, so in a clone under a folder with capital letters Icarus could not open it. ngspice
+then printed "Unable to open input file" and port counts of 13/0 and 4/0, the counter never ran,
+and the co-simulation could wait on a lock until signoff's time-out. The compiled counter is now
+named relative to the run folder, where ngspice runs, and the bench stops ngspice and fails as
+soon as its log shows either line (0.7 s for a missing counter in a dev run). In a clone of
+4bd273f under /tmp/Capitals/MapleGyrator, `signoff sim signoff/vco.toml calibration_sim --corner
+tt` kept the expected code at all five targets (0 failed checks, 3.5 minutes).
+
+## make sim stopped in a fresh clone
+
+The sim target depended only on the Python environment, while the main configuration has listed
+the core's layout since the core was drawn, so `make sim` in a fresh clone stopped with "there is
+no file build/layout/vco_core.gds". CI ran only `make check`, which draws the layout first, so
+nothing caught it. The sim target now draws the layout, and .ci/run runs `make sim` before
+`make check`.
+
+## The phase-noise replicas kept 5.5 um MIMs
+
+benches/phase_noise.sp copied each varactor section (MIM, varactor and gate resistor) by hand, and
+when the crossings moved sections c and d to 6.5 um MIMs and e to 5 um, the copies stayed at
+5.5 um. The split of the fine gain scales each replica's step by the IP's own gate-to-tank ratio
+over the replica's, and that ratio absorbed the MIM size: at tt the bench gives the same gain a
+gate and the same taps' term (-117.8 dBc/Hz) with either copy, and only the replicas' uncorrected
+sum moved (113.8 to 115.8% of the tank's step). The sign-off run of 4bd273f gives the figures of
+the 1100f77 check at all five corners (-98.8 to -100.7 dBc/Hz in all, -117.3 to -118.8 dBc/Hz
+from the taps). One side's five sections are now the subcircuit
+varactor_sections, which varactor_pair places on each tank node and the bench places once as its
+replicas.
