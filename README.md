@@ -63,24 +63,26 @@ supply, and each fine level is read once it has settled (120 ns for the first, 6
 steps to 0.6 and 0.8 V, 45 ns for the rest). A once-only run from each level's own operating point
 (`make static`, the static tuning note) agrees with the tuning bench's centre gains within 0.8%
 and with the model bench's transistor points within 0.02%. All five once-only crossings of supply,
-temperature and poly (`make crossings`, run once on this revision) meet every tuning and startup
-row; the tightest are the lowest edge at ss, -10 C, 1.98 V with low poly (396.8 MHz against 398)
-and the highest at ff, 70 C, 1.62 V with low poly (465.9 MHz against 460) (design notes,
-Crossings). The drawn core's own row (its configuration, signoff/vco_core.toml) is the pair's tail
-node over its tail unit's saturation voltage at every band, 92.4 mV at ss_cold against the plan's
-50 mV.
+temperature and poly (`make crossings`, run once on 2507b92, whose circuits this revision
+keeps) meet every tuning and startup row; the tightest are the lowest edge at ss, -10 C, 1.98 V
+with low poly (396.8 MHz against 398) and the highest at ff, 70 C, 1.62 V with low poly
+(465.9 MHz against 460) (design notes, Crossings). The drawn core's own row (its configuration,
+signoff/vco_core.toml) is the pair's tail node over its tail unit's saturation voltage at every
+band, 92.4 mV at ss_cold against the plan's 50 mV.
 
 Open items stand in the pending list with their figures: the pair's small-signal margin (1.49 to
 3.12, under the three that the sizing rule asks, with three recorded attempts and the analysis of
 why three is out of reach), the drawn core's cost in frequency (15 to 20% against the plan's 3%),
-the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (28.7 to 67.8 MHz/V) and
-fine-range budget of 10% (8.7 to 11.7%) and the kit's licon.16 rule. Supply pushing, a stretch row, has three recorded attempts in the design failures
-note.
+the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (28.7 to 67.8 MHz/V), its
+fine-range budget of 10% (8.7 to 11.7%) and the kit's licon.16 rule. Supply pushing, a stretch
+row, has three recorded attempts in the design failures note.
 
-The clean-clone `make check` of this revision (2507b92, empty HOME, 19.4 minutes and 134 CPU
-minutes on 8 cores) passed all 25 rows of the main configuration, the 22 locked ones and the project's rows
-for the calibration logic, the frequency after enable and the level drift, and caught its three
-planted faults there, so it ended SIGNOFF PASS: the buffer fault stops the clock (clock_typical),
+The clean-clone check of this revision (8148567, `.ci/run` with an empty HOME, which runs `make
+sim` and then `make check`, 25.7 minutes and 162 CPU minutes on 8 cores) passed all 27 rows of the
+main configuration, the 22 locked ones and the project's rows for the calibration logic, the
+frequency after enable, the level drift and the model's error at every level and at 0.9 V, and
+caught its three planted faults there, so it ended SIGNOFF PASS: the buffer fault stops the
+clock (clock_typical),
 band0 and band1 crossed at the ladder make the codes kept for 398 and 460 MHz select the
 neighbouring band on the transistors (calibration_bench), and the counter that keeps its last
 code fails its Icarus bench (calibration_logic). The core's configuration ended SIGNOFF OPEN:

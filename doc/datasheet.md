@@ -6,11 +6,10 @@ run made it and whether it comes from the schematic (junction areas and estimate
 from the drawn core extracted with its capacitance, or from the Verilog-A model. In every
 transistor run the core is the extracted one and the bias, ladder and buffer are schematic.
 
-The sign-off run is the clean-clone `make check` of this revision (2507b92). The plots, the model
-sweep note and the calibration sweep note were made from the folders (build/signoff/vco/spec) of a
-`make signoff` of the same circuits and benches in the working tree (d2cc364), whose values table
-matches the clean-clone check's in every row but the counter's setup and hold slack, which the
-check took after the counter's clock was set to 2.87 ns, by sweeps/model_sweep.py,
+The sign-off run is the clean-clone check of this revision (8148567). The plots, the model sweep
+note and the calibration sweep note were made from the folders (build/signoff/vco/spec) of a
+`make check` of the same circuits, benches and model (4bd273f) in the working tree, whose values
+table matches the clean-clone check's in every row, by sweeps/model_sweep.py,
 sweeps/calibration_sweep.py and scripts/datasheet_plots.py, the scripts behind `make model-sweep`,
 `make calibration-sweep` and `make plots`.
 
@@ -187,7 +186,7 @@ does. The model bench fits it at each corner to the transistors at 0.3, 0.6, 0.8
 | Coverage of the swept model, five corners | 301.5 to 595.6 MHz, overlap at least 33.8% | 398 to 460 MHz |
 
 The first two rows come from the model bench on the extracted core and the last two from the
-model sweep of its fits (sign-off run of 4bd273f in the working tree, model sweep note). The
+model sweep of its fits (sign-off run and model sweep note). The
 model's gain between levels was compared once with a 0.1 V transistor sweep of bands 0 and 7 at
 ss_cold (design notes, Model): it follows the transistors' gain within 3.8 MHz/V, flat top
 included, so it serves a loop simulation over the whole fine range.

@@ -219,7 +219,8 @@ taps' noise as FM: each of the ten gates' noise at 1 MHz (its tap, the tap stack
 resistor, 15 to 69 nV/rtHz) times its section's gain, summed as fully correlated. Each section's
 gain is the band's small-signal gain split by the sections' own capacitance steps, measured on
 replica sections outside the IP at the IP's own node voltages, and the split is held to add up
-within 3%. That term is -117.3 to -118.8 dBc/Hz over the five corners. ngspice has no periodic noise
+within 3%. The replicas are the IP's own subcircuit of one side's five sections
+(varactor_sections), so their MIMs and resistors cannot part from the IP's. That term is -117.3 to -118.8 dBc/Hz over the five corners. ngspice has no periodic noise
 analysis, so these are estimates.
 
 Supply pushing at bands 0, 4 and 7 is 31.9 to 92.2 MHz/V (sign-off run), largest at ss_cold,
@@ -263,9 +264,10 @@ for 398 and 460 MHz select the neighbouring band on the transistors, and the ben
 failed checks.
 
 On the extracted core the compiled model is within 0.041% of the transistors at every level of
-every band at the five corners, and within 0.001 to 0.041% at 0.9 V (sign-off run, `make check`
-of 4bd273f in the working tree). The cubic that it replaced missed 0.9 V by up to 0.26% and
-turned back above 1.2 V. Swept in 50 mV steps (model sweep note, from the same run) the model has
+every band at the five corners, and within 0.001 to 0.041% at 0.9 V (sign-off run, the
+clean-clone check of 8148567, whose values equal those of a `make check` of 4bd273f in the working
+tree). The cubic that it replaced missed 0.9 V by up to 0.26% and
+turned back above 1.2 V. Swept in 50 mV steps (model sweep note, from the working-tree run) the model has
 no reversal at any corner, covers 301.5 to 595.6 MHz with every pair of neighbouring bands
 overlapping by at least 33.8%, and lies within 0.041% of the transistor levels. Against a dev
 copy of the static deck with 0.1 V levels (bands 0 and 7 at ss_cold, each level from its own
@@ -301,21 +303,29 @@ scripts/run_cost.py, which flattens each deck's netlist and times each deck from
 | Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) | 522 to 524 (588 to 590) |
 
 CPU minutes of each bench. The 51f4b13 figures come from one `signoff sim` of its benches at tt in
-a clean clone, d815ecf's from its sign-off run, and this revision's from its clean-clone check
-(below). This revision's levels hold 120, 60, 60 and then 45 ns (375 ns a tuning band and 420 ns a
-model band against 305 and 350 ns), and the phase_noise bench adds ten gate noise runs.
+a clean clone, d815ecf's from its sign-off run, 2507b92's from its clean-clone check, and this
+revision's from its clean-clone check (below). Since 2507b92 the levels hold 120, 60, 60 and then
+45 ns (375 ns a tuning band and 420 ns a model band against 305 and 350 ns), and the phase_noise
+bench adds ten gate noise runs.
 
-| Bench | 51f4b13, tt | d815ecf, all runs | This revision, each corner | This revision, all runs |
-|---|---|---|---|---|
-| tuning | 15.1 | 39.9 | 6.1 to 7.5 | 33.2 |
-| model | 20.9 | 45.9 | 6.8 to 8.4 | 36.9 |
-| mismatch, 30 samples | 65.0 | 26.8 | | 18.9 |
-| startup | 8.7 | 17.9 | 2.3 to 2.8 | 13.2 |
-| pushing | 4.4 | 10.3 | 1.2 to 1.5 | 6.9 |
-| function | 4.8 | 8.3 | 1.2 to 1.4 | 6.2 |
-| calibration_sim, tt only | 20.4 | 9.2 | | 7.3 |
-| phase_noise | 0.9 | 3.0 | 0.4 to 0.6 | 2.5 |
-| buffer_loop | 0.0 | 0.1 | 0.0 | 0.0 |
+| Bench | 51f4b13, tt | d815ecf, all runs | 2507b92, each corner | 2507b92, all runs | This revision, all runs |
+|---|---|---|---|---|---|
+| tuning | 15.1 | 39.9 | 6.1 to 7.5 | 33.2 | 38.5 |
+| model | 20.9 | 45.9 | 6.8 to 8.4 | 36.9 | 46.3 |
+| mismatch, 30 samples | 65.0 | 26.8 | | 18.9 | 22.7 |
+| startup | 8.7 | 17.9 | 2.3 to 2.8 | 13.2 | 14.1 |
+| pushing | 4.4 | 10.3 | 1.2 to 1.5 | 6.9 | 8.6 |
+| function | 4.8 | 8.3 | 1.2 to 1.4 | 6.2 | 6.9 |
+| calibration_sim, tt only | 20.4 | 9.2 | | 7.3 | 10.4 |
+| phase_noise | 0.9 | 3.0 | 0.4 to 0.6 | 2.5 | 3.2 |
+| buffer_loop | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 |
+
+The model bench now runs the compiled model at all seven levels of every corner instead of at
+0.9 V alone. Those 35 model runs took 2.5 s in all in this revision's check, so the bench's rise
+from 36.9 to 46.3 minutes is its transistor runs, which did not change: the tuning bench, which
+did not change either, rose from 33.2 to 38.5 minutes between the same two checks, and the
+working-tree sign-off of 4bd273f gave 41.6 minutes for the model bench and 41.3 for the tuning
+bench.
 
 The planted faults now run on the shortest bench that judges them. The crossed band bits rerun the
 calibration bench at tt (7.3 CPU minutes as a bench of its own in this revision's check) instead of
@@ -340,15 +350,18 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | First settled revision, first check (1b4396f) | 21.8 minutes | 152.4 minutes |
 | First settled revision (08f8e46) | 19.4 minutes | 135.0 minutes |
 | First settled revision (a8e5ac3) | 18.3 minutes | 124.6 minutes |
-| This revision (2507b92) | 19.4 minutes | 133.8 minutes |
+| 2507b92 | 19.4 minutes | 133.8 minutes |
+| This revision (8148567), with `make sim` | 25.7 minutes | 162.2 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
 machine), and the first check of the first settled revision shared the machine with the crossing
-runs for its first minutes. This revision's check, alone on the machine, took 133.8 CPU minutes,
+runs for its first minutes. The check of 2507b92, alone on the machine, took 133.8 CPU minutes,
 inside the plan's 150 for settled levels, with the 0.8 V level held 60 ns and the first 120 ns
 (35 ns more a tuning band and a model band than the first settled revision). The largest drift is
 0.020% against 0.05%, so the levels are held longer than they need at the CI corners; the first
 level's 120 ns and the 0.8 V level's 60 ns are set by the crossings (0.045 to 0.051% and 0.048 to
-0.067% at 100 and 45 ns, see Design failures). On a two-core machine 134 CPU minutes need at least
-67 minutes of CI's 120.
+0.067% at 100 and 45 ns, see Design failures). This revision's check, also alone on the machine,
+took 162.2 CPU minutes, of which the sign-off's benches account for 150.8 (scripts/run_cost.py)
+and the function run of `make sim`, which .ci/run now runs first, for 0.8. It is inside the
+plan's 200, and on a two-core machine it needs at least 81 minutes of CI's 120.

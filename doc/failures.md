@@ -567,7 +567,7 @@ when the crossings moved sections c and d to 6.5 um MIMs and e to 5 um, the copi
 5.5 um. The split of the fine gain scales each replica's step by the IP's own gate-to-tank ratio
 over the replica's, and that ratio absorbed the MIM size: at tt the bench gives the same gain a
 gate and the same taps' term (-117.8 dBc/Hz) with either copy, and only the replicas' uncorrected
-sum moved (113.8 to 115.8% of the tank's step). The sign-off run of 4bd273f gives the figures of
+sum moved (113.8 to 115.8% of the tank's step). The clean-clone check of 8148567 gives the figures of
 the 1100f77 check at all five corners (-98.8 to -100.7 dBc/Hz in all, -117.3 to -118.8 dBc/Hz
 from the taps). One side's five sections are now the subcircuit
 varactor_sections, which varactor_pair places on each tank node and the bench places once as its
