@@ -56,7 +56,7 @@ def run_tool(command, workdir, log, refuse=()):
                                        env={**os.environ, "SPICE_USERINIT_DIR": str(workdir)})
         except OSError as error:
             raise BenchError(f"{command[0]} cannot be run ({error})") from None
-        while process.poll() is None:
+        while refuse and process.poll() is None:
             time.sleep(0.2)
             text = Path(log).read_text(errors="replace")
             found = [line.strip() for line in text.splitlines() if any(word in line for word in refuse)]
@@ -64,6 +64,7 @@ def run_tool(command, workdir, log, refuse=()):
                 process.kill()
                 process.wait()
                 raise BenchError(f"{command[0]} stopped: {found[0]} (see {log})")
+        process.wait()
     if process.returncode != 0:
         raise BenchError(f"{command[0]} exited with {process.returncode}, see {log}")
 

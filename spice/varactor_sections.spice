@@ -1,8 +1,7 @@
 .subckt varactor_sections tanka tankb tankc tankd tanke gatea gateb gatec gated gatee biasa biasb biasc biasd biase vfine vss
 
-* One side's five sections, each a MIM from its tank pin, a varactor from its gate to vfine and a
-* gate resistor from its tap. varactor_pair ties the five tank pins to tp or tn, and the phase
-* noise bench drives them one at a time, so the bench's copies are these devices.
+* Each section has its own tank pin, which varactor_pair ties to tp or tn, so that the phase noise
+* bench can drive its copies of these same devices one at a time.
 
 * MIM CAPS
 * Top plate on the tank, bottom plate (the one with substrate parasitics) on the varactor. Each

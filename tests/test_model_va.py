@@ -48,13 +48,21 @@ def osdi(tmp_path_factory):
     return target
 
 
-def simulate(osdi, tmp_path, code, vfine):
+def run_ngspice(tmp_path, name, text):
+    """ngspice in batch mode on one deck in tmp_path; returns its log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / name
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    return run.returncode, run.stdout + run.stderr
+
+
+def simulate(osdi, tmp_path, code, vfine):
     bits = [VDD if code >> bit & 1 else 0.0 for bit in range(3)]
     period = 1 / expected_frequency(code, vfine)
-    deck = tmp_path / "model.sp"
-    deck.write_text(f"""* vco_model at code {code}, vfine {vfine} V
+    returncode, log = run_ngspice(tmp_path, "model.sp", f"""* vco_model at code {code}, vfine {vfine} V
 vdd vdd 0 {VDD}
 vfine vfine 0 {vfine}
 vband0 b0 0 {bits[0]}
@@ -73,10 +81,7 @@ wrdata {tmp_path}/model.dat v(outp) v(outn) i(vdd) i(vfine) i(vband0) i(vband1) 
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-2000:]
+    assert returncode == 0, log[-2000:]
     assert "rror" not in log, log[-2000:]
     return read_wrdata(tmp_path / "model.dat")
 
@@ -110,10 +115,7 @@ def test_inputs_draw_no_current(osdi, tmp_path):
 
 
 def test_negative_step_height_is_refused(osdi, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = tmp_path / "negative.sp"
-    deck.write_text(f"""* vco_model with a negative step height
+    _, log = run_ngspice(tmp_path, "negative.sp", f"""* vco_model with a negative step height
 vdd vdd 0 {VDD}
 vfine vfine 0 0.9
 vband b0 0 0
@@ -125,8 +127,5 @@ tran 1n 20n
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    log = run.stdout + run.stderr
     assert "h2_0 is out of bounds" in log, log[-2000:]
     assert "simulation(s) aborted" in log, log[-2000:]
