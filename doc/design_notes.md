@@ -352,6 +352,7 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | First settled revision (a8e5ac3) | 18.3 minutes | 124.6 minutes |
 | 2507b92 | 19.4 minutes | 133.8 minutes |
 | This revision (8148567), with `make sim` | 25.7 minutes | 162.2 minutes |
+| This revision after its review mends (e361045), with `make sim` | 28.7 minutes | 179.8 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
@@ -364,4 +365,8 @@ level's 120 ns and the 0.8 V level's 60 ns are set by the crossings (0.045 to 0.
 0.067% at 100 and 45 ns, see Design failures). This revision's check, also alone on the machine,
 took 162.2 CPU minutes, of which the sign-off's benches account for 150.8 (scripts/run_cost.py)
 and the function run of `make sim`, which .ci/run now runs first, for 0.8. It is inside the
-plan's 200, and on a two-core machine it needs at least 81 minutes of CI's 120.
+plan's 200, and on a two-core machine it needs at least 81 minutes of CI's 120. A second check
+of the same benches after the review mends (e361045, which changed tests, a comment and how the
+calibration bench polls its log) took 179.8 CPU minutes an hour later, with every bench slower
+(tuning 45.8, model 49.3, mismatch 27.4), and its values table equals the first's row for row. At
+that hour a two-core machine needs at least 90 minutes of CI's 120.
