@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 RUN := PATH=$(CURDIR)/$(BIN):$$PATH
 
-.PHONY: all venv tables test model sim layout layout-plot flow check signoff pending crossings static static-note model-sweep calibration-sweep datasheet-runs plots clean
+.PHONY: all venv tables test model sim layout layout-plot flow check signoff pending crossings static static-note model-sweep calibration-sweep lock-scan datasheet-runs plots clean
 
 all: check
 
@@ -103,6 +103,9 @@ model-sweep: venv
 
 calibration-sweep: venv
 	$(RUN) python sweeps/calibration_sweep.py build/sweeps/corners/spec/model/tt/model_fit.json
+
+lock-scan: venv
+	$(RUN) python scripts/lock_scan.py build/sweeps/corners
 
 plots: venv
 	$(RUN) python scripts/datasheet_plots.py --model build/sweeps/corners/spec \

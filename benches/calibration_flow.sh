@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-# Fastest VCO frequency at the calibration fine voltage of 0.9 V: band 7 at ss_cold on the
-# extracted core, from the model bench's transistor runs (design notes, section Model)
-VCO_MAX_MHZ=581.1
+# Fastest VCO frequency at the calibration voltage of 0.7 V: band 7 at ss_cold on the extracted
+# core, from the model bench's transistor runs (design notes, section Band calibration)
+VCO_MAX_MHZ=567.7
 CLOCK_MARGIN=1.2
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -9,6 +9,7 @@ module calibration_reset_tb;
     logic [9:0] target  = 10'd400;
     logic [2:0] band_running, band_stopped;
     logic       done_running, done_stopped;
+    logic       fail_running, fail_stopped;
     int         unknown = 0;
 
     always #31.25 ref_clk = ~ref_clk;  // 16 MHz
@@ -20,7 +21,8 @@ module calibration_reset_tb;
         .div_clk (div_clk),
         .target  (target),
         .band    (band_running),
-        .done    (done_running)
+        .done    (done_running),
+        .fail    (fail_running)
     );
 
     band_cal stopped (
@@ -29,13 +31,14 @@ module calibration_reset_tb;
         .div_clk (1'b0),
         .target  (target),
         .band    (band_stopped),
-        .done    (done_stopped)
+        .done    (done_stopped),
+        .fail    (fail_stopped)
     );
 
     task automatic check_outputs;
-        logic [7:0] outputs;
-        outputs = {band_running, done_running, band_stopped, done_stopped};
-        for (int i = 0; i < 8; i++)
+        logic [9:0] outputs;
+        outputs = {band_running, done_running, fail_running, band_stopped, done_stopped, fail_stopped};
+        for (int i = 0; i < 10; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
     endtask
 

@@ -21,7 +21,8 @@ TARGETS_MHZ = [398, 412, 427, 443, 460]
 # a sweep over more targets names them here, comma-separated
 TARGETS_ENV = "CALIBRATION_TARGETS_MHZ"
 VDD = 1.8
-VFINE = 0.9
+# vfine held at the calibration voltage, a transistor level of the fit's runs that is never fitted
+VFINE = vcomodel.CAL_LEVEL
 REF_PERIOD = 62.5e-9
 RESET_RELEASE = 4 * REF_PERIOD
 STOP = 22.5e-6  # reset, 2 synchroniser cycles and 8 codes of 40 cycles end near 20.4 us
@@ -30,10 +31,11 @@ STEPS_PER_PERIOD = 20
 BIT_LOW = 0.1 * VDD
 BIT_HIGH = 0.9 * VDD
 
-# A code is accepted if it is the closest to the target by its model frequency at 0.9 V, and again
-# by the transistors' frequency at 0.9 V at the same code, so that the code kept around the model
-# also serves the circuit. Where the two closest codes' distances differ by less than 2 MHz (the
-# count's 1 MHz resolution plus one count), either code is accepted.
+# A code is accepted if it is the closest to the target by its model frequency at the calibration
+# voltage, and again by the transistors' frequency there at the same code, so that the code kept
+# around the model also serves the circuit. Where the two closest codes' distances differ by less
+# than 2 MHz (the count's 1 MHz resolution plus one count), either code is accepted. The fail flag
+# must stay low, since every target lies within the band map.
 TIE_MHZ = 2.0
 
 
@@ -96,7 +98,7 @@ def check_fit(fit):
         bases = [float(band["base_hz"]) for band in bands]
         heights = [[float(value) for value in band["heights_hz"]] for band in bands]
         amps = [float(band["amp_v"]) for band in bands]
-        circuit = [float(band["check_hz"]) / 1e6 for band in bands]
+        circuit = [float(band["cal_hz"]) / 1e6 for band in bands]
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the fit is malformed ({error!r})") from None
     if codes != list(range(8)):
@@ -183,11 +185,11 @@ apins [ref_pin rst_pin] [ref_clk rst_n] slicer_pin
 .model low d_pulldown load=1f
 
 * CALIBRATION LOGIC
-adut [rst_n ref_clk vco_clk {target_bits}] [done_d band2_d band1_d band0_d] logic
+adut [rst_n ref_clk vco_clk {target_bits}] [fail_d done_d band2_d band1_d band0_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=50p
 
 * BAND DRIVERS
-adac [done_d band2_d band1_d band0_d] [done band2_out band1_out band0_out] driver
+adac [fail_d done_d band2_d band1_d band0_d] [fail done band2_out band1_out band0_out] driver
 .model driver dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1f t_rise=200p t_fall=200p
 rband0 band0_out band0 1k
 cband0 band0 0 100f
@@ -200,8 +202,9 @@ cband2 band2 0 100f
 pre_osdi {osdi}
 set num_threads=1
 set norefvalue
-save v(done) v(band0) v(band1) v(band2)
+save v(fail) v(done) v(band0) v(band1) v(band2)
 tran 1n {STOP:.6g} 0 {step_max:.4g}
+meas tran fail_end find v(fail) at={READ:.6g}
 meas tran done_end find v(done) at={READ:.6g}
 meas tran band0_end find v(band0) at={READ:.6g}
 meas tran band1_end find v(band1) at={READ:.6g}
@@ -214,7 +217,7 @@ meas tran done_at when v(done)={VDD / 2} rise=1
 
 # RUNS
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
-NEEDED = ["done_end", "band0_end", "band1_end", "band2_end"]
+NEEDED = ["fail_end", "done_end", "band0_end", "band1_end", "band2_end"]
 
 
 def simulate(workdir, target, osdi, vvp, card, step_max):
@@ -287,13 +290,15 @@ def main():
         accepted = expected_codes(frequencies, target)
         on_circuit = expected_codes(circuit, target)
         done = logic_level(values["done_end"])
+        fail = logic_level(values["fail_end"])
         bits = [logic_level(values[f"band{bit}_end"]) for bit in range(3)]
         chosen = None if None in bits else bits[0] + 2 * bits[1] + 4 * bits[2]
-        passed = done == 1 and chosen in accepted and chosen in on_circuit
+        passed = done == 1 and fail == 0 and chosen in accepted and chosen in on_circuit
 
         state = "done high" if done == 1 else "done not high"
         if "done_at" in values:
             state += f" after {values['done_at'] * 1e6:.2f} us"
+        state += {0: ", fail low", 1: ", fail HIGH"}.get(fail, ", fail undefined")
         picked = ("band pins undefined" if chosen is None
                   else f"chose code {chosen} ({frequencies[chosen]:.1f} MHz)")
         wanted = " or ".join(f"{code} ({frequencies[code]:.1f} MHz)" for code in accepted)

@@ -3,7 +3,7 @@
 
 module calibration_top (
     input  logic [12:0] inputs,  // rst_n, ref_clk, vco_clk, target[9:0]
-    output logic [3:0]  outputs  // done, band[2:0]
+    output logic [4:0]  outputs  // fail, done, band[2:0]
 );
 
     logic       rst_n;
@@ -13,9 +13,10 @@ module calibration_top (
     logic       div_clk;
     logic [2:0] band;
     logic       done;
+    logic       fail;
 
     assign {rst_n, ref_clk, vco_clk, target} = inputs;
-    assign outputs = {done, band};
+    assign outputs = {fail, done, band};
 
     // DIVIDE-BY-TWO
     always_ff @(posedge vco_clk or negedge rst_n)
@@ -28,7 +29,8 @@ module calibration_top (
         .div_clk(div_clk),
         .target (target),
         .band   (band),
-        .done   (done)
+        .done   (done),
+        .fail   (fail)
     );
 
 endmodule

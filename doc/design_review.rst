@@ -428,9 +428,10 @@ Review of the settled revision
 
 The settled revision (1100f77) was read as a design review with its netlists and benches, the
 waveforms of a clean-clone check, and runs made apart from it on the same records. Four of its
-findings are repaired in this revision. F3 (the calibration voltage and the lock margin), F5
-(the differential state at start-up) and F6 (the gain against vfine) are not repaired in this
-revision.
+findings were repaired by the revision after it (e361045) and are below. F3 (the calibration
+voltage and the lock margin) and F6 (the gain against vfine) are in the next section. F5 (the
+differential state at start-up) is not repaired; the plan gives it to the temperature-stable mode's
+work, which turns the tail on after the control line.
 
 .. list-table::
    :header-rows: 1
@@ -473,3 +474,87 @@ revision.
      - serious
      - The sim target draws the layout, and .ci/run runs `make sim` before `make check`.
      - every clean-clone CI run.
+
+Review of the settled revision: calibration
+-------------------------------------------
+
+F3 and F6 of the review of the settled revision, and the findings of the review of the plan for
+calibration and temperature (G1 to G5) that bear on the calibration. G1, G2 and G5 concern the
+temperature-stable mode, which is not built in this revision; its rows and runs will cover them.
+"Run" is the clean-clone `make check` of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F3
+     - The counter kept the band closest to the target at 0.9 V, where a band's fine range has
+       only 2.4 to 2.8% of its frequency above it against steps of 4.5 to 6%, so a target half a
+       step above a band lay past its top: -1.29% at ss_hot, counted with the counter's own
+       resolution (lock margin note).
+     - serious
+     - vfine is held at 0.7 V while the counter runs, the best single voltage for a band range
+       centred in frequency (0.65 V at ss_hot to 0.82 V at ff_cold). 0.7 V is a transistor level
+       of the model bench and a check point of the model, never fitted. The model bench prints the
+       lock margin from its transistor levels at 0.3, 0.7 and 1.5 V: 0.79 to 1.64%, so every kept
+       band reaches its target, but under the plan's 1% at ss_hot and ff_cold. Three attempts
+       (the voltage, a counter rule weighing counts below the target, and that rule with 0.5 MHz
+       counts) reached 1.01% only at 0.80 V, a fit level, and were not kept.
+     - run: lock_margin row at five corners (pending, 0.79%); calibration_bench at 0.7 V;
+       Design failures; lock margin note.
+   * - F6
+     - Above 1.24 to 1.34 V every band's local gain is under a tenth of its peak, which reaches
+       73 MHz/V at 0.55 V (band 7, ss_cold), and the datasheet's five-level table hid it.
+     - minor
+     - The once-only static run takes 0.1 V steps from 0.3 to 1.5 V for bands 0, 4 and 7 at tt,
+       ss_cold and ff_hot, and its note and the datasheet give the local gain against vfine and
+       the usable range, where the gain stays above a tenth of its peak (0.3 to 1.24 to 1.34 V;
+       0.09 to 0.13% of frequency lies above it). The calibration voltage lies near every peak.
+     - `make static` on this revision's circuits (static tuning note, datasheet plot); model
+       bench's points at 0.7 and 0.9 V within 0.011% of it.
+   * - G1
+     - A lock margin of 0.97% and a drift budget of 0.08%/K give 12 K of lock after one
+       calibration, not 20 K.
+     - serious
+     - On iref the drift is 0.24 to 0.25%/K, so the lock margin of 0.79 to 1.64% holds 3.1 to
+       6.9 K, which the datasheet states at each corner. The stable mode's drift budget of
+       0.05%/K is for the temperature-stable mode's work.
+     - datasheet (Calibration, Temperature drift); the stable mode's drift row, to come.
+   * - G2
+     - The plan read the drift as mobility, while most of it is gm/ID's 1/U_T in moderate
+       inversion, so a strong-inversion beta multiplier would leave -0.27%/K.
+     - serious
+     - For the temperature-stable mode's reference, to be confirmed by operating-point sweeps
+       before it is drawn. Nothing in this revision depends on it.
+     - the stable mode's sweep table and drift row, to come.
+   * - G3
+     - A lock margin computed on the model at a voltage no transistor bench runs loses up to
+       0.5% to the model's error at each end.
+     - serious
+     - The margin comes from the model bench's transistor levels at 0.3, 0.7 and 1.5 V; the
+       model's own error at 0.7 V, never fitted, is at most 0.064%. The scan of other voltages
+       and rules uses the model between levels only to weigh the attempts.
+     - run: lock_margin and model_level_error rows at five corners.
+   * - G4
+     - A failed start-up leaves the core dead, the counter reads zero at every code and kept band
+       0 without a flag.
+     - serious
+     - The counter raises fail with done where the kept code's count lies more than 24 counts
+       from the target (half the widest band step at 0.7 V, 32.4 MHz, and a count, with room for
+       the crossings). Its Icarus bench has a case with the VCO's clock stopped and targets past
+       both ends of the map; the calibration bench checks fail low at its five targets; the
+       flow times the new output. The reference's own start-up rows belong to the stable mode.
+     - run: calibration_logic (ten cases), its planted fault fail_from_last_code,
+       calibration_bench, calibration_flow.
+   * - G5
+     - In the stable mode the currents follow 1/R to 1/R^2, so band 7 at the fast corners with
+       low poly draws 3.3 to 3.9 mA against the 3.0 mA line, and the swing across M5 grows unseen.
+     - minor
+     - For the temperature-stable mode: its own current line (3.5 mA at tt, 4.0 mA at any
+       corner) and the swing across M5 printed by its start-up rows.
+     - the stable mode's start-up rows, to come.

@@ -2,14 +2,20 @@
 module band_cal #(
     parameter int WINDOW = 32,  // reference cycles the gate is open, 1 MHz per count
     parameter int SETTLE = 4,   // reference cycles after a code change
-    parameter int DRAIN  = 4    // reference cycles from gate close to the read
+    parameter int DRAIN  = 4,   // reference cycles from gate close to the read
+    // Counts between the target and the closest band beyond which the calibration has failed:
+    // half the widest step between neighbouring bands at the calibration voltage (32.4 MHz,
+    // bands 6 and 7 at ss_cold) and a count, with room for the crossings. A stopped VCO reads
+    // zero in every code and a target outside the band map lies further off.
+    parameter int MAX_ERROR = 24
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       div_clk,
     input  logic [9:0] target,
     output logic [2:0] band,
-    output logic       done
+    output logic       done,
+    output logic       fail   // with done: no band lies within MAX_ERROR counts of the target
 );
 
     // RESET SYNCHRONISERS
@@ -77,11 +83,13 @@ module band_cal #(
     logic [9:0] best_error;
     logic [2:0] best_band;
     logic       closer;
+    logic [9:0] kept_error;
 
     // The count is static by the last draining cycle, so it is read here
     // without a synchroniser.
     assign error  = (count > target) ? count - target : target - count;
     assign closer = error < best_error;
+    assign kept_error = closer ? error : best_error;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -92,6 +100,7 @@ module band_cal #(
             best_band  <= '0;
             best_error <= '1;
             done       <= 1'b0;
+            fail       <= 1'b0;
         end else begin
             case (state)
                 SETTLING:
@@ -122,6 +131,7 @@ module band_cal #(
                             state <= FINISHED;
                             band  <= closer ? band : best_band;
                             done  <= 1'b1;
+                            fail  <= kept_error > 10'(MAX_ERROR);
                         end else begin
                             state <= SETTLING;
                             timer <= 6'(SETTLE - 1);

@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from static_table import CODES, TableError, load_static, local_gains, single
+from static_table import CODES, USABLE_SHARE, TableError, load_static, local_gains, single, usable_range
 
 
 def main():
@@ -22,6 +22,7 @@ def main():
         revision = single([record["revision"] for record in runs.values()], "the tree's revision")
         netlist = single([record["netlist"] for record in runs.values()], "the netlist")
         curves = {(code, corner): local_gains(record, code) for code in CODES for corner, record in runs.items()}
+        ends = {(code, corner): usable_range(record, code) for code in CODES for corner, record in runs.items()}
     except TableError as error:
         sys.exit(f"static plot: {error}")
 
@@ -32,9 +33,12 @@ def main():
         style = styles[list(runs).index(corner)]
         levels, gains = zip(*points)
         ax.plot(levels, gains, marker="o", ms=3, ls=style, color=colours[code], label=f"band {code}, {corner}")
+        peak, _, top = ends[(code, corner)]
+        ax.plot([top], [USABLE_SHARE * peak], marker="x", ms=6, color=colours[code])
     ax.set_xlabel("vfine, midpoint of adjacent levels (V)")
     ax.set_ylabel("local fine gain (MHz/V)")
-    ax.set_title("Settled fine gain, each level from its own operating point", fontsize=9)
+    ax.set_title(f"Settled fine gain, each level from its own operating point;\n"
+                 f"x: end of the usable range, where the gain falls under {USABLE_SHARE:g} of its peak", fontsize=8)
     ax.legend(fontsize=6, ncol=3)
     ax.grid(alpha=0.3)
     fig.tight_layout(rect=(0, 0.04, 1, 1))

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -15,9 +17,12 @@ from vcomeas.wave import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CODES = (0, 4, 7)
-LEVELS = ("0.3", "0.8", "0.9", "1.0", "1.5")
+LEVELS = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3", "1.4", "1.5")
 CENTRE = ("0.8", "1.0")
-CHECK_LEVEL = "0.9"
+# the model bench's transistor levels that are never fitted: the check level and the calibration voltage
+MODEL_LEVELS = (("0.9", "check_hz", "check level"), ("0.7", "cal_hz", "calibration voltage"))
+# the usable fine range ends where the local gain falls under this share of its peak
+USABLE_SHARE = 0.1
 TUNING_BANDS = 8
 GAIN_BUDGET_PCT = 3.0
 FREQUENCY_BUDGET_PCT = 0.1
@@ -75,6 +80,20 @@ def local_gains(record, code):
     return gains
 
 
+def usable_range(record, code):
+    """Peak local gain, the midpoint where it lies, and the fine voltage above which the local
+    gain stays under USABLE_SHARE of the peak, interpolated between midpoints."""
+    gains = local_gains(record, code)
+    peak_at, peak = max(gains, key=lambda point: point[1])
+    floor = USABLE_SHARE * peak
+    top = gains[-1][0]
+    for (v0, g0), (v1, g1) in zip(gains, gains[1:]):
+        if v0 >= peak_at and g0 >= floor > g1:
+            top = v0 + (g0 - floor) / (g0 - g1) * (v1 - v0)
+            break
+    return peak, peak_at, top
+
+
 def centre_gain(record, code):
     low, high = CENTRE
     return tune.fine_gain(float(low), frequency(record, code, low), float(high), frequency(record, code, high))
@@ -117,12 +136,13 @@ def tuning_centre_gains(folder, corner):
     return values, bench_netlist(path)
 
 
-def model_check_points(folder, corner):
-    """Transistor frequency at the check level in MHz by code, from one corner's model fit."""
+def model_check_points(folder, corner, key="check_hz"):
+    """Transistor frequency at a level that is never fitted, in MHz by code, from one corner's
+    model fit."""
     path = bench_folder(folder, "model", corner) / "model_fit.json"
     try:
         fit = json.loads(path.read_text())
-        points = {int(band["code"]): float(band["check_hz"]) / 1e6 for band in fit["bands"]}
+        points = {int(band["code"]): float(band[key]) / 1e6 for band in fit["bands"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{path}: {error}") from None
     missing = [code for code in CODES if code not in points]
@@ -189,19 +209,21 @@ def comparison(runs, tuning, model):
         lines += ["The tuning bench was not compared in this note, since no run of it was given.", ""]
     if model is not None:
         rows, netlists = [], set()
-        for corner, record in runs.items():
-            points, netlist = model_check_points(model, corner)
-            netlists.add(netlist)
-            for code in CODES:
-                static = frequency(record, code, CHECK_LEVEL)
-                error = percent(points[code], static, 3)
-                rows.append([corner, str(code), f"{static:.3f}", f"{points[code]:.3f}", f"{error:+.3f}",
-                             verdict(error, FREQUENCY_BUDGET_PCT)])
-        lines += [f"The model bench's transistor points at {CHECK_LEVEL} V (its check level, read {model}, "
-                  f"{', '.join(sorted(netlists))}) are held to the static frequency at {CHECK_LEVEL} V "
-                  f"within {FREQUENCY_BUDGET_PCT:g}%.", "",
-                  table(["Corner", "Band", "Static (MHz)", "Model bench (MHz)", "Difference (%)", "Budget"], rows), "",
-                  outcome(rows, "check point", "MHz"), ""]
+        for level, key, _ in MODEL_LEVELS:
+            for corner, record in runs.items():
+                points, netlist = model_check_points(model, corner, key)
+                netlists.add(netlist)
+                for code in CODES:
+                    static = frequency(record, code, level)
+                    error = percent(points[code], static, 3)
+                    rows.append([f"{corner}, {level} V", str(code), f"{static:.3f}", f"{points[code]:.3f}",
+                                 f"{error:+.3f}", verdict(error, FREQUENCY_BUDGET_PCT)])
+        named = " and ".join(f"{level} V (its {what})" for level, _, what in MODEL_LEVELS)
+        lines += [f"The model bench's transistor points at {named}, read {model} "
+                  f"({', '.join(sorted(netlists))}), are held to the static frequency at the same "
+                  f"level within {FREQUENCY_BUDGET_PCT:g}%.", "",
+                  table(["Corner, level", "Band", "Static (MHz)", "Model bench (MHz)", "Difference (%)", "Budget"], rows), "",
+                  outcome(rows, "transistor point", "MHz"), ""]
     else:
         lines += ["The model bench was not compared in this note, since no run of it was given.", ""]
     return lines
@@ -258,6 +280,22 @@ def note(runs, static_folder, command, tuning, model):
     rows = [[corner, str(code)] + [f"{gain:.2f}" for _, gain in local_gains(record, code)]
             + [f"{centre_gain(record, code):.2f}"] for code in CODES for corner, record in runs.items()]
     lines += [table(["Corner", "Band"] + spans + ["Centre"], rows), ""]
+
+    lines += ["## Usable fine range", "",
+              f"The usable range ends where the local gain falls under {USABLE_SHARE:g} of its peak, "
+              "interpolated between the midpoints of adjacent levels; the frequency between that "
+              "voltage and 1.5 V is the share of the band's frequency at 1.5 V that lies above it, "
+              "interpolated between levels.", ""]
+    rows = []
+    for code in CODES:
+        for corner, record in runs.items():
+            peak, peak_at, top = usable_range(record, code)
+            volts = [float(level) for level in LEVELS]
+            freqs = [frequency(record, code, level) for level in LEVELS]
+            above = 100.0 * (freqs[-1] - float(np.interp(top, volts, freqs))) / freqs[-1]
+            rows.append([corner, str(code), f"{peak:.1f}", f"{peak_at:.2f}", f"0.3 to {top:.2f}", f"{above:.2f}"])
+    lines += [table(["Corner", "Band", "Peak gain (MHz/V)", "At (V)", "Usable range (V)",
+                     "Frequency above it (%)"], rows), ""]
 
     lines += ["## Settling", "",
               f"The largest drift is {largest[1]:+.5f}% per 10 ns (band {largest[3]} at {largest[4]} V, "

@@ -79,6 +79,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     (out.parent / "model_sweep.json").write_text(json.dumps({"levels": LEVELS, "corners": results}) + "\n")
 
+    results_levels = vcomodel.load(Path(args.runs) / "model" / "tt" / "model_fit.json")["run_levels"]
     lines = [
         "# Fine-tune curves of the model",
         "",
@@ -88,7 +89,7 @@ def main():
         "Coverage asks for 398 MHz or lower and 460 MHz or higher with every neighbouring pair of",
         "bands overlapping; overlap and reversals are as the tuning bench counts them, but over every",
         "50 mV step. The level error compares the swept model with the model bench's transistor",
-        "levels (0.3, 0.6, 0.8, 0.9, 1.0, 1.2 and 1.5 V), which all lie on the sweep's grid.",
+        f"levels ({', '.join(f'{v:g}' for v in results_levels)} V), which all lie on the sweep's grid.",
         "",
         "| Corner | Lowest (MHz) | Highest (MHz) | Reversals | Least overlap (%) | Step gain (MHz/V) | Level error (%) | Coverage |",
         "|---|---|---|---|---|---|---|---|",

@@ -36,7 +36,7 @@ op
 destroy all
 
 foreach code 0 4 7
-  foreach level 0.3 0.8 0.9 1.0 1.5
+  foreach level 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
     setplot const
     let v0 = bit0[$code]*supply
     let v1 = bit1[$code]*supply

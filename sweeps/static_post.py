@@ -14,7 +14,7 @@ from vcomeas.vcomodel import netlist_kind
 from vcomeas.wave import MeasureError, average, column, read_wrdata, settled_frequency
 
 CODES = (0, 4, 7)
-LEVELS = ("0.3", "0.8", "0.9", "1.0", "1.5")  # as the deck's foreach writes them
+LEVELS = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3", "1.4", "1.5")  # as the deck's foreach writes them
 CENTRE = ("0.8", "1.0")
 WINDOW_S = 50e-9
 DRIFT_SPAN_S = 200e-9

@@ -109,9 +109,10 @@ def test_note_gains(tmp_path):
     write_run(tmp_path, "tt")
     runs = static_table.load_static(tmp_path)
     assert static_table.centre_gain(runs["tt"], 4) == pytest.approx(40.0)
-    assert [gain for _, gain in static_table.local_gains(runs["tt"], 7)] == pytest.approx([40.0] * 4)
+    gaps = len(static_table.LEVELS) - 1
+    assert [gain for _, gain in static_table.local_gains(runs["tt"], 7)] == pytest.approx([40.0] * gaps)
     text = static_table.note(runs, str(tmp_path), "make static", None, None)
-    assert "| tt | 4 | 40.00 | 40.00 | 40.00 | 40.00 | 40.00 |" in text
+    assert "| tt | 4 | " + " | ".join(["40.00"] * (gaps + 1)) + " |" in text
     assert "were not compared" in text
 
 
@@ -137,8 +138,8 @@ def test_note_compares_the_benches(tmp_path):
     (tuning / "cells.spice").write_text("* vco_core, extracted by Magic\n")
     model = tmp_path / "model" / "spec" / "model" / "tt"
     model.mkdir(parents=True)
-    bands = [{"code": code, "check_hz": (436.0 + 10 * code) * 1e6 * (1.002 if code == 7 else 1.0)}
-             for code in range(8)]
+    bands = [{"code": code, "check_hz": (436.0 + 10 * code) * 1e6 * (1.002 if code == 7 else 1.0),
+              "cal_hz": (428.0 + 10 * code) * 1e6} for code in range(8)]
     (model / "model_fit.json").write_text(json.dumps({"netlist": "extracted core", "bands": bands}))
     runs = static_table.load_static(tmp_path / "static")
     text = static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), str(tmp_path / "model"))
@@ -146,11 +147,13 @@ def test_note_compares_the_benches(tmp_path):
     assert "| tt | 0 | 40.00 | 40.00 | +0.00 | within |" in text
     assert "| tt | 4 | 40.00 | 41.60 | +4.00 | outside |" in text
     assert "| tt | 7 | 40.00 | 38.00 | -5.00 | outside |" in text
-    assert "| tt | 4 | 476.000 | 476.000 | +0.000 | within |" in text
-    assert "| tt | 7 | 506.000 | 507.012 | +0.200 | outside |" in text
+    assert "| tt, 0.9 V | 4 | 476.000 | 476.000 | +0.000 | within |" in text
+    assert "| tt, 0.9 V | 7 | 506.000 | 507.012 | +0.200 | outside |" in text
+    assert "| tt, 0.7 V | 7 | 498.000 | 498.000 | +0.000 | within |" in text
     assert ("2 of 3 centre gains are outside the budget: band 4 at tt (41.60 against 40.00 MHz/V, +4.00%) "
             "and band 7 at tt (38.00 against 40.00 MHz/V, -5.00%).") in text
-    assert "One check point is outside the budget: band 7 at tt (507.012 against 506.000 MHz, +0.200%)." in text
+    assert ("One transistor point is outside the budget: band 7 at tt, 0.9 V (507.012 against 506.000 MHz, "
+            "+0.200%).") in text
 
     text = static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
     assert "The model bench was not compared" in text
@@ -169,3 +172,18 @@ def test_note_refuses_a_tuning_run_without_its_cells(tmp_path):
     runs = static_table.load_static(tmp_path / "static")
     with pytest.raises(static_table.TableError, match="cells of the run"):
         static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), None)
+
+
+def test_usable_range_ends_where_the_gain_falls_under_a_tenth_of_its_peak(tmp_path):
+    write_run(tmp_path, "tt")
+    runs = static_table.load_static(tmp_path)
+    levels = [float(level) for level in static_table.LEVELS]
+    # a peak of 55 MHz/V from 0.4 to 0.5 V, 10 MHz/V from 1.1 to 1.3 V, then 4 and 2 MHz/V
+    gains = [40.0, 55.0] + [50.0] * 6 + [10.0, 10.0, 4.0, 2.0]
+    freqs = np.concatenate(([400.0], 400.0 + np.cumsum(np.array(gains) * np.diff(levels))))
+    for level, f in zip(static_table.LEVELS, freqs):
+        runs["tt"]["points"]["4"][level]["f_mhz"] = float(f)
+    peak, peak_at, top = static_table.usable_range(runs["tt"], 4)
+    assert peak == pytest.approx(55.0) and peak_at == pytest.approx(0.45)
+    # a tenth of the peak, 5.5 MHz/V, lies between 10 at 1.25 V and 4 at 1.35 V
+    assert top == pytest.approx(1.25 + 0.1 * 4.5 / 6.0)

@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
 FIT_LEVELS = [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
 CHECK_LEVEL = 0.9
+# The counter runs with vfine held here, where the bands' fine ranges are centred in frequency
+# over the five corners (0.65 V at ss_hot to 0.82 V at ff_cold on the settled curves). It is a
+# transistor level of the run and a check point of the model, never a fit point.
+CAL_LEVEL = 0.7
 
 # Each band is a base frequency plus tanh steps of one width at fixed centres, 0.2 V apart from
 # the bottom of the fine range to past the top varactor section's step, with heights that may not
@@ -30,11 +34,13 @@ MIN_LEVELS = 5
 # mean frequency, picks the smoothest gain among the fits: 0.07% off the same sweep.
 SMOOTHING = 1e-3
 
-# the transistor run steps vfine through the fit levels with the check level in its place; the
-# first level holds the start-up, and 0.6 V and 0.8 V, after the two 0.2 to 0.3 V steps where the
-# gain is highest, hold longer than the rest, as in the tuning bench
-RUN_LEVELS = sorted(FIT_LEVELS + [CHECK_LEVEL])
-HOLD_NS = [120.0, 60.0, 60.0, 45.0, 45.0, 45.0, 45.0]
+# the transistor run steps vfine through the fit levels with the calibration and check levels in
+# their places. The first level holds the start-up, 0.6 V (after the 0.3 V step) 60 ns and 0.7 V
+# (after 0.1 V where the gain is highest) 50 ns; at 40 ns the last 10 ns of 0.7 V drifted up to
+# 0.039% and of 0.9 V 0.044% (band 6, ff_hot), against 0.05% allowed. 1.2 and 1.5 V, where the
+# gain is a quarter of its peak, hold 40 ns.
+RUN_LEVELS = sorted(FIT_LEVELS + [CAL_LEVEL, CHECK_LEVEL])
+HOLD_NS = [120.0, 60.0, 50.0, 45.0, 45.0, 45.0, 40.0, 40.0]
 WINDOW_NS = 15.0
 
 # settings the kit's models need in ngspice, as signoff gives its own decks
@@ -290,7 +296,8 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
 
     The runs are independent decks, so they are started side by side while the machine has
     idle CPUs, and one at a time when it has none; the result does not depend on how many ran
-    together. Returns {code: {"levels", "freqs_hz", "amp_v", "check_hz"}}.
+    together. Returns {code: {"levels", "freqs_hz", "amp_v", "check_hz", "cal_hz", "run_hz",
+    "drift_pct"}}.
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
     cells = kit_cell("sky130_fd_sc_hd__dfxbp_1", workdir)
@@ -307,7 +314,7 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
                 finish_ngspice(running.pop(code), timeout_s)
                 freqs, drifts, amp = band_points(read_wrdata(Path(workdir) / f"band_{code}.txt"))
                 points[code] = {"levels": FIT_LEVELS, "freqs_hz": [freqs[v] for v in FIT_LEVELS],
-                                "amp_v": amp, "check_hz": freqs[CHECK_LEVEL],
+                                "amp_v": amp, "check_hz": freqs[CHECK_LEVEL], "cal_hz": freqs[CAL_LEVEL],
                                 "run_hz": [freqs[v] for v in RUN_LEVELS],
                                 "drift_pct": [drifts[v] for v in RUN_LEVELS]}
             overdue = [code for code, run in running.items() if time.monotonic() - run["started"] > timeout_s]
@@ -320,8 +327,7 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
             run["process"].wait()
 
     for code in codes:
-        freqs = dict(zip(FIT_LEVELS, points[code]["freqs_hz"]))
-        freqs[CHECK_LEVEL] = points[code]["check_hz"]
+        freqs = dict(zip(RUN_LEVELS, points[code]["run_hz"]))
         report(f"band {code}: " + " ".join(f"{freqs[v] / 1e6:.2f}" for v in RUN_LEVELS)
                + f" MHz at {' '.join(f'{v:g}' for v in RUN_LEVELS)} V, amplitude {points[code]['amp_v']:.3f} V")
         report(f"band {code} drift over the last {LEVEL_DRIFT_PER_S * 1e9:g} ns of each level: "
@@ -366,7 +372,7 @@ def fit_corner(workdir, report=print, in_band_order=False):
                     netlist_kind(netlist), os.environ["SIGNOFF_CORNER"])
     fit["run_levels"] = RUN_LEVELS
     for band in fit["bands"]:
-        for key in ("check_hz", "run_hz", "drift_pct"):
+        for key in ("check_hz", "cal_hz", "run_hz", "drift_pct"):
             band[key] = points[band["code"]][key]
     return fit
 

@@ -24,4 +24,4 @@ set_false_path -from [get_ports rst_n]
 # target is held static for the whole calibration and is read once per code.
 set_false_path -from [get_ports {target[*]}]
 
-set_output_delay 12.5 -clock ref_clk [get_ports {band[*] done}]
+set_output_delay 12.5 -clock ref_clk [get_ports {band[*] done fail}]

@@ -7,7 +7,8 @@ triode PMOS control devices set the inductance), not a spiral. A 3-bit band code
 inductance, a 0.3 to 1.5 V fine-tune voltage drives AC-coupled MOS varactors, and a self-biased
 buffer turns the tank swing into a differential rail-to-rail clock for a divide-by-two flip-flop.
 At power-up a band-calibration counter (synthesisable SystemVerilog) counts the divided clock
-against a 16 MHz reference for every code and keeps the one closest to the target frequency.
+against a 16 MHz reference for every code, with the fine-tune voltage held at 0.7 V, keeps the
+one closest to the target frequency, and flags a calibration that found no band near it.
 
 ```
  iref 20 uA --> vco_bias --- vbn, vbc, vbvar --------------------------------+
@@ -17,7 +18,7 @@ against a 16 MHz reference for every code and keeps the one closest to the targe
                                                                          negative_gm,
  vfine ---------------------------------------------------------------> varactor_pair)
 
- ref_clk 16 MHz, target[9:0] --> band_cal --> band[2:0], done        outp / 2 (divider) --> div_clk
+ ref_clk 16 MHz, target[9:0] --> band_cal --> band[2:0], done, fail  outp / 2 (divider) --> div_clk
 ```
 
 ## Results
@@ -40,29 +41,33 @@ corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) fro
 | Buffer start-up | at most 250 ns | 137.7 ns (ss_cold) | extracted, startup | met |
 | Frequency within 0.1% of its final value after enable (plan) | at most 300 ns | 238.3 ns (ss_cold) | extracted, startup | met |
 | Drift of a tuning bench level over its last 10 ns (plan) | at most 0.05% | 0.020% (tt) | extracted, tuning | met |
-| Drift of a model bench level over its last 10 ns (plan) | at most 0.05% | 0.020% (tt) | extracted, model | met |
+| Drift of a model bench level over its last 10 ns (plan) | at most 0.05% | 0.030% (ff_cold) | extracted, model | met |
 | Frequency spread at band 4 | sigma at most 1.5% | 0.99% (30 samples) | extracted, mismatch | met |
 | Duty cycle under mismatch | 47 to 53% | 49.0 to 49.9% | extracted, mismatch | met |
 | Divide-by-two clock | 1.99 to 2.01 | 1.9998 to 2.0002 | extracted, function | met |
 | Output swing | at least 90% of vdd | 101.3% | extracted, function | met |
 | Buffer loop phase margin | at least 60 deg | 74.6 deg (ss_cold) | schematic buffer, buffer_loop | met |
-| Model against transistors at band centres (0.9 V) | at most 2% | 0.041% (ff_hot) | extracted, model | met |
-| Model against transistors at 0.9 V (plan) | at most 0.3% | 0.041% (ff_hot) | extracted, model | met |
-| Model against transistors at every level, 0.3 to 1.5 V (plan) | at most 0.5% | 0.041% (ff_hot) | extracted, model | met |
+| Model against transistors at band centres (0.9 V) | at most 2% | 0.054% (ff_hot) | extracted, model | met |
+| Model against transistors at 0.9 V (plan) | at most 0.3% | 0.054% (ff_hot) | extracted, model | met |
+| Model against transistors at every level, 0.3 to 1.5 V (plan) | at most 0.5% | 0.064% (ss_hot) | extracted, model | met |
+| Lock margin after calibration at 0.7 V, 398 to 460 MHz targets (plan) | at least 1% | 0.79% (ff_cold) | extracted, model | missed, pending |
 | Calibration bench, failed checks | 0 | 0 (five targets) | model and transistors, calibration_sim | met |
 | Calibration counter, unknown outputs after reset | 0 | 0 | RTL, calibration_reset | met |
-| Counter setup slack, slow corner, 5% derate | at least 0 | 0.380 ns at 2.87 ns | routed, calibration_flow | met |
-| Counter hold slack, fast corner, 5% derate | at least 0 | 0.148 ns | routed, calibration_flow | met |
+| Counter setup slack, slow corner, 5% derate | at least 0 | 0.369 ns at 2.94 ns | routed, calibration_flow | met |
+| Counter hold slack, fast corner, 5% derate | at least 0 | 0.116 ns | routed, calibration_flow | met |
 | Counter routing violations | 0 | 0 | routed, calibration_flow | met |
-| Counter bench around a clock model, failed checks | 0 | 0 (nine targets) | RTL, calibration_logic | met |
+| Counter bench around a clock model, failed checks | 0 | 0 (ten cases) | RTL, calibration_logic | met |
 | Phase noise at 1 MHz, Leeson estimate with the taps' FM (stretch) | at most -95 dBc/Hz | -98.8 dBc/Hz (ss_cold) | extracted, phase_noise | met |
 | Supply pushing (stretch) | at most 30 MHz/V | 92.2 MHz/V (ss_cold) | extracted, pushing | missed |
 
 The varactors' gate bias hangs on a diode stack fed with 70 uA, so no section or bias follows the
-supply, and each fine level is read once it has settled (120 ns for the first, 60 ns after the
-steps to 0.6 and 0.8 V, 45 ns for the rest). A once-only run from each level's own operating point
-(`make static`, the static tuning note) agrees with the tuning bench's centre gains within 0.8%
-and with the model bench's transistor points within 0.02%. All five once-only crossings of supply,
+supply, and each fine level is read once it has settled (the tuning bench holds 120 ns for the
+first, 60 ns after the steps to 0.6 and 0.8 V and 45 ns for the rest; the model bench, which adds
+0.7 and 0.9 V, 120, 60, 50, 45, 45, 45, 40 and 40 ns). A once-only run at 0.1 V steps from each
+level's own operating point (`make static`, the static tuning note) agrees with the tuning bench's
+centre gains within 0.8% and with the model bench's transistor points at 0.7 and 0.9 V within
+0.011%, and gives the usable fine range, where the local gain stays above a tenth of its peak:
+0.3 to 1.24-1.34 V. All five once-only crossings of supply,
 temperature and poly (`make crossings`, run once on 2507b92, whose circuits this revision
 keeps) meet every tuning and startup row; the tightest are the lowest edge at ss, -10 C, 1.98 V
 with low poly (396.8 MHz against 398) and the highest at ff, 70 C, 1.62 V with low poly
@@ -70,7 +75,13 @@ with low poly (396.8 MHz against 398) and the highest at ff, 70 C, 1.62 V with l
 signoff/vco_core.toml) is the pair's tail node over its tail unit's saturation voltage at every
 band, 92.4 mV at ss_cold against the plan's 50 mV.
 
-Open items stand in the pending list with their figures: the pair's small-signal margin (1.49 to
+The counter runs with vfine at 0.7 V, where the bands' fine ranges are centred, and every band it
+keeps reaches its target at every corner, but with 0.79% (ff_cold) to 1.64% of the target to
+spare, not the plan's 1% everywhere: 3.1 to 6.9 K of temperature change after one calibration at
+the fixed-code drift of 0.24 to 0.25%/K (band calibration note, lock margin note).
+
+Open items stand in the pending list with their figures: the lock margin (0.79%, with three
+recorded attempts), the pair's small-signal margin (1.49 to
 3.12, under the three that the sizing rule asks, with three recorded attempts and the analysis of
 why three is out of reach), the drawn core's cost in frequency (15 to 20% against the plan's 3%),
 the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (28.7 to 67.8 MHz/V), its
@@ -106,12 +117,14 @@ only its last line SIGNOFF PASS is signed off. Two commands do all the set-up on
 `make tables` rebuilds the gm/ID tables and doc/gmid_tables.md, `make layout` draws the core
 into build/layout/vco_core.gds (`make layout-plot` renders doc/vco_core_layout.png from it), and
 `make crossings` runs the once-only supply and passive crossings of sweeps/crossings.toml.
-`make static` runs bands 0, 4 and 7 at five fine levels, each from its own operating point, at
-tt, ss_cold and ff_hot, and writes doc/static_tuning.md and doc/plots/static_gain.png.
+`make static` runs bands 0, 4 and 7 at thirteen fine levels 0.1 V apart, each from its own
+operating point, at tt, ss_cold and ff_hot, and writes doc/static_tuning.md and
+doc/plots/static_gain.png.
 `make model` compiles the Verilog-A model into build/model/vco.osdi and `make flow` runs the
 counter through the stock flow. `make datasheet-runs` runs the model and tuning benches at the
-five corners and the mismatch bench, after which `make model-sweep`, `make calibration-sweep`
-and `make plots` write doc/model_sweep.md, doc/calibration_sweep.md and doc/plots/. `.ci/run`
+five corners and the mismatch bench, after which `make model-sweep`, `make calibration-sweep`,
+`make lock-scan` and `make plots` write doc/model_sweep.md, doc/calibration_sweep.md,
+doc/lock_margin.md and doc/plots/. `.ci/run`
 installs what is missing and calls `make sim` and then `make check`, so both set-up commands run
 on every clean clone.
 
@@ -119,14 +132,14 @@ on every clean clone.
 |---|---|
 | spice/ | one block a file: vco (top), vco_bias, vco_band_ladder, vco_core with active_inductor, negative_gm and varactor_pair (whose sections, varactor_sections, the phase-noise bench also places), vco_buffer |
 | benches/ | ngspice decks for signoff, the fixture they share (supplies, reference source, VCO and divider loads), post.py, which prints their figures, the model bench, the calibration bench and its wrapper, the counter's reset test, its Icarus bench around a clock model and its flow script |
-| vcomeas/ | the measurement module: frequency, drift, duty cycle, envelope, start-up and frequency settling, tuning figures, tank Q, the Leeson estimate, the varactor taps' FM and the model fit |
+| vcomeas/ | the measurement module: frequency, drift, duty cycle, envelope, start-up and frequency settling, tuning figures, tank Q, the Leeson estimate, the varactor taps' FM, the model fit and the counter's lock margin |
 | model/ | the VCO's Verilog-A model for OpenVAF |
 | rtl/ | the band-calibration counter |
 | flow/ | the counter's stock-flow configuration, constraints and final timing script |
 | sweeps/ | once-only crossings, the static tuning run and the long model and calibration sweeps |
-| scripts/ | the datasheet plot generator, the static tuning note and plot, and the run cost table of the design notes |
+| scripts/ | the datasheet plot generator, the static tuning note and plot, the lock margin scan and the run cost table of the design notes |
 | sizing/ | gm/ID table generator and lookup, junction-area check |
 | layout/ | the core's layout script and its plot script |
 | signoff/ | the main configuration, the drawn core's configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet and its plots, design notes, static tuning, band calibration, model and calibration sweeps, design review, design failures, core layout, gm/ID tables, buffer notes |
+| doc/ | datasheet and its plots, design notes, static tuning, band calibration, lock margin, model and calibration sweeps, design review, design failures, core layout, gm/ID tables, buffer notes |

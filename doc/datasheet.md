@@ -32,7 +32,7 @@ The counter's own ports are in the band calibration note.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -10 to 70 C |
-| Fine tune | 0.3 to 1.5 V, 0.9 V during calibration |
+| Fine tune | 0.3 to 1.5 V, held at 0.7 V during calibration |
 | Reference current | 20 uA |
 | Calibration reference clock | 16 MHz |
 
@@ -80,25 +80,23 @@ have the higher fractional gain (8.8 to 14.6%/V against 9.2 to 11.8%/V over the 
 
 ![Settled gain against vfine](plots/static_gain.png)
 
-The local gain between adjacent levels, each level run from its own operating point (`make
-static`, static tuning note, extracted core), at bands 0, 4 and 7:
+The local gain against vfine, between levels 0.1 V apart from 0.3 to 1.5 V, each level run from
+its own operating point (`make static`, static tuning note, extracted core, bands 0, 4 and 7 at
+tt, ss_cold and ff_hot), peaks at 45 to 73 MHz/V between 0.55 and 0.75 V and falls under a tenth
+of its peak above 1.24 to 1.34 V, since no varactor step lies above about 1.05 V (the top tap must
+fit under 1.62 V at ss_cold). The usable range is where the gain stays above a tenth of its peak:
 
-| Band, corner | 0.3 to 0.8 V | 0.8 to 0.9 V | 0.9 to 1.0 V | 1.0 to 1.5 V |
+| Band | tt | ss_cold | ff_hot | Frequency above it |
 |---|---|---|---|---|
-| 0, tt | 42.3 | 46.0 | 35.7 | 10.9 |
-| 0, ss_cold | 51.3 | 45.3 | 36.5 | 10.1 |
-| 0, ff_hot | 31.6 | 41.3 | 32.5 | 10.0 |
-| 4, tt | 49.2 | 50.2 | 45.5 | 15.7 |
-| 4, ss_cold | 56.7 | 52.7 | 47.7 | 14.4 |
-| 4, ff_hot | 37.0 | 42.8 | 38.3 | 13.8 |
-| 7, tt | 60.8 | 62.2 | 55.9 | 19.1 |
-| 7, ss_cold | 69.4 | 64.3 | 58.3 | 17.1 |
-| 7, ff_hot | 46.8 | 54.0 | 48.7 | 17.7 |
+| 0 | 0.3 to 1.28 V (peak 53.2 MHz/V) | 0.3 to 1.24 V (60.4) | 0.3 to 1.30 V (44.6) | 0.09 to 0.13% |
+| 4 | 0.3 to 1.33 V (54.7) | 0.3 to 1.30 V (59.6) | 0.3 to 1.33 V (46.4) | 0.09% |
+| 7 | 0.3 to 1.33 V (67.6) | 0.3 to 1.29 V (73.3) | 0.3 to 1.34 V (58.4) | 0.09 to 0.10% |
 
-Above 1.0 V the gain falls to 10 to 19 MHz/V, since no varactor step lies above about 1.05 V (the
-top tap must fit under 1.62 V at ss_cold), so a loop that tunes the VCO should keep vfine under
-1.0 V in normal operation and treat 1.0 to 1.5 V as reserve. The settled static figures agree with
-the tuning bench's centre gains within 0.8%.
+The last column is the share of the band's frequency at 1.5 V that lies above the usable range,
+so a loop that tunes the VCO should treat 1.3 to 1.5 V as reserve with a gain of 1 to 7 MHz/V.
+The calibration voltage of 0.7 V lies near every peak. The settled static figures agree with the
+tuning bench's centre gains within 0.8%, and with the model bench's transistor levels at 0.7 and
+0.9 V within 0.011%.
 
 ## Supply current
 
@@ -137,14 +135,14 @@ so that its first code is counted on a settled frequency.
 
 ## Temperature drift at a fixed code
 
-From the model bench's transistor points at 0.9 V (sign-off run), the frequency at a fixed code
-falls by 0.24 %/K at 1.62 V (ss, -10 to 70 C) and by 0.23 to 0.25 %/K at 1.98 V (ff, -10 to
-70 C), 0.8 to 1.3 MHz/K over the bands. Over the 80 K range a fixed code therefore moves by 18 to
-20%, more than one band's fine range (28.2 to 56.3 MHz over the bands and corners, tuning bench).
-At about 0.85 MHz/K the narrowest band's fine range spans about 33 K, so a code calibrated at one
-temperature with vfine near the centre holds over roughly 16 K either way, and a larger change
-needs a new calibration. The taps follow the diodes' V_GS, which is why the drift is larger than
-in the revision with a current through poly (0.18 to 0.22 %/K).
+From the model bench's transistor points at the calibration voltage of 0.7 V (sign-off run), the
+frequency at a fixed code falls by 0.236 to 0.239 %/K at 1.62 V (ss, -10 to 70 C) and by 0.225
+to 0.251 %/K at 1.98 V (ff, -10 to 70 C); at 0.9 V the figures are 0.237 to 0.243 and 0.227 to
+0.252 %/K. Over the 80 K range a fixed code therefore moves by 18 to 20%, more than one band's
+fine range. After one calibration the loop holds lock while the drift stays within the lock
+margin (see Calibration): 3.1 K (ff_cold) to 6.9 K (ss_cold) of temperature change either way,
+after which the counter must run again. The taps follow the diodes' V_GS, which is why the drift
+is larger than in the revision with a current through poly (0.18 to 0.22 %/K).
 
 ## Frequency spread
 
@@ -176,16 +174,18 @@ tanh steps in vfine, 0.15 V wide at 0.3 to 1.3 V in 0.2 V steps, with heights of
 and a differential sine of the tank's fitted amplitude about vdd/2. Every band's frequency
 therefore rises with vfine over the whole fine range and flattens beyond it, as the transistors'
 does. The model bench fits it at each corner to the transistors at 0.3, 0.6, 0.8, 1.0, 1.2 and
-1.5 V and runs the compiled model at those levels and at 0.9 V, which is never a fit point.
+1.5 V and runs the compiled model at those levels and at 0.7 V (the calibration voltage) and
+0.9 V, neither of which is a fit point.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Error at 0.9 V, 40 band centres of the five corners | 0.001 to 0.041% | 2% (specification), 0.3% (plan) |
-| Largest error at any of the seven levels | 0.041% (ff_hot) | 0.5% (plan) |
+| Error at 0.9 V, 40 band centres of the five corners | 0.000 to 0.054% | 2% (specification), 0.3% (plan) |
+| Error at 0.7 V, 40 bands of the five corners | at most 0.064% (ss_hot) | 0.5% (plan) |
+| Largest error at any of the eight levels | 0.064% (ss_hot) | 0.5% (plan) |
 | Reversals in 50 mV steps, five corners | 0 | 0 |
 | Coverage of the swept model, five corners | 301.5 to 595.6 MHz, overlap at least 33.8% | 398 to 460 MHz |
 
-The first two rows come from the model bench on the extracted core and the last two from the
+The first three rows come from the model bench on the extracted core and the last two from the
 model sweep of its fits (sign-off run and model sweep note). The
 model's gain between levels was compared once with a 0.1 V transistor sweep of bands 0 and 7 at
 ss_cold (design notes, Model): it follows the transistors' gain within 3.8 MHz/V, flat top
@@ -194,24 +194,48 @@ included, so it serves a loop simulation over the whole fine range.
 ## Calibration
 
 The counter counts the divided VCO clock over 32 cycles of the 16 MHz reference (one count per
-MHz of VCO frequency) for each code in turn and keeps the code closest to the target. It is done
-20.3 us after reset, which must come at least 300 ns after en rises. Around the model fitted at
-tt it chose the closest code at all five targets of the calibration bench (398, 412, 427, 443 and
-460 MHz, sign-off run) and at all 32 targets from 398 to 460 MHz in 2 MHz steps (calibration
-sweep note), both times on the model and on the transistors at 0.9 V. The reset test finds no
-unknown output, and the counter's Icarus bench around a clock model of the band map keeps the
-closest code at all nine of its targets.
+MHz of VCO frequency) for each code in turn, with vfine held at 0.7 V, and keeps the code closest
+to the target. It is done 20.3 us after reset, which must come at least 300 ns after en rises.
+With done it raises fail where even the kept code's count lies more than 24 counts from the
+target: a stopped VCO, a target outside the band map, or a band map moved away from the target.
+The system should then neither close its loop nor trust the band pins. Around the model fitted at
+tt it chose the closest code with fail low at all five targets of the calibration bench (398, 412,
+427, 443 and 460 MHz, sign-off run) and at all 32 targets from 398 to 460 MHz in 2 MHz steps
+(calibration sweep note), both times on the model and on the transistors at 0.7 V. The reset test
+finds no unknown output, and the counter's Icarus bench around a clock model of the band map keeps
+the closest code and sets fail as expected in all ten of its cases, a stopped VCO and targets
+past both ends of the map among them.
+
+0.7 V is where the bands' fine ranges are centred in frequency (0.65 V at ss_hot to 0.82 V at
+ff_cold). The lock margin is the least room between any target from 398 to 460 MHz in 0.25 MHz
+steps and the nearer end of the band that the counter may keep for it, in percent of the target,
+from the model bench's transistor levels at 0.3, 0.7 and 1.5 V (extracted core, sign-off run);
+the temperature change held is the margin over the fixed-code drift at 0.7 V (see Temperature
+drift at a fixed code):
+
+| Corner | Lock margin | Temperature change held after one calibration |
+|---|---|---|
+| tt | 1.36% | 5.4 K |
+| ss_cold | 1.64% | 6.9 K |
+| ss_hot | 0.84% | 3.5 K |
+| ff_cold | 0.79% | 3.1 K |
+| ff_hot | 1.08% | 4.3 K |
+
+Every kept band reaches its target, so the loop can lock right after calibration at every corner,
+but the plan's margin of 1% is missed at ss_hot and ff_cold (signoff/pending). The margin counts
+to 1.5 V; the top 0.2 V, where the gain is under a tenth of its peak, holds 0.09 to 0.13% of it
+(see Fine gain).
 
 Through the stock OpenROAD flow on sky130hd (calibration_flow, sign-off run), with the divided
-clock at 2.87 ns (band 7 at ss_cold, 581.1 MHz at 0.9 V, divided by two, with 20% margin):
+clock at 2.94 ns (band 7 at ss_cold, 567.7 MHz at 0.7 V, divided by two, with 20% margin):
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow corner, 5% derate | 0.380 ns |
-| Worst hold slack, fast corner, 5% derate | 0.148 ns |
+| Worst setup slack, slow corner, 5% derate | 0.369 ns |
+| Worst hold slack, fast corner, 5% derate | 0.116 ns |
 | Detailed-routing violations | 0 |
-| Cells besides taps | 368 |
-| Cell area | 3618 um2 |
+| Cells besides taps | 383 |
+| Cell area | 3689 um2 |
 
 ## Layout
 

@@ -246,47 +246,83 @@ band's fitted tank amplitude about vdd/2. Nothing in the model limits ngspice's 
 every deck that runs it sets a TMAX of a twentieth to a fortieth of the shortest period.
 
 The model bench runs the transistor VCO at each corner, one ngspice run a band, the runs started
-side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.8, 0.9, 1.0,
-1.2 and 1.5 V (120 ns for the first level, 60 ns for 0.6 and 0.8 V and 45 ns for the rest, as in
-the tuning bench), and prints each level's drift over its last 10 ns. It fits each band's base and
+side by side while the machine has idle CPUs, with vfine stepped through 0.3, 0.6, 0.7, 0.8, 0.9,
+1.0, 1.2 and 1.5 V (120 ns for the first level, 60 ns for 0.6 V, 50 ns for 0.7 V, 45 ns for 0.8
+to 1.0 V and 40 ns for 1.2 and 1.5 V, 445 ns a band; see Design failures for the shorter cut), and
+prints each level's drift over its last 10 ns. It fits each band's base and
 heights by non-negative least squares to the six fit levels, with a penalty of 1e-3 on the
 squared difference of neighbouring heights in percent of the band's mean frequency. Six levels
 leave one unknown free, and the penalty picks the smoothest gain among the fits that pass them
-(see Design failures). The bench then runs the compiled model at all seven levels and prints its
-error at 0.9 V, which is never a fit point, and its largest error at any level. The fit refuses
+(see Design failures). The bench then runs the compiled model at all eight levels and prints its
+error at 0.9 V and its largest error at any level, 0.7 V (the calibration voltage) and 0.9 V
+among them, neither of which is a fit point. From the transistor levels at 0.3, 0.7 and 1.5 V it
+prints the lock margin (see Band calibration). The fit refuses
 fewer than five distinct levels and a band whose frequency does not rise at every step. The model
 takes the bands in the documented order, frequency rising with the code, so code k of the model
 is the k-th band at 0.9 V, and the transistors at code k are held to it. The calibration bench
-fits the same way at tt and holds each code that the counter keeps to the transistors at 0.9 V as
+fits the same way at tt and holds each code that the counter keeps to the transistors at 0.7 V as
 well as to the model. A circuit that decodes its band pins out of order therefore fails there:
 with band0 and band1 crossed at the ladder (the planted fault band_bits_crossed), the codes kept
 for 398 and 460 MHz select the neighbouring band on the transistors, and the bench counts two
 failed checks.
 
-On the extracted core the compiled model is within 0.041% of the transistors at every level of
-every band at the five corners, and within 0.001 to 0.041% at 0.9 V (sign-off run, the
-clean-clone check of 8148567, whose values equal those of a `make check` of 4bd273f in the working
-tree). The cubic that it replaced missed 0.9 V by up to 0.26% and
-turned back above 1.2 V. Swept in 50 mV steps (model sweep note, from the working-tree run) the model has
-no reversal at any corner, covers 301.5 to 595.6 MHz with every pair of neighbouring bands
-overlapping by at least 33.8%, and lies within 0.041% of the transistor levels. Against a dev
-copy of the static deck with 0.1 V levels (bands 0 and 7 at ss_cold, each level from its own
-operating point) the fit of the same transistor levels is within 0.065% at all 26 levels, and its
-0.1 V gains within 3.8 MHz/V of the transistors', including the flat top (0.7 MHz/V from 1.4 to
-1.5 V in both). The fastest band at 0.9 V is band 7 at ss_cold, 581.1 MHz, which sets the
-divided clock of the counter's flow (2.87 ns with 20% margin). The transistor frequencies at
-0.9 V are:
+On the extracted core the compiled model is within 0.064% of the transistors at every level of
+every band at the five corners, within 0.064% at 0.7 V and within 0.054% at 0.9 V (sign-off run).
+The cubic that it replaced missed 0.9 V by up to 0.26% and turned back above 1.2 V. Swept in
+50 mV steps (model sweep note) the model has no reversal at any corner and covers the band map
+without a gap. Against the static run, whose 0.1 V levels each start from their own operating
+point, the model bench's transistor points at 0.7 and 0.9 V agree within 0.011% (static tuning
+note). An earlier dev copy of that deck (bands 0 and 7 at ss_cold) held the fit of the same
+transistor levels within 0.065% at all 26 levels, with 0.1 V gains within 3.8 MHz/V of the
+transistors', including the flat top (0.7 MHz/V from 1.4 to 1.5 V in both). The fastest band at
+the calibration voltage is band 7 at ss_cold, 567.7 MHz, which sets the divided clock of the
+counter's flow (2.94 ns with 20% margin). The transistor frequencies (MHz) and the model's errors
+and levels' drifts are:
 
-| Corner | Band 0 | Band 7 | Largest model error at 0.9 V (%) | Largest model error at any level (%) | Largest drift (%) |
-|---|---|---|---|---|---|
-| tt | 362.8 | 526.3 | 0.036 | 0.036 | 0.020 |
-| ss_cold | 396.0 | 581.1 | 0.035 | 0.035 | 0.017 |
-| ss_hot | 326.3 | 480.6 | 0.040 | 0.040 | 0.018 |
-| ff_cold | 400.2 | 571.7 | 0.030 | 0.030 | 0.013 |
-| ff_hot | 333.8 | 468.5 | 0.041 | 0.041 | 0.012 |
+| Corner | Band 0 at 0.7 V | Band 7 at 0.7 V | Band 0 at 0.9 V | Band 7 at 0.9 V | Model error at 0.7 V (%) | Model error at 0.9 V (%) | At any level (%) | Largest drift (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 352.9 | 513.6 | 362.8 | 526.3 | 0.029 | 0.041 | 0.041 | 0.023 |
+| ss_cold | 385.8 | 567.7 | 396.0 | 581.0 | 0.017 | 0.035 | 0.035 | 0.027 |
+| ss_hot | 318.9 | 469.8 | 326.3 | 480.5 | 0.064 | 0.040 | 0.064 | 0.027 |
+| ff_cold | 389.4 | 557.6 | 400.2 | 571.8 | 0.038 | 0.035 | 0.038 | 0.030 |
+| ff_hot | 325.2 | 457.3 | 333.8 | 468.5 | 0.047 | 0.054 | 0.054 | 0.011 |
 
 The calibration bench runs the counter's RTL around the model fitted at tt. The counter, its
 Icarus bench and the flow are described in the band calibration note.
+
+## Band calibration
+
+The counter keeps the band whose count lies closest to the target with vfine held at 0.7 V.
+Each band's fine curve is compressed at the top (no C-V step above about 1.05 V), so its range is
+centred in frequency well below the specification's band centre of 0.9 V: at 0.65 to 0.66 V at
+ss_hot, 0.69 to 0.70 V at ss_cold, 0.73 V at tt, 0.76 to 0.77 V at ff_hot and 0.81 to 0.83 V at
+ff_cold over the eight bands (the model's fits of the transistor levels, where each band reaches
+the mean of its 0.3 and 1.5 V frequencies). A calibration at 0.9 V kept bands whose top lay below the target (-1.29% at
+ss_hot). 0.7 V is the best single voltage of a 10 mV scan (lock margin note) and a transistor level
+of the model bench that is never fitted, so the counter's band map and the lock margin come from
+the transistors at the voltage the system holds.
+
+The lock margin (vcomeas/lock.py) takes every target from 398 to 460 MHz in 0.25 MHz steps, every
+band that the counter may keep for it (either reading of a count, either word for a target on a
+half MHz) and the room between the target and that band's nearer end at 0.3 or 1.5 V, in percent
+of the target. The model bench prints it at every corner, with the worst target and band:
+
+| Corner | Lock margin (%) | Worst target (MHz), band, end |
+|---|---|---|
+| tt | 1.36 | 427.5, band 4, bottom |
+| ss_cold | 1.64 | 419.5, band 1, top |
+| ss_hot | 0.84 | 456.5, band 6, top |
+| ff_cold | 0.79 | 440.5, band 3, bottom |
+| ff_hot | 1.08 | 444.5, band 7, bottom |
+
+The plan's 1% is missed at ss_hot and ff_cold, and the row stays pending after the three
+attempts in Design failures. Every kept band still reaches its target, so the loop locks right
+after calibration at every corner. At the fixed-code drift of 0.24 to 0.25%/K at 0.7 V the margin
+holds for 3.1 K (ff_cold) to 6.9 K (ss_cold) of temperature change after one calibration (band
+calibration note); the temperature-stable mode is the plan's answer to that. The top 0.2 V of the
+fine range adds only 0.09 to 0.13% of frequency, where the local gain is under a tenth of its
+peak (static tuning note), so a loop that uses the last of the margin at the top runs there on a
+small gain.
 
 ## Simulation cost
 

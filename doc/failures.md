@@ -572,3 +572,44 @@ the 1100f77 check at all five corners (-98.8 to -100.7 dBc/Hz in all, -117.3 to 
 from the taps). One side's five sections are now the subcircuit
 varactor_sections, which varactor_pair places on each tank node and the bench places once as its
 replicas.
+
+## The counter kept bands that could not reach their target (open)
+
+The counter kept the band whose count at 0.9 V lay closest to the target. No C-V step lies above
+about 1.05 V, so above 0.9 V a band's fine range is only 2.4 to 2.8% of its frequency against
+band steps of 4.5 to 6%, and a target up to half a step above the kept band's 0.9 V frequency
+lay beyond its top: counted with the counter's own resolution (either reading of a count, either
+word for a target on a half MHz), the least margin over 398 to 460 MHz at the five corners was
+-1.29% (ss_hot). The counter now runs with vfine at 0.7 V, and the model bench prints the lock
+margin from its transistor levels at 0.3, 0.7 and 1.5 V: 0.79% at ff_cold, 0.84% at ss_hot and
+1.08 to 1.64% elsewhere, under the plan's 1%. Each band's range is centred in frequency at
+0.65 V at ss_hot and 0.82 V at ff_cold, so any single voltage leaves one of the two short.
+Three attempts were scored on the same transistor levels (the fitted model between levels, within
+0.064% of every level) by scripts/lock_scan.py (lock margin note) and were not kept:
+
+- The calibration voltage from 0.64 to 0.90 V in 10 mV steps with the closest count: at best
+  0.79% at 0.70 V; 0.71 and 0.72 V give 0.62% (ss_hot short at the top).
+- A counter rule that corrects for the curve's asymmetry, weighing counts below the target 5:2
+  against those above, so a target switches to the upper band at about 2/7 of a step: at best
+  0.85% at 0.79 V.
+- That rule with 0.5 MHz counts (a 64-cycle gate and an 11-bit target): 1.01% at 0.80 V and at
+  most 0.91% at any other voltage. 0.80 V is a fit level of the model and of the tuning bench,
+  the 0.01% it clears is a sixth of the model's error, and the gate doubles the calibration time,
+  so it was not kept.
+
+Taps that widen the top were not tried on the drawn core: the top tap's driver has 54 mV of
+headroom at ss_cold against the plan's 50 mV, and raising every tap moves every corner's centre
+together without narrowing the 0.17 V between ss_hot and ff_cold. The row stays pending with
+0.79%; the temperature-stable mode, whose drift is to be under 0.05%/K, is what lets a 1% margin
+hold lock over temperature.
+
+## Shorter fine levels drifted past the settling budget
+
+Adding the calibration voltage as a model bench level cost a 45 ns level a band. A first cut held
+the 0.1 V steps from 0.6 to 1.0 V for 40 ns each: the last 10 ns of 0.7 V drifted by up to
+0.039% and of 0.9 V by 0.044% (band 6, ff_hot), against the 0.05% row, while at 45 ns after
+0.2 V steps no level had drifted more than 0.02%. 0.7 V, where the gain peaks, now holds 50 ns,
+0.8 to 1.0 V 45 ns and 1.2 and 1.5 V, where the gain is a quarter of its peak, 40 ns: 445 ns a
+band against 420 ns before, and no level drifts more than 0.030% over the five corners. At 0.7 and
+0.9 V the model bench's transistor points agree with the static run, each level from its own
+operating point, within 0.011% (static tuning note).
