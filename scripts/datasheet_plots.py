@@ -40,10 +40,12 @@ def figures(folder, name):
 
 
 def band_points(folder):
-    """Transistor frequencies by code from the model bench's band lines: (levels, MHz)."""
+    """Transistor frequencies by code from the model bench's band lines: (levels, MHz). The first
+    line of a code holds every level; the lock margin's later line of the same form holds the
+    ends and the calibration voltage only."""
     points = {}
     for line in log_text(folder).splitlines():
-        if m := BAND.match(line):
+        if (m := BAND.match(line)) and int(m.group(1)) not in points:
             freqs = [float(word) for word in m.group(2).split()]
             levels = [float(word) for word in m.group(3).split()]
             points[int(m.group(1))] = (levels, freqs)
@@ -80,6 +82,9 @@ def band_map(model_runs, out):
         ax.plot(*points[code], "o", color=colours[code], ms=3)
     for limit in (398, 460):
         ax.axhline(limit, color="0.3", ls="--", lw=0.8)
+    ax.axvline(vcomodel.CAL_LEVEL, color="0.3", ls=":", lw=0.8)
+    ax.text(vcomodel.CAL_LEVEL + 0.01, 0.02, "calibration voltage", transform=ax.get_xaxis_transform(),
+            fontsize=7, color="0.3")
     ax.set_xlabel("vfine (V)")
     ax.set_ylabel("frequency (MHz)")
     ax.set_title("Band map: model at tt (lines), transistors at tt (dots), five corners (shade)", fontsize=9)

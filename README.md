@@ -26,7 +26,7 @@ one closest to the target frequency, and flags a calibration that found no band 
 The core (vco_core) is drawn, and the main configuration simulates it extracted (capacitance
 only); the bias, ladder and buffer stay schematic. Figures are the worst case over the five
 corners (tt 1.80 V 27 C, ss 1.62 V -10 C and 70 C, ff 1.98 V -10 C and 70 C) from the clean-clone
-`make check` of this revision, and the band map and varactors were set on the extracted core.
+`make check` of 45a2f99, and the band map and varactors were set on the extracted core.
 
 | Row | Limit | Worst | Netlist, bench | Status |
 |---|---|---|---|---|
@@ -88,19 +88,21 @@ the swing across M5, the plan's fine-gain budget of 30 to 62 MHz/V (28.7 to 67.8
 fine-range budget of 10% (8.7 to 11.7%) and the kit's licon.16 rule. Supply pushing, a stretch
 row, has three recorded attempts in the design failures note.
 
-The clean-clone check of this revision (8148567, `.ci/run` with an empty HOME, which runs `make
-sim` and then `make check`, 25.7 minutes and 162 CPU minutes on 8 cores) passed all 27 rows of the
-main configuration, the 22 locked ones and the project's rows for the calibration logic, the
-frequency after enable, the level drift and the model's error at every level and at 0.9 V, and
-caught its three planted faults there, so it ended SIGNOFF PASS: the buffer fault stops the
-clock (clock_typical),
-band0 and band1 crossed at the ladder make the codes kept for 398 and 460 MHz select the
-neighbouring band on the transistors (calibration_bench), and the counter that keeps its last
-code fails its Icarus bench (calibration_logic). The core's configuration ended SIGNOFF OPEN:
-LVS, extraction, its headroom row and its layout fault (a well on the wrong tank node, caught by
-LVS) pass, and licon.16 stands in the pending list as a fault of the kit's Magic rules.
-signoff's own values table (build/signoff/vco/spec/values.csv) labels the runs "schematic", since
-the bias, ladder and buffer in them are schematic; the core in them is the extracted one.
+The clean-clone check of 45a2f99, whose circuits, benches, model and logic this revision keeps
+(`.ci/run` with an empty HOME, which runs `make sim` and then `make check`, 29.2 minutes and
+189.4 CPU minutes on 8 cores), passed 27 of the 28 rows of the main configuration, the 22 locked
+ones and the project's rows for the calibration logic, the frequency after enable, the level
+drift and the model's error at every level and at 0.9 V, and caught its four planted faults
+there: the buffer fault stops the clock (clock_typical), band0 and band1 crossed at the ladder
+make the codes kept for 398 and 460 MHz select the neighbouring band on the transistors
+(calibration_bench), the counter that keeps its last code and the counter that judges fail on
+its last code's count fail its Icarus bench (calibration_logic). The lock margin row is missed
+and stands in the pending list, so the main configuration ended SIGNOFF OPEN, not signed off.
+The core's configuration ended SIGNOFF OPEN too: LVS, extraction, its headroom row and its layout
+fault (a well on the wrong tank node, caught by LVS) pass, and licon.16 stands in the pending
+list as a fault of the kit's Magic rules. signoff's own values table
+(build/signoff/vco/spec/values.csv) labels the runs "schematic", since the bias, ladder and
+buffer in them are schematic; the core in them is the extracted one.
 
 ## Using it
 

@@ -43,11 +43,11 @@ If div_clk is dead, the div_clk side stays in reset, the count stays at zero and
 
 ## Fail output
 
-fail is judged once, on the kept code's distance from the target at the last read, and stays low until then. MAX_ERROR is 24 counts: neighbouring bands at 0.7 V lie at most 32.4 MHz apart (bands 6 and 7 at ss_cold; model bench's transistor levels at the five corners, extracted core), so a target inside the band map lies at most half of that and a count from its closest band, and 24 leaves room for the crossings. A stopped VCO, a target outside the map by more than 24 MHz at the corner, or a band map that a fault has moved away from the target raise it. The system should then neither close its loop nor trust band.
+fail is judged once, on the kept code's distance from the target at the last read, and stays low until then. MAX_ERROR is 24 counts: neighbouring bands at 0.7 V lie at most 32.4 MHz apart (bands 6 and 7 at ss_cold; model bench's transistor levels at the five corners, extracted core, clean-clone check of 45a2f99), so a target inside the band map lies at most half of that and a count from its closest band, and 24 leaves room for the crossings. A stopped VCO, a target outside the map by more than 24 MHz at the corner, or a band map that a fault has moved away from the target raise it. The system should then neither close its loop nor trust band.
 
 ## Calibration voltage and lock margin
 
-Each band's fine curve is compressed at the top, since no varactor step lies above about 1.05 V: on the settled curves its range is centred in frequency at 0.65 V (ss_hot) to 0.82 V (ff_cold), and 0.73 V at tt. A calibration at 0.9 V left a target up to half a band step above the kept band's centre beyond its top (a margin of -1.29%, ss_hot, lock margin note). At 0.7 V the kept band's range is nearly centred at every corner. The lock margin is the least room, in percent of the target, between any target from 398 to 460 MHz in 0.25 MHz steps and the nearer end (0.3 or 1.5 V) of each band that the counter may keep for it, counting either reading of a count and either word for a target on a half MHz (vcomeas/lock.py). From the model bench's transistor levels at 0.3, 0.7 and 1.5 V on the extracted core:
+Each band's fine curve is compressed at the top, since no varactor step lies above about 1.05 V: on the settled curves its range is centred in frequency at 0.65 V (ss_hot) to 0.82 V (ff_cold), and 0.73 V at tt. A calibration at 0.9 V left a target up to half a band step above the kept band's centre beyond its top (a margin of -1.29%, ss_hot, lock margin note). At 0.7 V the kept band's range is nearly centred at every corner. The lock margin is the least room, in percent of the target, between any target from 398 to 460 MHz in 0.25 MHz steps and the nearer end (0.3 or 1.5 V) of each band that the counter may keep for it, counting either reading of a count and either word for a target on a half MHz (vcomeas/lock.py). From the model bench's transistor levels at 0.3, 0.7 and 1.5 V on the extracted core (clean-clone check of 45a2f99):
 
 | Corner | Lock margin | Worst target, kept band and end | Drift at a fixed code, 0.7 V | Temperature change held |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ The drift is the largest over the eight bands at 0.7 V between -10 and 70 C at t
 
 The stock OpenROAD flow runs on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell corners and a hold repair margin of 0.1 ns. The routed block is then timed once at each corner with a 5% derate on early and late delays. ref_clk is constrained at 62.5 ns. div_clk's period is set from the fastest band and corner at the calibration voltage of 0.7 V, band 7 at ss_cold at 567.7 MHz on the extracted core (model bench's transistor runs), halved and with 20% margin. The two clocks are asynchronous. rst_n and target are false paths, since rst_n reaches only the reset synchronisers and target is static during calibration.
 
-Figures from the calibration_flow run of the clean-clone check of this revision:
+Figures from the calibration_flow run of the clean-clone check of 45a2f99, whose logic this revision keeps:
 
 | Figure | Value |
 |---|---|
@@ -74,7 +74,7 @@ Figures from the calibration_flow run of the clean-clone check of this revision:
 | Cells (tap cells aside) | 383 |
 | Cell area (tap cells aside) | 3689 um2 |
 
-The flow takes about two minutes (106 s in this run). fail is an output like band and done, with the same 12.5 ns output delay against ref_clk.
+The flow takes two to three minutes (147 s in this run). fail is an output like band and done, with the same 12.5 ns output delay against ref_clk.
 
 ## Verification
 

@@ -6,12 +6,13 @@ run made it and whether it comes from the schematic (junction areas and estimate
 from the drawn core extracted with its capacitance, or from the Verilog-A model. In every
 transistor run the core is the extracted one and the bias, ladder and buffer are schematic.
 
-The sign-off run is the clean-clone check of this revision (8148567). The plots, the model sweep
-note and the calibration sweep note were made from the folders (build/signoff/vco/spec) of a
-`make check` of the same circuits, benches and model (4bd273f) in the working tree, whose values
-table matches the clean-clone check's in every row, by sweeps/model_sweep.py,
-sweeps/calibration_sweep.py and scripts/datasheet_plots.py, the scripts behind `make model-sweep`,
-`make calibration-sweep` and `make plots`.
+The sign-off run is the clean-clone check of 45a2f99, whose circuits, benches, model and logic
+this revision keeps (the commit after it changes documents and plots only). The plots, the model
+sweep note, the calibration sweep note and the lock margin note were made from that check's run
+folders (build/signoff/vco/spec, copied out of the clone) by scripts/datasheet_plots.py,
+sweeps/model_sweep.py, sweeps/calibration_sweep.py and scripts/lock_scan.py, the scripts behind
+`make plots`, `make model-sweep`, `make calibration-sweep` and `make lock-scan`. The static tuning
+note and its plot come from `make static` on the same circuits.
 
 ## Ports
 
@@ -40,17 +41,28 @@ The counter's own ports are in the band calibration note.
 
 ![Band map](plots/band_map.png)
 
-Frequency in MHz of every band at the calibration fine voltage of 0.9 V, from the model bench's
-transistor runs on the extracted core (sign-off run). The plot shows the model fitted at tt
-against the transistor points at tt, and the spread of the five corners' fits.
+Frequency in MHz of every band at the calibration voltage of 0.7 V, where the counter measures
+it, from the model bench's transistor runs on the extracted core (sign-off run). The plot shows
+the model fitted at tt against the transistor points at tt, and the spread of the five corners'
+fits.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 362.8 | 380.9 | 403.8 | 427.5 | 451.2 | 475.0 | 497.3 | 526.3 |
-| ss, 1.62 V, -10 C | 396.0 | 417.1 | 442.8 | 470.2 | 494.1 | 521.5 | 547.9 | 581.1 |
-| ss, 1.62 V, 70 C | 326.2 | 343.5 | 365.3 | 388.0 | 408.2 | 431.0 | 452.4 | 480.6 |
-| ff, 1.98 V, -10 C | 400.2 | 418.7 | 442.5 | 466.6 | 495.4 | 519.9 | 542.4 | 571.7 |
-| ff, 1.98 V, 70 C | 333.8 | 347.9 | 366.1 | 385.2 | 406.0 | 426.1 | 443.3 | 468.5 |
+| tt, 1.80 V, 27 C | 352.9 | 370.2 | 391.7 | 414.4 | 440.9 | 464.0 | 485.2 | 513.6 |
+| ss, 1.62 V, -10 C | 385.8 | 406.1 | 430.4 | 456.8 | 483.3 | 510.0 | 535.3 | 567.7 |
+| ss, 1.62 V, 70 C | 318.9 | 335.6 | 356.2 | 378.1 | 399.5 | 421.7 | 442.2 | 469.8 |
+| ff, 1.98 V, -10 C | 389.4 | 407.2 | 429.4 | 452.6 | 484.0 | 507.7 | 529.2 | 557.6 |
+| ff, 1.98 V, 70 C | 325.2 | 338.7 | 355.7 | 374.0 | 397.2 | 416.6 | 433.0 | 457.3 |
+
+At the specification's band centre of 0.9 V, from the same runs:
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 362.8 | 380.9 | 403.8 | 427.5 | 451.3 | 474.9 | 497.3 | 526.3 |
+| ss, 1.62 V, -10 C | 396.0 | 417.1 | 442.8 | 470.1 | 494.1 | 521.5 | 547.9 | 581.0 |
+| ss, 1.62 V, 70 C | 326.3 | 343.5 | 365.3 | 388.0 | 408.2 | 431.0 | 452.4 | 480.5 |
+| ff, 1.98 V, -10 C | 400.2 | 418.8 | 442.5 | 466.7 | 495.4 | 519.9 | 542.4 | 571.8 |
+| ff, 1.98 V, 70 C | 333.8 | 347.9 | 366.1 | 385.2 | 406.1 | 426.1 | 443.3 | 468.5 |
 
 The ends of the code range at the ends of the fine range, tuning bench on the extracted core,
 sign-off run:
@@ -183,7 +195,7 @@ does. The model bench fits it at each corner to the transistors at 0.3, 0.6, 0.8
 | Error at 0.7 V, 40 bands of the five corners | at most 0.064% (ss_hot) | 0.5% (plan) |
 | Largest error at any of the eight levels | 0.064% (ss_hot) | 0.5% (plan) |
 | Reversals in 50 mV steps, five corners | 0 | 0 |
-| Coverage of the swept model, five corners | 301.5 to 595.6 MHz, overlap at least 33.8% | 398 to 460 MHz |
+| Coverage of the swept model, five corners | 301.5 to 595.7 MHz, overlap at least 33.7% | 398 to 460 MHz |
 
 The first three rows come from the model bench on the extracted core and the last two from the
 model sweep of its fits (sign-off run and model sweep note). The
@@ -223,8 +235,8 @@ drift at a fixed code):
 
 Every kept band reaches its target, so the loop can lock right after calibration at every corner,
 but the plan's margin of 1% is missed at ss_hot and ff_cold (signoff/pending). The margin counts
-to 1.5 V; the top 0.2 V, where the gain is under a tenth of its peak, holds 0.09 to 0.13% of it
-(see Fine gain).
+to 1.5 V; above 1.24 to 1.34 V, where the gain is under a tenth of its peak, lie 0.09 to 0.13% of
+it (see Fine gain).
 
 Through the stock OpenROAD flow on sky130hd (calibration_flow, sign-off run), with the divided
 clock at 2.94 ns (band 7 at ss_cold, 567.7 MHz at 0.7 V, divided by two, with 20% margin):

@@ -8,7 +8,9 @@ node to its transconductor's gate, each in a well on its own tank node, and set 
 through their drain conductance. A small NMOS pair M1 and M2 on the gate nodes cancels part of
 g_ds5 and raises the inductor's Q. M7 and M8 restore the loss from a tail that scales with the
 band code, and five AC-coupled sections of cap_var_lvt a side tune the frequency. Figures below
-say which run made them and whether they come from the schematic or the extracted core.
+say which run made them and whether they come from the schematic or the extracted core. "Sign-off
+run" is the clean-clone check of 45a2f99 (Simulation cost), whose circuits this revision keeps,
+unless a section names another.
 
 ## Sizing
 
@@ -141,8 +143,9 @@ which lifted the ladder by about 80 mV against the tank common mode.
 
 ## Band map
 
-Tuning bench on the extracted core, clean-clone `make check` of this revision (2507b92, the sign-off
-run; a `make signoff` of the same circuits in the working tree gave the same values). Frequencies
+Tuning bench on the extracted core, clean-clone `make check` of 2507b92, whose tuning circuits
+this revision keeps (a `make signoff` of the same circuits in the working tree gave the same
+values, and the check of 45a2f99 the same coverage, overlap and gain rows). Frequencies
 are in MHz at the ends of the fine range, the first level held 120 ns, 0.6 and 0.8 V 60 ns and the
 rest 45 ns, 60 ps steps. The overlap is the least of the seven pairs, the margin is the pair's
 small-signal gm over the tank loss, and the drift is the largest change of frequency over the last
@@ -319,10 +322,10 @@ The plan's 1% is missed at ss_hot and ff_cold, and the row stays pending after t
 attempts in Design failures. Every kept band still reaches its target, so the loop locks right
 after calibration at every corner. At the fixed-code drift of 0.24 to 0.25%/K at 0.7 V the margin
 holds for 3.1 K (ff_cold) to 6.9 K (ss_cold) of temperature change after one calibration (band
-calibration note); the temperature-stable mode is the plan's answer to that. The top 0.2 V of the
-fine range adds only 0.09 to 0.13% of frequency, where the local gain is under a tenth of its
-peak (static tuning note), so a loop that uses the last of the margin at the top runs there on a
-small gain.
+calibration note); the temperature-stable mode is the plan's answer to that. Above 1.24 to 1.34 V
+the local gain is under a tenth of its peak and the fine range adds only 0.09 to 0.13% of
+frequency (static tuning note), so a loop that uses the last of the margin at the top runs there
+on a small gain.
 
 ## Simulation cost
 
@@ -339,35 +342,39 @@ scripts/run_cost.py, which flattens each deck's netlist and times each deck from
 | Whole netlist of a transient, MOS (all kit devices) | 901 (966) | 514 (579) | 522 to 524 (588 to 590) |
 
 CPU minutes of each bench. The 51f4b13 figures come from one `signoff sim` of its benches at tt in
-a clean clone, d815ecf's from its sign-off run, 2507b92's from its clean-clone check, and this
-revision's from its clean-clone check (below). Since 2507b92 the levels hold 120, 60, 60 and then
-45 ns (375 ns a tuning band and 420 ns a model band against 305 and 350 ns), and the phase_noise
-bench adds ten gate noise runs.
+a clean clone, d815ecf's from its sign-off run, and the others from each revision's clean-clone
+check (below). Since 2507b92 the levels hold 120, 60, 60 and then 45 ns (375 ns a tuning band and
+420 ns a model band against 305 and 350 ns), and the phase_noise bench adds ten gate noise runs.
+In this revision the model bench and the calibration bench's own transistor runs add the
+calibration voltage of 0.7 V as a level (445 ns a band, see Model).
 
-| Bench | 51f4b13, tt | d815ecf, all runs | 2507b92, each corner | 2507b92, all runs | This revision, all runs |
-|---|---|---|---|---|---|
-| tuning | 15.1 | 39.9 | 6.1 to 7.5 | 33.2 | 38.5 |
-| model | 20.9 | 45.9 | 6.8 to 8.4 | 36.9 | 46.3 |
-| mismatch, 30 samples | 65.0 | 26.8 | | 18.9 | 22.7 |
-| startup | 8.7 | 17.9 | 2.3 to 2.8 | 13.2 | 14.1 |
-| pushing | 4.4 | 10.3 | 1.2 to 1.5 | 6.9 | 8.6 |
-| function | 4.8 | 8.3 | 1.2 to 1.4 | 6.2 | 6.9 |
-| calibration_sim, tt only | 20.4 | 9.2 | | 7.3 | 10.4 |
-| phase_noise | 0.9 | 3.0 | 0.4 to 0.6 | 2.5 | 3.2 |
-| buffer_loop | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 |
+| Bench | 51f4b13, tt | d815ecf, all runs | 2507b92, all runs | 8148567, all runs | e361045, all runs | This revision, all runs |
+|---|---|---|---|---|---|---|
+| tuning | 15.1 | 39.9 | 33.2 | 38.5 | 45.8 | 47.1 |
+| model | 20.9 | 45.9 | 36.9 | 46.3 | 49.3 | 55.0 |
+| mismatch, 30 samples | 65.0 | 26.8 | 18.9 | 22.7 | 27.4 | 27.4 |
+| startup | 8.7 | 17.9 | 13.2 | 14.1 | 17.2 | 18.8 |
+| pushing | 4.4 | 10.3 | 6.9 | 8.6 | 8.9 | 9.4 |
+| function | 4.8 | 8.3 | 6.2 | 6.9 | 7.9 | 8.6 |
+| calibration_sim, tt only | 20.4 | 9.2 | 7.3 | 10.4 | 10.6 | 11.1 |
+| phase_noise | 0.9 | 3.0 | 2.5 | 3.2 | 3.2 | 3.1 |
+| buffer_loop | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.1 |
 
-The model bench now runs the compiled model at all seven levels of every corner instead of at
-0.9 V alone. Those 35 model runs took 2.5 s in all in this revision's check, so the bench's rise
-from 36.9 to 46.3 minutes is its transistor runs, which did not change: the tuning bench, which
-did not change either, rose from 33.2 to 38.5 minutes between the same two checks, and the
-working-tree sign-off of 4bd273f gave 41.6 minutes for the model bench and 41.3 for the tuning
-bench.
+The model bench runs the compiled model at every level of every corner instead of at 0.9 V alone
+since 8148567. Those model runs took 2.5 s in all in its check, so the bench's rise from 36.9 to
+46.3 minutes is its transistor runs, which did not change: the tuning bench, which did not change
+either, rose from 33.2 to 38.5 minutes between the same two checks, and the working-tree sign-off
+of 4bd273f gave 41.6 minutes for the model bench and 41.3 for the tuning bench. From e361045 to
+this revision the model bench's band run grew from 420 to 445 ns (6%) and the bench from 49.3 to
+55.0 minutes (12%), while the unchanged tuning, startup and function benches grew by 3 to 9% at
+the same time.
 
 The planted faults now run on the shortest bench that judges them. The crossed band bits rerun the
-calibration bench at tt (7.3 CPU minutes as a bench of its own in this revision's check) instead of
+calibration bench at tt (7.3 CPU minutes as a bench of its own in 2507b92's check) instead of
 the model bench at five corners, the buffer's enable fault reruns the function bench at tt (1.4
 minutes as a bench), and the counter that keeps its last
-code fails the counter's own Icarus bench (under a second) instead of the calibration bench. The
+code and, since 45a2f99, the counter that judges fail on its last code's count fail the counter's
+own Icarus bench (under a second) instead of the calibration bench. The
 core's configuration holds one row from eight operating points of the drawn core (0.5 minutes over
 five corners) instead of the start-up bench at five corners.
 
@@ -387,8 +394,9 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | First settled revision (08f8e46) | 19.4 minutes | 135.0 minutes |
 | First settled revision (a8e5ac3) | 18.3 minutes | 124.6 minutes |
 | 2507b92 | 19.4 minutes | 133.8 minutes |
-| This revision (8148567), with `make sim` | 25.7 minutes | 162.2 minutes |
-| This revision after its review mends (e361045), with `make sim` | 28.7 minutes | 179.8 minutes |
+| 8148567, with `make sim` | 25.7 minutes | 162.2 minutes |
+| 8148567 after its review mends (e361045), with `make sim` | 28.7 minutes | 179.8 minutes |
+| This revision (45a2f99), with `make sim` | 29.2 minutes | 189.4 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
@@ -398,7 +406,7 @@ inside the plan's 150 for settled levels, with the 0.8 V level held 60 ns and th
 (35 ns more a tuning band and a model band than the first settled revision). The largest drift is
 0.020% against 0.05%, so the levels are held longer than they need at the CI corners; the first
 level's 120 ns and the 0.8 V level's 60 ns are set by the crossings (0.045 to 0.051% and 0.048 to
-0.067% at 100 and 45 ns, see Design failures). This revision's check, also alone on the machine,
+0.067% at 100 and 45 ns, see Design failures). The check of 8148567, also alone on the machine,
 took 162.2 CPU minutes, of which the sign-off's benches account for 150.8 (scripts/run_cost.py)
 and the function run of `make sim`, which .ci/run now runs first, for 0.8. It is inside the
 plan's 200, and on a two-core machine it needs at least 81 minutes of CI's 120. A second check
@@ -406,3 +414,11 @@ of the same benches after the review mends (e361045, which changed tests, a comm
 calibration bench polls its log) took 179.8 CPU minutes an hour later, with every bench slower
 (tuning 45.8, model 49.3, mismatch 27.4), and its values table equals the first's row for row. At
 that hour a two-core machine needs at least 90 minutes of CI's 120.
+
+This revision's check (45a2f99), alone on the machine, took 189.4 CPU minutes (user 186.5,
+system 2.9), of which the sign-off's benches account for 180.3 (scripts/run_cost.py) and the four
+planted faults' reruns (the calibration bench at tt, the function bench at tt and the counter's
+Icarus bench twice) for most of the rest. It is inside the plan's 200, with 5% to spare, and on a
+two-core machine it needs at least 95 minutes of CI's 120. The model bench's extra level costs
+about 6 CPU minutes at this hour; the rest of the rise over e361045 is the hour's. The macro
+configuration will need its CPU minutes found before it is added.

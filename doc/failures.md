@@ -613,3 +613,11 @@ the 0.1 V steps from 0.6 to 1.0 V for 40 ns each: the last 10 ns of 0.7 V drifte
 band against 420 ns before, and no level drifts more than 0.030% over the five corners. At 0.7 and
 0.9 V the model bench's transistor points agree with the static run, each level from its own
 operating point, within 0.011% (static tuning note).
+
+## The band map plot read the lock margin's line as a band's levels
+
+scripts/datasheet_plots.py takes the transistor points of the band map plot from the model
+bench's lines "band N: ... MHz at ... V". The lock margin's evidence, printed later in the same
+log, has lines of that form with a single level, and each one replaced its band's eight points, so
+the first plot of this revision showed the transistors at 0.3 V only. The script now keeps the
+first such line of each band, which holds every level.

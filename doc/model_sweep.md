@@ -6,12 +6,12 @@ model runs at vfine from 0.3 to 1.5 V in 50 mV steps for every code.
 Coverage asks for 398 MHz or lower and 460 MHz or higher with every neighbouring pair of
 bands overlapping; overlap and reversals are as the tuning bench counts them, but over every
 50 mV step. The level error compares the swept model with the model bench's transistor
-levels (0.3, 0.6, 0.8, 0.9, 1.0, 1.2 and 1.5 V), which all lie on the sweep's grid.
+levels (0.3, 0.6, 0.7, 0.8, 0.9, 1, 1.2, 1.5 V), which all lie on the sweep's grid.
 
 | Corner | Lowest (MHz) | Highest (MHz) | Reversals | Least overlap (%) | Step gain (MHz/V) | Level error (%) | Coverage |
 |---|---|---|---|---|---|---|---|
-| tt | 337.0 | 541.5 | 0 | 39.3 | 0.5 to 70.6 | 0.036 | met |
-| ss_cold | 365.8 | 595.6 | 0 | 39.4 | 0.4 to 79.1 | 0.035 | met |
-| ss_hot | 301.5 | 488.9 | 0 | 33.8 | 0.1 to 62.7 | 0.040 | met |
-| ff_cold | 377.3 | 594.0 | 0 | 36.8 | 2.4 to 73.8 | 0.030 | met |
-| ff_hot | 313.8 | 482.3 | 0 | 35.5 | 0.5 to 59.7 | 0.041 | met |
+| tt | 337.0 | 541.5 | 0 | 39.4 | 0.5 to 70.6 | 0.041 | met |
+| ss_cold | 365.8 | 595.7 | 0 | 39.3 | 0.4 to 78.7 | 0.035 | met |
+| ss_hot | 301.5 | 488.9 | 0 | 33.7 | 0.1 to 62.5 | 0.064 | met |
+| ff_cold | 377.3 | 594.1 | 0 | 36.8 | 2.4 to 73.7 | 0.038 | met |
+| ff_hot | 313.8 | 482.3 | 0 | 35.4 | 0.5 to 59.6 | 0.054 | met |

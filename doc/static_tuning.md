@@ -87,7 +87,7 @@ The tuning bench's centre gain (0.8 to 1.0 V, read build/signoff/vco, extracted 
 
 Every centre gain is within the budget.
 
-The model bench's transistor points at 0.9 V (its check level) and 0.7 V (its calibration voltage), read build/dev/m19b (extracted core), are held to the static frequency at the same level within 0.1%.
+The model bench's transistor points at 0.9 V (its check level) and 0.7 V (its calibration voltage), read build/signoff/vco (extracted core), are held to the static frequency at the same level within 0.1%.
 
 | Corner, level | Band | Static (MHz) | Model bench (MHz) | Difference (%) | Budget |
 |---|---|---|---|---|---|
