@@ -53,6 +53,10 @@ module calibration_logic_tb;
     );
 
     // EXPECTED CODES
+    function automatic real distance_mhz(int code, int want);
+        return (band_mhz(3'(code)) > want) ? band_mhz(3'(code)) - want : want - band_mhz(3'(code));
+    endfunction
+
     // The closest band is accepted, and the second closest too where the two distances differ by
     // less than the tie.
     function automatic logic accepted(int code, int want);
@@ -61,7 +65,7 @@ module calibration_logic_tb;
         best   = 1.0e9;
         second = 1.0e9;
         for (int i = 0; i < 8; i++) begin
-            distance[i] = (band_mhz(3'(i)) > want) ? band_mhz(3'(i)) - want : want - band_mhz(3'(i));
+            distance[i] = distance_mhz(i, want);
             if (distance[i] < best) begin
                 second = best;
                 best   = distance[i];
@@ -79,11 +83,8 @@ module calibration_logic_tb;
         real best;
         if (clock_stopped) return 1;
         best = 1.0e9;
-        for (int i = 0; i < 8; i++) begin
-            real distance;
-            distance = (band_mhz(3'(i)) > want) ? band_mhz(3'(i)) - want : want - band_mhz(3'(i));
-            if (distance < best) best = distance;
-        end
+        for (int i = 0; i < 8; i++)
+            if (distance_mhz(i, want) < best) best = distance_mhz(i, want);
         if (best > MAX_ERROR + 1.0) return 1;
         if (best < MAX_ERROR - 1.0) return 0;
         return -1;

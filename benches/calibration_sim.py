@@ -98,8 +98,8 @@ def check_fit(fit):
         bases = [float(band["base_hz"]) for band in bands]
         heights = [[float(value) for value in band["heights_hz"]] for band in bands]
         amps = [float(band["amp_v"]) for band in bands]
-        circuit = [float(band["cal_hz"]) / 1e6 for band in bands]
-    except (KeyError, TypeError, ValueError) as error:
+        circuit = [vcomodel.run_frequency(fit, band, VFINE) / 1e6 for band in bands]
+    except (KeyError, TypeError, ValueError, vcomodel.FitError) as error:
         raise BenchError(f"the fit is malformed ({error!r})") from None
     if codes != list(range(8)):
         raise BenchError(f"the fit holds codes {codes}, not 0 to 7")

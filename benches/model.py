@@ -46,13 +46,11 @@ def main():
         print(f"drift_max_pct = {max(abs(d) for d in band['drift_pct']):.4g}")
 
     # LOCK MARGIN
-    # By pin code, as the counter sees the bands
+    # By pin code, as the counter sees the bands, from the transistor levels alone
     levels = fit["run_levels"]
-    bottom = [band["run_hz"][levels.index(min(levels))] / 1e6 for band in fit["bands"]]
-    top = [band["run_hz"][levels.index(max(levels))] / 1e6 for band in fit["bands"]]
-    cal = [band["cal_hz"] / 1e6 for band in fit["bands"]]
+    cal, bottom, top = lock.band_map(fit, vcomodel.CAL_LEVEL)
     for code, (low, centre, high) in enumerate(zip(bottom, cal, top)):
-        print(f"band {code}: {low:.2f} MHz at {min(levels):g} V, {centre:.2f} MHz at the calibration "
+        print(f"band {code} range: {low:.2f} MHz at {min(levels):g} V, {centre:.2f} MHz at the calibration "
               f"voltage {vcomodel.CAL_LEVEL:g} V, {high:.2f} MHz at {max(levels):g} V (transistors)")
     margin, target, code, end = lock.lock_margin(cal, bottom, top)
     print(f"lock margin over {lock.TARGET_FIRST_MHZ:g} to {lock.TARGET_LAST_MHZ:g} MHz in "

@@ -40,12 +40,10 @@ def figures(folder, name):
 
 
 def band_points(folder):
-    """Transistor frequencies by code from the model bench's band lines: (levels, MHz). The first
-    line of a code holds every level; the lock margin's later line of the same form holds the
-    ends and the calibration voltage only."""
+    """Transistor frequencies by code from the model bench's band lines: (levels, MHz)."""
     points = {}
     for line in log_text(folder).splitlines():
-        if (m := BAND.match(line)) and int(m.group(1)) not in points:
+        if m := BAND.match(line):
             freqs = [float(word) for word in m.group(2).split()]
             levels = [float(word) for word in m.group(3).split()]
             points[int(m.group(1))] = (levels, freqs)

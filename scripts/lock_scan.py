@@ -26,18 +26,6 @@ RULES = [("closest count, 1 MHz", 1.0, (1, 1)),
          ("counts below weighed 5:2, 0.5 MHz", 0.5, (5, 2))]
 
 
-def band_map(fit, vcal):
-    levels = fit["run_levels"]
-    rows = []
-    for band in sorted(fit["bands"], key=lambda band: band["code"]):
-        run = dict(zip(levels, band["run_hz"]))
-        at = run.get(vcal)
-        if at is None:
-            at = vcomodel.fit_frequency(fit, band["code"], vcal)
-        rows.append((at / 1e6, run[min(levels)] / 1e6, run[max(levels)] / 1e6))
-    return [list(column) for column in zip(*rows)]
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="folder given to signoff sim --out for the model bench at five corners")
@@ -70,7 +58,7 @@ def main():
     for vcal in VOLTAGES:
         cells, least_corner = [], ""
         for index, (name, count_mhz, weights) in enumerate(RULES):
-            margins = {corner: lock.lock_margin(*band_map(fit, vcal), count_mhz=count_mhz, weights=weights)[0]
+            margins = {corner: lock.lock_margin(*lock.band_map(fit, vcal, model_between=True), count_mhz=count_mhz, weights=weights)[0]
                        for corner, fit in fits.items()}
             least = min(margins.values())
             if index == 0:

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vcomeas import tuning as tune
+from vcomeas import vcomodel
 from vcomeas.vcomodel import netlist_kind
 from vcomeas.wave import MeasureError
 
@@ -20,7 +21,7 @@ CODES = (0, 4, 7)
 LEVELS = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3", "1.4", "1.5")
 CENTRE = ("0.8", "1.0")
 # the model bench's transistor levels that are never fitted: the check level and the calibration voltage
-MODEL_LEVELS = (("0.9", "check_hz", "check level"), ("0.7", "cal_hz", "calibration voltage"))
+MODEL_LEVELS = ((vcomodel.CHECK_LEVEL, "check level"), (vcomodel.CAL_LEVEL, "calibration voltage"))
 # the usable fine range ends where the local gain falls under this share of its peak
 USABLE_SHARE = 0.1
 TUNING_BANDS = 8
@@ -136,14 +137,14 @@ def tuning_centre_gains(folder, corner):
     return values, bench_netlist(path)
 
 
-def model_check_points(folder, corner, key="check_hz"):
-    """Transistor frequency at a level that is never fitted, in MHz by code, from one corner's
-    model fit."""
+def model_check_points(folder, corner, level):
+    """Transistor frequency at a level of the model bench's run, in MHz by code, from one
+    corner's model fit."""
     path = bench_folder(folder, "model", corner) / "model_fit.json"
     try:
         fit = json.loads(path.read_text())
-        points = {int(band["code"]): float(band[key]) / 1e6 for band in fit["bands"]}
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        points = {int(band["code"]): vcomodel.run_frequency(fit, band, level) / 1e6 for band in fit["bands"]}
+    except (OSError, ValueError, KeyError, TypeError, MeasureError) as error:
         raise TableError(f"{path}: {error}") from None
     missing = [code for code in CODES if code not in points]
     if missing:
@@ -209,16 +210,16 @@ def comparison(runs, tuning, model):
         lines += ["The tuning bench was not compared in this note, since no run of it was given.", ""]
     if model is not None:
         rows, netlists = [], set()
-        for level, key, _ in MODEL_LEVELS:
+        for level, _ in MODEL_LEVELS:
             for corner, record in runs.items():
-                points, netlist = model_check_points(model, corner, key)
+                points, netlist = model_check_points(model, corner, level)
                 netlists.add(netlist)
                 for code in CODES:
-                    static = frequency(record, code, level)
+                    static = frequency(record, code, f"{level:.1f}")
                     error = percent(points[code], static, 3)
-                    rows.append([f"{corner}, {level} V", str(code), f"{static:.3f}", f"{points[code]:.3f}",
+                    rows.append([f"{corner}, {level:g} V", str(code), f"{static:.3f}", f"{points[code]:.3f}",
                                  f"{error:+.3f}", verdict(error, FREQUENCY_BUDGET_PCT)])
-        named = " and ".join(f"{level} V (its {what})" for level, _, what in MODEL_LEVELS)
+        named = " and ".join(f"{level:g} V (its {what})" for level, what in MODEL_LEVELS)
         lines += [f"The model bench's transistor points at {named}, read {model} "
                   f"({', '.join(sorted(netlists))}), are held to the static frequency at the same "
                   f"level within {FREQUENCY_BUDGET_PCT:g}%.", "",

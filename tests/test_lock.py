@@ -1,7 +1,7 @@
 """The counter's kept band and the lock margin, against hand-worked band maps."""
 import pytest
 
-from vcomeas import lock
+from vcomeas import lock, vcomodel
 
 
 def test_targets_run_from_398_to_460_mhz_in_quarter_steps():
@@ -61,3 +61,25 @@ def test_a_weight_on_counts_below_the_target_moves_the_choice_up():
 def test_a_finer_count_reads_half_megahertz_steps():
     assert lock.readings(412.3, count_mhz=0.5) == [824, 825]
     assert lock.words(412.25, count_mhz=0.5) == [824, 825]
+
+
+def fit_of_two_bands():
+    """A fit whose run held 0.3, 0.7 and 1.5 V, with steps that the model can sweep between."""
+    bands = [{"code": code, "base_hz": 400e6 + 50e6 * code, "heights_hz": [1e6] * 6,
+              "run_hz": [400e6 + 50e6 * code, 410e6 + 50e6 * code, 420e6 + 50e6 * code]}
+             for code in (1, 0)]
+    return {"run_levels": [0.3, 0.7, 1.5], "steps_v": [0.3, 0.5, 0.7, 0.9, 1.1, 1.3], "width_v": 0.15,
+            "bands": bands}
+
+
+def test_band_map_takes_the_transistor_levels_by_code():
+    cal, low, high = lock.band_map(fit_of_two_bands(), 0.7)
+    assert cal == pytest.approx([410.0, 460.0])
+    assert low == pytest.approx([400.0, 450.0]) and high == pytest.approx([420.0, 470.0])
+
+
+def test_band_map_refuses_a_level_the_run_did_not_hold_unless_the_model_may_stand_in():
+    with pytest.raises(vcomodel.FitError, match="no level at 0.75 V"):
+        lock.band_map(fit_of_two_bands(), 0.75)
+    cal, _, _ = lock.band_map(fit_of_two_bands(), 0.75, model_between=True)
+    assert cal[0] == pytest.approx(vcomodel.fit_frequency(fit_of_two_bands(), 0, 0.75) / 1e6)

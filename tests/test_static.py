@@ -138,9 +138,11 @@ def test_note_compares_the_benches(tmp_path):
     (tuning / "cells.spice").write_text("* vco_core, extracted by Magic\n")
     model = tmp_path / "model" / "spec" / "model" / "tt"
     model.mkdir(parents=True)
-    bands = [{"code": code, "check_hz": (436.0 + 10 * code) * 1e6 * (1.002 if code == 7 else 1.0),
-              "cal_hz": (428.0 + 10 * code) * 1e6} for code in range(8)]
-    (model / "model_fit.json").write_text(json.dumps({"netlist": "extracted core", "bands": bands}))
+    bands = [{"code": code, "run_hz": [(428.0 + 10 * code) * 1e6,
+                                       (436.0 + 10 * code) * 1e6 * (1.002 if code == 7 else 1.0)]}
+             for code in range(8)]
+    (model / "model_fit.json").write_text(json.dumps({"netlist": "extracted core", "run_levels": [0.7, 0.9],
+                                                      "bands": bands}))
     runs = static_table.load_static(tmp_path / "static")
     text = static_table.note(runs, "static", "make static", str(tmp_path / "tuning"), str(tmp_path / "model"))
     assert "tuning, extracted core) is held" in text

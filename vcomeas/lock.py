@@ -13,10 +13,27 @@ import math
 
 import numpy as np
 
+from .vcomodel import fit_frequency, run_frequency
+
 COUNT_MHZ = 1.0
 TARGET_FIRST_MHZ = 398.0
 TARGET_LAST_MHZ = 460.0
 TARGET_STEP_MHZ = 0.25
+
+
+def band_map(fit, vcal, model_between=False):
+    """Each code's frequency in MHz at vcal and at the bottom and top of the fine range, from a
+    model fit's transistor run: (at vcal, bottom, top), one list each, by pin code. A vcal that the
+    run did not hold raises, unless model_between takes the fitted model there."""
+    levels = fit["run_levels"]
+    bands = sorted(fit["bands"], key=lambda band: band["code"])
+    if model_between and not any(abs(level - vcal) < 1e-9 for level in levels):
+        cal = [fit_frequency(fit, band["code"], vcal) for band in bands]
+    else:
+        cal = [run_frequency(fit, band, vcal) for band in bands]
+    low = [run_frequency(fit, band, min(levels)) for band in bands]
+    high = [run_frequency(fit, band, max(levels)) for band in bands]
+    return [[f / 1e6 for f in column] for column in (cal, low, high)]
 
 
 def targets():

@@ -107,6 +107,15 @@ def fit_frequency(fit, code, vfine):
     return band_frequency(band, vfine, fit["steps_v"], fit["width_v"])
 
 
+def run_frequency(fit, band, level):
+    """The transistors' frequency in Hz of one band of a fit at a level of its run; a level that
+    the run did not hold raises."""
+    for run_level, f in zip(fit["run_levels"], band["run_hz"]):
+        if abs(run_level - level) < 1e-9:
+            return float(f)
+    raise FitError(f"the run holds no level at {level:g} V")
+
+
 def fit_bands(points, netlist, corner):
     """Model fit of every band from {code: {"levels", "freqs_hz", "amp_v"}}.
 
@@ -296,8 +305,7 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
 
     The runs are independent decks, so they are started side by side while the machine has
     idle CPUs, and one at a time when it has none; the result does not depend on how many ran
-    together. Returns {code: {"levels", "freqs_hz", "amp_v", "check_hz", "cal_hz", "run_hz",
-    "drift_pct"}}.
+    together. Returns {code: {"levels", "freqs_hz", "amp_v", "check_hz", "run_hz", "drift_pct"}}.
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
     cells = kit_cell("sky130_fd_sc_hd__dfxbp_1", workdir)
@@ -314,7 +322,7 @@ def run_transistors(workdir, header, netlist, codes=CODES, report=print, timeout
                 finish_ngspice(running.pop(code), timeout_s)
                 freqs, drifts, amp = band_points(read_wrdata(Path(workdir) / f"band_{code}.txt"))
                 points[code] = {"levels": FIT_LEVELS, "freqs_hz": [freqs[v] for v in FIT_LEVELS],
-                                "amp_v": amp, "check_hz": freqs[CHECK_LEVEL], "cal_hz": freqs[CAL_LEVEL],
+                                "amp_v": amp, "check_hz": freqs[CHECK_LEVEL],
                                 "run_hz": [freqs[v] for v in RUN_LEVELS],
                                 "drift_pct": [drifts[v] for v in RUN_LEVELS]}
             overdue = [code for code, run in running.items() if time.monotonic() - run["started"] > timeout_s]
@@ -372,7 +380,7 @@ def fit_corner(workdir, report=print, in_band_order=False):
                     netlist_kind(netlist), os.environ["SIGNOFF_CORNER"])
     fit["run_levels"] = RUN_LEVELS
     for band in fit["bands"]:
-        for key in ("check_hz", "cal_hz", "run_hz", "drift_pct"):
+        for key in ("check_hz", "run_hz", "drift_pct"):
             band[key] = points[band["code"]][key]
     return fit
 

@@ -619,5 +619,6 @@ operating point, within 0.011% (static tuning note).
 scripts/datasheet_plots.py takes the transistor points of the band map plot from the model
 bench's lines "band N: ... MHz at ... V". The lock margin's evidence, printed later in the same
 log, has lines of that form with a single level, and each one replaced its band's eight points, so
-the first plot of this revision showed the transistors at 0.3 V only. The script now keeps the
-first such line of each band, which holds every level.
+the first plot of this revision showed the transistors at 0.3 V only. The model bench now prints
+the evidence as "band N range: ...", which the plot's pattern does not take, so each band's line
+of levels is the only one of that form.
