@@ -102,7 +102,9 @@ The core's configuration ended SIGNOFF OPEN too: LVS, extraction, its headroom r
 fault (a well on the wrong tank node, caught by LVS) pass, and licon.16 stands in the pending
 list as a fault of the kit's Magic rules. signoff's own values table
 (build/signoff/vco/spec/values.csv) labels the runs "schematic", since the bias, ladder and
-buffer in them are schematic; the core in them is the extracted one.
+buffer in them are schematic; the core in them is the extracted one. The clean-clone check of
+the review mends after it (ba477b4, 27.7 minutes, 175.6 CPU minutes) gave the same values table
+row for row and the same verdicts.
 
 ## Using it
 

@@ -12,7 +12,9 @@ sweep note, the calibration sweep note and the lock margin note were made from t
 folders (build/signoff/vco/spec, copied out of the clone) by scripts/datasheet_plots.py,
 sweeps/model_sweep.py, sweeps/calibration_sweep.py and scripts/lock_scan.py, the scripts behind
 `make plots`, `make model-sweep`, `make calibration-sweep` and `make lock-scan`. The static tuning
-note and its plot come from `make static` on the same circuits.
+note and its plot come from `make static` on the same circuits. The clean-clone check of the
+review mends after it (ba477b4) gave the same values table row for row, and the plots made again
+from its folders are unchanged.
 
 ## Ports
 

@@ -396,7 +396,8 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | 2507b92 | 19.4 minutes | 133.8 minutes |
 | 8148567, with `make sim` | 25.7 minutes | 162.2 minutes |
 | 8148567 after its review mends (e361045), with `make sim` | 28.7 minutes | 179.8 minutes |
-| This revision (45a2f99), with `make sim` | 29.2 minutes | 189.4 minutes |
+| 45a2f99, with `make sim` | 29.2 minutes | 189.4 minutes |
+| This revision after its review mends (ba477b4), with `make sim` | 27.7 minutes | 175.6 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
@@ -421,4 +422,8 @@ planted faults' reruns (the calibration bench at tt, the function bench at tt an
 Icarus bench twice) for most of the rest. It is inside the plan's 200, with 5% to spare, and on a
 two-core machine it needs at least 95 minutes of CI's 120. The model bench's extra level costs
 about 6 CPU minutes at this hour; the rest of the rise over e361045 is the hour's. The macro
-configuration will need its CPU minutes found before it is added.
+configuration will need its CPU minutes found before it is added. The check of the review mends
+(ba477b4, which moved the lock margin's band map into vcomeas/lock.py, read the calibration
+voltage's frequency from the run's levels and renamed the bench's evidence line) took 175.6 CPU
+minutes (user 172.6, system 3.0; model 50.3, tuning 42.0, mismatch 28.5) at another hour, and its
+values table equals 45a2f99's row for row.
