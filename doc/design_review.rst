@@ -479,7 +479,8 @@ Review of the settled revision: calibration
 -------------------------------------------
 
 F3 and F6 of the review of the settled revision, and the findings of the review of the plan for
-calibration and temperature (G1 to G5) that bear on the calibration. G1, G2 and G5 concern the
+calibration and temperature (G1 to G5) that bear on the calibration, and H1 from a reading of the
+calibrated revision (45a2f99) with runs made apart from it. G1, G2 and G5 concern the
 temperature-stable mode, which is not built in this revision; its rows and runs will cover them.
 "Run" is the clean-clone `make check` of this revision.
 
@@ -558,3 +559,9 @@ temperature-stable mode, which is not built in this revision; its rows and runs 
      - For the temperature-stable mode: its own current line (3.5 mA at tt, 4.0 mA at any
        corner) and the swing across M5 printed by its start-up rows.
      - the stable mode's start-up rows, to come.
+   * - H1
+     - A capacitance at vfine raises every band; the lowest edge at ss, -10 C, 1.98 V, low poly
+       then misses 398 MHz.
+     - serious
+     - The datasheet states the source: 1 kOhm, no capacitance at the pin.
+     - datasheet, Ports and Operating range.

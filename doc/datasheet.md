@@ -23,7 +23,7 @@ from its folders are unchanged.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | enable, active high; with en low every branch is off and outp and outn are low |
 | band0, band1, band2 | input | coarse band code, band 0 lowest, driven by the calibration counter |
-| vfine | input | fine tune, 0.3 to 1.5 V, frequency rises with it |
+| vfine | input | fine tune, 0.3 to 1.5 V, frequency rises with it; drive it through 1 kOhm with no capacitance at the pin, as every bench does, with a loop filter's capacitors behind that resistor. The varactors' wells sit on vfine, so a capacitance at the pin raises every band's frequency, and with it the lowest band edge at ss, -10 C, 1.98 V with low poly and MIM (design notes, Crossings) misses 398 MHz. No bench varies the pin's termination |
 | iref | input | 20 uA reference current into the bias mirror |
 | outp, outn | output | differential rail-to-rail clock, each into the clock pin of a sky130_fd_sc_hd__dfxbp_1 |
 
@@ -35,7 +35,7 @@ The counter's own ports are in the band calibration note.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -10 to 70 C |
-| Fine tune | 0.3 to 1.5 V, held at 0.7 V during calibration |
+| Fine tune | 0.3 to 1.5 V, held at 0.7 V during calibration; through 1 kOhm with no capacitance at the pin, which would raise every band (see Ports) |
 | Reference current | 20 uA |
 | Calibration reference clock | 16 MHz |
 
@@ -190,6 +190,8 @@ therefore rises with vfine over the whole fine range and flattens beyond it, as 
 does. The model bench fits it at each corner to the transistors at 0.3, 0.6, 0.8, 1.0, 1.2 and
 1.5 V and runs the compiled model at those levels and at 0.7 V (the calibration voltage) and
 0.9 V, neither of which is a fit point.
+The parameter defaults in the model file are placeholders, not a fit: each corner's fitted values
+are the model bench's, which it gives to the model on a .model card.
 
 | Figure | Value | Limit |
 |---|---|---|
