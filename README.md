@@ -103,8 +103,9 @@ fault (a well on the wrong tank node, caught by LVS) pass, and licon.16 stands i
 list as a fault of the kit's Magic rules. signoff's own values table
 (build/signoff/vco/spec/values.csv) labels the runs "schematic", since the bias, ladder and
 buffer in them are schematic; the core in them is the extracted one. The clean-clone check of
-the review mends after it (ba477b4, 27.7 minutes, 175.6 CPU minutes) gave the same values table
-row for row and the same verdicts.
+the review mends after it (ba477b4, 27.7 minutes, 175.6 CPU minutes) and that of ab48e86, which
+changed documents only (35.5 minutes, 230.0 CPU minutes), gave the same values table row for row
+and the same verdicts. At 230 CPU minutes the sign-off is over the plan's budget (signoff/pending).
 
 ## Using it
 

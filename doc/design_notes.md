@@ -398,6 +398,7 @@ moved the frequencies by +0.4 to +0.8% and the amplitude by -1.7%.
 | 8148567 after its review mends (e361045), with `make sim` | 28.7 minutes | 179.8 minutes |
 | 45a2f99, with `make sim` | 29.2 minutes | 189.4 minutes |
 | This revision after its review mends (ba477b4), with `make sim` | 27.7 minutes | 175.6 minutes |
+| ab48e86, documents only, with `make sim` | 35.5 minutes | 230.0 minutes |
 
 The machine's speed moves these figures by about a fifth from one hour to the next (the same
 350 ns band deck took 58.7 s of CPU at one hour and 74.4 s at another, each time alone on the
@@ -427,3 +428,9 @@ configuration will need its CPU minutes found before it is added. The check of t
 voltage's frequency from the run's levels and renamed the bench's evidence line) took 175.6 CPU
 minutes (user 172.6, system 3.0; model 50.3, tuning 42.0, mismatch 28.5) at another hour, and its
 values table equals 45a2f99's row for row.
+The check of ab48e86, which changed documents only, took 230.0 CPU minutes (user 226.8, system
+3.1; model 66.8, tuning 60.3, mismatch 30.1, startup 22.3, calibration_sim 13.6, pushing 12.1 by
+scripts/run_cost.py) at yet another hour, with no other run on the machine, every bench slower and a
+values table equal to 45a2f99's row for row. That is over the plan's 150 for settled short levels
+and its 200 with the macro, and on a two-core machine it needs at least 115 minutes of CI's 120
+(signoff/pending).
